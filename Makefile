@@ -1,0 +1,63 @@
+TCLSH ?= tclsh
+GORSE := $(TCLSH) bin/gorse
+LIBRARY := sky130_fd_sc_hd
+CORNER := tt_025C_1v80
+BUILD := build
+CELLS := $(shell echo 'source config/cells.tcl; puts $$cells' | $(TCLSH))
+NAMES := $(addprefix $(LIBRARY)__,$(CELLS))
+
+NETLISTS := $(foreach name,$(NAMES),$(BUILD)/netlists/$(name).spice)
+LIBS := $(foreach name,$(NAMES),$(BUILD)/lib/$(CORNER)/$(name).lib)
+CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl decks/*.sp config/*.tcl)
+
+MAKEFLAGS += -j$(shell nproc)
+
+.PHONY: all deps netlists header reference lib ci test signoff samples pending clean
+.DELETE_ON_ERROR:
+
+all: deps lib signoff pending
+
+# tools come with the machine; Tcl and tcllib are installed from Debian when missing
+deps:
+	@for tool in ngspice sta yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed" >&2; exit 1; }; \
+	done
+	@echo 'package require cmdline; package require tcltest' | $(TCLSH) >/dev/null 2>&1 || \
+	  { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlists/%.spice: config/cells.tcl
+	$(GORSE) netlists -cells $(patsubst $(LIBRARY)__%,%,$*) -build $(BUILD)
+
+header: $(BUILD)/header.tcl
+
+$(BUILD)/header.tcl: config/cells.tcl lib/liberty/liberty.tcl lib/liberty/header.tcl
+	$(GORSE) header -cells "$(CELLS)" -build $(BUILD)
+
+reference: $(LIBS)
+
+$(BUILD)/lib/$(CORNER)/%.lib: $(BUILD)/netlists/%.spice $(BUILD)/header.tcl $(CHAR_SOURCES)
+	$(GORSE) characterise -cell $(patsubst $(LIBRARY)__%,%,$*) -corner $(CORNER) -build $(BUILD)
+
+lib: $(LIBS)
+	$(TCLSH) sta/check_libs.tcl $(LIBS)
+
+ci: lib
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff: lib
+	signoff run signoff/gorse.toml
+
+samples: lib
+	mkdir -p liberty/$(CORNER)
+	cp $(LIBS) liberty/$(CORNER)/
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

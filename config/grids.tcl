@@ -1,0 +1,15 @@
+# reference grids: slew range (ns), load range (pF) and point counts, geometric on both axes
+set grids {
+  tt_025C_1v80 {
+    inv_1   {slew {0.01 1.5} load {0.0005 0.181284} points {7 7}}
+    nand2_1 {slew {0.01 1.5} load {0.0005 0.166636} points {7 7}}
+    nor3_1  {slew {0.01 1.5} load {0.0005 0.052195} points {7 7}}
+    buf_8   {slew {0.01 5.0} load {0.0005 5.0}      points {7 7}}
+  }
+}
+
+# slew and load of the capacitance runs, as shares of the grid: first slew, first load
+set capacitance_point {slew 0 load 0}
+
+# solver settings shared by every deck
+set spice_options {gmin 1e-16 method gear reltol 1e-4}

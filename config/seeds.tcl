@@ -1,0 +1,1 @@
+set seeds {proof 1301 study 1302}

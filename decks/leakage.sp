@@ -1,0 +1,19 @@
+gorse-scale leakage of {cell} at {corner}
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temperature}
+.option {options}
+.param vdd={supply}
+
+vvpwr vpwr 0 {vdd}
+vvpb vpb 0 {vdd}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+{inputs}
+xdut {ports} {cell}
+
+.control
+{points}
+quit
+.endc
+.end

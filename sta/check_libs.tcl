@@ -1,0 +1,37 @@
+# every written library: under 50 KB, and read by OpenSTA with no warning or error
+set root [file dirname [file dirname [file normalize [info script]]]]
+set failed 0
+
+foreach path $argv {
+  if {![file readable $path]} {
+    puts stderr "check_libs: $path is missing"
+    incr failed
+    continue
+  }
+  set size [file size $path]
+  if {$size >= 51200} {
+    puts stderr "check_libs: $path is $size bytes, over the 50 KB limit"
+    incr failed
+  }
+
+  set script [file join [file dirname $path] [file rootname [file tail $path]].sta.tcl]
+  set channel [open $script w]
+  puts $channel [list set ::libs [list [file normalize $path]]]
+  puts $channel [list source [file join $root sta read_liberty.tcl]]
+  close $channel
+  if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+    puts stderr "check_libs: sta failed on $path: $output"
+    incr failed
+    continue
+  }
+  set complaints [regexp -all -inline -line -nocase {^.*(warning|error).*$} $output]
+  if {[llength $complaints] > 0 || ![regexp {cells [1-9]} $output]} {
+    puts stderr "check_libs: OpenSTA on $path:\n$output"
+    incr failed
+  }
+}
+
+if {$failed > 0} {
+  exit 1
+}
+puts "check_libs: [llength $argv] libraries read by OpenSTA with no warning, each under 50 KB"

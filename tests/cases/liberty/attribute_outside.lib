@@ -1,0 +1,3 @@
+time_unit : "1ns" ;
+library ("attribute_outside") {
+}

@@ -1,0 +1,3 @@
+library ("bad_arguments") {
+  capacitive_load_unit (1 "pf") ;
+}

@@ -1,0 +1,1 @@
+/* no group at all */

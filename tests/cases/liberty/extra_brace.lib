@@ -1,0 +1,7 @@
+library ("extra_brace") {
+  time_unit : "1ns" ;
+  cell ("inv") {
+    area : 3.75 ;
+  }
+}
+}

@@ -1,0 +1,8 @@
+library ("missing_brace") {
+  time_unit : "1ns" ;
+  cell ("inv") {
+    area : 3.75 ;
+    pin ("A") {
+      direction : "input" ;
+    }
+}

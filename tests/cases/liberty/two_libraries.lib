@@ -1,0 +1,6 @@
+library ("first") {
+  time_unit : "1ns" ;
+}
+library ("second") {
+  time_unit : "1ns" ;
+}

@@ -1,0 +1,8 @@
+library ("unterminated_string") {
+  time_unit : "1ns" ;
+  cell ("inv") {
+    pin ("A") {
+      direction : "input ;
+    }
+  }
+}

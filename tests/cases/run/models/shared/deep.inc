@@ -1,0 +1,1 @@
+.param deep_scale=1

@@ -1,0 +1,2 @@
+.param vt_shift=0
+.INC '../shared/deep.inc'
