@@ -1,6 +1,8 @@
 # every written library: under 50 KB, and read by OpenSTA with no warning or error
 set root [file dirname [file dirname [file normalize [info script]]]]
 set failed 0
+set scratch [file join $root build check_libs]
+file mkdir $scratch
 
 foreach path $argv {
   if {![file readable $path]} {
@@ -14,7 +16,7 @@ foreach path $argv {
     incr failed
   }
 
-  set script [file join [file dirname $path] [file rootname [file tail $path]].sta.tcl]
+  set script [file join [file normalize $scratch] [file rootname [file tail $path]].sta.tcl]
   set channel [open $script w]
   puts $channel [list set ::libs [list [file normalize $path]]]
   puts $channel [list source [file join $root sta read_liberty.tcl]]

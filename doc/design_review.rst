@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below is a case that fails under the unreviewed plan, worked
+through step by step. The fix is the one now in the plan. The last column names the test or run of this
+project that covers it, or the row of signoff/pending that stands for it while its part is not built.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A written inv_1 library keeps the kit's ``default_wire_load`` with no wire-load group, and away
+       from tt_025C_1v80 its ``default_operating_conditions`` names the wrong corner. OpenSTA warns on both.
+     - serious
+     - The operating conditions are corner values. Wire-load groups and their defaults are dropped, and
+       each grid has its own template name.
+     - tests/header.test (OpenSTA reads a corner header of another corner with no warning),
+       sta/check_libs.tcl in ``make lib``, tests/samples.test, signoff check liberty
+   * - buf_8 A to X fall scaled with one factor per table misses the heaviest load by 13 per cent, and
+       the weak corner by far more, because its two stages move in opposite directions with temperature.
+     - serious
+     - Reference and anchor decks record inner-stage crossings, and each stage is scaled by its own edge.
+     - the arc deck records the crossing and slew of every switching inner node (build/char/), not yet
+       used; plan:scale:command and plan:proof:unseen_points
+   * - ebufn_4 enable and disable arcs cannot be measured with only a capacitor on Z, since the output
+       holds its charge or floats.
+     - serious
+     - The enable starts from the opposite rail, and the disable uses a stated resistive pull, compared
+       with a second simulation.
+     - gorse:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present, plan:char:tristate_capacitance,
+       plan:char:disable_second_simulation
+   * - fa_1 with one timing group for each side state comes to 66 to 91 KB, over the 50 KB limit.
+     - serious
+     - Side states of one sense share a group whose entries hold the slowest state. Indices live in the
+       templates, and values have five significant digits.
+     - tests/arcs.test (fa_1 gives 9 groups over 18 states), tests/samples.test and sta/check_libs.tcl
+       (a file over 50 KB is refused); fa_1 itself is on gorse:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present
+   * - The nfet_01v8 fit defines Vt where the weak and strong laws meet, which never happens above the
+       intercept.
+     - serious
+     - Vt is the square-law intercept, I0 the weak law's current there, and the gap is reported.
+     - plan:fits:nfet_01v8 and the other fit rows
+   * - The doubled-length fault edits the built nor3_1 netlist, but a cache keyed on the deck text alone
+       reuses every old run.
+     - serious
+     - The key hashes the filled deck, every file that it reads and the ngspice version.
+     - tests/cache.test (one width changed in a copied netlist gives a new key), the double_length
+       ``[[fault]]`` in signoff/gorse.toml
+   * - CI on two cores was undercounted, and a picosecond step over a microsecond window cannot finish.
+     - serious
+     - The budget was recounted, the time step follows the window, and the cost of a point is measured.
+     - .ci/run prints each stage's time; doc/method.rst holds the measured cost at 1.8 V for the four
+       cells; plan:char:point_cost for the rest
+   * - At the weak corner the kit's 0.01 to 1.5 ns slew axis puts every later stage of a path far past
+       the last index.
+     - serious
+     - The slew axis of each reference corner spans its own transitions, and a lookup outside a table is
+       an error.
+     - tests/table.test (a lookup just past the last point of either axis fails); the weak grids are on
+       gorse:liberty:tt_025C_0v45/present
+   * - With hvt pull-ups a supply between Vtn and \|Vtp\| is timed with the strong-inversion law, whose
+       factor is infinite at V = \|Vtp\|.
+     - serious
+     - Each edge follows its conducting device's own threshold, and a corner within 2 n phi_t of a
+       threshold is not scaled.
+     - plan:model:regimes and plan:model:constant_current
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Failing case
+     - Fix and cover
+   * - The first point of a sweep has no expected delay to size its window.
+     - A pilot run at the fastest slew and the extreme loads sizes every window (lib/char/characterise.tcl,
+       proc pilot), and a window that proves short is doubled at most four times.
+   * - The regime suite would read fitted thresholds that a clean checkout lacks.
+     - The suite keeps its own thresholds in tests/cases/ (plan:model:regimes).
+   * - The A_n sign fault is absorbed by the anchor calibration.
+     - Only the delay-model suite and the uncalibrated anchor error are to be claimed (plan:fault:an_sign).
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Result
+     - Run and fix
+     - Covered by
+   * - The solver's default gmin (1e-12 S across every junction) sets the output level, delay and leakage
+       at the weak corners.
+     - held
+     - nor3_1 with all inputs low at 0.40 V and -40 C sits at 0.27 of the supply with the default gmin
+       and 0.92 with gmin of 1e-16 S. The kit's netlists give no junction areas, so gmin is the only
+       conduction across the junctions. Leakage at 1.8 V and 25 C was 2 to 70 times too high, and the
+       A to Y rise at 0.60 V and -40 C was 4.6 per cent fast. Every deck now sets gmin to 1e-16 S, where a
+       further tenth changed no delay, slew, level or leakage by more than 0.63 per cent.
+     - config/grids.tcl (spice_options); plan:char:gmin_weak_check for the check at the weak references
+   * - Scaled corners have no source for leakage, internal energy or pin capacitance, so they would be
+       copied from 25 C.
+     - not built yet
+     - The scale step is not built. Its rule is that these values are measured directly at every scaled
+       corner.
+     - plan:scale:power_and_capacitance
+   * - The temperature study's fixed slew can reverse the sign of d(delay)/dT that it reports.
+     - not built yet
+     - The study is not built. Its rule is that each point is driven by a driver cell at the same supply
+       and temperature, with one fixed load at all supplies.
+     - plan:study:driven_inputs
+   * - Low-voltage libraries inherit the kit's 1.5 ns ``default_max_transition``.
+     - fixed
+     - Each written library states the largest slew characterised at its corner as
+       ``default_max_transition``, and each input pin's ``max_transition`` is the same value.
+     - liberty/tt_025C_1v80/ samples; the OpenSTA path check is plan:paths:max_transition
