@@ -15,7 +15,7 @@ MAKEFLAGS += -j$(shell nproc)
 .PHONY: all deps netlists header reference lib ci test signoff samples pending clean
 .DELETE_ON_ERROR:
 
-all: deps lib signoff pending
+all: signoff
 
 # tools come with the machine; Tcl and tcllib are installed from Debian when missing
 deps:
@@ -27,12 +27,12 @@ deps:
 
 netlists: $(NETLISTS)
 
-$(BUILD)/netlists/%.spice: config/cells.tcl
+$(BUILD)/netlists/%.spice: config/cells.tcl | deps
 	$(GORSE) netlists -cells $(patsubst $(LIBRARY)__%,%,$*) -build $(BUILD)
 
 header: $(BUILD)/header.tcl
 
-$(BUILD)/header.tcl: config/cells.tcl lib/liberty/liberty.tcl lib/liberty/header.tcl
+$(BUILD)/header.tcl: config/cells.tcl lib/liberty/liberty.tcl lib/liberty/header.tcl | deps
 	$(GORSE) header -cells "$(CELLS)" -build $(BUILD)
 
 reference: $(LIBS)
@@ -49,7 +49,7 @@ test:
 	$(TCLSH) tests/all.tcl
 
 signoff: lib
-	signoff run signoff/gorse.toml
+	signoff run signoff/gorse.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 samples: lib
 	mkdir -p liberty/$(CORNER)

@@ -138,8 +138,21 @@ buf_8    2      98           8.9              0.105
 
 For inv_1 and nand2_1 the points cost less than the one-second spread of the model load between runs, so
 only a bound is given (a second run gave 0.014 s and -0.0002 s). buf_8's points cost most because its
-heaviest load is 5 pF and its windows are long. With refinement a cell runs its four sessions plus one
-or two more refinement rounds, about 45 to 70 s of one core for inv_1 and 2 to 4 minutes for nor3_1.
+heaviest load is 5 pF and its windows are long.
+
+The whole characterisation was timed in a CI run on a clean clone held to two cores
+(``taskset -c 0,1 bash .ci/run``), from the ``seconds`` that every run folder records. Each cell ran five
+sessions (the pilot, three refinement rounds and the capacitance), and the four leakage sessions took
+39 s together. The flow stage took 388 s of wall time.
+
+======== ==================== ========================
+cell     final grid            sessions (s of one core)
+======== ==================== ========================
+inv_1    16 slews, 19 loads    76
+nand2_1  13 slews, 17 loads    108
+nor3_1   13 slews, 18 loads    176
+buf_8    14 slews, 19 loads    211
+======== ==================== ========================
 
 The Liberty parser reads the kit's 12.8 MB tt_025C_1v80 file, 428 cells, in 2.9 s, against 0.83 s for
 OpenSTA's ``read_liberty`` of the same file, each one run of ``tclsh tests/bench/parse_speed.tcl`` with

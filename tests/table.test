@@ -30,7 +30,7 @@ test lookup-last-point {the last point of both axes} -body {
   ::gorse::liberty::lookup $index_1 $index_2 $rows 1.0 0.02
 } -result [plane 1.0 0.02]
 
-test lookup-hand-value {one cell by hand: corners 3, 4, 8, 13 at its middle give 7} -body {
+test lookup-hand-value {one cell worked out: corners 3, 4, 8, 13 give 7 at its middle} -body {
   ::gorse::liberty::lookup {0 1} {0 1} {{3 4} {8 13}} 0.5 0.5
 } -result 7.0
 
