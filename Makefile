@@ -53,7 +53,8 @@ signoff: lib
 
 samples: lib
 	mkdir -p liberty/$(CORNER)
-	cp $(LIBS) liberty/$(CORNER)/
+	rm -f liberty/$(CORNER)/*.lib
+	cp $(BUILD)/lib/$(CORNER)/*.lib liberty/$(CORNER)/
 
 pending:
 	@echo "signoff/pending:"

@@ -128,3 +128,52 @@ These cases were found by reading the plan. Each was checked with the shortest r
      - Each written library states the largest slew characterised at its corner as
        ``default_max_transition``, and each input pin's ``max_transition`` is the same value.
      - liberty/tt_025C_1v80/ samples; the OpenSTA path check is plan:paths:max_transition
+
+Review of the changes made while building the reference corner
+---------------------------------------------------------------
+
+The changes to the plan made in the first build (gmin in every deck, ``alter`` in place of
+``alterparam`` and ``reset``, the pilot and its windows, refinement at the reference corner, the written
+``default_max_transition``, the capacitance and leakage definitions, and the inner-stage nodes) were
+given with the requirements and the plan to one reviewer who had no part in them. Cases 1, 2 and 5 were
+shown with ngspice runs, cases 3 and 4 partly by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The decks run at gmin 1e-16 S and signoff at ngspice's default. nor3_1 A to Y rise at 0.5 fF
+       differs by 7.2 per cent at 0.45 V and 25 C and by 5.2 per cent at 0.60 V and -40 C, so the
+       light-load entries at the weak corners would miss signoff's bound.
+     - serious
+     - signoff/gorse.toml gives signoff the same gmin in its ``[spice]`` options.
+     - tests/grids.test (gmin-signoff compares the two settings); the weak-corner run both ways is
+       plan:char:gmin_weak_check
+   * - ebufn_4 with TE_B high floats Z at 0.43 V (A low) and 1.48 V (A high) at 1.8 V, so the leakage
+       run's rail check would fail the cell.
+     - serious
+     - An output whose ``three_state`` expression is true in a state is not held to a rail there.
+     - tests/limits.test (hold-3.3 and hold-3.4); ebufn_4 itself is on its present row
+   * - fa_1's nine groups at the grid sizes that the four built cells needed come to about 105 KB, and a
+       residual miss after refinement was kept only in the results file.
+     - serious
+     - A cell whose table still misses a direct midpoint run by 5 per cent or 2 ps after refinement is left
+       out of the library, and ``make lib`` fails unless signoff/pending lists it by name. Per-table grids
+       and a size check before a point is added are not built yet.
+     - tests/limits.test (bound-4.1 to 4.5, leftout-5.1 to 5.3); plan:char:table_grids
+   * - With the grid search in CI, the full cell list at three references would take about 66 to 85
+       minutes on two cores.
+     - serious
+     - Not fixed yet. The four cells take 12 minutes of CI on two cores (doc/method.rst). The refined
+       axes are to be kept as committed data, so that CI rebuilds its sample without the search.
+     - plan:ci:budget
+   * - The pilot's window grows from 100 ns by eight times at most six runs, to 3.3 ms, while nor3_1 at
+       0.45 V and -40 C settles 7 to 163 ms after its input edge.
+     - serious
+     - Not fixed yet, since the weak references are not built. The pilot's first window is to come from
+       the cell's drive.
+     - plan:char:weak_pilot_window

@@ -4,12 +4,34 @@ set failed 0
 set scratch [file join $root build check_libs]
 file mkdir $scratch
 
+# a cell left out by its own midpoint check must stand on signoff/pending by name
+set channel [open [file join $root signoff pending] r]
+set pending [read $channel]
+close $channel
+set checked 0
+
 foreach path $argv {
+  set left [file rootname $path].left
+  if {![file readable $path] && [file readable $left]} {
+    set corner [file tail [file dirname $path]]
+    set row "gorse:liberty:[file rootname [file tail $path]]/$corner/present"
+    set channel [open $left r]
+    set reason [string trim [read $channel]]
+    close $channel
+    if {![regexp -line "^[string map {. \\.} $row]\\s" $pending]} {
+      puts stderr "check_libs: $path was left out ($reason), and signoff/pending has no row $row"
+      incr failed
+    } else {
+      puts "check_libs: left out and listed: $row ($reason)"
+    }
+    continue
+  }
   if {![file readable $path]} {
     puts stderr "check_libs: $path is missing"
     incr failed
     continue
   }
+  incr checked
   set size [file size $path]
   if {$size >= 51200} {
     puts stderr "check_libs: $path is $size bytes, over the 50 KB limit"
@@ -36,4 +58,4 @@ foreach path $argv {
 if {$failed > 0} {
   exit 1
 }
-puts "check_libs: [llength $argv] libraries read by OpenSTA with no warning, each under 50 KB"
+puts "check_libs: $checked libraries read by OpenSTA with no warning, each under 50 KB"

@@ -40,4 +40,14 @@ foreach cell $::gorse::config::cells {
   } -result {1 1}
 }
 
+test gmin-signoff {signoff simulates with the decks' own gmin} -body {
+  set channel [open [file join $root signoff gorse.toml] r]
+  set text [read $channel]
+  close $channel
+  if {![regexp {(?n)^options\s*=\s*"[^"]*gmin=([0-9.eE+-]+)} $text -> theirs]} {
+    error "signoff/gorse.toml sets no gmin in its spice options"
+  }
+  expr {$theirs == [dict get $::gorse::config::spice_options gmin]}
+} -result 1
+
 cleanupTests

@@ -79,6 +79,81 @@ test hold-3.2 {an output 0.101 of the swing from its rail fails} -body {
   ::gorse::char::leakages $context
 } -returnCodes error -match glob -result {*sits at * of the supply*}
 
+
+# state A=0 holds Y at its rail, state A=1 leaves Y at 0.4 of the supply
+proc off_stand_in {} {
+  proc ::gorse::char::run_points {context template fields lines count names} {
+    return [list {power 1e-12 level_y 1.8} {power 1e-12 level_y 0.72}]
+  }
+}
+
+test hold-3.3 {a three-state output that its enable turns off is not held to a rail} -body {
+  off_stand_in
+  set off $context
+  dict set off disabled Y A
+  llength [::gorse::char::leakages $off]
+} -result 2
+
+test hold-3.4 {the same level with the output enabled fails} -body {
+  off_stand_in
+  ::gorse::char::leakages $context
+} -returnCodes error -match glob -result {*sits at 0.400 of the supply in state A 1*}
+
+# the arc bound of the leave-out rule: 5 per cent or 2 ps, whichever is larger
+proc miss {table direct} {
+  dict create output Y group 0 edge fall kind delay slew 1e-11 load 1e-15 axes both table $table direct $direct
+}
+
+test bound-4.1 {just past 5 per cent of a long delay is beyond the bound} -body {
+  llength [::gorse::char::beyond_bound [list [miss 105.1e-12 100e-12]] 0.05 2e-12]
+} -result 1
+
+test bound-4.2 {just inside 5 per cent is not} -body {
+  llength [::gorse::char::beyond_bound [list [miss 104.9e-12 100e-12]] 0.05 2e-12]
+} -result 0
+
+test bound-4.3 {a short delay takes the 2 ps floor: 2.1 ps off is beyond, 1.9 ps is not} -body {
+  list [llength [::gorse::char::beyond_bound [list [miss 12.1e-12 10e-12]] 0.05 2e-12]] \
+    [llength [::gorse::char::beyond_bound [list [miss 11.9e-12 10e-12]] 0.05 2e-12]]
+} -result {1 0}
+
+test bound-4.4 {the worst miss comes first, in both orders} -body {
+  set small [miss 110e-12 100e-12]
+  set large [miss 80e-12 100e-12]
+  list [dict get [lindex [::gorse::char::beyond_bound [list $small $large] 0.05 2e-12] 0] table] \
+    [dict get [lindex [::gorse::char::beyond_bound [list $large $small] 0.05 2e-12] 0] table]
+} -result {80e-12 80e-12}
+
+test bound-4.5 {the leave-out text gives the error in the library's units} -body {
+  ::gorse::char::miss_text [miss 110e-12 100e-12] {time 1e-9 capacitance 1e-12 power 1e-9}
+} -result {Y group 0 fall delay: table 0.11, direct run 0.1 (+10.0%) at slew 0.01, load 0.001}
+
+# a left-out cell must be listed on signoff/pending
+proc check_libs {args} {
+  set status [catch {exec tclsh [file join $::root sta check_libs.tcl] {*}$args 2>@1} output]
+  list $status $output
+}
+
+test leftout-5.1 {a left-out cell that signoff/pending lists passes} -body {
+  set folder [file join $scratch lib tt_025C_1v80]
+  file mkdir $folder
+  set path [file join $folder sky130_fd_sc_hd__fa_1.lib]
+  ::gorse::char::write_text [file rootname $path].left "SUM group 0 fall delay: table 0.11\n"
+  check_libs $path
+} -match glob -result {0 {*left out and listed: gorse:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present*}}
+
+test leftout-5.2 {a left-out cell that signoff/pending does not list fails} -body {
+  set folder [file join $scratch lib tt_025C_1v80]
+  file mkdir $folder
+  set path [file join $folder sky130_fd_sc_hd__nokit_1.lib]
+  ::gorse::char::write_text [file rootname $path].left "Y group 0 fall delay: table 0.11\n"
+  check_libs $path
+} -match glob -result {1 {*has no row gorse:liberty:sky130_fd_sc_hd__nokit_1/tt_025C_1v80/present*}}
+
+test leftout-5.3 {a library neither written nor left out fails} -body {
+  check_libs [file join $scratch lib tt_025C_1v80 sky130_fd_sc_hd__nand2_1.lib]
+} -match glob -result {1 {*is missing*}}
+
 rename ::gorse::char::run_points {}
 rename ::gorse::char::run_points_ngspice ::gorse::char::run_points
 file delete -force $scratch

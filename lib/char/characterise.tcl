@@ -134,6 +134,7 @@ proc ::gorse::char::context {cell corner args} {
   set inputs {}
   set outputs {}
   set functions {}
+  set disabled {}
   foreach pin [::gorse::liberty::children_of $kit_cell pin] {
     set direction [::gorse::liberty::attr_value $pin direction]
     switch -- $direction {
@@ -141,6 +142,7 @@ proc ::gorse::char::context {cell corner args} {
       output {
         lappend outputs [::gorse::liberty::name $pin]
         dict set functions [::gorse::liberty::name $pin] [::gorse::liberty::attr_value $pin function]
+        dict set disabled [::gorse::liberty::name $pin] [::gorse::liberty::attr_value $pin three_state]
       }
       default {error "$name: pin [::gorse::liberty::name $pin] has direction '$direction', which is not handled"}
     }
@@ -161,7 +163,7 @@ proc ::gorse::char::context {cell corner args} {
   return [dict create cell $cell name $name corner $corner kit $kit library $library build $build \
     vdd [dict get $settings vdd] temperature [dict get $settings temperature] process [dict get $settings process] \
     header $header kit_cell $kit_cell netlist $netlist ports $ports stages [stage_nodes $text] \
-    inputs $inputs outputs $outputs functions $functions \
+    inputs $inputs outputs $outputs functions $functions disabled $disabled \
     thresholds [thresholds $header] units [units $header] grid [grid_of $corner $cell] \
     models [kit_file $kit $library models] runs [file join $build runs]]
 }
@@ -345,22 +347,32 @@ proc ::gorse::char::middles {values} {
   return $found
 }
 
-# the slowest side state of one table at one point
-proc ::gorse::char::worst_at {results output group edge kind slew load} {
-  set worst {}
+# the slowest side state of every table at every point, in one pass over the results
+proc ::gorse::char::worst_index {results} {
+  set index {}
   foreach result $results {
-    if {[dict get $result group] == $group && [dict get $result output] eq $output
-        && [dict get $result out_edge] eq $edge && [dict get $result input_slew] == $slew && [dict get $result load] == $load} {
+    set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge] \
+      [dict get $result input_slew] [dict get $result load]]
+    foreach kind {delay slew} {
       set value [dict get $result $kind]
-      if {$worst eq "" || $value > $worst} {
-        set worst $value
+      if {![dict exists $index $key $kind] || $value > [dict get $index $key $kind]} {
+        dict set index $key $kind $value
       }
     }
   }
-  if {$worst eq ""} {
+  return $index
+}
+
+proc ::gorse::char::worst_in {index output group edge kind slew load} {
+  set key [list $output $group $edge $slew $load]
+  if {![dict exists $index $key $kind]} {
     error "no result for $output group $group $edge $kind at slew $slew, load $load"
   }
-  return $worst
+  return [dict get $index $key $kind]
+}
+
+proc ::gorse::char::worst_at {results output group edge kind slew load} {
+  return [worst_in [worst_index $results] $output $group $edge $kind $slew $load]
 }
 
 proc ::gorse::char::table_keys {results} {
@@ -376,14 +388,15 @@ proc ::gorse::char::table_keys {results} {
 
 # where a direct run between grid points misses the interpolated table by more than half the arc bound
 proc ::gorse::char::interval_misses {results slews loads checks bound_share bound_time} {
+  set index [worst_index $results]
   set misses {}
   foreach key [table_keys $results] {
     lassign $key output group edge
     foreach kind {delay slew} {
-      set rows [lmap slew $slews {lmap load $loads {worst_at $results $output $group $edge $kind $slew $load}}]
+      set rows [lmap slew $slews {lmap load $loads {worst_in $index $output $group $edge $kind $slew $load}}]
       foreach check $checks {
         lassign $check slew load axes
-        set direct [worst_at $results $output $group $edge $kind $slew $load]
+        set direct [worst_in $index $output $group $edge $kind $slew $load]
         set table [::gorse::liberty::lookup $slews $loads $rows $slew $load]
         set error [expr {abs($table - $direct)}]
         if {$error > max($bound_share * abs($direct), $bound_time)} {
@@ -580,6 +593,11 @@ proc ::gorse::char::leakages {context} {
   set result {}
   foreach state $states values $found {
     foreach pin $outputs {
+      # a three-state output that its enable turns off floats, and has no rail to hold
+      set off [dict get $context disabled $pin]
+      if {$off ne "" && [function_eval [function_parse $off] $state]} {
+        continue
+      }
       set wanted [function_eval [function_parse [dict get $context functions $pin]] $state]
       set level [expr {[dict get $values level_[node $pin]] / $vdd}]
       if {abs($level - $wanted) > 0.1} {
@@ -622,11 +640,12 @@ proc ::gorse::char::quote {text} {
 proc ::gorse::char::group_tables {context results group_index output} {
   lassign [dict get $context axes] slews loads
   set time [dict get $context units time]
+  set index [worst_index $results]
   set tables {}
   foreach edge {rise fall} {
     foreach kind {delay slew} {
       dict set tables $edge $kind [lmap slew $slews {
-        lmap load $loads {expr {[worst_at $results $output $group_index $edge $kind $slew $load] / $time}}
+        lmap load $loads {expr {[worst_in $index $output $group_index $edge $kind $slew $load] / $time}}
       }]
     }
   }
@@ -739,6 +758,29 @@ proc ::gorse::char::cell_group {context results capacitance leakage} {
   return [list cell [list [dict get $context name]] $attributes $children]
 }
 
+# misses past a bound, the worst first
+proc ::gorse::char::beyond_bound {misses share time} {
+  set found {}
+  foreach miss $misses {
+    set direct [dict get $miss direct]
+    set error [expr {abs([dict get $miss table] - $direct)}]
+    if {$error > max($share * abs($direct), $time)} {
+      lappend found [list $error $miss]
+    }
+  }
+  return [lmap entry [lsort -real -decreasing -index 0 $found] {lindex $entry 1}]
+}
+
+proc ::gorse::char::miss_text {miss units} {
+  set time [dict get $units time]
+  dict with miss {
+    set share [expr {100.0 * ($table - $direct) / abs($direct)}]
+    return [format "%s group %d %s %s: table %.5g, direct run %.5g (%+.1f%%) at slew %.5g, load %.5g" \
+      $output $group $edge $kind [expr {$table / $time}] [expr {$direct / $time}] $share [expr {$slew / $time}] \
+      [expr {$load / [dict get $units capacitance]}]]
+  }
+}
+
 proc ::gorse::char::write_text {path text} {
   file mkdir [file dirname $path]
   set channel [open $path.tmp w]
@@ -761,6 +803,18 @@ proc ::gorse::char::characterise {cell corner args} {
   set jobs [arc_jobs $context]
   set pilot [pilot $context $jobs]
   set sweep [refined_sweep $context $jobs $pilot]
+  set build [dict get $context build]
+  set path [file join $build lib $corner [dict get $context name].lib]
+  set left [file rootname $path].left
+  file delete $left
+
+  # a cell whose table still misses a direct run by the arc bound is left out of the library
+  set failing [beyond_bound [dict get $sweep misses] 0.05 2e-12]
+  if {[llength $failing] > 0} {
+    file delete $path
+    write_text $left "[miss_text [lindex $failing 0] [dict get $context units]]\n"
+    return $left
+  }
   set results [dict get $sweep results]
   dict set context axes [list [dict get $sweep slews] [dict get $sweep loads]]
   set capacitance [capacitances $context $pilot]
@@ -776,8 +830,6 @@ proc ::gorse::char::characterise {cell corner args} {
   lappend children [template_group $context] $cell_group
   set library [list $type $names $attributes $children]
 
-  set build [dict get $context build]
-  set path [file join $build lib $corner [dict get $context name].lib]
   set note "/* generated by gorse characterise -cell $cell -corner $corner from its own ngspice runs */\n"
   set text $note[::gorse::liberty::write $library]
   if {[string length $text] >= 51200} {
