@@ -168,7 +168,7 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
    * - With the grid search in CI, the full cell list at three references would take about 66 to 85
        minutes on two cores.
      - serious
-     - Not fixed yet. The four cells take 12 minutes of CI on two cores (doc/method.rst). The refined
+     - Not fixed yet. The four cells take 10 minutes of CI on two cores (doc/method.rst). The refined
        axes are to be kept as committed data, so that CI rebuilds its sample without the search.
      - plan:ci:budget
    * - The pilot's window grows from 100 ns by eight times at most six runs, to 3.3 ms, while nor3_1 at

@@ -143,16 +143,20 @@ heaviest load is 5 pF and its windows are long.
 The whole characterisation was timed in a CI run on a clean clone held to two cores
 (``taskset -c 0,1 bash .ci/run``), from the ``seconds`` that every run folder records. Each cell ran five
 sessions (the pilot, three refinement rounds and the capacitance), and the four leakage sessions took
-39 s together. The flow stage took 388 s of wall time.
+32 s together. In that run the test stage took 58 s, the flow stage 335 s and ``signoff run`` 210 s of
+wall time, 10 minutes in all.
 
 ======== ==================== ========================
 cell     final grid            sessions (s of one core)
 ======== ==================== ========================
-inv_1    16 slews, 19 loads    76
-nand2_1  13 slews, 17 loads    108
-nor3_1   13 slews, 18 loads    176
-buf_8    14 slews, 19 loads    211
+inv_1    16 slews, 19 loads    71
+nand2_1  13 slews, 17 loads    112
+nor3_1   13 slews, 18 loads    168
+buf_8    14 slews, 19 loads    201
 ======== ==================== ========================
+
+Against the kit's own tt_025C_1v80 tables, the median error of the four cells' delays and slews is
+11.3 per cent in the same run (signoff's check reference, plain netlists, bound 25 per cent).
 
 The Liberty parser reads the kit's 12.8 MB tt_025C_1v80 file, 428 cells, in 2.9 s, against 0.83 s for
 OpenSTA's ``read_liberty`` of the same file, each one run of ``tclsh tests/bench/parse_speed.tcl`` with
