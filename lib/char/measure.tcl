@@ -42,10 +42,6 @@ proc ::gorse::char::point_setup {point vdd outputs} {
   return $lines
 }
 
-proc ::gorse::char::edge_word {edge} {
-  return [dict get {rise rise fall fall} $edge]
-}
-
 # point lines of an arc run; a point whose output has not settled prints settled=0
 proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
   set lines [point_setup $point $vdd $outputs]
@@ -78,10 +74,10 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
 
   lappend lines "let vend = v($output)\[length(time)-1\]" {*}$ends
   lappend lines "if $unsettled" "  echo point $number settled=0 [join $stage_words { }]" else
-  lappend lines "  meas tran tin when v($input)=[spice_number $in_mid] [edge_word $in_edge]=1"
-  lappend lines "  meas tran tout when v($output)=[spice_number $out_mid] [edge_word $out_edge]=1"
-  lappend lines "  meas tran tlower when v($output)=[spice_number $lower] [edge_word $out_edge]=1"
-  lappend lines "  meas tran tupper when v($output)=[spice_number $upper] [edge_word $out_edge]=1"
+  lappend lines "  meas tran tin when v($input)=[spice_number $in_mid] $in_edge=1"
+  lappend lines "  meas tran tout when v($output)=[spice_number $out_mid] $out_edge=1"
+  lappend lines "  meas tran tlower when v($output)=[spice_number $lower] $out_edge=1"
+  lappend lines "  meas tran tupper when v($output)=[spice_number $upper] $out_edge=1"
   lappend lines "  let delay = tout - tin"
   if {$out_edge eq "rise"} {
     lappend lines "  let slew = (tupper - tlower) / [spice_number $derate]"
