@@ -790,11 +790,7 @@ proc ::gorse::char::write_text {path text} {
 }
 
 proc ::gorse::char::write_tcl {path value} {
-  file mkdir [file dirname $path]
-  set channel [open $path.tmp w]
-  puts $channel $value
-  close $channel
-  file rename -force $path.tmp $path
+  write_text $path "$value\n"
 }
 
 # one cell at one reference corner: pilot, sweep, capacitance, leakage, then its Liberty file
@@ -835,7 +831,6 @@ proc ::gorse::char::characterise {cell corner args} {
   if {[string length $text] >= 51200} {
     error "[dict get $context name] at $corner: the Liberty file would be [string length $text] bytes, over the 50 KB limit"
   }
-  file mkdir [file dirname $path]
   write_text $path $text
   write_tcl [file join $build char $corner [dict get $context name].tcl] \
     [dict create results $results capacitance $capacitance leakage $leakage axes [dict get $context axes] \
