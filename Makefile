@@ -8,11 +8,12 @@ NAMES := $(addprefix $(LIBRARY)__,$(CELLS))
 
 NETLISTS := $(foreach name,$(NAMES),$(BUILD)/netlists/$(name).spice)
 LIBS := $(foreach name,$(NAMES),$(BUILD)/lib/$(CORNER)/$(name).lib)
+MERGED := $(BUILD)/lib/gorse_$(CORNER).lib
 CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl decks/*.sp config/*.tcl)
 
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all deps netlists header reference lib ci test signoff samples pending clean
+.PHONY: all deps netlists header reference merge lib map ci test signoff samples pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,10 +41,19 @@ reference: $(LIBS)
 $(BUILD)/lib/$(CORNER)/%.lib: $(BUILD)/netlists/%.spice $(BUILD)/header.tcl $(CHAR_SOURCES)
 	$(GORSE) characterise -cell $(patsubst $(LIBRARY)__%,%,$*) -corner $(CORNER) -build $(BUILD)
 
-lib: $(LIBS)
-	$(TCLSH) sta/check_libs.tcl $(LIBS)
+merge: $(MERGED)
 
-ci: lib
+# a left-out cell has a .left file in place of its .lib, so only the written ones are merged
+$(MERGED): $(LIBS) lib/liberty/edit.tcl
+	$(GORSE) merge $@ $$(for path in $(LIBS); do [ -f $$path ] && echo $$path; done)
+
+lib: $(LIBS) $(MERGED)
+	$(TCLSH) sta/check_libs.tcl -merged $(MERGED) $(LIBS)
+
+map: $(MERGED)
+	$(TCLSH) synth/map.tcl -out $(BUILD)/map $(MERGED)
+
+ci: lib map
 
 test:
 	$(TCLSH) tests/all.tcl

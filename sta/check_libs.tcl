@@ -4,6 +4,26 @@ set failed 0
 set scratch [file join $root build check_libs]
 file mkdir $scratch
 
+# the merged library of the corner, which holds every per-cell library that exists
+set merged ""
+if {[lindex $argv 0] eq "-merged"} {
+  if {[llength $argv] < 2} {
+    puts stderr "check_libs: -merged needs a file"
+    exit 1
+  }
+  set merged [lindex $argv 1]
+  set argv [lrange $argv 2 end]
+}
+
+proc read_by_sta {path} {
+  set script [file join [file normalize $::scratch] [file rootname [file tail $path]].sta.tcl]
+  set channel [open $script w]
+  puts $channel [list set ::libs [list [file normalize $path]]]
+  puts $channel [list source [file join $::root sta read_liberty.tcl]]
+  close $channel
+  return [exec sta -no_init -no_splash -exit $script 2>@1]
+}
+
 # a cell left out by its own midpoint check must stand on signoff/pending by name
 set channel [open [file join $root signoff pending] r]
 set pending [read $channel]
@@ -38,12 +58,7 @@ foreach path $argv {
     incr failed
   }
 
-  set script [file join [file normalize $scratch] [file rootname [file tail $path]].sta.tcl]
-  set channel [open $script w]
-  puts $channel [list set ::libs [list [file normalize $path]]]
-  puts $channel [list source [file join $root sta read_liberty.tcl]]
-  close $channel
-  if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+  if {[catch {read_by_sta $path} output]} {
     puts stderr "check_libs: sta failed on $path: $output"
     incr failed
     continue
@@ -52,6 +67,25 @@ foreach path $argv {
   if {[llength $complaints] > 0 || ![regexp {cells [1-9]} $output]} {
     puts stderr "check_libs: OpenSTA on $path:\n$output"
     incr failed
+  }
+}
+
+# no size limit for the merged file
+if {$merged ne ""} {
+  if {![file readable $merged]} {
+    puts stderr "check_libs: merged library $merged is missing"
+    incr failed
+  } elseif {[catch {read_by_sta $merged} output]} {
+    puts stderr "check_libs: sta failed on $merged: $output"
+    incr failed
+  } elseif {[regexp -nocase {warning|error} $output] || ![regexp -line {^cells (\d+)$} $output -> cells]} {
+    puts stderr "check_libs: OpenSTA on $merged:\n$output"
+    incr failed
+  } elseif {$cells != $checked} {
+    puts stderr "check_libs: $merged holds $cells cells, and $checked per-cell libraries were read"
+    incr failed
+  } else {
+    puts "check_libs: $merged read by OpenSTA with no warning, $cells cells"
   }
 }
 

@@ -272,7 +272,8 @@ test when-8.2 {pin order is kept} -body {
 # arc jobs
 
 proc job_context {output function inputs} {
-  dict create outputs [list $output] inputs $inputs functions [dict create $output $function]
+  dict create outputs [list $output] inputs $inputs functions [dict create $output $function] \
+    disabled [dict create $output ""]
 }
 
 proc find_job {jobs pin edge} {

@@ -51,26 +51,26 @@ test fill-1.4 {a missing template} -body {
 # arc measurements
 
 set point [dict create pin A output Y edge rise out_edge fall levels {A {0 1}} load 1e-15 \
-  ramp 1.6667e-11 t0 1e-11 window 1e-9 stages {} switching {}]
+  ramp 1.6667e-11 t0 1e-11 window 1e-9 stages {} switching {} type combinational]
 set half {input_rise 0.5 input_fall 0.5 output_rise 0.5 output_fall 0.5
   lower_rise 0.2 lower_fall 0.2 upper_rise 0.8 upper_fall 0.8 derate 0.5}
 set uneven {input_rise 0.4 input_fall 0.6 output_rise 0.45 output_fall 0.55
   lower_rise 0.1 lower_fall 0.3 upper_rise 0.9 upper_fall 0.7 derate 1}
 
 test arc-2.1 {falling output at 1.8 V} -body {
-  matching [::gorse::char::arc_point_lines 1 $point $half 1.8 Y] {meas tran|let slew}
-} -result {{  meas tran tin when v(a)=0.9 rise=1} {  meas tran tout when v(y)=0.9 fall=1} {  meas tran tlower when v(y)=0.36 fall=1} {  meas tran tupper when v(y)=1.44 fall=1} {  let slew = (tlower - tupper) / 0.5}}
+  matching [::gorse::char::arc_point_lines 1 $point $half 1.8 Y] {meas tran t[a-z]+ when|let slew}
+} -result {{  meas tran tin when v(a)=0.9 rise=1 td=1e-11} {  meas tran tout when v(y)=0.9 fall=1 td=1e-11} {  meas tran tlower when v(y)=0.36 fall=1 td=1e-11} {  meas tran tupper when v(y)=1.44 fall=1 td=1e-11} {  let slew = (tlower - tupper) / 0.5}}
 
 test arc-2.2 {rising output at 0.9 V} -body {
   set rising [dict merge $point {edge fall out_edge rise levels {A {1 0}}}]
-  matching [::gorse::char::arc_point_lines 1 $rising $half 0.9 Y] {meas tran|let slew}
-} -result {{  meas tran tin when v(a)=0.45 fall=1} {  meas tran tout when v(y)=0.45 rise=1} {  meas tran tlower when v(y)=0.18 rise=1} {  meas tran tupper when v(y)=0.72 rise=1} {  let slew = (tupper - tlower) / 0.5}}
+  matching [::gorse::char::arc_point_lines 1 $rising $half 0.9 Y] {meas tran t[a-z]+ when|let slew}
+} -result {{  meas tran tin when v(a)=0.45 fall=1 td=1e-11} {  meas tran tout when v(y)=0.45 rise=1 td=1e-11} {  meas tran tlower when v(y)=0.18 rise=1 td=1e-11} {  meas tran tupper when v(y)=0.72 rise=1 td=1e-11} {  let slew = (tupper - tlower) / 0.5}}
 
 test arc-2.3 {each edge takes its own thresholds} -body {
   set rising [dict merge $point {edge fall out_edge rise levels {A {1 0}}}]
-  list [matching [::gorse::char::arc_point_lines 1 $point $uneven 1.8 Y] {meas tran}] \
-    [matching [::gorse::char::arc_point_lines 1 $rising $uneven 1.8 Y] {meas tran}]
-} -result {{{  meas tran tin when v(a)=0.72 rise=1} {  meas tran tout when v(y)=0.99 fall=1} {  meas tran tlower when v(y)=0.54 fall=1} {  meas tran tupper when v(y)=1.26 fall=1}} {{  meas tran tin when v(a)=1.08 fall=1} {  meas tran tout when v(y)=0.81 rise=1} {  meas tran tlower when v(y)=0.18 rise=1} {  meas tran tupper when v(y)=1.62 rise=1}}}
+  list [matching [::gorse::char::arc_point_lines 1 $point $uneven 1.8 Y] {meas tran t[a-z]+ when}] \
+    [matching [::gorse::char::arc_point_lines 1 $rising $uneven 1.8 Y] {meas tran t[a-z]+ when}]
+} -result {{{  meas tran tin when v(a)=0.72 rise=1 td=1e-11} {  meas tran tout when v(y)=0.99 fall=1 td=1e-11} {  meas tran tlower when v(y)=0.54 fall=1 td=1e-11} {  meas tran tupper when v(y)=1.26 fall=1 td=1e-11}} {{  meas tran tin when v(a)=1.08 fall=1 td=1e-11} {  meas tran tout when v(y)=0.81 rise=1 td=1e-11} {  meas tran tlower when v(y)=0.18 rise=1 td=1e-11} {  meas tran tupper when v(y)=1.62 rise=1 td=1e-11}}}
 
 test arc-2.4 {settling is judged at 98 per cent of the swing} -body {
   set rising [dict merge $point {edge fall out_edge rise levels {A {1 0}}}]
@@ -80,18 +80,18 @@ test arc-2.4 {settling is judged at 98 per cent of the swing} -body {
 
 test arc-2.5 {the ramp and load of a point} -body {
   matching [::gorse::char::arc_point_lines 7 $point $half 1.8 Y] {^alter|^tran|echo point}
-} -result {{alter @va[pwl] = [ 0 0 1e-11 0 2.6667e-11 1.8 ]} {alter cload_y = 1e-15} {tran 2.5e-13 1e-09 0 2.5e-12} {  echo point 7 settled=0 } {  echo point 7 settled=1 delay=$&delay slew=$&slew }}
+} -result {{alter @va[pwl] = [ 0 0 1e-11 0 2.6667e-11 1.8 ]} {alter cload_y = 1e-15} {tran 2.5e-13 1e-09 0 2.5e-12} {  echo point 7 settled=0 out_y_start=$&out_y_start out_y_end=$&out_y_end} {  echo point 7 settled=1 delay=$&delay slew=$&slew energy=$&energy out_y_start=$&out_y_start out_y_end=$&out_y_end}}
 
 # capacitance and leakage measurements
 
 test capacitance-3.1 {charge of the switching input's source} -body {
   set charge [dict create pin A edge rise levels {A {0 1}} load 5e-16 ramp 1.6667e-11 t0 1.5e-11 window 3.3e-10]
   ::gorse::char::capacitance_point_lines 2 $charge 1.8 Y
-} -result {{alter @va[pwl] = [ 0 0 1.5e-11 0 3.1667e-11 1.8 ]} {alter cload_y = 5e-16} {tran 8.25e-14 3.3e-10 0 8.25e-13} {meas tran drawn integ i(va) from=0 to=3.2967e-10} {let standing = i(va)[length(time)-1]} {let charge = -(drawn - standing * 3.2967e-10)} {echo point 2 charge=$&charge} {destroy all}}
+} -result {{alter @va[pwl] = [ 0 0 1.5e-11 0 3.1667e-11 1.8 ]} {alter cload_y = 5e-16} {tran 8.25e-14 3.3e-10 0 8.25e-13} {meas tran drawn integ i(va) from=0 to=3.2967e-10} {let standing = i(va)[length(time)-1]} {let charge = -(drawn - standing * 3.2967e-10)} {meas tran tin when v(a)=0.9 rise=1} {meas tran q_vpwr integ i(vvpwr) from=0 to=3.2967e-10} {meas tran q_vpb integ i(vvpb) from=0 to=3.2967e-10} {let p_start = -v(vpwr)[0] * (i(vvpwr)[0] + i(vvpb)[0])} {let p_end = -v(vpwr)[0] * (i(vvpwr)[length(time)-1] + i(vvpb)[length(time)-1])} {let energy = -v(vpwr)[0] * (q_vpwr + q_vpb) - p_start * tin - p_end * (3.2967e-10 - tin)} {echo point 2 charge=$&charge energy=$&energy} {destroy all}}
 
 test capacitance-3.2 {the measured source follows the pin} -body {
   set charge [dict create pin B edge fall levels {A {1 1} B {1 0}} load 5e-16 ramp 1e-11 t0 1e-11 window 1e-10]
-  matching [::gorse::char::capacitance_point_lines 1 $charge 1.8 Y] {i\(}
+  matching [::gorse::char::capacitance_point_lines 1 $charge 1.8 Y] {i\(v[ab]}
 } -result {{meas tran drawn integ i(vb) from=0 to=9.99e-11} {let standing = i(vb)[length(time)-1]}}
 
 test leakage-4.1 {power of every source in one state} -body {
@@ -141,7 +141,7 @@ test simulation-5.1 {rising input capacitance of inv_1 against a trapezoid sum o
   set context [::gorse::char::context inv_1 tt_025C_1v80 -build $build]
   lassign [::gorse::char::grid_axes $context] slews loads
   set pilot [list [dict create load [lindex $loads 0] delay 2e-11 slew 1e-11]]
-  set project [dict get [::gorse::char::capacitances $context $pilot] A rise]
+  set project [dict get [::gorse::char::capacitances $context $pilot] capacitance A rise]
 
   set vdd [dict get $context vdd]
   set ramp [::gorse::char::ramp_of $context [lindex $slews 0]]

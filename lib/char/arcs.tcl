@@ -13,13 +13,22 @@ proc ::gorse::char::arcs_check_pins {what pins} {
     }
 }
 
-proc ::gorse::char::arcs_of {function inputs} {
+# a three-state output drops the side states that turn it off, and its when
+# names the enable pins as well
+proc ::gorse::char::arcs_of {function inputs {three_state ""}} {
     variable side_limit
     if {[catch {function_parse $function} tree]} {
         error "arcs_of: $tree"
     }
     arcs_check_pins "arcs_of inputs" $inputs
     set used [lsort -unique [function_pins $tree]]
+    set off_tree {}
+    if {$three_state ne ""} {
+        if {[catch {function_parse $three_state} off_tree]} {
+            error "arcs_of: three_state $off_tree"
+        }
+        set used [lsort -unique [concat $used [function_pins $off_tree]]]
+    }
     foreach pin $used {
         if {$pin ni $inputs} {
             error "arcs_of: function \"$function\" uses pin \"$pin\", which is not among the inputs \"$inputs\""
@@ -53,6 +62,10 @@ proc ::gorse::char::arcs_of {function inputs} {
                 dict set state $other [expr {($code >> $bit) & 1}]
                 incr bit -1
             }
+            if {$off_tree ne "" && ([function_eval $off_tree [dict replace $state $pin 0]]
+                    || [function_eval $off_tree [dict replace $state $pin 1]])} {
+                continue
+            }
             set low [function_eval $tree [dict replace $state $pin 0]]
             set high [function_eval $tree [dict replace $state $pin 1]]
             if {$low != $high} {
@@ -69,8 +82,69 @@ proc ::gorse::char::arcs_of {function inputs} {
                 timing_sense ${sense}_unate \
                 when [when_of $states($sense) $side_used] \
                 states $states($sense) \
-                side $side]
+                side $side \
+                timing_type combinational]
         }
+    }
+    return $groups
+}
+
+# enable and disable groups of a three-state output: for each pin that turns
+# it on and off, the side states in which it does so, each with the data that
+# the output takes when on
+proc ::gorse::char::three_state_arcs {function three_state inputs} {
+    if {[catch {function_parse $function} tree]} {
+        error "three_state_arcs: $tree"
+    }
+    if {[catch {function_parse $three_state} off_tree]} {
+        error "three_state_arcs: three_state $off_tree"
+    }
+    arcs_check_pins "three_state_arcs inputs" $inputs
+    set used [lsort -unique [concat [function_pins $tree] [function_pins $off_tree]]]
+    foreach pin $used {
+        if {$pin ni $inputs} {
+            error "three_state_arcs: \"$function\" or \"$three_state\" uses pin \"$pin\", which is not among the inputs \"$inputs\""
+        }
+    }
+
+    set groups {}
+    foreach pin [lsort -unique [function_pins $off_tree]] {
+        set side [lsearch -all -inline -exact -not $inputs $pin]
+        set side_used [lmap other $side {expr {$other in $used ? $other : [continue]}}]
+        set count [llength $side]
+        set states {}
+        set on_level ""
+        for {set code 0} {$code < (1 << $count)} {incr code} {
+            set state {}
+            set bit [expr {$count - 1}]
+            foreach other $side {
+                dict set state $other [expr {($code >> $bit) & 1}]
+                incr bit -1
+            }
+            set off_low [function_eval $off_tree [dict replace $state $pin 0]]
+            set off_high [function_eval $off_tree [dict replace $state $pin 1]]
+            if {$off_low == $off_high} {
+                continue
+            }
+            set level [expr {$off_low ? 1 : 0}]
+            if {$on_level ne "" && $on_level != $level} {
+                error "three_state_arcs: pin \"$pin\" of \"$three_state\" turns the output on at either level"
+            }
+            set on_level $level
+            dict set state data [function_eval $tree [dict replace $state $pin $level]]
+            lappend states $state
+        }
+        if {[llength $states] == 0} {
+            continue
+        }
+        set plain [lmap state $states {dict remove $state data}]
+        set when [when_of $plain $side_used]
+        set enable_sense [expr {$on_level ? "positive_unate" : "negative_unate"}]
+        set disable_sense [expr {$on_level ? "negative_unate" : "positive_unate"}]
+        lappend groups [dict create related_pin $pin timing_sense $enable_sense when $when \
+            states $states side $side timing_type three_state_enable on_level $on_level]
+        lappend groups [dict create related_pin $pin timing_sense $disable_sense when $when \
+            states $states side $side timing_type three_state_disable on_level $on_level]
     }
     return $groups
 }

@@ -56,7 +56,12 @@ proc ::gorse::char::units {header} {
   set arguments [::gorse::liberty::complex $header capacitive_load_unit]
   lassign $arguments scale name
   set capacitance [expr {$scale * [unit_value [::gorse::liberty::unquote $name]]}]
-  return [dict create time $time capacitance $capacitance power $power]
+  if {[::gorse::liberty::attr_value $header voltage_unit] eq ""} {
+    error "the header has no voltage_unit"
+  }
+  set voltage [unit_value [::gorse::liberty::attr_value $header voltage_unit]]
+  # internal power tables hold energy in the capacitance unit times the voltage unit squared
+  return [dict create time $time capacitance $capacitance power $power energy [expr {$capacitance * $voltage * $voltage}]]
 }
 
 proc ::gorse::char::geometric {low high count} {
@@ -95,6 +100,27 @@ proc ::gorse::char::grid_of {corner short} {
     error "no grid for $short at $corner in config/grids.tcl"
   }
   return [dict get $::gorse::config::grids $corner $short]
+}
+
+# the largest slew of any cell at a corner, so that every file of the corner has one header
+proc ::gorse::char::corner_slew {corner} {
+  source_config grids
+  if {![dict exists $::gorse::config::grids $corner]} {
+    error "no grids for $corner in config/grids.tcl"
+  }
+  set largest 0.0
+  dict for {cell grid} [dict get $::gorse::config::grids $corner] {
+    set largest [expr {max($largest, [lindex [dict get $grid slew] 1])}]
+  }
+  return $largest
+}
+
+proc ::gorse::char::pull_of {corner} {
+  source_config grids
+  if {![dict exists $::gorse::config::disable_pull $corner]} {
+    error "no disable pull for $corner in config/grids.tcl"
+  }
+  return [dict get $::gorse::config::disable_pull $corner]
 }
 
 proc ::gorse::char::spice_options {} {
@@ -160,11 +186,21 @@ proc ::gorse::char::context {cell corner args} {
     }
   }
 
+  set pulled {}
+  dict for {pin off} $disabled {
+    if {$off ne ""} {
+      lappend pulled $pin
+    }
+  }
+  set units [units $header]
+
   return [dict create cell $cell name $name corner $corner kit $kit library $library build $build \
     vdd [dict get $settings vdd] temperature [dict get $settings temperature] process [dict get $settings process] \
     header $header kit_cell $kit_cell netlist $netlist ports $ports stages [stage_nodes $text] \
     inputs $inputs outputs $outputs functions $functions disabled $disabled \
-    thresholds [thresholds $header] units [units $header] grid [grid_of $corner $cell] \
+    thresholds [thresholds $header] units $units grid [grid_of $corner $cell] \
+    corner_slew [expr {[corner_slew $corner] * [dict get $units time]}] \
+    pulled $pulled pull [expr {$pulled eq "" ? 0 : [pull_of $corner]}] \
     models [kit_file $kit $library models] runs [file join $build runs]]
 }
 
@@ -185,39 +221,96 @@ proc ::gorse::char::run_points {context template fields lines count names} {
   return [read_points [file join $folder ngspice.log] $count $names]
 }
 
-# the slowest table a group allows is the side state with the longest delay at each point
 proc ::gorse::char::transient_fields {context} {
   set inputs [dict get $context inputs]
-  return [list inputs [ramp_sources $inputs] loads [load_lines [dict get $context outputs]]]
+  return [list inputs [ramp_sources $inputs] loads [load_lines [dict get $context outputs] [dict get $context pulled]]]
+}
+
+# the table that a job's results go to
+proc ::gorse::char::job_key {job} {
+  return [list [dict get $job output] [dict get $job group] [dict get $job out_edge]]
 }
 
 proc ::gorse::char::arc_jobs {context} {
+  set inputs [dict get $context inputs]
   set jobs {}
   foreach output [dict get $context outputs] {
-    set groups [arcs_of [dict get $context functions $output] [dict get $context inputs]]
+    set function [dict get $context functions $output]
+    set off [dict get $context disabled $output]
+    set groups [arcs_of $function $inputs $off]
+    if {$off ne ""} {
+      lappend groups {*}[three_state_arcs $function $off $inputs]
+    }
     set index 0
     foreach group $groups {
       set pin [dict get $group related_pin]
+      set type [dict get $group timing_type]
       foreach state [dict get $group states] {
-        foreach edge {rise fall} {
-          set positive [expr {[dict get $group timing_sense] eq "positive_unate"}]
-          set out_edge [expr {$positive ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
-          set levels {}
-          foreach input [dict get $context inputs] {
-            if {$input eq $pin} {
-              dict set levels $input [expr {$edge eq "rise" ? {0 1} : {1 0}}]
-            } else {
-              set level [dict get $state $input]
-              dict set levels $input [list $level $level]
+        set common [dict create output $output group $index pin $pin type $type]
+        switch -- $type {
+          combinational {
+            foreach edge {rise fall} {
+              set positive [expr {[dict get $group timing_sense] eq "positive_unate"}]
+              set out_edge [expr {$positive ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
+              set levels {}
+              foreach input $inputs {
+                if {$input eq $pin} {
+                  dict set levels $input [expr {$edge eq "rise" ? {0 1} : {1 0}}]
+                } else {
+                  set level [dict get $state $input]
+                  dict set levels $input [list $level $level]
+                }
+              }
+              lappend jobs [dict merge $common [dict create edge $edge out_edge $out_edge levels $levels state $state]]
             }
           }
-          lappend jobs [dict create output $output group $index pin $pin edge $edge out_edge $out_edge levels $levels state $state]
+          three_state_enable {
+            # held at the other rail while off, let go, then turned on
+            set on [dict get $group on_level]
+            set data [dict get $state data]
+            set levels [dict create $pin [list [expr {1 - $on}] $on]]
+            foreach input $inputs {
+              if {$input ne $pin} {
+                set level [dict get $state $input]
+                dict set levels $input [list $level $level]
+              }
+            }
+            lappend jobs [dict merge $common [dict create edge [expr {$on ? "rise" : "fall"}] \
+              out_edge [expr {$data ? "rise" : "fall"}] levels $levels \
+              state [dict remove $state data] data $data]]
+          }
+          three_state_disable {
+            # driven to the data's rail, turned off, pulled toward the other rail
+            set on [dict get $group on_level]
+            set data [dict get $state data]
+            set levels [dict create $pin [list $on [expr {1 - $on}]]]
+            foreach input $inputs {
+              if {$input ne $pin} {
+                set level [dict get $state $input]
+                dict set levels $input [list $level $level]
+              }
+            }
+            lappend jobs [dict merge $common [dict create edge [expr {$on ? "fall" : "rise"}] \
+              out_edge [expr {$data ? "fall" : "rise"}] levels $levels \
+              state [dict remove $state data] data $data]]
+          }
         }
       }
       incr index
     }
   }
   return $jobs
+}
+
+# the timing groups of an output, in the order that arc_jobs numbers them
+proc ::gorse::char::output_groups {context output} {
+  set function [dict get $context functions $output]
+  set off [dict get $context disabled $output]
+  set groups [arcs_of $function [dict get $context inputs] $off]
+  if {$off ne ""} {
+    lappend groups {*}[three_state_arcs $function $off [dict get $context inputs]]
+  }
+  return $groups
 }
 
 # whole swing of an input ramp whose time between the slew thresholds of its own edge is the derated slew
@@ -238,6 +331,35 @@ proc ::gorse::char::grid_axes {context} {
   return [list $slews $loads]
 }
 
+# the pull of every three-state output: open, except toward the other rail on a disable
+proc ::gorse::char::pulls {context job} {
+  set pulled {}
+  foreach pin [dict get $context pulled] {
+    dict set pulled $pin {1e15 0}
+    if {[dict get $job type] eq "three_state_disable" && [dict get $job output] eq $pin} {
+      dict set pulled $pin [list [dict get $context pull] [expr {1 - [dict get $job data]}]]
+    }
+  }
+  return $pulled
+}
+
+# a point's timing: t0 is where the measured edge starts; an enable's output is let go
+# half a settling time before it
+proc ::gorse::char::timed_point {context job slew load settle} {
+  set ramp [ramp_of $context $slew [dict get $job edge]]
+  set fast [ramp_of $context [lindex [grid_axes $context] 0 0]]
+  set point [dict merge $job [dict create input_slew $slew load $load ramp $ramp fast $fast pulled [pulls $context $job]]]
+  if {[dict get $job type] eq "three_state_enable"} {
+    set t0 $settle
+    dict set point held [dict get $job output] [list [expr {1 - [dict get $job data]}] [expr {0.5 * $settle}]]
+  } else {
+    set t0 [expr {0.5 * $settle}]
+  }
+  dict set point t0 $t0
+  dict set point window [expr {$t0 + $ramp + 10 * $settle}]
+  return $point
+}
+
 # pilot: fastest slew at the extreme loads, with a long window that grows until the output settles
 proc ::gorse::char::pilot {context jobs} {
   lassign [grid_axes $context] slews loads
@@ -247,9 +369,8 @@ proc ::gorse::char::pilot {context jobs} {
 
   set pending {}
   foreach job $jobs {
-    set ramp [ramp_of $context $slew [dict get $job edge]]
     foreach load $extremes {
-      lappend pending [dict merge $job [dict create input_slew $slew load $load ramp $ramp t0 $ramp stages $stages switching {}]]
+      lappend pending [dict merge $job [dict create stages $stages switching {} load $load]]
     }
   }
 
@@ -257,18 +378,29 @@ proc ::gorse::char::pilot {context jobs} {
   set results {}
   for {set attempt 1} {[llength $pending] > 0} {incr attempt} {
     if {$attempt > 6} {
-      error "[dict get $context name] at [dict get $context corner]: the output never settled in the pilot, with a window of [format %.3g $window] s"
+      set point [lindex $pending 0]
+      set name [dict get $context name]
+      if {[dict get $point type] eq "three_state_disable"} {
+        error "$name at [dict get $context corner]: [dict get $point pin] never turns [dict get $point output] off;\
+          with a pull toward the other rail the output stays within a tenth of the supply of its driven level\
+          in a window of [format %.3g [expr {$window / 8}]] s"
+      }
+      error "$name at [dict get $context corner]: the output never settled in the pilot, with a window of [format %.3g [expr {$window / 8}]] s"
     }
     set lines {}
     set number 0
     foreach point $pending {
-      lappend lines {*}[arc_point_lines [incr number] [dict set point window $window] [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
+      # the pilot's window is fixed, so the settling time of a point is a share of it
+      set point [timed_point $context $point $slew [dict get $point load] [expr {$window / 40.0}]]
+      dict set point window $window
+      lappend lines {*}[arc_point_lines [incr number] $point [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
     }
     set found [run_points $context arc.sp [transient_fields $context] $lines [llength $pending] settled]
     set still {}
     foreach point $pending values $found {
       if {[dict get $values settled] == 1} {
-        lappend results [dict merge $point $values]
+        check_driven $context $point $values
+        lappend results [dict merge $point [dict create input_slew $slew] $values]
       } else {
         lappend still $point
       }
@@ -279,8 +411,23 @@ proc ::gorse::char::pilot {context jobs} {
   return $results
 }
 
+# before a disable the driver must hold its output near the rail against the pull
+proc ::gorse::char::check_driven {context point values} {
+  if {[dict get $point type] ne "three_state_disable"} {
+    return
+  }
+  set vdd [dict get $context vdd]
+  set output [dict get $point output]
+  set start [expr {[dict get $values out_[node $output]_start] / $vdd}]
+  if {abs($start - [dict get $point data]) > 0.05} {
+    error "[dict get $context name] at [dict get $context corner]: before the disable [dict get $point pin]\
+      $output sits at [format %.3f $start] of the supply against a pull of [dict get $context pull] ohm,\
+      more than 0.05 from its driven rail"
+  }
+}
+
 proc ::gorse::char::same_job {first second} {
-  foreach key {output pin edge state} {
+  foreach key {output group pin edge state} {
     if {[dict get $first $key] ne [dict get $second $key]} {
       return 0
     }
@@ -321,156 +468,25 @@ proc ::gorse::char::switching_stages {pilot job vdd} {
   return $found
 }
 
-# the sweep: every job at every listed slew and load, in one session, with windows from the pilot
-proc ::gorse::char::sweep {context jobs pilot pairs} {
+# the sweep: each {job slew load} in one session, with windows from the pilot
+proc ::gorse::char::sweep {context pilot entries} {
   set vdd [dict get $context vdd]
   set points {}
-  foreach job $jobs {
-    set switching [switching_stages $pilot $job $vdd]
-    foreach pair $pairs {
-      lassign $pair slew load
-      set ramp [ramp_of $context $slew [dict get $job edge]]
-      set settle [expected $pilot $job $load]
-      set t0 [expr {0.5 * $settle}]
-      lappend points [dict merge $job [dict create input_slew $slew load $load ramp $ramp t0 $t0 \
-        window [expr {$t0 + $ramp + 10 * $settle}] stages $switching switching $switching]]
+  set stages {}
+  foreach entry $entries {
+    lassign $entry job slew load
+    set id [list [dict get $job output] [dict get $job group] [dict get $job pin] [dict get $job edge] [dict get $job state]]
+    if {![dict exists $stages $id]} {
+      dict set stages $id [switching_stages $pilot $job $vdd]
     }
+    set switching [dict get $stages $id]
+    set point [timed_point $context $job $slew $load [expected $pilot $job $load]]
+    lappend points [dict merge $point [dict create stages $switching switching $switching]]
+  }
+  if {[llength $points] == 0} {
+    return {}
   }
   return [run_settled $context $points]
-}
-
-proc ::gorse::char::middles {values} {
-  set found {}
-  foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
-    lappend found [expr {($low + $high) / 2.0}]
-  }
-  return $found
-}
-
-# the slowest side state of every table at every point, in one pass over the results
-proc ::gorse::char::worst_index {results} {
-  set index {}
-  foreach result $results {
-    set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge] \
-      [dict get $result input_slew] [dict get $result load]]
-    foreach kind {delay slew} {
-      set value [dict get $result $kind]
-      if {![dict exists $index $key $kind] || $value > [dict get $index $key $kind]} {
-        dict set index $key $kind $value
-      }
-    }
-  }
-  return $index
-}
-
-proc ::gorse::char::worst_in {index output group edge kind slew load} {
-  set key [list $output $group $edge $slew $load]
-  if {![dict exists $index $key $kind]} {
-    error "no result for $output group $group $edge $kind at slew $slew, load $load"
-  }
-  return [dict get $index $key $kind]
-}
-
-proc ::gorse::char::worst_at {results output group edge kind slew load} {
-  return [worst_in [worst_index $results] $output $group $edge $kind $slew $load]
-}
-
-proc ::gorse::char::table_keys {results} {
-  set keys {}
-  foreach result $results {
-    set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge]]
-    if {$key ni $keys} {
-      lappend keys $key
-    }
-  }
-  return $keys
-}
-
-# where a direct run between grid points misses the interpolated table by more than half the arc bound
-proc ::gorse::char::interval_misses {results slews loads checks bound_share bound_time} {
-  set index [worst_index $results]
-  set misses {}
-  foreach key [table_keys $results] {
-    lassign $key output group edge
-    foreach kind {delay slew} {
-      set rows [lmap slew $slews {lmap load $loads {worst_in $index $output $group $edge $kind $slew $load}}]
-      foreach check $checks {
-        lassign $check slew load axes
-        set direct [worst_in $index $output $group $edge $kind $slew $load]
-        set table [::gorse::liberty::lookup $slews $loads $rows $slew $load]
-        set error [expr {abs($table - $direct)}]
-        if {$error > max($bound_share * abs($direct), $bound_time)} {
-          lappend misses [dict create output $output group $group edge $edge kind $kind slew $slew load $load \
-            axes $axes table $table direct $direct]
-        }
-      }
-    }
-  }
-  return $misses
-}
-
-# grid, then midpoints of every interval; a missed interval gains its midpoint, up to three rounds
-# each round runs only the points that no earlier round ran
-proc ::gorse::char::refined_sweep {context jobs pilot} {
-  lassign [grid_axes $context] slews loads
-  set bound_share 0.025
-  set bound_time 1e-12
-  set rounds 3
-  set done {}
-  set results {}
-  for {set round 1} {1} {incr round} {
-    set pairs {}
-    foreach slew $slews {
-      foreach load $loads {
-        lappend pairs [list $slew $load]
-      }
-    }
-    set checks {}
-    foreach slew [middles $slews] {
-      foreach load $loads {
-        lappend checks [list $slew $load slew]
-      }
-      foreach load [middles $loads] {
-        lappend checks [list $slew $load both]
-      }
-    }
-    foreach slew $slews {
-      foreach load [middles $loads] {
-        lappend checks [list $slew $load load]
-      }
-    }
-    set fresh {}
-    foreach pair [concat $pairs [lmap check $checks {lrange $check 0 1}]] {
-      if {![dict exists $done $pair]} {
-        dict set done $pair 1
-        lappend fresh $pair
-      }
-    }
-    lappend results {*}[sweep $context $jobs $pilot $fresh]
-    set misses [interval_misses $results $slews $loads $checks $bound_share $bound_time]
-    if {[llength $misses] == 0 || $round == $rounds} {
-      break
-    }
-
-    set slew_more {}
-    set load_more {}
-    foreach miss $misses {
-      set slew [dict get $miss slew]
-      set load [dict get $miss load]
-      if {[dict get $miss axes] in {slew both} && $slew ni $slews && $slew ni $slew_more} {
-        lappend slew_more $slew
-      }
-      if {[dict get $miss axes] in {load both} && $load ni $loads && $load ni $load_more} {
-        lappend load_more $load
-      }
-    }
-    set slews [lsort -real [concat $slews $slew_more]]
-    set loads [lsort -real [concat $loads $load_more]]
-  }
-  set grid_results [lmap result $results {
-    if {[dict get $result input_slew] in $slews && [dict get $result load] in $loads} {set result} else continue
-  }]
-  return [dict create slews $slews loads $loads results $grid_results misses $misses rounds $round]
 }
 
 proc ::gorse::char::run_settled {context points} {
@@ -495,11 +511,12 @@ proc ::gorse::char::run_settled {context points} {
     foreach index $pending values $found {
       if {[dict get $values settled] == 1} {
         set point [lindex $points $index]
-        foreach name [list delay slew {*}[lmap stage [dict get $point switching] {string cat ${stage}_delay}]] {
+        foreach name [list delay slew energy {*}[lmap stage [dict get $point switching] {string cat ${stage}_delay}]] {
           if {![dict exists $values $name]} {
             error "[dict get $context name]: point $index printed no $name"
           }
         }
+        check_driven $context $point $values
         lset results $index [dict merge $point $values]
       } else {
         lappend still $index
@@ -510,11 +527,67 @@ proc ::gorse::char::run_settled {context points} {
   return $results
 }
 
-# input pins: rising and falling charge over swing in every state of the other inputs
+# whether any output moves when pin goes from 0 to 1 in a state of the other inputs
+proc ::gorse::char::outputs_switch {context pin state} {
+  foreach output [dict get $context outputs] {
+    set values {}
+    foreach level {0 1} {
+      set levels [dict replace $state $pin $level]
+      set off [dict get $context disabled $output]
+      if {$off ne "" && [function_eval [function_parse $off] $levels]} {
+        lappend values z
+      } else {
+        lappend values [function_eval [function_parse [dict get $context functions $output]] $levels]
+      }
+    }
+    if {[lindex $values 0] ne [lindex $values 1]} {
+      return 1
+    }
+  }
+  return 0
+}
+
+proc ::gorse::char::states_of {pins} {
+  set states {}
+  set count [llength $pins]
+  for {set code 0} {$code < (1 << $count)} {incr code} {
+    set state {}
+    for {set k 0} {$k < $count} {incr k} {
+      dict set state [lindex $pins $k] [expr {($code >> ($count - 1 - $k)) & 1}]
+    }
+    lappend states $state
+  }
+  return $states
+}
+
+# the coarse axes of the internal power tables: every other point of the starting grid
+proc ::gorse::char::power_axes {context} {
+  lassign [grid_axes $context] slews loads
+  set pick {}
+  for {set k 0} {$k < [llength $slews]} {incr k 2} {
+    lappend pick $k
+  }
+  if {[lindex $pick end] != [llength $slews] - 1} {
+    lappend pick [expr {[llength $slews] - 1}]
+  }
+  set power_slews [lmap k $pick {lindex $slews $k}]
+  set pick {}
+  for {set k 0} {$k < [llength $loads]} {incr k 2} {
+    lappend pick $k
+  }
+  if {[lindex $pick end] != [llength $loads] - 1} {
+    lappend pick [expr {[llength $loads] - 1}]
+  }
+  return [list $power_slews [lmap k $pick {lindex $loads $k}]]
+}
+
+# input pins: charge over swing in every state of the other inputs at the fastest slew,
+# and the supply energy of the edges that move no output at the power table's slews
 proc ::gorse::char::capacitances {context pilot} {
   lassign [grid_axes $context] slews loads
   set slew [lindex $slews 0]
   set load [lindex $loads 0]
+  lassign [power_axes $context] power_slews
   set settle 0
   foreach result $pilot {
     if {[dict get $result load] == [lindex $loads 0]} {
@@ -523,24 +596,30 @@ proc ::gorse::char::capacitances {context pilot} {
   }
   set inputs [dict get $context inputs]
   set vdd [dict get $context vdd]
+  set off_pulls [dict create]
+  foreach pin [dict get $context pulled] {
+    dict set off_pulls $pin {1e15 0}
+  }
 
   set points {}
   foreach pin $inputs {
     set others [lsearch -all -inline -exact -not $inputs $pin]
-    for {set code 0} {$code < (1 << [llength $others])} {incr code} {
+    foreach state [states_of $others] {
+      set quiet [expr {![outputs_switch $context $pin $state]}]
       foreach edge {rise fall} {
         set levels {}
         foreach input $inputs {
           if {$input eq $pin} {
             dict set levels $input [expr {$edge eq "rise" ? {0 1} : {1 0}}]
           } else {
-            set bit [expr {($code >> ([llength $others] - 1 - [lsearch $others $input])) & 1}]
-            dict set levels $input [list $bit $bit]
+            dict set levels $input [list [dict get $state $input] [dict get $state $input]]
           }
         }
-        set ramp [ramp_of $context $slew $edge]
-        lappend points [dict create pin $pin edge $edge levels $levels load $load ramp $ramp \
-          t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+        foreach point_slew [expr {$quiet ? $power_slews : [list $slew]}] {
+          set ramp [ramp_of $context $point_slew $edge]
+          lappend points [dict create pin $pin edge $edge levels $levels load $load ramp $ramp input_slew $point_slew \
+            quiet $quiet pulled $off_pulls t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+        }
       }
     }
   }
@@ -550,12 +629,19 @@ proc ::gorse::char::capacitances {context pilot} {
   foreach point $points {
     lappend lines {*}[capacitance_point_lines [incr number] $point $vdd [dict get $context outputs]]
   }
-  set found [run_points $context capacitance.sp [transient_fields $context] $lines [llength $points] charge]
+  set found [run_points $context capacitance.sp [transient_fields $context] $lines [llength $points] {charge energy}]
 
   set sums {}
+  set energies {}
   foreach point $points values $found {
-    set farads [expr {abs([dict get $values charge]) / $vdd}]
-    dict lappend sums [list [dict get $point pin] [dict get $point edge]] $farads
+    set pin [dict get $point pin]
+    set edge [dict get $point edge]
+    if {[dict get $point input_slew] == $slew} {
+      dict lappend sums [list $pin $edge] [expr {abs([dict get $values charge]) / $vdd}]
+    }
+    if {[dict get $point quiet]} {
+      dict lappend energies $pin $edge [dict get $point input_slew] [dict get $values energy]
+    }
   }
   set capacitance {}
   foreach pin $inputs {
@@ -564,7 +650,78 @@ proc ::gorse::char::capacitances {context pilot} {
       dict set capacitance $pin $edge [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
     }
   }
-  return $capacitance
+
+  # mean energy over the quiet states at each slew
+  set input_power {}
+  dict for {pin entries} $energies {
+    foreach edge {rise fall} {
+      set row {}
+      foreach power_slew $power_slews {
+        set values {}
+        foreach {entry_edge entry_slew energy} $entries {
+          if {$entry_edge eq $edge && $entry_slew == $power_slew} {
+            lappend values $energy
+          }
+        }
+        if {[llength $values] == 0} {
+          error "[dict get $context name]: no quiet $edge edge of $pin at slew $power_slew"
+        }
+        lappend row [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+      }
+      dict set input_power $pin $edge $row
+    }
+  }
+
+  foreach pin [dict get $context pulled] {
+    dict set capacitance $pin [output_capacitance $context $pin $slew $settle]
+  }
+  return [dict create capacitance $capacitance input_power $input_power power_slews $power_slews]
+}
+
+# a three-state output's pin capacitance, measured with its driver off: a source ramps
+# the pin in every state of the inputs that turns it off
+proc ::gorse::char::output_capacitance {context pin slew settle} {
+  set inputs [dict get $context inputs]
+  set vdd [dict get $context vdd]
+  set off [function_parse [dict get $context disabled $pin]]
+  set others [lsearch -all -inline -exact -not [dict get $context outputs] $pin]
+  set points {}
+  foreach state [states_of $inputs] {
+    if {![function_eval $off $state]} {
+      continue
+    }
+    foreach edge {rise fall} {
+      set levels {}
+      foreach input $inputs {
+        dict set levels $input [list [dict get $state $input] [dict get $state $input]]
+      }
+      dict set levels $pin [expr {$edge eq "rise" ? {0 1} : {1 0}}]
+      set ramp [ramp_of $context $slew $edge]
+      lappend points [dict create pin $pin edge $edge levels $levels load 0 ramp $ramp \
+        t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+    }
+  }
+  if {[llength $points] == 0} {
+    error "[dict get $context name]: no input state turns $pin off"
+  }
+  set lines {}
+  set number 0
+  foreach point $points {
+    lappend lines {*}[capacitance_point_lines [incr number] $point $vdd $others]
+  }
+  set fields [list inputs [ramp_sources [list {*}$inputs $pin]] loads [load_lines $others]]
+  set found [run_points $context capacitance.sp $fields $lines [llength $points] charge]
+  set result {}
+  foreach edge {rise fall} {
+    set values {}
+    foreach point $points value $found {
+      if {[dict get $point edge] eq $edge} {
+        lappend values [expr {abs([dict get $value charge]) / $vdd}]
+      }
+    }
+    dict set result $edge [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+  }
+  return $result
 }
 
 # leakage in every input state, with each output held within a tenth of the swing of its rail
@@ -572,15 +729,7 @@ proc ::gorse::char::leakages {context} {
   set inputs [dict get $context inputs]
   set outputs [dict get $context outputs]
   set vdd [dict get $context vdd]
-  set states {}
-  set count [llength $inputs]
-  for {set code 0} {$code < (1 << $count)} {incr code} {
-    set state {}
-    for {set k 0} {$k < $count} {incr k} {
-      dict set state [lindex $inputs $k] [expr {($code >> ($count - 1 - $k)) & 1}]
-    }
-    lappend states $state
-  }
+  set states [states_of $inputs]
 
   set lines {}
   set number 0
@@ -607,155 +756,6 @@ proc ::gorse::char::leakages {context} {
     lappend result [list $state [dict get $values power]]
   }
   return $result
-}
-
-# tables
-
-proc ::gorse::char::format_value {value} {
-  set text [format %.5g $value]
-  if {$text eq "-0"} {
-    set text 0
-  }
-  return $text
-}
-
-proc ::gorse::char::quoted_row {values} {
-  return "\"[join [lmap value $values {format_value $value}] {, }]\""
-}
-
-proc ::gorse::char::table_group {type template rows} {
-  set arguments [lmap row $rows {quoted_row $row}]
-  return [list $type [list $template] [list [list values complex $arguments]] {}]
-}
-
-proc ::gorse::char::attribute {name value} {
-  return [list $name simple $value]
-}
-
-proc ::gorse::char::quote {text} {
-  return "\"$text\""
-}
-
-# the slowest side state at each point, in the library's units
-proc ::gorse::char::group_tables {context results group_index output} {
-  lassign [dict get $context axes] slews loads
-  set time [dict get $context units time]
-  set index [worst_index $results]
-  set tables {}
-  foreach edge {rise fall} {
-    foreach kind {delay slew} {
-      dict set tables $edge $kind [lmap slew $slews {
-        lmap load $loads {expr {[worst_in $index $output $group_index $edge $kind $slew $load] / $time}}
-      }]
-    }
-  }
-  return $tables
-}
-
-proc ::gorse::char::template_name {context} {
-  lassign [dict get $context axes] slews loads
-  return "[dict get $context cell]_[llength $slews]x[llength $loads]"
-}
-
-proc ::gorse::char::template_group {context} {
-  lassign [dict get $context axes] slews loads
-  set units [dict get $context units]
-  set attributes [list \
-    [attribute variable_1 input_net_transition] \
-    [attribute variable_2 total_output_net_capacitance] \
-    [list index_1 complex [list [quoted_row [lmap value $slews {expr {$value / [dict get $units time]}}]]]] \
-    [list index_2 complex [list [quoted_row [lmap value $loads {expr {$value / [dict get $units capacitance]}}]]]]]
-  return [list lu_table_template [list [template_name $context]] $attributes {}]
-}
-
-proc ::gorse::char::state_when {state} {
-  set terms {}
-  dict for {pin level} $state {
-    lappend terms [expr {$level ? $pin : "!$pin"}]
-  }
-  return [join $terms &]
-}
-
-proc ::gorse::char::copied_attributes {group names} {
-  set found {}
-  foreach name $names {
-    set value [::gorse::liberty::attr $group $name]
-    if {$value ne ""} {
-      lappend found [attribute $name $value]
-    }
-  }
-  return $found
-}
-
-proc ::gorse::char::area_of {context} {
-  set lef [read_text [kit_file [dict get $context kit] [dict get $context library] lef]]
-  set name [dict get $context name]
-  if {![regexp "MACRO $name\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $lef -> width height]} {
-    error "$name has no SIZE in the kit's LEF"
-  }
-  return [expr {$width * $height}]
-}
-
-proc ::gorse::char::cell_group {context results capacitance leakage} {
-  set units [dict get $context units]
-  set kit_cell [dict get $context kit_cell]
-  lassign [dict get $context axes] slews loads
-  set template [template_name $context]
-
-  set attributes [list [attribute area [format_value [area_of $context]]]]
-  lappend attributes {*}[copied_attributes $kit_cell {cell_footprint}]
-  set total 0.0
-  foreach entry $leakage {
-    set total [expr {$total + [lindex $entry 1]}]
-  }
-  lappend attributes [attribute cell_leakage_power [format_value [expr {$total / [llength $leakage] / [dict get $units power]}]]]
-
-  set children {}
-  foreach entry $leakage {
-    lassign $entry state watts
-    lappend children [list leakage_power {} [list \
-      [attribute value [format_value [expr {$watts / [dict get $units power]}]]] \
-      [attribute when [quote [state_when $state]]]] {}]
-  }
-  foreach pg [::gorse::liberty::children_of $kit_cell pg_pin] {
-    lappend children [list pg_pin [::gorse::liberty::names $pg] \
-      [copied_attributes $pg {pg_type physical_connection related_bias_pin voltage_name}] {}]
-  }
-
-  foreach pin [::gorse::liberty::children_of $kit_cell pin] {
-    set name [::gorse::liberty::name $pin]
-    set pin_attributes [copied_attributes $pin {direction function three_state}]
-    set pin_children {}
-    if {$name in [dict get $context inputs]} {
-      set rise [expr {[dict get $capacitance $name rise] / [dict get $units capacitance]}]
-      set fall [expr {[dict get $capacitance $name fall] / [dict get $units capacitance]}]
-      lappend pin_attributes [attribute capacitance [format_value [expr {($rise + $fall) / 2}]]] \
-        [attribute rise_capacitance [format_value $rise]] [attribute fall_capacitance [format_value $fall]] \
-        [attribute max_transition [format_value [expr {[lindex $slews end] / [dict get $units time]}]]]
-    } else {
-      lappend pin_attributes [attribute max_capacitance [format_value [expr {[lindex $loads end] / [dict get $units capacitance]}]]]
-      set groups [arcs_of [dict get $context functions $name] [dict get $context inputs]]
-      set index 0
-      foreach group $groups {
-        set tables [group_tables $context $results $index $name]
-        set timing [list \
-          [attribute related_pin [quote [dict get $group related_pin]]] \
-          [attribute timing_sense [dict get $group timing_sense]] \
-          [attribute timing_type combinational] \
-          [attribute when [quote [dict get $group when]]]]
-        set kinds {}
-        foreach edge {rise fall} {
-          lappend kinds [table_group cell_$edge $template [dict get $tables $edge delay]]
-          lappend kinds [table_group ${edge}_transition $template [dict get $tables $edge slew]]
-        }
-        lappend pin_children [list timing {} $timing $kinds]
-        incr index
-      }
-    }
-    lappend pin_attributes {*}[copied_attributes $pin {related_power_pin related_ground_pin}]
-    lappend children [list pin [list $name] $pin_attributes $pin_children]
-  }
-  return [list cell [list [dict get $context name]] $attributes $children]
 }
 
 # misses past a bound, the worst first
@@ -793,12 +793,23 @@ proc ::gorse::char::write_tcl {path value} {
   write_text $path "$value\n"
 }
 
-# one cell at one reference corner: pilot, sweep, capacitance, leakage, then its Liberty file
+proc ::gorse::char::projected_size {context measured axes results} {
+  dict with measured {
+    return [string length [library_text $context $axes $results $capacitance $leakage $input_power $power_axes]]
+  }
+}
+
+# one cell at one reference corner: pilot, capacitance and input energy, leakage, the
+# refined sweep, then its Liberty file
 proc ::gorse::char::characterise {cell corner args} {
+  variable size_limit
   set context [context $cell $corner {*}$args]
   set jobs [arc_jobs $context]
   set pilot [pilot $context $jobs]
-  set sweep [refined_sweep $context $jobs $pilot]
+  set measured [capacitances $context $pilot]
+  dict set measured power_axes [power_axes $context]
+  dict set measured leakage [leakages $context]
+  set sweep [refined_sweep $context $jobs $pilot [list ::gorse::char::projected_size $context $measured]]
   set build [dict get $context build]
   set path [file join $build lib $corner [dict get $context name].lib]
   set left [file rootname $path].left
@@ -811,29 +822,17 @@ proc ::gorse::char::characterise {cell corner args} {
     write_text $left "[miss_text [lindex $failing 0] [dict get $context units]]\n"
     return $left
   }
+  set axes [dict get $sweep axes]
   set results [dict get $sweep results]
-  dict set context axes [list [dict get $sweep slews] [dict get $sweep loads]]
-  set capacitance [capacitances $context $pilot]
-  set leakage [leakages $context]
-
-  set cell_group [cell_group $context $results $capacitance $leakage]
-  lassign [dict get $context axes] slews loads
-  set header [::gorse::liberty::corner_header [dict get $context header] gorse_$corner $corner \
-    [dict get $context vdd] [dict get $context temperature]]
-  set header [::gorse::liberty::set_attr $header default_max_transition \
-    [format_value [expr {[lindex $slews end] / [dict get $context units time]}]]]
-  lassign $header type names attributes children
-  lappend children [template_group $context] $cell_group
-  set library [list $type $names $attributes $children]
-
-  set note "/* generated by gorse characterise -cell $cell -corner $corner from its own ngspice runs */\n"
-  set text $note[::gorse::liberty::write $library]
-  if {[string length $text] >= 51200} {
+  dict with measured {
+    set text [library_text $context $axes $results $capacitance $leakage $input_power $power_axes]
+  }
+  if {[string length $text] >= $size_limit} {
     error "[dict get $context name] at $corner: the Liberty file would be [string length $text] bytes, over the 50 KB limit"
   }
   write_text $path $text
   write_tcl [file join $build char $corner [dict get $context name].tcl] \
-    [dict create results $results capacitance $capacitance leakage $leakage axes [dict get $context axes] \
-      misses [dict get $sweep misses] rounds [dict get $sweep rounds]]
+    [dict create results [dict get $sweep all] measured $measured axes $axes \
+      misses [dict get $sweep misses] rounds [dict get $sweep rounds] limited [dict get $sweep limited]]
   return $path
 }

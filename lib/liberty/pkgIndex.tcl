@@ -1,1 +1,1 @@
-package ifneeded gorse::liberty 0.1 "[list source [file join $dir liberty.tcl]]\n[list source [file join $dir header.tcl]]\n[list source [file join $dir table.tcl]]"
+package ifneeded gorse::liberty 0.1 "[list source [file join $dir liberty.tcl]]\n[list source [file join $dir header.tcl]]\n[list source [file join $dir table.tcl]]\n[list source [file join $dir edit.tcl]]"

@@ -1,0 +1,261 @@
+namespace eval ::gorse::char {}
+
+proc ::gorse::char::format_value {value} {
+  set text [format %.5g $value]
+  if {$text eq "-0"} {
+    set text 0
+  }
+  return $text
+}
+
+proc ::gorse::char::quoted_row {values} {
+  return "\"[join [lmap value $values {format_value $value}] {, }]\""
+}
+
+proc ::gorse::char::table_group {type template rows} {
+  set arguments [lmap row $rows {quoted_row $row}]
+  return [list $type [list $template] [list [list values complex $arguments]] {}]
+}
+
+proc ::gorse::char::attribute {name value} {
+  return [list $name simple $value]
+}
+
+proc ::gorse::char::quote {text} {
+  return "\"$text\""
+}
+
+proc ::gorse::char::state_when {state} {
+  set terms {}
+  dict for {pin level} $state {
+    lappend terms [expr {$level ? $pin : "!$pin"}]
+  }
+  return [join $terms &]
+}
+
+proc ::gorse::char::copied_attributes {group names} {
+  set found {}
+  foreach name $names {
+    set value [::gorse::liberty::attr $group $name]
+    if {$value ne ""} {
+      lappend found [attribute $name $value]
+    }
+  }
+  return $found
+}
+
+proc ::gorse::char::area_of {context} {
+  set lef [read_text [kit_file [dict get $context kit] [dict get $context library] lef]]
+  set name [dict get $context name]
+  if {![regexp "MACRO $name\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $lef -> width height]} {
+    error "$name has no SIZE in the kit's LEF"
+  }
+  return [expr {$width * $height}]
+}
+
+# templates
+
+proc ::gorse::char::template_name {context key axes} {
+  lassign $key output group edge
+  lassign $axes slews loads
+  return "[dict get $context cell]_[string tolower $output]_${group}_${edge}_[llength $slews]x[llength $loads]"
+}
+
+proc ::gorse::char::index_row {values unit} {
+  return [list [quoted_row [lmap value $values {expr {$value / $unit}}]]]
+}
+
+proc ::gorse::char::template_group {context key axes} {
+  lassign $axes slews loads
+  set units [dict get $context units]
+  set attributes [list \
+    [attribute variable_1 input_net_transition] \
+    [attribute variable_2 total_output_net_capacitance] \
+    [list index_1 complex [index_row $slews [dict get $units time]]] \
+    [list index_2 complex [index_row $loads [dict get $units capacitance]]]]
+  return [list lu_table_template [list [template_name $context $key $axes]] $attributes {}]
+}
+
+proc ::gorse::char::power_templates {context power_axes} {
+  lassign $power_axes slews loads
+  set units [dict get $context units]
+  set cell [dict get $context cell]
+  set output [list power_lut_template [list ${cell}_power_[llength $slews]x[llength $loads]] [list \
+    [attribute variable_1 input_transition_time] \
+    [attribute variable_2 total_output_net_capacitance] \
+    [list index_1 complex [index_row $slews [dict get $units time]]] \
+    [list index_2 complex [index_row $loads [dict get $units capacitance]]]] {}]
+  set input [list power_lut_template [list ${cell}_power_[llength $slews]] [list \
+    [attribute variable_1 input_transition_time] \
+    [list index_1 complex [index_row $slews [dict get $units time]]]] {}]
+  return [list $output $input]
+}
+
+# tables
+
+# the slowest side state at each point of one table, in the library's units
+proc ::gorse::char::key_table {context index key axes kind} {
+  lassign $key output group edge
+  lassign $axes slews loads
+  set time [dict get $context units time]
+  return [lmap slew $slews {
+    lmap load $loads {expr {[worst_in $index $output $group $edge $kind $slew $load] / $time}}
+  }]
+}
+
+# internal energy of one arc run: the supply energy less leakage, less the load's C V^2 for
+# every output that rises, shared among the outputs that switch so that a tool adding the
+# groups of every switching output counts it once
+proc ::gorse::char::internal_energy {result outputs vdd} {
+  set rising 0
+  set switching 0
+  foreach pin $outputs {
+    set node [node $pin]
+    set swing [expr {[dict get $result out_${node}_end] - [dict get $result out_${node}_start]}]
+    if {$swing > 0.5 * $vdd} {
+      incr rising
+    }
+    if {abs($swing) > 0.5 * $vdd} {
+      incr switching
+    }
+  }
+  if {$switching == 0} {
+    error "an arc run at slew [dict get $result input_slew] and load [dict get $result load] switched no output"
+  }
+  set energy [expr {[dict get $result energy] - $rising * [dict get $result load] * $vdd * $vdd}]
+  return [expr {$energy / $switching}]
+}
+
+# mean internal energy over the side states of one edge of a group, in the library's units
+proc ::gorse::char::energy_table {context results output group edge power_axes} {
+  lassign $power_axes slews loads
+  set unit [dict get $context units energy]
+  set sums {}
+  foreach result $results {
+    if {[dict get $result output] ne $output || [dict get $result group] != $group
+        || [dict get $result out_edge] ne $edge} {
+      continue
+    }
+    set point [list [dict get $result input_slew] [dict get $result load]]
+    dict lappend sums $point [internal_energy $result [dict get $context outputs] [dict get $context vdd]]
+  }
+  return [lmap slew $slews {
+    lmap load $loads {
+      if {![dict exists $sums [list $slew $load]]} {
+        error "no $output group $group $edge energy at slew $slew, load $load"
+      }
+      set values [dict get $sums [list $slew $load]]
+      expr {[::tcl::mathop::+ {*}$values] / [llength $values] / $unit}
+    }
+  }]
+}
+
+proc ::gorse::char::cell_group {context axes results capacitance leakage input_power power_axes} {
+  set units [dict get $context units]
+  set kit_cell [dict get $context kit_cell]
+  set index [worst_index $results]
+  set cell [dict get $context cell]
+  lassign $power_axes power_slews power_loads
+  set output_power ${cell}_power_[llength $power_slews]x[llength $power_loads]
+  set input_template ${cell}_power_[llength $power_slews]
+
+  set attributes [list [attribute area [format_value [area_of $context]]]]
+  lappend attributes {*}[copied_attributes $kit_cell {cell_footprint}]
+  set total 0.0
+  foreach entry $leakage {
+    set total [expr {$total + [lindex $entry 1]}]
+  }
+  lappend attributes [attribute cell_leakage_power [format_value [expr {$total / [llength $leakage] / [dict get $units power]}]]]
+
+  set children {}
+  foreach entry $leakage {
+    lassign $entry state watts
+    lappend children [list leakage_power {} [list \
+      [attribute value [format_value [expr {$watts / [dict get $units power]}]]] \
+      [attribute when [quote [state_when $state]]]] {}]
+  }
+  foreach pg [::gorse::liberty::children_of $kit_cell pg_pin] {
+    lappend children [list pg_pin [::gorse::liberty::names $pg] \
+      [copied_attributes $pg {pg_type physical_connection related_bias_pin voltage_name}] {}]
+  }
+
+  set largest_slew 0.0
+  set largest_load 0.0
+  dict for {key grid} $axes {
+    set largest_slew [expr {max($largest_slew, [lindex $grid 0 end])}]
+    set largest_load [expr {max($largest_load, [lindex $grid 1 end])}]
+  }
+
+  foreach pin [::gorse::liberty::children_of $kit_cell pin] {
+    set name [::gorse::liberty::name $pin]
+    set pin_attributes [copied_attributes $pin {direction function three_state}]
+    set pin_children {}
+    if {[dict exists $capacitance $name]} {
+      set rise [expr {[dict get $capacitance $name rise] / [dict get $units capacitance]}]
+      set fall [expr {[dict get $capacitance $name fall] / [dict get $units capacitance]}]
+      lappend pin_attributes [attribute capacitance [format_value [expr {($rise + $fall) / 2}]]] \
+        [attribute rise_capacitance [format_value $rise]] [attribute fall_capacitance [format_value $fall]]
+    }
+    if {$name in [dict get $context inputs]} {
+      lappend pin_attributes [attribute max_transition [format_value [expr {$largest_slew / [dict get $units time]}]]]
+      if {[dict exists $input_power $name]} {
+        set unit [dict get $units energy]
+        lappend pin_children [list internal_power {} {} [list \
+          [table_group rise_power $input_template [list [lmap value [dict get $input_power $name rise] {expr {$value / $unit}}]]] \
+          [table_group fall_power $input_template [list [lmap value [dict get $input_power $name fall] {expr {$value / $unit}}]]]]]
+      }
+    } else {
+      lappend pin_attributes [attribute max_capacitance [format_value [expr {$largest_load / [dict get $units capacitance]}]]]
+      set group_index 0
+      foreach group [output_groups $context $name] {
+        set type [dict get $group timing_type]
+        set timing [list \
+          [attribute related_pin [quote [dict get $group related_pin]]] \
+          [attribute timing_sense [dict get $group timing_sense]] \
+          [attribute timing_type $type] \
+          [attribute when [quote [dict get $group when]]]]
+        set kinds {}
+        set energies {}
+        foreach edge {rise fall} {
+          set key [list $name $group_index $edge]
+          if {![dict exists $axes $key]} {
+            continue
+          }
+          set grid [dict get $axes $key]
+          set template [template_name $context $key $grid]
+          lappend kinds [table_group cell_$edge $template [key_table $context $index $key $grid delay]]
+          lappend kinds [table_group ${edge}_transition $template [key_table $context $index $key $grid slew]]
+          if {$type eq "combinational"} {
+            lappend energies [table_group ${edge}_power $output_power \
+              [energy_table $context $results $name $group_index $edge $power_axes]]
+          }
+        }
+        lappend pin_children [list timing {} $timing $kinds]
+        if {[llength $energies] > 0} {
+          lappend pin_children [list internal_power {} [list [lindex $timing 0] [lindex $timing 3]] $energies]
+        }
+        incr group_index
+      }
+    }
+    lappend pin_attributes {*}[copied_attributes $pin {related_power_pin related_ground_pin}]
+    lappend children [list pin [list $name] $pin_attributes $pin_children]
+  }
+  return [list cell [list [dict get $context name]] $attributes $children]
+}
+
+# the whole per-cell library: the corner's header, every template, the cell
+proc ::gorse::char::library_text {context axes results capacitance leakage input_power power_axes} {
+  set corner [dict get $context corner]
+  set header [::gorse::liberty::corner_header [dict get $context header] gorse_$corner $corner \
+    [dict get $context vdd] [dict get $context temperature]]
+  set header [::gorse::liberty::set_attr $header default_max_transition \
+    [format_value [expr {[dict get $context corner_slew] / [dict get $context units time]}]]]
+  lassign $header type names attributes children
+  dict for {key grid} $axes {
+    lappend children [template_group $context $key $grid]
+  }
+  lappend children {*}[power_templates $context $power_axes]
+  lappend children [cell_group $context $axes $results $capacitance $leakage $input_power $power_axes]
+  set note "/* generated by gorse characterise -cell [dict get $context cell] -corner $corner from its own ngspice runs */\n"
+  return $note[::gorse::liberty::write [list $type $names $attributes $children]]
+}

@@ -1,0 +1,6 @@
+module garbled (
+  input  a,
+  output y
+;
+  assign y = ~a
+endmodule

@@ -17,9 +17,9 @@ On a fresh machine two commands are needed.
 | `make test` | runs the tcltest suites in tests/ |
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
-config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make lib`,
-`make ci` (the fixed sample that CI builds), `make signoff` and `make samples` (copies the built Liberty into
-liberty/ for the rebuilt comparison).
+config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make merge`,
+`make lib`, `make map`, `make ci` (the fixed sample that CI builds), `make signoff` and `make samples`
+(copies the built Liberty into liberty/ for the rebuilt comparison).
 
 The command line is bin/gorse.
 
@@ -29,6 +29,37 @@ The command line is bin/gorse.
 | `gorse header -cells LIST` | reads the kit's tt_025C_1v80 Liberty once and keeps its header and the listed cells' pin descriptions in build/ |
 | `gorse characterise -cell NAME -corner NAME` | runs the decks of one cell at one reference corner and writes build/lib/CORNER/CELL.lib |
 | `gorse parse FILE`, `gorse write FILE OUT` | reads a Liberty file, and writes it again |
+| `gorse subset IN OUT -cells LIST` | keeps the header, every template and the listed cells |
+| `gorse merge OUT IN...` | joins the per-cell libraries of one corner into one library |
+| `gorse edit IN OUT ?-library NAME? ?-set LIST? ?-unset LIST?` | renames the library, sets or removes simple attributes of cells and pins |
+
+### Subset, merge and edit
+
+These commands change which cells a library holds, or a few of its simple attributes, and never a table.
+Cells are named in full (`sky130_fd_sc_hd__inv_1`) or by the short name after the double underscore
+(`inv_1`). Templates are the `lu_table_template` and `power_lut_template` groups. Everything else outside
+the cells is the header.
+
+`gorse merge` keeps the header of the first input, every template and every cell in input order. The
+headers of all inputs must be equal, and the error names the first attribute or group that differs and both
+files. A template name may appear in several inputs only with the same contents, and a cell may appear in
+one input only. Each per-cell library states the largest slew of its own grid as `default_max_transition`,
+so that one attribute may differ. A cell from an input whose value differs from the first input's gets that
+value as `max_transition` on each pin that has none. `make merge` writes build/lib/gorse_tt_025C_1v80.lib
+from the per-cell libraries that were written (a left-out cell has no .lib), and `make lib` has OpenSTA
+read it with no warning. The 50 KB limit applies to the per-cell files only.
+
+`gorse edit` takes `-set {PATH ATTRIBUTE VALUE ...}` and `-unset {PATH ATTRIBUTE ...}`, where PATH is CELL
+or CELL/PIN (for example `-set {inv_1 dont_use true inv_1/A max_transition 1.2}`). A new value keeps the
+quotes of the value it replaces. A path that does not exist, an attribute that `-unset` does not find, or a
+name that is a group fails.
+
+`make map` maps synth/small.v onto the merged library with Yosys (`synth`, `abc -liberty`, `opt_clean`,
+`stat -liberty`) through `tclsh synth/map.tcl LIB`, and prints the cell counts. The check fails when Yosys
+fails or runs past its time-out, when the netlist still holds an internal cell (`$_DLATCH_P_`) or a cell
+that the library does not define, or when no library cell is placed. The on-disk SCL cache of `abc` is turned
+off, because it is looked up by path and time stamp, and a library rewritten in place under the same time
+stamp was mapped with its old cells.
 
 ## Dependencies
 
@@ -55,6 +86,7 @@ of the specification not built yet and every listed miss, each with its reason.
 | decks/ | SPICE deck templates |
 | config/ | cell list, corners, grids, solver settings, seeds |
 | sta/ | Tcl for OpenSTA |
+| synth/ | the small design for the Yosys mapping check and its driver, map.tcl |
 | signoff/ | gorse.toml, the locked gorse.limits.toml, pending |
 | tests/ | tcltest suites; tests/cases/ (inputs the project writes), tests/faults/ (planted bugs) |
 | liberty/ | committed Liberty samples, compared with each fresh build by signoff |
