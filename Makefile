@@ -13,7 +13,7 @@ CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl decks/*.sp config/*.
 
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all deps netlists header reference merge lib map ci test signoff samples pending clean
+.PHONY: all deps netlists header reference merge lib map ci test signoff report samples pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -25,6 +25,7 @@ deps:
 	done
 	@echo 'package require cmdline; package require tcltest' | $(TCLSH) >/dev/null 2>&1 || \
 	  { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 
 netlists: $(NETLISTS)
 
@@ -60,6 +61,12 @@ test:
 
 signoff: lib
 	signoff run signoff/gorse.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the kit comparison, from what signoff last wrote; it starts no characterisation
+REPORT ?= $(BUILD)/report/kit.md
+RUN ?=
+report:
+	$(GORSE) report kit -out $(REPORT) -plot $(BUILD)/report -run "$(RUN)"
 
 samples: lib
 	mkdir -p liberty/$(CORNER)

@@ -1,2 +1,2 @@
-# cells characterised by the flow, by short name
-set cells {inv_1 nand2_1 nor3_1 buf_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4}
+# cells characterised by the flow, by short name, the longest first so that make starts it first
+set cells {fa_1 mux2i_2 a2bb2o_1 buf_8 ebufn_4 nor3_1 nand2_1 inv_1}

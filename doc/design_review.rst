@@ -35,14 +35,16 @@ Findings of the first review
      - serious
      - The enable starts from the opposite rail, and the disable uses a stated resistive pull, compared
        with a second simulation.
-     - gorse:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present, plan:char:tristate_capacitance,
-       plan:char:disable_second_simulation
+     - signoff check arcs on ebufn_4's enable tables; tests/tristate.test (a second simulation of one point
+       of each disable table, and Z's capacitance with the driver off). The enable's starting rail is now
+       held by a switch, which the review of the eight-cell changes below explains.
    * - fa_1 with one timing group for each side state comes to 66 to 91 KB, over the 50 KB limit.
      - serious
      - Side states of one sense share a group whose entries hold the slowest state. Indices live in the
        templates, and values have five significant digits.
      - tests/arcs.test (fa_1 gives 9 groups over 18 states), tests/samples.test and sta/check_libs.tcl
-       (a file over 50 KB is refused); fa_1 itself is on gorse:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present
+       (a file over 50 KB is refused), tests/refine.test (a file at the limit less its margin takes no point);
+       liberty/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib is 45 KB after refinement
    * - The nfet_01v8 fit defines Vt where the weak and strong laws meet, which never happens above the
        intercept.
      - serious
@@ -162,9 +164,10 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
        residual miss after refinement was kept only in the results file.
      - serious
      - A cell whose table still misses a direct midpoint run by 5 per cent or 2 ps after refinement is left
-       out of the library, and ``make lib`` fails unless signoff/pending lists it by name. Per-table grids
-       and a size check before a point is added are not built yet.
-     - tests/limits.test (bound-4.1 to 4.5, leftout-5.1 to 5.3); plan:char:table_grids
+       out of the library, and ``make lib`` fails unless signoff/pending lists it by name. Grids belong to
+       timing groups and output edges, the misses of all tables are ranked together, and the file's growth
+       is projected before each point is added.
+     - tests/limits.test (bound-4.1 to 4.5, leftout-5.1 to 5.3), tests/refine.test
    * - With the grid search in CI, the full cell list at three references would take about 66 to 85
        minutes on two cores.
      - serious
@@ -177,3 +180,101 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
      - Not fixed yet, since the weak references are not built. The pilot's first window is to come from
        the cell's drive.
      - plan:char:weak_pilot_window
+
+Review of the changes for the eight-cell reference corner
+---------------------------------------------------------
+
+The changes made while the reference corner grew from four to eight cells (the enable's held start, the
+disable's pull and its definition, internal power, refinement by table and its size projection, and one
+``default_max_transition`` for every file of a corner) were given with the requirements and the plan to
+one reviewer who had no part in them. Each case was shown with short ngspice runs of ebufn_4 unless it says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The disable delay and transition follow the pull, not the cell. At 1.8 V and 0.225 pF the delay is
+       1363, 2662 and 5259 ps with a pull of 50, 100 and 200 kohm, and the transition at the top load is
+       15.9 ns, three times the corner's 5 ns ``default_max_transition``. The kit's disable delay is
+       about 41 ps and flat in load.
+     - serious
+     - Not fixed in this build. The disable is defined with a resistive pull, as the plan gives it, and the
+       pull's value is written in doc/method.rst. Neither reading of a current that the reviewer tried gave
+       a delay free of the pull at every load, so a definition by the cell's own turn-off needs its own
+       probe first.
+     - plan:char:disable_definition
+   * - 50 kohm cannot hold Z within 0.05 of the supply at the mixed and weak corners: 0.165 of the supply
+       at 0.9 V, where about 0.68 Mohm is needed, and 4.4 Gohm at tt_n40C_0v60. Since the delay follows the
+       pull, a scaled disable table and its direct proof run would not agree either.
+     - serious
+     - The pull is a value of each corner (``disable_pull`` in config/grids.tcl), and a corner without one
+       stops with a message. The rail check runs on every disable run and fails it, so no corner can use a
+       pull that its driver cannot hold. Values for 0.9 and 0.45 V wait for those corners.
+     - tests/tristate.test (the rail check just inside and past 0.05 at both rails);
+       plan:char:disable_pull_low_supply
+   * - TE_B's energy was dropped: enable and disable groups had no internal power and every TE_B edge
+       moves Z, so the library held nothing for TE_B (27.6 fJ for an enable and -13.7 fJ for a disable
+       with A low at 2.6 fF).
+     - serious
+     - Z has an ``internal_power`` group for TE_B in each state of A, from the enable's own runs and from
+       disable runs with no pull.
+     - tests/tristate.test (library-6.1 places each table); signoff check arcs, energy items of ebufn_4
+   * - One ``max_transition`` per input pin cannot bound two slew axes that scale apart: at tt_n40C_0v60
+       a rising input's axis grows 3.3 times and a falling one's shrinks to 0.14 times, so a timer would
+       extrapolate 23.6 times past a falling table's last index without a warning (worked from the plan's
+       numbers, not simulated).
+     - serious
+     - Not built yet, since no scaled corner is. Each edge's slew axis must reach the pin's
+       ``max_transition`` at a scaled corner.
+     - plan:paths:max_transition, plan:scale:command
+   * - A hold switch whose control swings with the supply never closes at 0.45 V.
+     - minor
+     - The control source swings from 0 to 1 V at every corner. An enable whose output has left the held
+       rail at the start of its edge fails with a message that the enable pin never turns the output off.
+     - tests/tristate.test (damaged-9.1)
+   * - A's input energy while Z is off depends on Z floating (11.9 against 16.2 fJ with Z held) and on
+       the window, since the standing power at the window's end has not settled.
+     - minor
+     - Not changed. A quiet run leaves the off output floating, and the standing power at the window's
+       end is subtracted.
+     - plan:char:quiet_energy_floating
+   * - A scaled corner has no starting grid from which the coarse energy template could be taken, and the
+       energy runs outnumber the timing anchors.
+     - minor
+     - Not built yet. The energy slews are to come from each edge's scaled axis, and their runs are to be
+       counted in the budget of a scaled corner.
+     - plan:scale:power_and_capacitance
+   * - ``default_max_transition`` of 5 ns departs from the kit header's 1.5 ns.
+     - minor
+     - The plan makes it the largest slew of the corner. doc/method.rst says so, and every output keeps
+       its ``max_capacitance``.
+     - tests/samples.test, tests/edit.test (merge-2.13)
+
+Cases found while building the eight cells
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 38 30
+
+   * - Case
+     - Run and fix
+     - Covered by
+   * - An enable that starts from an enabled phase with the opposite data does not start at the rail.
+     - With A rising while ebufn_4 was off, the coupling through the output devices' gates left Z at
+       -0.42 V at 2.6 fF, and the enable delay 18 per cent long against signoff's run from 0 V. The output
+       is now held at the rail by a switch until just before the enable.
+     - signoff check arcs, enable items of ebufn_4
+   * - A time step of a four-hundredth of the window is too coarse for an output edge that comes late.
+     - fa_1's B to SUM rise at 23 ps and 0.5 fF gave a 25.8 ps transition against 23.2 ps converged, and
+       signoff's 23.4 ps. The step is now at most a sixteenth of the expected output transition, and the
+       window four settling times.
+     - signoff check arcs; doc/method.rst gives the runs
+   * - A transition taken as the largest of any side state does not belong to the slowest delay.
+     - signoff compares the transition of the state with the slowest delay, and the tables now hold that.
+     - tests/char.test (worst-5.6 and 5.7, in both orders)

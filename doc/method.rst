@@ -2,8 +2,9 @@ Characterisation method
 =======================
 
 gorse-scale writes NLDM Liberty for sky130_fd_sc_hd cells from its own ngspice runs. A cell is
-characterised at a reference corner in four ngspice sessions: a pilot, the sweep with its refinement
-rounds, the input capacitance and the leakage. Each session loads the kit's models once
+characterised at a reference corner in five ngspice sessions and their window reruns: a pilot, the input
+capacitance and input energy, the leakage, the sweep with its refinement rounds, and, for a three-state
+output, its capacitance with the driver off. Each session loads the kit's models once
 (``.lib libs.tech/combined/sky130.lib.spice tt``) and includes the cell's subcircuit, copied from the kit's
 SPICE netlist into build/netlists/ with ``#`` in node names replaced by ``_h`` (ngspice reads ``#`` as the
 start of a branch name).
@@ -15,8 +16,16 @@ The arcs of an output follow from its Liberty function. For each input, a side s
 the other inputs under which the output depends on that input, and the function on both sides gives the
 sense. The side states of one sense form one timing group. Its ``when`` is their sum of products over the
 side pins that the function uses, reduced exactly, and it is "1" where the group holds every assignment.
-Every side state is simulated, and each table entry holds the slowest side state at that point, both for
-the delay and for the transition.
+Every side state is simulated, and each delay entry holds the slowest side state at that point. The
+transition entry at the same point is that of the same state, because a timer takes the transition of the
+arc whose delay it takes, raised toward the larger transition of any other state whose delay lies within
+half the arc bound (2.5 per cent or 1 ps) of the slowest. The weight is 1 where the two delays are equal
+and falls linearly to 0 at the edge of that band. Without it the table jumps where two states of nearly
+equal delay trade places, and no grid refines a jump away: fa_1's CIN to COUT rise has two states 0.5 to
+4 per cent apart in delay and 12 to 18 per cent apart in transition, and their crossing left a 5.5 per cent
+miss after four rounds when the slowest state's transition alone was written. Taking the largest
+transition of any state instead put fa_1's B to SUM rise 10 per cent above the slowest state's at a grid
+point in signoff's check.
 
 ======== ============ ==============
 cell     side states  timing groups
@@ -25,11 +34,23 @@ inv_1    1            1
 buf_8    1            1
 nand2_1  2            2
 nor3_1   3            3
+mux2i_2  6            4
+a2bb2o_1 12           4
+fa_1     18           9
+ebufn_4  5            3
 ======== ============ ==============
 
-Every timing group carries ``related_pin``, ``timing_sense``, ``timing_type`` (combinational) and
-``when``. Pin names, directions, functions, ``pg_pin`` groups and ``cell_footprint`` are read from the
+Every timing group carries ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``. Pin names,
+directions, functions, ``three_state`` strings, ``pg_pin`` groups and ``cell_footprint`` are read from the
 kit's tt_025C_1v80 Liberty as text. Area is the LEF macro's width times height.
+
+A three-state output (ebufn_4's Z, ``three_state : "(TE_B)"``) drops the side states that turn it off, so
+its combinational group from A has ``when`` "!TE_B". Each pin of the ``three_state`` string adds a
+``three_state_enable`` and a ``three_state_disable`` group, whose side states are those in which that pin
+turns the output on and off. The enable group of TE_B is ``negative_unate`` and the disable group
+``positive_unate``, and both have ``when`` "1" because both values of A are simulated. The output's edge
+in an enable is that of the data it is turned on to. In a disable, ``cell_rise`` is the output that was
+low moving toward the pull (0 to Z) and ``cell_fall`` the one that was high (1 to Z).
 
 Header
 ------
@@ -39,8 +60,9 @@ the normalized driver waveform with its template, ``voltage_map`` names and the 
 kept as read. The library name, ``nom_voltage``, ``nom_temperature``, ``default_operating_conditions``,
 the ``operating_conditions`` group and the non-zero ``voltage_map`` values are the corner's own. Wire-load
 groups, their defaults and the kit's table templates are not copied. ``default_max_transition`` is set to
-the largest slew characterised at the corner, because the kit's 1.5 ns would be wrong for any corner whose
-transitions are longer.
+the largest slew of any cell's grid at the corner (5 ns at tt_025C_1v80, from buf_8), because the kit's
+1.5 ns would be wrong for any corner whose transitions are longer, and because per-cell files of one corner
+must share one header to be merged. Each input's ``max_transition`` is its own cell's largest slew.
 
 Delay and transition
 --------------------
@@ -60,30 +82,74 @@ inner-stage slew      time between 20 and 80 per cent of the supply at that node
 ===================== ============================================================================
 
 All thresholds are read from the header. An inner node is a net of the subcircuit, not a port, that drives
-a gate (buf_8 has a_27_47). It is measured where the pilot shows it switching by more than half the supply.
+a gate (buf_8 has a_27_47, a2bb2o_1 has a_76_199 and a_226_47, fa_1 has a_76_199 and a_995_47, ebufn_4
+has a_27_47 and a_214_47). It is measured where the pilot shows it switching by more than half the
+supply, and its crossings are kept in build/char/CORNER/CELL.tcl for the scale model. Every measurement of
+a point starts at the input edge's start (``td``), so nothing that moves earlier is taken for the edge.
+
+Three-state arcs
+~~~~~~~~~~~~~~~~
+
+An enable starts from the DC point of the disabled state with the final data on A, and the output is held
+at the opposite rail by a switch of 1 ohm to a source at that rail. The switch opens at half a settling
+time, with an edge as fast as the grid's fastest ramp, and TE_B starts its edge at one settling time. The
+delay and transition are then measured as for any arc. The plan first drove the output to the opposite
+rail with an enabled phase of the opposite data, then turned it off and changed the data. That was
+simulated and dropped, because the data edge couples through the output devices' gates into the floating
+output: with A rising while off, Z sat at -0.42 V at a 2.6 fF load before the enable, and the enable delay
+came out 18 per cent longer than from 0 V (53.6 against 45.4 ps at a 16.5 ps slew).
+
+A disable starts from the enabled DC point with a pull resistor of 50 kohm from the output to the opposite
+rail (``disable_pull`` in config/grids.tcl). Its delay runs from TE_B's input threshold to the moment the
+output has moved a tenth of the supply from its level at the start of the edge toward the pull. Its
+transition is the output's time between the slew thresholds under the pull, over the derate, which is the
+RC of the pull and the load, so a tool that propagates it sees a slow edge. Before the edge the enabled
+driver must hold the output within 0.05 of the supply of its rail against the pull, or the run fails (a
+10 kohm pull left ebufn_4's low output at 0.070 of the supply). A disable that never moves the output
+past the far slew threshold within the pilot's count of window growths fails with a message that TE_B
+never turns Z off. signoff does not simulate disable arcs, so one point of each disable table is compared
+with a second simulation in tests/tristate.test.
 
 Windows and time step
 ~~~~~~~~~~~~~~~~~~~~~
 
 The pilot runs every side state and edge at the fastest slew and at the lightest and heaviest loads, in a
 100 ns window that grows eight times for the points whose output has not settled (past 98 per cent of its
-swing), at most six runs. A sweep point's window is t0 + ramp + 10 s, where s is the pilot's delay plus
+swing), at most six runs. A sweep point's window is t0 + ramp + 4 s, where s is the pilot's delay plus
 transition interpolated to the point's load and t0 = s/2 is the flat start of the input. A point whose
 output has not settled is run again with its window doubled, at most four times, after which the run
-fails. The maximum time step is a four-hundredth of the window, and the corners of the ramp are
-breakpoints. Points are set with ``alter`` on the sources and the load; ``alterparam`` with ``reset`` was
-measured to cost twice the transient itself.
+fails. The corners of the ramp are breakpoints. The maximum time step is a four-hundredth of the window,
+or a sixteenth of the pilot's output transition interpolated to the point's load where that is smaller.
+The second limit is needed because an output edge can come late in a window that is long beside it:
+fa_1's B to SUM rise at a 23 ps slew and 0.5 fF has a 333 ps delay and a 23.2 ps transition, which a step
+of a four-hundredth of a 3.8 ns window (9.5 ps) measured as 25.8 ps. A four-thousandth gave 23.25 ps, and
+the present rule 23.3 ps. Tightening ngspice's ``trtol`` from 7 to 1 instead left 25.1 ps. Points are set
+with ``alter`` on the sources and the load; ``alterparam`` with ``reset`` was measured to cost twice the
+transient itself.
 
 Grid and refinement
 ~~~~~~~~~~~~~~~~~~~
 
-Each cell's grid at tt_025C_1v80 is geometric, seven slews by seven loads, and spans the kit's index range
-of that cell (config/grids.tcl). After the grid, every interval is checked by direct runs at its midpoint:
-slew midpoints at the grid's loads, load midpoints at the grid's slews, and the centres of the cells. Where
-a direct run differs from the bilinear interpolation of the table by more than 2.5 per cent or 1 ps,
-whichever is larger, the midpoint joins that axis. A centre point that misses adds both midpoints. Each
-round runs only points that no earlier round ran, and there are at most three rounds. The residual misses
-are kept with the results in build/char/CORNER/CELL.tcl.
+Each cell's grid at tt_025C_1v80 starts geometric, seven slews by seven loads, and spans the kit's index
+range of that cell (config/grids.tcl). Grids then belong to tables: each timing group has one template for
+its rising-output tables and one for its falling-output tables, named after the cell, output, group, edge
+and size (``fa_1_cout_1_rise_9x11``), so per-cell files of one corner merge without a clash.
+
+Every interval of every table is checked by direct runs at its midpoint: slew midpoints at the table's
+loads, load midpoints at its slews, and the centres of the cells. A check misses where the direct run
+differs from the bilinear interpolation of the table by more than 2.5 per cent or 1 ps, whichever is
+larger (half the arc bound). The misses of all tables of a file are ranked together by their error over
+that bound, and the worst gain a point first. A slew or load check adds its own midpoint. A centre adds the
+midpoint of the axis whose edge midpoints around that cell miss more, not both. Before each point is
+added, the file's growth is projected at ten bytes a value (one value in the delay and the transition
+table at every point of the other axis, and an index entry) and twelve bytes a row, and refining stops
+when the projected file would come within 2 KB of the 50 KB limit. Each round runs only points that no
+earlier round ran, and there are at most four rounds, the last of which only checks. The residual misses
+are kept with the results in build/char/CORNER/CELL.tcl. A cell whose residual misses exceed the arc bound
+(5 per cent or 2 ps) is left out of the library and must stand on signoff/pending by name.
+
+Internal power tables use one coarse template for each cell (``fa_1_power_4x4``): every other slew and
+load of the starting grid, which every refined table keeps.
 
 Input capacitance
 -----------------
@@ -92,6 +158,33 @@ For each input, every assignment of the other inputs is run with a rising and a 
 grid's fastest slew and lightest load. The charge delivered by the input's source, less its standing
 current over the window, is divided by the supply. ``rise_capacitance`` and ``fall_capacitance`` are the
 means over the assignments, and ``capacitance`` is the mean of the two.
+
+A three-state output's capacitance is measured the same way with its driver off: every input state that
+turns the output off is held, a source ramps the output pin itself, and no load is connected.
+
+Internal power
+--------------
+
+The supply energy of a run is the energy that VPWR and VPB deliver over the window, less the power
+standing at its start times the time of the input's 50 per cent crossing and the power standing at its
+end times the rest of the window. For an arc run, the load's C V^2 is then taken out for every output
+that rises, and what is left is shared equally among the outputs that switch, so that a tool that adds the
+groups of every switching output counts it once (fa_1's A edge can switch SUM and COUT together). Each
+combinational timing group has an ``internal_power`` group with its ``related_pin`` and ``when``, whose
+``rise_power`` (output rising) and ``fall_power`` hold the mean of that energy over the group's side
+states on the coarse template, in the library's energy unit (the capacitance unit times the voltage unit
+squared, pJ here). A three-state output also has an ``internal_power`` group for its enable pin in each state of the
+other inputs (``when`` "A" and "!A" on ebufn_4). The edge that the enable drives comes from the enable's
+own arc runs. The other edge, the output turned off, comes from disable runs with no pull, so that only
+the cell draws on the supply, run in the capacitance session at every point of the coarse template.
+They are named as the disable tables are: with A high, ``rise_power`` is the enable to 1 and
+``fall_power`` the disable from 1, and with A low the other way round.
+
+An input pin's ``internal_power`` comes from the capacitance session. For every state of the other
+inputs in which the pin's edge moves no output, the pin is run at each slew of the coarse template, and
+``rise_power`` (pin rising) and ``fall_power`` hold the mean supply energy over those states. A pin whose
+every edge moves an output, such as inv_1's A or ebufn_4's TE_B, has none, as in the kit. Negative entries
+are kept: an input edge that turns a pull-up off couples charge back into VPWR through its gate.
 
 Leakage
 -------

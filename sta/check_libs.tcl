@@ -4,14 +4,20 @@ set failed 0
 set scratch [file join $root build check_libs]
 file mkdir $scratch
 
-# the merged library of the corner, which holds every per-cell library that exists
+# the merged library of the corner, which holds every per-cell library that exists, and the
+# list of unmet figures that must name every left-out cell
 set merged ""
-if {[lindex $argv 0] eq "-merged"} {
+set pending_path [file join $root signoff pending]
+while {[lindex $argv 0] in {-merged -pending}} {
   if {[llength $argv] < 2} {
-    puts stderr "check_libs: -merged needs a file"
+    puts stderr "check_libs: [lindex $argv 0] needs a file"
     exit 1
   }
-  set merged [lindex $argv 1]
+  if {[lindex $argv 0] eq "-merged"} {
+    set merged [lindex $argv 1]
+  } else {
+    set pending_path [lindex $argv 1]
+  }
   set argv [lrange $argv 2 end]
 }
 
@@ -25,7 +31,7 @@ proc read_by_sta {path} {
 }
 
 # a cell left out by its own midpoint check must stand on signoff/pending by name
-set channel [open [file join $root signoff pending] r]
+set channel [open $pending_path r]
 set pending [read $channel]
 close $channel
 set checked 0

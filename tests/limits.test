@@ -16,12 +16,12 @@ set context [::gorse::char::context inv_1 tt_025C_1v80 -build [small_build [file
 proc stand_in {settles} {
   set ::runs 0
   set ::settles $settles
-  proc ::gorse::char::run_points {context template fields lines count names} {
+  proc ::gorse::char::run_points {context template fields points maker names} {
     incr ::runs
     set found {}
-    for {set k 0} {$k < $count} {incr k} {
+    for {set k 0} {$k < [llength $points]} {incr k} {
       if {$::runs >= $::settles} {
-        lappend found {settled 1 delay 1e-11 slew 2e-11}
+        lappend found {settled 1 delay 1e-11 slew 2e-11 energy 1e-15}
       } else {
         lappend found {settled 0}
       }
@@ -31,7 +31,7 @@ proc stand_in {settles} {
 }
 rename ::gorse::char::run_points ::gorse::char::run_points_ngspice
 
-set point [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {} \
+set point [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {} type combinational \
   input_slew 1e-11 load 1e-15 ramp 1.6667e-11 t0 1e-11 window 1e-10 stages {} switching {}]
 
 test window-1.1 {a point that settles on its fourth doubling is kept} -body {
@@ -47,22 +47,27 @@ test window-1.2 {a point still unsettled after four doublings fails} -body {
 
 test pilot-2.1 {the pilot settles on its sixth run} -body {
   stand_in 6
-  set jobs [list [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {}]]
+  set jobs [list [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {} type combinational]]
   llength [::gorse::char::pilot $context $jobs]
 } -result 2
 
 test pilot-2.2 {a pilot still unsettled after six runs fails} -body {
   stand_in 7
-  set jobs [list [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {}]]
+  set jobs [list [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {} type combinational]]
   ::gorse::char::pilot $context $jobs
 } -returnCodes error -match glob -result {*never settled in the pilot*}
+
+test sessions-2.3 {a set one point short of the split runs in one session, the split size in two} -body {
+  source [file join $root config grids.tcl]
+  list [::gorse::char::sessions_of [expr {$split_points - 1}]] [::gorse::char::sessions_of $split_points]
+} -result {1 2}
 
 # leakage levels: an output must sit within a tenth of the swing of its rail
 proc levels_stand_in {level} {
   set ::level $level
-  proc ::gorse::char::run_points {context template fields lines count names} {
+  proc ::gorse::char::run_points {context template fields points maker names} {
     set found {}
-    for {set k 0} {$k < $count} {incr k} {
+    for {set k 0} {$k < [llength $points]} {incr k} {
       lappend found [dict create power 1e-12 level_y [expr {$k == 0 ? 1.8 - $::level : $::level}]]
     }
     return $found
@@ -82,7 +87,7 @@ test hold-3.2 {an output 0.101 of the swing from its rail fails} -body {
 
 # state A=0 holds Y at its rail, state A=1 leaves Y at 0.4 of the supply
 proc off_stand_in {} {
-  proc ::gorse::char::run_points {context template fields lines count names} {
+  proc ::gorse::char::run_points {context template fields points maker names} {
     return [list {power 1e-12 level_y 1.8} {power 1e-12 level_y 0.72}]
   }
 }
@@ -139,7 +144,9 @@ test leftout-5.1 {a left-out cell that signoff/pending lists passes} -body {
   file mkdir $folder
   set path [file join $folder sky130_fd_sc_hd__fa_1.lib]
   ::gorse::char::write_text [file rootname $path].left "SUM group 0 fall delay: table 0.11\n"
-  check_libs $path
+  set pending [file join $scratch pending]
+  ::gorse::char::write_text $pending "gorse:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present    left out\n"
+  check_libs -pending $pending $path
 } -match glob -result {0 {*left out and listed: gorse:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present*}}
 
 test leftout-5.2 {a left-out cell that signoff/pending does not list fails} -body {

@@ -214,11 +214,57 @@ proc ::gorse::char::deck {context template fields} {
   return [fill_template [file join $root decks $template] [list {*}$common {*}$fields]]
 }
 
-# run one deck of points and return their results, point by point
-proc ::gorse::char::run_points {context template fields lines count names} {
-  set text [deck $context $template [list {*}$fields points [join $lines \n]]]
-  set folder [run_deck $text -root [dict get $context runs]]
-  return [read_points [file join $folder ngspice.log] $count $names]
+# sessions that a large set of points is split into, run side by side
+proc ::gorse::char::sessions_of {count} {
+  source_config grids
+  set sessions $::gorse::config::sweep_sessions
+  if {![string is integer -strict $sessions] || $sessions < 1} {
+    error "sweep_sessions in config/grids.tcl must be a positive whole number, not '$sessions'"
+  }
+  if {$count < $::gorse::config::split_points} {
+    return 1
+  }
+  return [expr {min($sessions, $count)}]
+}
+
+# run points in one deck, or in several side by side when there are many, and return their
+# results in order; maker is a command prefix that takes a point's number in its deck and the point
+proc ::gorse::char::run_points {context template fields points maker names} {
+  set count [llength $points]
+  set sessions [sessions_of $count]
+  set size [expr {($count + $sessions - 1) / $sessions}]
+  set texts {}
+  set counts {}
+  for {set first 0} {$first < $count} {incr first $size} {
+    set lines {}
+    set number 0
+    foreach point [lrange $points $first [expr {$first + $size - 1}]] {
+      lappend lines {*}[{*}$maker [incr number] $point]
+    }
+    lappend texts [deck $context $template [list {*}$fields points [join $lines \n]]]
+    lappend counts $number
+  }
+  set results {}
+  foreach folder [run_decks $texts -root [dict get $context runs]] number $counts {
+    lappend results {*}[read_points [file join $folder ngspice.log] $number $names]
+  }
+  return $results
+}
+
+proc ::gorse::char::arc_maker {context} {
+  return [list ::gorse::char::arc_lines [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
+}
+
+proc ::gorse::char::arc_lines {thresholds vdd outputs number point} {
+  return [arc_point_lines $number $point $thresholds $vdd $outputs]
+}
+
+proc ::gorse::char::capacitance_lines {vdd outputs number point} {
+  return [capacitance_point_lines $number $point $vdd $outputs]
+}
+
+proc ::gorse::char::leakage_lines {inputs outputs vdd number state} {
+  return [leakage_point_lines $number $state $inputs $outputs $vdd]
 }
 
 proc ::gorse::char::transient_fields {context} {
@@ -235,12 +281,7 @@ proc ::gorse::char::arc_jobs {context} {
   set inputs [dict get $context inputs]
   set jobs {}
   foreach output [dict get $context outputs] {
-    set function [dict get $context functions $output]
-    set off [dict get $context disabled $output]
-    set groups [arcs_of $function $inputs $off]
-    if {$off ne ""} {
-      lappend groups {*}[three_state_arcs $function $off $inputs]
-    }
+    set groups [output_groups $context $output]
     set index 0
     foreach group $groups {
       set pin [dict get $group related_pin]
@@ -306,9 +347,13 @@ proc ::gorse::char::arc_jobs {context} {
 proc ::gorse::char::output_groups {context output} {
   set function [dict get $context functions $output]
   set off [dict get $context disabled $output]
-  set groups [arcs_of $function [dict get $context inputs] $off]
-  if {$off ne ""} {
-    lappend groups {*}[three_state_arcs $function $off [dict get $context inputs]]
+  try {
+    set groups [arcs_of $function [dict get $context inputs] $off]
+    if {$off ne ""} {
+      lappend groups {*}[three_state_arcs $function $off [dict get $context inputs]]
+    }
+  } on error {message} {
+    error "[dict get $context name] pin $output: $message"
   }
   return $groups
 }
@@ -356,7 +401,7 @@ proc ::gorse::char::timed_point {context job slew load settle} {
     set t0 [expr {0.5 * $settle}]
   }
   dict set point t0 $t0
-  dict set point window [expr {$t0 + $ramp + 10 * $settle}]
+  dict set point window [expr {$t0 + $ramp + 4 * $settle}]
   return $point
 }
 
@@ -382,24 +427,23 @@ proc ::gorse::char::pilot {context jobs} {
       set name [dict get $context name]
       if {[dict get $point type] eq "three_state_disable"} {
         error "$name at [dict get $context corner]: [dict get $point pin] never turns [dict get $point output] off;\
-          with a pull toward the other rail the output stays within a tenth of the supply of its driven level\
+          with a pull toward the other rail the output never passed the far slew threshold\
           in a window of [format %.3g [expr {$window / 8}]] s"
       }
       error "$name at [dict get $context corner]: the output never settled in the pilot, with a window of [format %.3g [expr {$window / 8}]] s"
     }
-    set lines {}
-    set number 0
+    # the pilot's window is fixed, so the settling time of a point is a share of it
+    set timed {}
     foreach point $pending {
-      # the pilot's window is fixed, so the settling time of a point is a share of it
       set point [timed_point $context $point $slew [dict get $point load] [expr {$window / 40.0}]]
       dict set point window $window
-      lappend lines {*}[arc_point_lines [incr number] $point [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
+      lappend timed $point
     }
-    set found [run_points $context arc.sp [transient_fields $context] $lines [llength $pending] settled]
+    set found [run_points $context arc.sp [transient_fields $context] $timed [arc_maker $context] settled]
     set still {}
     foreach point $pending values $found {
+      check_driven $context $point $values
       if {[dict get $values settled] == 1} {
-        check_driven $context $point $values
         lappend results [dict merge $point [dict create input_slew $slew] $values]
       } else {
         lappend still $point
@@ -411,14 +455,24 @@ proc ::gorse::char::pilot {context jobs} {
   return $results
 }
 
+# an enable's output must still sit at the rail it was held at when the enable starts, and
 # before a disable the driver must hold its output near the rail against the pull
 proc ::gorse::char::check_driven {context point values} {
-  if {[dict get $point type] ne "three_state_disable"} {
+  set type [dict get $point type]
+  if {$type ni {three_state_enable three_state_disable}} {
     return
   }
   set vdd [dict get $context vdd]
   set output [dict get $point output]
   set start [expr {[dict get $values out_[node $output]_start] / $vdd}]
+  if {[dict exists $values released] && [dict get $values released] == 0} {
+    error "[dict get $context name] at [dict get $context corner]: [dict get $point pin] never turns $output off;\
+      let go of its held rail while [dict get $point pin] was still off, $output moved to\
+      [format %.3f $start] of the supply before the enable"
+  }
+  if {$type ne "three_state_disable"} {
+    return
+  }
   if {abs($start - [dict get $point data]) > 0.05} {
     error "[dict get $context name] at [dict get $context corner]: before the disable [dict get $point pin]\
       $output sits at [format %.3f $start] of the supply against a pull of [dict get $context pull] ohm,\
@@ -435,12 +489,13 @@ proc ::gorse::char::same_job {first second} {
   return 1
 }
 
-# expected settling time of a job at a load, from the pilot's two loads
-proc ::gorse::char::expected {pilot job load} {
+# expected settling time (or output transition) of a job at a load, from the pilot's two loads
+proc ::gorse::char::expected {pilot job load {what settle}} {
   set ends {}
   foreach result $pilot {
     if {[same_job $result $job]} {
-      lappend ends [list [dict get $result load] [expr {abs([dict get $result delay]) + [dict get $result slew]}]]
+      set value [expr {$what eq "settle" ? abs([dict get $result delay]) + [dict get $result slew] : [dict get $result slew]}]
+      lappend ends [list [dict get $result load] $value]
     }
   }
   if {[llength $ends] != 2} {
@@ -480,8 +535,10 @@ proc ::gorse::char::sweep {context pilot entries} {
       dict set stages $id [switching_stages $pilot $job $vdd]
     }
     set switching [dict get $stages $id]
+    # the time step must resolve the output edge, which can come late in a long window
     set point [timed_point $context $job $slew $load [expected $pilot $job $load]]
-    lappend points [dict merge $point [dict create stages $switching switching $switching]]
+    set step [expr {[expected $pilot $job $load slew] / 16.0}]
+    lappend points [dict merge $point [dict create stages $switching switching $switching step $step]]
   }
   if {[llength $points] == 0} {
     return {}
@@ -499,24 +556,23 @@ proc ::gorse::char::run_settled {context points} {
     if {$attempt > 4} {
       error "[dict get $context name] at [dict get $context corner]: [llength $pending] points never settled after four doublings of their window"
     }
-    set lines {}
-    set number 0
+    set timed {}
     foreach index $pending {
       set point [lindex $points $index]
       dict set point window [expr {[dict get $point window] * pow(2, $attempt)}]
-      lappend lines {*}[arc_point_lines [incr number] $point [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
+      lappend timed $point
     }
-    set found [run_points $context arc.sp [transient_fields $context] $lines [llength $pending] settled]
+    set found [run_points $context arc.sp [transient_fields $context] $timed [arc_maker $context] settled]
     set still {}
     foreach index $pending values $found {
       if {[dict get $values settled] == 1} {
         set point [lindex $points $index]
+        check_driven $context $point $values
         foreach name [list delay slew energy {*}[lmap stage [dict get $point switching] {string cat ${stage}_delay}]] {
           if {![dict exists $values $name]} {
             error "[dict get $context name]: point $index printed no $name"
           }
         }
-        check_driven $context $point $values
         lset results $index [dict merge $point $values]
       } else {
         lappend still $index
@@ -624,23 +680,42 @@ proc ::gorse::char::capacitances {context pilot} {
     }
   }
 
-  set lines {}
-  set number 0
-  foreach point $points {
-    lappend lines {*}[capacitance_point_lines [incr number] $point $vdd [dict get $context outputs]]
+  # a disable's energy with no pull, so that the output keeps its level and nothing but the
+  # cell draws on the supply; the load matters little, but every power point is run
+  lassign [power_axes $context] power_slews power_loads
+  foreach job [arc_jobs $context] {
+    if {[dict get $job type] ne "three_state_disable"} {
+      continue
+    }
+    foreach point_slew $power_slews {
+      foreach point_load $power_loads {
+        set ramp [ramp_of $context $point_slew [dict get $job edge]]
+        lappend points [dict create pin [dict get $job pin] edge [dict get $job edge] levels [dict get $job levels] \
+          load $point_load ramp $ramp input_slew $point_slew quiet 0 pulled $off_pulls \
+          disable [list [dict get $job output] [dict get $job group] [dict get $job state]] \
+          t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+      }
+    }
   }
-  set found [run_points $context capacitance.sp [transient_fields $context] $lines [llength $points] {charge energy}]
+
+  set found [run_points $context capacitance.sp [transient_fields $context] $points \
+    [list ::gorse::char::capacitance_lines $vdd [dict get $context outputs]] {charge energy}]
 
   set sums {}
   set energies {}
+  set disable_energy {}
   foreach point $points values $found {
     set pin [dict get $point pin]
     set edge [dict get $point edge]
-    if {[dict get $point input_slew] == $slew} {
+    if {[dict get $point input_slew] == $slew && ![dict exists $point disable]} {
       dict lappend sums [list $pin $edge] [expr {abs([dict get $values charge]) / $vdd}]
     }
     if {[dict get $point quiet]} {
       dict lappend energies $pin $edge [dict get $point input_slew] [dict get $values energy]
+    }
+    if {[dict exists $point disable]} {
+      dict set disable_energy [dict get $point disable] [list [dict get $point input_slew] [dict get $point load]] \
+        [dict get $values energy]
     }
   }
   set capacitance {}
@@ -675,7 +750,8 @@ proc ::gorse::char::capacitances {context pilot} {
   foreach pin [dict get $context pulled] {
     dict set capacitance $pin [output_capacitance $context $pin $slew $settle]
   }
-  return [dict create capacitance $capacitance input_power $input_power power_slews $power_slews]
+  return [dict create capacitance $capacitance input_power $input_power power_slews $power_slews \
+    disable_energy $disable_energy]
 }
 
 # a three-state output's pin capacitance, measured with its driver off: a source ramps
@@ -704,13 +780,8 @@ proc ::gorse::char::output_capacitance {context pin slew settle} {
   if {[llength $points] == 0} {
     error "[dict get $context name]: no input state turns $pin off"
   }
-  set lines {}
-  set number 0
-  foreach point $points {
-    lappend lines {*}[capacitance_point_lines [incr number] $point $vdd $others]
-  }
   set fields [list inputs [ramp_sources [list {*}$inputs $pin]] loads [load_lines $others]]
-  set found [run_points $context capacitance.sp $fields $lines [llength $points] charge]
+  set found [run_points $context capacitance.sp $fields $points [list ::gorse::char::capacitance_lines $vdd $others] charge]
   set result {}
   foreach edge {rise fall} {
     set values {}
@@ -731,13 +802,9 @@ proc ::gorse::char::leakages {context} {
   set vdd [dict get $context vdd]
   set states [states_of $inputs]
 
-  set lines {}
-  set number 0
-  foreach state $states {
-    lappend lines {*}[leakage_point_lines [incr number] $state $inputs $outputs $vdd]
-  }
   set names [list power {*}[lmap pin $outputs {string cat level_[node $pin]}]]
-  set found [run_points $context leakage.sp [list inputs [dc_sources $inputs]] $lines [llength $states] $names]
+  set found [run_points $context leakage.sp [list inputs [dc_sources $inputs]] $states \
+    [list ::gorse::char::leakage_lines $inputs $outputs $vdd] $names]
 
   set result {}
   foreach state $states values $found {
@@ -795,7 +862,8 @@ proc ::gorse::char::write_tcl {path value} {
 
 proc ::gorse::char::projected_size {context measured axes results} {
   dict with measured {
-    return [string length [library_text $context $axes $results $capacitance $leakage $input_power $power_axes]]
+    return [string length [library_text $context $axes $results $capacitance $leakage $input_power $power_axes \
+      $disable_energy]]
   }
 }
 
@@ -825,7 +893,7 @@ proc ::gorse::char::characterise {cell corner args} {
   set axes [dict get $sweep axes]
   set results [dict get $sweep results]
   dict with measured {
-    set text [library_text $context $axes $results $capacitance $leakage $input_power $power_axes]
+    set text [library_text $context $axes $results $capacitance $leakage $input_power $power_axes $disable_energy]
   }
   if {[string length $text] >= $size_limit} {
     error "[dict get $context name] at $corner: the Liberty file would be [string length $text] bytes, over the 50 KB limit"

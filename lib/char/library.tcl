@@ -126,14 +126,15 @@ proc ::gorse::char::internal_energy {result outputs vdd} {
   return [expr {$energy / $switching}]
 }
 
-# mean internal energy over the side states of one edge of a group, in the library's units
-proc ::gorse::char::energy_table {context results output group edge power_axes} {
+# mean internal energy over the side states of one edge of a group, or of one state, in the
+# library's units
+proc ::gorse::char::energy_table {context results output group edge power_axes {state ""}} {
   lassign $power_axes slews loads
   set unit [dict get $context units energy]
   set sums {}
   foreach result $results {
     if {[dict get $result output] ne $output || [dict get $result group] != $group
-        || [dict get $result out_edge] ne $edge} {
+        || [dict get $result out_edge] ne $edge || ($state ne "" && [dict get $result state] ne $state)} {
       continue
     }
     set point [list [dict get $result input_slew] [dict get $result load]]
@@ -150,7 +151,37 @@ proc ::gorse::char::energy_table {context results output group edge power_axes} 
   }]
 }
 
-proc ::gorse::char::cell_group {context axes results capacitance leakage input_power power_axes} {
+# a three-state output's energy from its enable pin, for each state of the other inputs: the
+# enable's run for the edge that it drives, and the unpulled disable for the other edge, named
+# as the disable's tables are (0 to Z rises, 1 to Z falls)
+proc ::gorse::char::enable_power {context results output enable disable group power_axes disable_energy template} {
+  set unit [dict get $context units energy]
+  lassign $power_axes slews loads
+  set found {}
+  foreach state [dict get $group states] {
+    set data [dict get $state data]
+    set side [dict remove $state data]
+    set key [list $output $disable $side]
+    if {![dict exists $disable_energy $key]} {
+      error "no unpulled disable energy for $output in state $side"
+    }
+    set off [lmap slew $slews {
+      lmap load $loads {expr {[dict get $disable_energy $key [list $slew $load]] / $unit}}
+    }]
+    set on [energy_table $context $results $output $enable [expr {$data ? "rise" : "fall"}] $power_axes $side]
+    if {$data} {
+      set tables [list [table_group rise_power $template $on] [table_group fall_power $template $off]]
+    } else {
+      set tables [list [table_group rise_power $template $off] [table_group fall_power $template $on]]
+    }
+    lappend found [list internal_power {} [list \
+      [attribute related_pin [quote [dict get $group related_pin]]] \
+      [attribute when [quote [expr {[dict size $side] ? [state_when $side] : 1}]]]] $tables]
+  }
+  return $found
+}
+
+proc ::gorse::char::cell_group {context axes results capacitance leakage input_power power_axes disable_energy} {
   set units [dict get $context units]
   set kit_cell [dict get $context kit_cell]
   set index [worst_index $results]
@@ -234,8 +265,20 @@ proc ::gorse::char::cell_group {context axes results capacitance leakage input_p
         if {[llength $energies] > 0} {
           lappend pin_children [list internal_power {} [list [lindex $timing 0] [lindex $timing 3]] $energies]
         }
+        if {$type eq "three_state_enable"} {
+          set enables($group_index) $group
+        }
+        if {$type eq "three_state_disable"} {
+          foreach {enable enable_group} [array get enables] {
+            if {[dict get $enable_group related_pin] eq [dict get $group related_pin]} {
+              lappend pin_children {*}[enable_power $context $results $name $enable $group_index $enable_group \
+                $power_axes $disable_energy $output_power]
+            }
+          }
+        }
         incr group_index
       }
+      array unset enables
     }
     lappend pin_attributes {*}[copied_attributes $pin {related_power_pin related_ground_pin}]
     lappend children [list pin [list $name] $pin_attributes $pin_children]
@@ -244,7 +287,7 @@ proc ::gorse::char::cell_group {context axes results capacitance leakage input_p
 }
 
 # the whole per-cell library: the corner's header, every template, the cell
-proc ::gorse::char::library_text {context axes results capacitance leakage input_power power_axes} {
+proc ::gorse::char::library_text {context axes results capacitance leakage input_power power_axes disable_energy} {
   set corner [dict get $context corner]
   set header [::gorse::liberty::corner_header [dict get $context header] gorse_$corner $corner \
     [dict get $context vdd] [dict get $context temperature]]
@@ -255,7 +298,7 @@ proc ::gorse::char::library_text {context axes results capacitance leakage input
     lappend children [template_group $context $key $grid]
   }
   lappend children {*}[power_templates $context $power_axes]
-  lappend children [cell_group $context $axes $results $capacitance $leakage $input_power $power_axes]
+  lappend children [cell_group $context $axes $results $capacitance $leakage $input_power $power_axes $disable_energy]
   set note "/* generated by gorse characterise -cell [dict get $context cell] -corner $corner from its own ngspice runs */\n"
   return $note[::gorse::liberty::write [list $type $names $attributes $children]]
 }

@@ -64,7 +64,11 @@ proc ::gorse::char::point_setup {point vdd outputs} {
     }
   }
   set stop [dict get $point window]
-  lappend lines "tran [spice_number [expr {$stop / 4000.0}]] [spice_number $stop] 0 [spice_number [expr {$stop / 400.0}]]"
+  set largest [expr {$stop / 400.0}]
+  if {[dict exists $point step]} {
+    set largest [expr {min($largest, [dict get $point step])}]
+  }
+  lappend lines "tran [spice_number [expr {$stop / 4000.0}]] [spice_number $stop] 0 [spice_number $largest]"
   return $lines
 }
 
@@ -130,6 +134,14 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
     set unsettled "vend > [spice_number [expr {0.02 * $vdd}]]"
   }
 
+  # an enable whose output has already left its held rail at t0 was never off; it prints
+  # released=0 and no measurement, which would fail for want of a crossing
+  set enable [expr {[dict get $point type] eq "three_state_enable"}]
+  if {$enable} {
+    set held [expr {$out_edge eq "rise" ? 0.0 : $vdd}]
+    lappend lines "if abs(out_${output}_start - [spice_number $held]) > [spice_number [expr {0.1 * $vdd}]]" \
+      "  echo point $number settled=1 released=0 [join $level_words { }]" else
+  }
   lappend lines "if $unsettled" "  echo point $number settled=0 [join $level_words { }]" else
   lappend lines "  meas tran tin when v($input)=[spice_number $in_mid] $in_edge=1 td=$t0"
   if {$disable} {
@@ -158,7 +170,11 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
     lappend lines "  let ${stage}_slew = abs(${stage}_upper - ${stage}_lower) / [spice_number $derate]"
     lappend words "${stage}_delay=\$&${stage}_delay" "${stage}_slew=\$&${stage}_slew"
   }
-  lappend lines "  echo point $number settled=1 [join $words { }] [join $level_words { }]" end "destroy all"
+  lappend lines "  echo point $number settled=1 [join $words { }] [join $level_words { }]" end
+  if {$enable} {
+    lappend lines end
+  }
+  lappend lines "destroy all"
   return $lines
 }
 

@@ -19,18 +19,32 @@ proc ::gorse::char::middles {values} {
   return $found
 }
 
-# the slowest side state of every table at every point, in one pass over the results
+# the slowest side state of every table at every point. The transition is that of the slowest
+# state, raised toward the larger transition of any state whose delay is within half the arc bound of
+# it, fully where the delays are equal and not at all at the edge of that band, so that the table does
+# not jump where two states of nearly equal delay trade places
 proc ::gorse::char::worst_index {results} {
-  set index {}
+  variable refine_share
+  variable refine_time
+  set states {}
   foreach result $results {
     set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge] \
       [dict get $result input_slew] [dict get $result load]]
-    foreach kind {delay slew} {
-      set value [dict get $result $kind]
-      if {![dict exists $index $key $kind] || $value > [dict get $index $key $kind]} {
-        dict set index $key $kind $value
+    dict lappend states $key [list [dict get $result delay] [dict get $result slew]]
+  }
+  set index {}
+  dict for {key entries} $states {
+    lassign [lindex [lsort -real -decreasing -index 0 $entries] 0] delay slew
+    set band [expr {max($refine_share * abs($delay), $refine_time)}]
+    set transition $slew
+    foreach entry $entries {
+      lassign $entry other_delay other_slew
+      set weight [expr {1.0 - ($delay - $other_delay) / $band}]
+      if {$weight > 0 && $other_slew > $slew} {
+        set transition [expr {max($transition, $slew + $weight * ($other_slew - $slew))}]
       }
     }
+    dict set index $key [dict create delay $delay slew $transition]
   }
   return $index
 }

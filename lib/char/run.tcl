@@ -76,6 +76,12 @@ proc ::gorse::char::publish_run {work folder} {
 }
 
 proc ::gorse::char::run_deck {deck_text args} {
+    return [lindex [run_decks [list $deck_text] {*}$args] 0]
+}
+
+# decks run side by side, each in its own ngspice process and folder; a
+# finished folder with the same key is reused
+proc ::gorse::char::run_decks {deck_texts args} {
     variable ngspice
 
     set options [dict create -root [file join [pwd] build runs]]
@@ -89,73 +95,95 @@ proc ::gorse::char::run_deck {deck_text args} {
         dict set options $name $value
     }
     set root [file normalize [dict get $options -root]]
-
     set caller [pwd]
-    set key [deck_key $deck_text $caller]
-    set folder [file join $root $key]
-    if {[file exists [file join $folder done]]} {
-        return $folder
-    }
 
-    # run in a private folder
-    set work [file join $root $key.tmp.[pid]]
-    file delete -force -- $work
-    file mkdir $work
-
-    set channel [open [file join $work deck.sp] w]
-    puts -nonewline $channel $deck_text
-    close $channel
-
-    # sourcepath lets relative include paths resolve from the caller's
-    # folder, which is where deck_key looked for them
-    set channel [open [file join $work .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set sourcepath = ( \"$caller\" )"
-    close $channel
-
-    set start [clock milliseconds]
-    cd $work
-    try {
-        set status [catch {exec $ngspice -b deck.sp -o ngspice.log < /dev/null >& console.log} message]
-    } finally {
-        cd $caller
-    }
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    # check the log
-    set fault ""
-    set log [file join $work ngspice.log]
-    if {![file exists $log]} {
-        set fault "no ngspice.log was written"
-    } else {
-        set fault [log_fault $log]
-    }
-    if {$fault eq ""} {
-        set fault [log_fault [file join $work console.log]]
-    }
-    if {$fault eq "" && $status != 0} {
-        set fault "ngspice exited with an error: [string trim $message]"
-    }
-
-    if {$fault ne ""} {
-        if {[publish_run $work $folder]} {
-            set deck [file join $folder deck.sp]
-        } else {
-            set deck [file join $work deck.sp]
+    # start
+    set folders {}
+    set started {}
+    foreach deck_text $deck_texts {
+        set key [deck_key $deck_text $caller]
+        set folder [file join $root $key]
+        lappend folders $folder
+        if {[file exists [file join $folder done]]} {
+            continue
         }
+
+        # run in a private folder
+        set work [file join $root $key.tmp.[pid].[llength $folders]]
+        file delete -force -- $work
+        file mkdir $work
+
+        set channel [open [file join $work deck.sp] w]
+        puts -nonewline $channel $deck_text
+        close $channel
+
+        # sourcepath lets relative include paths resolve from the caller's
+        # folder, which is where deck_key looked for them
+        set channel [open [file join $work .spiceinit] w]
+        puts $channel "set num_threads=1"
+        puts $channel "set ngbehavior=hsa"
+        puts $channel "set sourcepath = ( \"$caller\" )"
+        close $channel
+
+        cd $work
+        try {
+            set pipe [open [list | $ngspice -b deck.sp -o ngspice.log < /dev/null 2>@1] r]
+        } finally {
+            cd $caller
+        }
+        lappend started [dict create folder $folder work $work pipe $pipe start [clock milliseconds]]
+    }
+
+    # wait for every run before any error is raised, so none is left running
+    set faults {}
+    foreach run $started {
+        dict with run {
+            set console [read $pipe]
+            set status [catch {close $pipe} message]
+            set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            set channel [open [file join $work console.log] w]
+            puts -nonewline $channel $console
+            close $channel
+
+            # check the log
+            set log [file join $work ngspice.log]
+            if {![file exists $log]} {
+                set fault "no ngspice.log was written"
+            } else {
+                set fault [log_fault $log]
+            }
+            if {$fault eq ""} {
+                set fault [log_fault [file join $work console.log]]
+            }
+            if {$fault eq "" && $status != 0} {
+                set fault "ngspice exited with an error: [string trim $message]"
+            }
+
+            if {$fault ne ""} {
+                if {[publish_run $work $folder]} {
+                    set deck [file join $folder deck.sp]
+                } else {
+                    set deck [file join $work deck.sp]
+                }
+                lappend faults [list $deck $fault]
+                continue
+            }
+
+            set channel [open [file join $work done] w]
+            puts $channel "seconds $seconds"
+            close $channel
+
+            if {![publish_run $work $folder]} {
+                file delete -force -- $work
+            }
+        }
+    }
+    if {[llength $faults] > 0} {
+        lassign [lindex $faults 0] deck fault
         return -code error -errorcode [list GORSE RUN $deck $fault] \
             "ngspice run of $deck failed: $fault"
     }
-
-    set channel [open [file join $work done] w]
-    puts $channel "seconds $seconds"
-    close $channel
-
-    if {![publish_run $work $folder]} {
-        file delete -force -- $work
-    }
-    return $folder
+    return $folders
 }
 
 proc ::gorse::char::is_number {text} {

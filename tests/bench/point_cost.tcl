@@ -34,7 +34,13 @@ proc run_folders {folder} {
 proc timed_sweep {context jobs pilot pairs} {
   set before [run_folders [dict get $context runs]]
   set start [clock milliseconds]
-  set results [::gorse::char::sweep $context $jobs $pilot $pairs]
+  set entries {}
+  foreach job $jobs {
+    foreach pair $pairs {
+      lappend entries [list $job {*}$pair]
+    }
+  }
+  set results [::gorse::char::sweep $context $pilot $entries]
   set milliseconds [expr {[clock milliseconds] - $start}]
   set after [run_folders [dict get $context runs]]
   set decks [llength [lmap path $after {if {$path ni $before} {set path} else continue}]]
@@ -99,7 +105,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
   }
 }
 if {[llength $cells] == 0} {
-  set cells {inv_1 nand2_1 nor3_1 buf_8}
+  source [file join $root config cells.tcl]
 }
 
 # every cell needs a grid at the corner before anything runs

@@ -1,0 +1,398 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+
+package require gorse::liberty
+package require gorse::char
+
+set cases [file join $root tests cases char]
+source [file join $cases small_build.tcl]
+source [file join $cases more_build.tcl]
+
+set scratch [file join $root build tests power]
+file delete -force -- $scratch
+file mkdir $scratch
+
+set header [::gorse::liberty::remove_children [::gorse::liberty::parse_file [file join $cases small_kit.lib]] cell]
+set inv [::gorse::char::context inv_1 tt_025C_1v80 -build [small_build [file join $scratch small]]]
+set nand [::gorse::char::context nand2_1 tt_025C_1v80 -build [more_build [file join $scratch more]]]
+
+proc numbers {values} {
+  lmap value $values {format %.5g $value}
+}
+
+# energy unit
+
+test unit-1.1 {internal power of a pF and V header is in pJ} -body {
+  numbers [dict get [::gorse::char::units $header] energy]
+} -result 1e-12
+
+test unit-1.2 {the voltage unit enters squared} -body {
+  numbers [dict get [::gorse::char::units [::gorse::liberty::set_attr $header voltage_unit {"1mV"}]] energy]
+} -result 1e-18
+
+test unit-1.3 {a scaled capacitance unit} -body {
+  numbers [dict get [::gorse::char::units [::gorse::liberty::set_complex $header capacitive_load_unit {1 {"ff"}}]] energy]
+} -result 1e-15
+
+test unit-1.4 {a header without voltage_unit} -body {
+  ::gorse::char::units [::gorse::liberty::remove_attrs $header voltage_unit]
+} -returnCodes error -result {the header has no voltage_unit}
+
+# coarse axes
+
+test axes-2.1 {every other point of the 7 by 7 grid} -body {
+  lassign [::gorse::char::grid_axes $inv] slews loads
+  lassign [::gorse::char::power_axes $inv] power_slews power_loads
+  list [expr {$power_slews eq [lmap k {0 2 4 6} {lindex $slews $k}]}] \
+    [expr {$power_loads eq [lmap k {0 2 4 6} {lindex $loads $k}]}]
+} -result {1 1}
+
+test axes-2.2 {an even count keeps its last point} -body {
+  set even [dict replace $inv grid {slew {0.01 1.5} load {0.0005 0.18} points {6 6}}]
+  lassign [::gorse::char::grid_axes $even] slews loads
+  lassign [::gorse::char::power_axes $even] power_slews power_loads
+  list [expr {$power_slews eq [lmap k {0 2 4 5} {lindex $slews $k}]}] \
+    [expr {$power_loads eq [lmap k {0 2 4 5} {lindex $loads $k}]}]
+} -result {1 1}
+
+# internal energy of one run
+
+proc run {energy args} {
+  dict create input_slew 1e-11 load 1e-15 energy $energy {*}$args
+}
+
+set rising {out_y_start 0 out_y_end 1.8}
+set falling {out_y_start 1.8 out_y_end 0}
+
+test energy-3.1 {a rising output gives up its load's C V^2} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 {*}$rising] Y 1.8]
+} -result 1.76e-15
+
+test energy-3.2 {a falling output keeps the whole supply energy} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 {*}$falling] Y 1.8]
+} -result 5e-15
+
+test energy-3.3 {two switching outputs share what is left} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 out_x_start 0 out_x_end 1.8 {*}$falling] {X Y} 1.8]
+} -result 8.8e-16
+
+test energy-3.4 {two rising outputs each give up their C V^2} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 out_x_start 0 out_x_end 1.8 {*}$rising] {X Y} 1.8]
+} -result -7.4e-16
+
+test energy-3.5 {an output that stays put is not counted} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 out_x_start 1.8 out_x_end 1.8 {*}$rising] {X Y} 1.8]
+} -result 1.76e-15
+
+test energy-3.6 {a swing just past half the supply is a rise} -body {
+  numbers [::gorse::char::internal_energy [run 5e-15 out_y_start 0 out_y_end [expr {0.501 * 1.8}]] Y 1.8]
+} -result 1.76e-15
+
+test energy-3.7 {a swing just short of half the supply switches nothing} -body {
+  ::gorse::char::internal_energy [run 5e-15 out_y_start 0 out_y_end [expr {0.499 * 1.8}]] Y 1.8
+} -returnCodes error -result {an arc run at slew 1e-11 and load 1e-15 switched no output}
+
+test energy-3.8 {a run in which no output switches fails} -body {
+  ::gorse::char::internal_energy [run 5e-15 out_y_start 1.8 out_y_end 1.8] Y 1.8
+} -returnCodes error -result {an arc run at slew 1e-11 and load 1e-15 switched no output}
+
+test energy-3.9 {a run without the output's end level fails} -body {
+  ::gorse::char::internal_energy [run 5e-15 out_y_start 0] Y 1.8
+} -returnCodes error -match glob -result {*out_y_end*}
+
+# tables over side states
+
+set table_context [dict create outputs Y vdd 1.8 units {energy 1e-12}]
+
+proc arc {group edge slew load energy state} {
+  set levels [expr {$edge eq "rise" ? $::rising : $::falling}]
+  dict create output Y group $group out_edge $edge input_slew $slew load $load energy $energy state $state {*}$levels
+}
+
+test table-4.1 {mean of two side states in pJ} -body {
+  set results [list [arc 0 rise 1e-11 1e-15 5e-15 {B 0}] [arc 0 rise 1e-11 1e-15 7e-15 {B 1}]]
+  numbers [join [::gorse::char::energy_table $table_context $results Y 0 rise {1e-11 1e-15}]]
+} -result 0.00276
+
+test table-4.2 {another group and the other edge at the same point do not count} -body {
+  set results [list [arc 0 rise 1e-11 1e-15 5e-15 {B 0}] [arc 1 rise 1e-11 1e-15 9e-14 {B 0}] \
+    [arc 0 fall 1e-11 1e-15 9e-14 {B 0}] [arc 0 rise 1e-11 1e-15 7e-15 {B 1}]]
+  list [numbers [join [::gorse::char::energy_table $table_context $results Y 0 rise {1e-11 1e-15}]]] \
+    [numbers [join [::gorse::char::energy_table $table_context $results Y 0 fall {1e-11 1e-15}]]]
+} -result {0.00276 0.09}
+
+test table-4.3 {rows run over slew and columns over load} -body {
+  set results {}
+  foreach slew {1e-11 2e-11} energy_row {{4e-15 5e-15} {6e-15 7e-15}} {
+    foreach load {1e-15 2e-15} energy $energy_row {
+      lappend results [arc 0 fall $slew $load $energy {}]
+    }
+  }
+  lmap row [::gorse::char::energy_table $table_context $results Y 0 fall {{1e-11 2e-11} {1e-15 2e-15}}] {numbers $row}
+} -result {{0.004 0.005} {0.006 0.007}}
+
+test table-4.4 {a coarse point with no run fails} -body {
+  set results [list [arc 0 rise 1e-11 1e-15 5e-15 {}]]
+  ::gorse::char::energy_table $table_context $results Y 0 rise {{1e-11 2e-11} 1e-15}
+} -returnCodes error -result {no Y group 0 rise energy at slew 2e-11, load 1e-15}
+
+# pins with a quiet edge
+
+test quiet-5.1 {nand2_1 A moves no output with B low and moves Y with B high} -body {
+  list [::gorse::char::outputs_switch $nand A {B 0}] [::gorse::char::outputs_switch $nand A {B 1}]
+} -result {0 1}
+
+test quiet-5.2 {inv_1 A always moves Y} -body {
+  ::gorse::char::outputs_switch $inv A {}
+} -result 1
+
+# run_points is replaced by a stand-in whose energy is set by the edge, the coarse slew and
+# the levels of the other pins, weighted A 1, B 2, C 4
+proc with_energies {body} {
+  rename ::gorse::char::run_points ::gorse::char::run_points_ngspice
+  proc ::gorse::char::run_points {context template fields points maker names} {
+    set power_slews [lindex [::gorse::char::power_axes $context] 0]
+    lmap point $points {
+      set weight 0
+      dict for {pin levels} [dict get $point levels] {
+        if {$pin ne [dict get $point pin]} {
+          incr weight [expr {[lindex $levels 0] * [dict get {A 1 B 2 C 4} $pin]}]
+        }
+      }
+      set sign [expr {[dict get $point edge] eq "rise" ? 1 : -1}]
+      set step [lsearch -exact $power_slews [dict get $point input_slew]]
+      dict create charge 1e-15 energy [expr {$sign * 1e-15 * (1 + $weight) + 1e-16 * max($step, 0)}]
+    }
+  }
+  try {
+    uplevel 1 $body
+  } finally {
+    rename ::gorse::char::run_points {}
+    rename ::gorse::char::run_points_ngspice ::gorse::char::run_points
+  }
+}
+
+set made_up_pilot {{load 5e-16 delay 2e-11 slew 1e-11}}
+
+test quiet-5.3 {a nor3 pin's energy is the mean over its three quiet states at each coarse slew} -body {
+  set nor3 [dict replace $nand inputs {A B C} functions {Y (!A&!B&!C)}]
+  with_energies {
+    set input_power [dict get [::gorse::char::capacitances $nor3 $made_up_pilot] input_power]
+  }
+  list [lsort [dict keys $input_power]] [numbers [dict get $input_power A rise]] [numbers [dict get $input_power A fall]]
+} -result {{A B C} {5e-15 5.1e-15 5.2e-15 5.3e-15} {-5e-15 -4.9e-15 -4.8e-15 -4.7e-15}}
+
+test quiet-5.4 {inv_1 A has no quiet edge and gets no input energy} -body {
+  with_energies {
+    set input_power [dict get [::gorse::char::capacitances $inv $made_up_pilot] input_power]
+  }
+  dict size $input_power
+} -result 0
+
+# library groups
+
+proc pin_of {cell name} {
+  ::gorse::liberty::child $cell pin $name
+}
+
+proc power_values {group edge} {
+  set table [lindex [::gorse::liberty::children_of $group ${edge}_power] 0]
+  ::gorse::liberty::complex $table values
+}
+
+test library-6.1 {input internal_power in pJ, rise_power from the rising edges, none for a pin without a quiet state} -body {
+  set input_power {A {rise {1e-15 2e-15 3e-15 4e-15} fall {-1e-15 -2e-15 -3e-15 -4e-15}}}
+  set cell [::gorse::char::cell_group $nand {} {} {} {{{A 0 B 0} 1e-12}} $input_power [::gorse::char::power_axes $nand] {}]
+  set power [::gorse::liberty::children_of [pin_of $cell A] internal_power]
+  list [power_values [lindex $power 0] rise] [power_values [lindex $power 0] fall] \
+    [llength [::gorse::liberty::children_of [pin_of $cell B] internal_power]]
+} -result {{{"0.001, 0.002, 0.003, 0.004"}} {{"-0.001, -0.002, -0.003, -0.004"}} 0}
+
+test library-6.2 {output internal_power: rise_power is the output rising, less its C V^2} -body {
+  set axes {{1e-11} {5e-16}}
+  set results [list \
+    [dict create output Y group 0 out_edge rise input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy 5e-15 {*}$rising] \
+    [dict create output Y group 0 out_edge fall input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy -2e-15 {*}$falling]]
+  set cell [::gorse::char::cell_group $inv [dict create {Y 0 rise} $axes {Y 0 fall} $axes] $results {} {{{A 0} 1e-12}} {} $axes {}]
+  set power [lindex [::gorse::liberty::children_of [pin_of $cell Y] internal_power] 0]
+  list [::gorse::liberty::attr $power related_pin] [::gorse::liberty::attr $power when] \
+    [power_values $power rise] [power_values $power fall]
+} -result {{"A"} {"1"} {{"0.00338"}} {{"-0.002"}}}
+
+# simulation checks against decks written for the test
+
+proc hand_run {name template fields} {
+  set folder [file join $::scratch $name]
+  file mkdir $folder
+  set text [::gorse::char::read_text [file join $::cases $template]]
+  set channel [open [file join $folder deck.sp] w]
+  puts -nonewline $channel [string map $fields $text]
+  close $channel
+  set channel [open [file join $folder .spiceinit] w]
+  puts $channel "set num_threads=1\nset ngbehavior=hsa"
+  close $channel
+  set caller [pwd]
+  cd $folder
+  try {
+    exec ngspice -b deck.sp -o ngspice.log < /dev/null >& console.log
+  } finally {
+    cd $caller
+  }
+  return $folder
+}
+
+proc hand_fields {context} {
+  list {{cell}} [dict get $context name] {{models}} [dict get $context models] \
+    {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
+    {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
+    {{supply}} [dict get $context vdd]
+}
+
+proc samples {path} {
+  set rows {}
+  foreach line [split [string trim [::gorse::char::read_text $path]] \n] {
+    lappend rows [regexp -all -inline {\S+} $line]
+  }
+  if {[llength $rows] < 2000} {
+    error "hand run wrote [llength $rows] samples"
+  }
+  return $rows
+}
+
+# trapezoid sum of one column from 0 to until, the last interval cut at until
+proc trapezoid {rows column until} {
+  set sum 0.0
+  foreach first [lrange $rows 0 end-1] second [lrange $rows 1 end] {
+    set time [lindex $first 0]
+    set next_time [lindex $second 0]
+    if {$time >= $until} {
+      break
+    }
+    set value [lindex $first $column]
+    set next_value [lindex $second $column]
+    if {$next_time > $until} {
+      set next_value [expr {$value + ($next_value - $value) * ($until - $time) / ($next_time - $time)}]
+      set next_time $until
+    }
+    set sum [expr {$sum + 0.5 * ($next_time - $time) * ($value + $next_value)}]
+  }
+  return $sum
+}
+
+# energy from VPWR and VPB less the standing power before and after the input's middle
+proc supply_energy {rows rail well vdd stop tin} {
+  set until [expr {0.999 * $stop}]
+  set charge [expr {[trapezoid $rows $rail $until] + [trapezoid $rows $well $until]}]
+  set first [lindex $rows 0]
+  set last [lindex $rows end]
+  set before [expr {-$vdd * ([lindex $first $rail] + [lindex $first $well])}]
+  set after [expr {-$vdd * ([lindex $last $rail] + [lindex $last $well])}]
+  return [expr {-$vdd * $charge - $before * $tin - $after * ($until - $tin)}]
+}
+
+proc agreement {project hand share} {
+  if {abs($project - $hand) <= $share * abs($hand)} {
+    return agree
+  }
+  return "project [format %.5g $project], hand [format %.5g $hand]"
+}
+
+proc find_job {jobs pin edge} {
+  foreach job $jobs {
+    if {[dict get $job pin] eq $pin && [dict get $job edge] eq $edge} {
+      return $job
+    }
+  }
+  error "no job for $pin $edge"
+}
+
+# inv_1 at the second coarse slew and the smallest load, with a settling time set by hand
+# instead of a pilot's
+test simulation-7.1 {inv_1 rise_power entry against a trapezoid sum of the hand deck's supply currents} -body {
+  lassign [::gorse::char::power_axes $inv] power_slews power_loads
+  set slew [lindex $power_slews 1]
+  set load [lindex $power_loads 0]
+  set jobs [::gorse::char::arc_jobs $inv]
+  set points {}
+  foreach edge {rise fall} {
+    set point [::gorse::char::timed_point $inv [find_job $jobs A $edge] $slew $load 2e-10]
+    lappend points [dict merge $point {stages {} switching {}}]
+  }
+  set results [::gorse::char::run_settled $inv $points]
+  set ::inv_project {}
+  foreach edge {rise fall} {
+    dict set ::inv_project $edge [join [::gorse::char::energy_table $inv $results Y 0 $edge [list $slew $load]]]
+  }
+
+  # the hand deck's first copy has A rising, so Y falling, and the second Y rising
+  set vdd [dict get $inv vdd]
+  set start [dict get [lindex $points 0] t0]
+  set stop [dict get [lindex $points 0] window]
+  set ramp [expr {$slew / 0.6}]
+  set folder [hand_run inv_energy hand_energy.sp [list {*}[hand_fields $inv] \
+    {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} $load \
+    {{step}} [expr {$stop / 4000}] {{stop}} $stop {{data}} supply.txt]]
+  set rows [samples [file join $folder supply.txt]]
+  set tin [expr {$start + 0.5 * $ramp}]
+  set unit [dict get $inv units energy]
+  set ::inv_hand [dict create \
+    fall [expr {[supply_energy $rows 1 2 $vdd $stop $tin] / $unit}] \
+    rise [expr {([supply_energy $rows 3 4 $vdd $stop $tin] - $load * $vdd * $vdd) / $unit}]]
+  agreement [dict get $::inv_project rise] [dict get $::inv_hand rise] 0.02
+} -result agree
+
+test simulation-7.2 {inv_1 fall_power entry against the same hand deck} -body {
+  agreement [dict get $::inv_project fall] [dict get $::inv_hand fall] 0.02
+} -result agree
+
+# about 4.5 fJ against -2.2 fJ, so a swapped edge misses 7.1 and 7.2 by far
+test simulation-7.3 {the hand rise and fall energies of inv_1 differ by more than ten tolerances} -body {
+  set rise [dict get $::inv_hand rise]
+  set fall [dict get $::inv_hand fall]
+  expr {abs($rise - $fall) > 10 * 0.02 * max(abs($rise), abs($fall))}
+} -result 1
+
+# the pilot is made up, only its delay and slew at the smallest load set the window
+test simulation-7.4 {nand2_1 A rise_power with B low against a trapezoid sum of the hand deck's supply currents} -body {
+  lassign [::gorse::char::grid_axes $nand] slews loads
+  set pilot [list [dict create load [lindex $loads 0] delay 2e-11 slew 1e-11]]
+  set measured [::gorse::char::capacitances $nand $pilot]
+  set power_slews [dict get $measured power_slews]
+  set slew [lindex $power_slews 1]
+  set unit [dict get $nand units energy]
+  set ::nand_project {}
+  foreach edge {rise fall} {
+    dict set ::nand_project $edge [expr {[lindex [dict get $measured input_power A $edge] 1] / $unit}]
+  }
+
+  set vdd [dict get $nand vdd]
+  set settle 3e-11
+  set start [expr {0.5 * $settle}]
+  set ramp [expr {$slew / 0.6}]
+  set stop [expr {$start + $ramp + 10 * $settle}]
+  set folder [hand_run nand_energy hand_input_energy.sp [list {*}[hand_fields $nand] \
+    {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} [lindex $loads 0] \
+    {{step}} [expr {$stop / 4000}] {{stop}} $stop {{data}} supply.txt]]
+  set rows [samples [file join $folder supply.txt]]
+  set tin [expr {$start + 0.5 * $ramp}]
+  set ::nand_hand [dict create \
+    rise [expr {[supply_energy $rows 1 2 $vdd $stop $tin] / $unit}] \
+    fall [expr {[supply_energy $rows 3 4 $vdd $stop $tin] / $unit}]]
+  agreement [dict get $::nand_project rise] [dict get $::nand_hand rise] 0.02
+} -result agree
+
+test simulation-7.5 {nand2_1 A fall_power with B low against the same hand deck} -body {
+  agreement [dict get $::nand_project fall] [dict get $::nand_hand fall] 0.02
+} -result agree
+
+# about -3.4 fJ against 3.8 fJ
+test simulation-7.6 {the hand rise and fall energies of nand2_1 A differ by more than ten tolerances} -body {
+  set rise [dict get $::nand_hand rise]
+  set fall [dict get $::nand_hand fall]
+  expr {abs($rise - $fall) > 10 * 0.02 * max(abs($rise), abs($fall))}
+} -result 1
+
+file delete -force -- $scratch
+cleanupTests

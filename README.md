@@ -18,8 +18,9 @@ On a fresh machine two commands are needed.
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
 config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make merge`,
-`make lib`, `make map`, `make ci` (the fixed sample that CI builds), `make signoff` and `make samples`
-(copies the built Liberty into liberty/ for the rebuilt comparison).
+`make lib`, `make map`, `make ci` (the fixed sample that CI builds), `make signoff`, `make report` (the
+kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
+one) and `make samples` (copies the built Liberty into liberty/ for the rebuilt comparison).
 
 The command line is bin/gorse.
 
@@ -32,6 +33,7 @@ The command line is bin/gorse.
 | `gorse subset IN OUT -cells LIST` | keeps the header, every template and the listed cells |
 | `gorse merge OUT IN...` | joins the per-cell libraries of one corner into one library |
 | `gorse edit IN OUT ?-library NAME? ?-set LIST? ?-unset LIST?` | renames the library, sets or removes simple attributes of cells and pins |
+| `gorse report kit ?-csv FILE? ?-json FILE? ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the comparison with the kit's tables from signoff's reference CSV, with a gnuplot histogram |
 
 ### Subset, merge and edit
 
@@ -43,9 +45,8 @@ the cells is the header.
 `gorse merge` keeps the header of the first input, every template and every cell in input order. The
 headers of all inputs must be equal, and the error names the first attribute or group that differs and both
 files. A template name may appear in several inputs only with the same contents, and a cell may appear in
-one input only. Each per-cell library states the largest slew of its own grid as `default_max_transition`,
-so that one attribute may differ. A cell from an input whose value differs from the first input's gets that
-value as `max_transition` on each pin that has none. `make merge` writes build/lib/gorse_tt_025C_1v80.lib
+one input only. Every per-cell library of a corner states the largest slew of the corner as
+`default_max_transition`, so their headers are equal. `make merge` writes build/lib/gorse_tt_025C_1v80.lib
 from the per-cell libraries that were written (a left-out cell has no .lib), and `make lib` has OpenSTA
 read it with no warning. The 50 KB limit applies to the per-cell files only.
 
@@ -56,7 +57,7 @@ name that is a group fails.
 
 `make map` maps synth/small.v onto the merged library with Yosys (`synth`, `abc -liberty`, `opt_clean`,
 `stat -liberty`) through `tclsh synth/map.tcl LIB`, and prints the cell counts. The check fails when Yosys
-fails or runs past its time-out, when the netlist still holds an internal cell (`$_DLATCH_P_`) or a cell
+fails, when the netlist still holds an internal cell (`$_DLATCH_P_`) or a cell
 that the library does not define, or when no library cell is placed. The on-disk SCL cache of `abc` is turned
 off, because it is looked up by path and time stamp, and a library rewritten in place under the same time
 stamp was mapped with its old cells.
@@ -68,7 +69,8 @@ stamp was mapped with its old cells.
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`) | reads every written Liberty file, which must give no warning |
 | Yosys | maps a small design onto the written libraries |
-| tclsh 8.6 with tcllib 2.0 | the toolkit, its command line (`cmdline`) and its tests (`tcltest`) |
+| tclsh 8.6 with tcllib 2.0 | the toolkit, its command line (`cmdline`), its reports (`csv`, `json`) and its tests (`tcltest`) |
+| gnuplot (Debian's gnuplot-nox) | the histograms of the reports, installed by `make deps` and .ci/run when missing |
 | make | the flow |
 | `signoff` | the project's sign-off, installed and tested on the machine |
 
@@ -82,7 +84,9 @@ of the specification not built yet and every listed miss, each with its reason.
 |---|---|
 | bin/ | the `gorse` command |
 | lib/liberty/ | Liberty parser, writer, header and table lookup |
-| lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, characteriser |
+| lib/liberty/edit.tcl | subset, merge and edit |
+| lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, refinement, library writer, characteriser |
+| lib/report/ | the kit comparison report |
 | decks/ | SPICE deck templates |
 | config/ | cell list, corners, grids, solver settings, seeds |
 | sta/ | Tcl for OpenSTA |
@@ -90,4 +94,5 @@ of the specification not built yet and every listed miss, each with its reason.
 | signoff/ | gorse.toml, the locked gorse.limits.toml, pending |
 | tests/ | tcltest suites; tests/cases/ (inputs the project writes), tests/faults/ (planted bugs) |
 | liberty/ | committed Liberty samples, compared with each fresh build by signoff |
+| reports/ | committed short reports, each naming the run that made it |
 | doc/ | method.rst (the method and its measured costs), design_review.rst |
