@@ -182,7 +182,7 @@ test merge-2.4 {the committed samples merge with every arc and one header} -body
   }
   list $status [expr {[timing_counts $merged] eq $expected}] [llength [cell_names $merged]] $headers \
     [string equal $merged [reparsed $merged]] [expr {[file size [out samples.lib]] > 51200}]
-} -result {0 1 4 {1 1 1 1} 1 1}
+} -result [list 0 1 [llength $samples] [lrepeat [llength $samples] 1] 1 1]
 
 test merge-2.5 {another nom_temperature fails, naming the attribute and both files, in either order} -body {
   list [gorse merge [out warm.lib] [case inv.lib] [case nand_warm.lib]] \
@@ -312,13 +312,14 @@ test sta-4.1 {the merged samples are read by OpenSTA with no warning and no size
   gorse merge [out samples.lib] {*}$samples
   lassign [check_libs -merged [out samples.lib] {*}$samples] status output
   list $status [file size [out samples.lib]] \
-    [string match "*check_libs: [out samples.lib] read by OpenSTA with no warning, 4 cells*" $output]
+    [string match "*check_libs: [out samples.lib] read by OpenSTA with no warning, [llength $samples] cells*" $output]
 } -match glob -result {0 * 1}
 
 test sta-4.2 {a merged library one cell short fails} -body {
-  gorse subset [out samples.lib] [out three.lib] -cells {inv_1 nand2_1 nor3_1}
-  lassign [check_libs -merged [out three.lib] {*}$samples] status output
-  list $status [string match "*[out three.lib] holds 3 cells, and 4 per-cell libraries were read*" $output]
+  set cells [lmap path [lrange $samples 0 end-1] {string range [file rootname [file tail $path]] [string length sky130_fd_sc_hd__] end}]
+  gorse subset [out samples.lib] [out short.lib] -cells $cells
+  lassign [check_libs -merged [out short.lib] {*}$samples] status output
+  list $status [string match "*[out short.lib] holds [llength $cells] cells, and [llength $samples] per-cell libraries were read*" $output]
 } -result {1 1}
 
 test sta-4.3 {a missing or garbled merged library fails} -body {

@@ -30,6 +30,11 @@ proc run_folders {folder} {
   return $found
 }
 
+# one session a deck, so that a deck's time is one core's
+proc ::gorse::char::sessions_of {count} {
+  return 1
+}
+
 # every deck that run_settled needed, not only the first, is inside the timing
 proc timed_sweep {context jobs pilot pairs} {
   set before [run_folders [dict get $context runs]]
