@@ -12,9 +12,6 @@ set grids {
   }
 }
 
-# slew and load of the capacitance runs, as shares of the grid: first slew, first load
-set capacitance_point {slew 0 load 0}
-
 # solver settings shared by every deck
 set spice_options {gmin 1e-16 method gear reltol 1e-4}
 

@@ -155,7 +155,9 @@ Input capacitance
 -----------------
 
 For each input, every assignment of the other inputs is run with a rising and a falling edge at the
-grid's fastest slew and lightest load. The charge delivered by the input's source, less its standing
+grid's fastest slew and lightest load. These runs take a maximum time step of an eighth of the input ramp,
+since a four-hundredth of their window (13 ps) against a 17 ps ramp left the disable energy of ebufn_4
+1.2 per cent below a run at a tenth of that step. The charge delivered by the input's source, less its standing
 current over the window, is divided by the supply. ``rise_capacitance`` and ``fall_capacitance`` are the
 means over the assignments, and ``capacitance`` is the mean of the two.
 
@@ -215,23 +217,30 @@ deck. No value is defaulted.
 Measured costs
 --------------
 
-Model loading dominates a run. The cost of one point was measured with ``tclsh tests/bench/point_cost.tcl``
-at tt_025C_1v80, as the time of a deck holding every job at all 49 grid points less that of a deck holding
-one point a job, over the difference in points. Each deck ran in a fresh run folder, one cell at a time,
-with a load average of about 1 to 2 on eight cores from other work.
+The cost of one point was measured with ``tclsh tests/bench/point_cost.tcl`` at tt_025C_1v80, as the time
+of a deck holding every job at all 49 points of the starting grid less that of a deck holding one point a
+job, over the difference in points. Each deck ran as one session in a fresh run folder, one cell at a time,
+held to two cores of eight (``taskset -c 6,7``) with a load average of 0.6 to 2.0 from other work, at the
+time step and window of the present method.
 
-======== ====== ============ ================ ===============
-cell     jobs   grid points  model load (s)   one point (s)
-======== ====== ============ ================ ===============
-inv_1    2      98           9.3              under 0.02
-nand2_1  4      196          10.4             under 0.01
-nor3_1   6      294          9.0              0.032
-buf_8    2      98           8.9              0.105
-======== ====== ============ ================ ===============
+========= ====== ============ ================ ===============
+cell      jobs   grid points  model load (s)   one point (s)
+========= ====== ============ ================ ===============
+inv_1     2      98           9.5              0.021
+nand2_1   4      196          8.5              0.029
+nor3_1    6      294          8.3              0.044
+buf_8     2      98           8.2              0.261
+ebufn_4   6      294          7.4              0.110
+a2bb2o_1  24     1176         6.2              0.074
+mux2i_2   12     588          8.1              0.099
+fa_1      36     1764         7.8              0.151
+========= ====== ============ ================ ===============
 
-For inv_1 and nand2_1 the points cost less than the one-second spread of the model load between runs, so
-only a bound is given (a second run gave 0.014 s and -0.0002 s). buf_8's points cost most because its
-heaviest load is 5 pF and its windows are long.
+A point costs most where the output edge is fast against its window, since the time step then follows the
+output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is large.
+A set of 400 points or more is split into two sessions run side by side (``sweep_sessions`` and
+``split_points`` in config/grids.tcl), so a cell with many jobs keeps two cores busy. Each extra session
+loads the models again, 6 to 10 s.
 
 The whole characterisation was timed in a CI run on a clean clone held to two cores
 (``taskset -c 0,1 bash .ci/run``), from the ``seconds`` that every run folder records. Each cell ran five

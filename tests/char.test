@@ -227,7 +227,7 @@ test worst-5.5 {an edge with no result} -body {
 
 set grid_slews {1e-11 3e-11}
 set grid_loads {1e-15 3e-15}
-set centre {{2e-11 2e-15 both}}
+set centre {{2e-11 2e-15 both 0 0}}
 
 proc synthetic {corner delays} {
   set results {}
@@ -244,7 +244,10 @@ proc synthetic {corner delays} {
 }
 
 proc misses {results} {
-  lmap miss [::gorse::char::interval_misses $results $::grid_slews $::grid_loads $::centre 0.025 1e-12] {
+  set index [::gorse::char::worst_index $results]
+  set records [::gorse::char::interval_errors $index {Y 0 fall} $::grid_slews $::grid_loads $::centre 0.025 1e-12]
+  lmap miss $records {
+    if {[dict get $miss ratio] <= 1} continue
     list [dict get $miss kind] [dict get $miss axes] [format %.5g [dict get $miss direct]] [format %.5g [dict get $miss table]]
   }
 }

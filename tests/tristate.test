@@ -396,6 +396,91 @@ test simulation-8.1 {Z capacitance with TE_B high against a trapezoid sum of the
     [within [dict get $project fall] [expr {($low_fall + $high_fall) / 2}] 0.02 0]
 } -result {agree agree}
 
+proc hand_rows {path} {
+  set rows {}
+  foreach line [split [string trim [::gorse::char::read_text $path]] \n] {
+    lappend rows [regexp -all -inline {\S+} $line]
+  }
+  if {[llength $rows] < 2000} {
+    error "hand run wrote [llength $rows] samples to $path"
+  }
+  return $rows
+}
+
+# energy from VPWR and VPB less the standing power before and after the input's middle,
+# from samples of time, i(vvpwr), i(vvpb) and v(z)
+proc supply_energy {rows vdd stop tin} {
+  set until [expr {0.999 * $stop}]
+  set charge [expr {[trapezoid $rows 1 $until] + [trapezoid $rows 2 $until]}]
+  set before [expr {-$vdd * ([lindex $rows 0 1] + [lindex $rows 0 2])}]
+  set after [expr {-$vdd * ([lindex $rows end 1] + [lindex $rows end 2])}]
+  expr {-$vdd * $charge - $before * $tin - $after * ($until - $tin)}
+}
+
+# The capacitance session runs on a 2 by 2 grid to keep it short. Its smallest slew and load
+# are those of the real grid, and every point is simulated on its own, so that entry is unchanged.
+test simulation-8.2 {rise_power of the TE_B group of Z when A, the enable to 1, against a trapezoid sum of the hand deck's supply currents} -body {
+  set slew [lindex $slews 0]
+  set load [lindex $loads 0]
+  set point_axes [list [list $slew] [list $load]]
+  set small [dict replace $context grid {slew {0.01 0.02} load {0.0005 0.001} points {2 2}}]
+  set disable_energy [dict get [::gorse::char::capacitances $small $::pilot] disable_energy]
+  set results [::gorse::char::sweep $context $::pilot \
+    [lmap data {0 1} {list [job_of three_state_enable $data] $slew $load}]]
+  set axes [dict create {Z 1 rise} $point_axes {Z 1 fall} $point_axes]
+  set cell [::gorse::char::cell_group $context $axes $results {} {{{A 0 TE_B 0} 0}} {} $point_axes $disable_energy]
+  foreach power [::gorse::liberty::children_of [::gorse::liberty::child $cell pin Z] internal_power] {
+    if {[::gorse::liberty::attr $power related_pin] eq {"TE_B"} && [::gorse::liberty::attr $power when] eq {"A"}} {
+      set ::enable_project [dict create rise [values_of $power rise_power] fall [values_of $power fall_power]]
+    }
+  }
+
+  # the enable's window comes from the sweep, the disable's from the pilot as capacitances sets it
+  set vdd [dict get $context vdd]
+  set ramp [expr {$slew / 0.6}]
+  set on_start [dict get [lindex $results 1] t0]
+  set on_stop [dict get [lindex $results 1] window]
+  set settle 0
+  foreach result $::pilot {
+    if {[dict get $result load] == $load} {
+      set settle [expr {max($settle, abs([dict get $result delay]) + [dict get $result slew])}]
+    }
+  }
+  set off_start [expr {0.5 * $settle}]
+  set off_stop [expr {$off_start + $ramp + 10 * $settle}]
+  set folder [hand_run enable_energy hand_enable_energy.sp [list {*}[hand_fields $context] {{load}} $load \
+    {{on_start}} $on_start {{on_end}} [expr {$on_start + $ramp}] {{release}} [expr {0.5 * $on_start}] \
+    {{open}} [expr {0.5 * $on_start + [lindex $slews 0] / 0.6}] {{on_step}} [expr {$on_stop / 4000}] \
+    {{on_stop}} $on_stop {{on_data}} on.txt \
+    {{off_start}} $off_start {{off_end}} [expr {$off_start + $ramp}] {{off_step}} [expr {$off_stop / 4000}] \
+    {{off_stop}} $off_stop {{off_data}} off.txt]]
+
+  set on [hand_rows [file join $folder on.txt]]
+  set off [hand_rows [file join $folder off.txt]]
+  if {[lindex $on 0 3] > 0.01 * $vdd || [lindex $on end 3] < 0.98 * $vdd} {
+    error "the enable took Z from [lindex $on 0 3] V to [lindex $on end 3] V"
+  }
+  if {[lindex $off 0 3] < 0.99 * $vdd || [lindex $off end 3] < 0.98 * $vdd} {
+    error "the disable took Z from [lindex $off 0 3] V to [lindex $off end 3] V"
+  }
+  set unit [dict get $context units energy]
+  set ::enable_hand [dict create \
+    rise [expr {([supply_energy $on $vdd $on_stop [expr {$on_start + 0.5 * $ramp}]] - $load * $vdd * $vdd) / $unit}] \
+    fall [expr {[supply_energy $off $vdd $off_stop [expr {$off_start + 0.5 * $ramp}]] / $unit}]]
+  within [dict get $::enable_project rise] [dict get $::enable_hand rise] 0.02 0
+} -result agree
+
+test simulation-8.3 {fall_power of the same group, the disable with no pull, against the same hand deck} -body {
+  within [dict get $::enable_project fall] [dict get $::enable_hand fall] 0.02 0
+} -result agree
+
+# about 40 fJ for the enable against -11 fJ for the disable
+test simulation-8.4 {the two hand entries differ by more than ten tolerances, so a swap fails 8.2 and 8.3} -body {
+  set rise [dict get $::enable_hand rise]
+  set fall [dict get $::enable_hand fall]
+  expr {abs($rise - $fall) > 10 * 0.02 * max(abs($rise), abs($fall))}
+} -result 1
+
 # faulty cells
 
 proc rewired {text} {

@@ -674,7 +674,7 @@ proc ::gorse::char::capacitances {context pilot} {
         foreach point_slew [expr {$quiet ? $power_slews : [list $slew]}] {
           set ramp [ramp_of $context $point_slew $edge]
           lappend points [dict create pin $pin edge $edge levels $levels load $load ramp $ramp input_slew $point_slew \
-            quiet $quiet pulled $off_pulls t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+            quiet $quiet pulled $off_pulls t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}] step [expr {$ramp / 8.0}]]
         }
       }
     }
@@ -693,7 +693,7 @@ proc ::gorse::char::capacitances {context pilot} {
         lappend points [dict create pin [dict get $job pin] edge [dict get $job edge] levels [dict get $job levels] \
           load $point_load ramp $ramp input_slew $point_slew quiet 0 pulled $off_pulls \
           disable [list [dict get $job output] [dict get $job group] [dict get $job state]] \
-          t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+          t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}] step [expr {$ramp / 8.0}]]
       }
     }
   }
@@ -774,7 +774,7 @@ proc ::gorse::char::output_capacitance {context pin slew settle} {
       dict set levels $pin [expr {$edge eq "rise" ? {0 1} : {1 0}}]
       set ramp [ramp_of $context $slew $edge]
       lappend points [dict create pin $pin edge $edge levels $levels load 0 ramp $ramp \
-        t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}]]
+        t0 [expr {0.5 * $settle}] window [expr {0.5 * $settle + $ramp + 10 * $settle}] step [expr {$ramp / 8.0}]]
     }
   }
   if {[llength $points] == 0} {

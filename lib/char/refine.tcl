@@ -61,17 +61,6 @@ proc ::gorse::char::worst_at {results output group edge kind slew load} {
   return [worst_in [worst_index $results] $output $group $edge $kind $slew $load]
 }
 
-proc ::gorse::char::table_keys {results} {
-  set keys {}
-  foreach result $results {
-    set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge]]
-    if {$key ni $keys} {
-      lappend keys $key
-    }
-  }
-  return $keys
-}
-
 # check points between grid points: slew midpoints at the grid's loads, load midpoints
 # at the grid's slews, and the centres of the cells, each with its interval
 proc ::gorse::char::interval_checks {slews loads} {
@@ -110,19 +99,6 @@ proc ::gorse::char::interval_errors {index key slews loads checks bound_share bo
     }
   }
   return $found
-}
-
-proc ::gorse::char::interval_misses {results slews loads checks bound_share bound_time} {
-  set index [worst_index $results]
-  set misses {}
-  foreach key [table_keys $results] {
-    foreach record [interval_errors $index $key $slews $loads $checks $bound_share $bound_time] {
-      if {[dict get $record ratio] > 1} {
-        lappend misses $record
-      }
-    }
-  }
-  return $misses
 }
 
 # the point that a miss asks for: a midpoint on its own axis, or for a centre the axis

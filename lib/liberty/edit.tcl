@@ -35,7 +35,7 @@ proc ::gorse::liberty::templates_of {library} {
     return $found
 }
 
-# Groups built by hand and groups read from text can hold the same list with
+# Groups built in Tcl and groups read from text can hold the same list with
 # other spacing, so comparisons rebuild every list first.
 proc ::gorse::liberty::Canonical {group} {
     lassign $group type names attributes children

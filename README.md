@@ -22,6 +22,12 @@ config/corners.tcl. Other targets are `make netlists`, `make header`, `make refe
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
 one) and `make samples` (copies the built Liberty into liberty/ for the rebuilt comparison).
 
+Each per-cell file holds the corner's header, one template for each timing group and output edge, a
+coarse power template, and the cell: area, leakage in every state, pin capacitances (a three-state
+output's with its driver off), delay and transition tables with their `when`, three-state enable and
+disable groups, and internal power for input pins and for every related pin of an output. The method and
+its definitions are in doc/method.rst.
+
 The command line is bin/gorse.
 
 | command | purpose |
