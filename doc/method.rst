@@ -242,23 +242,37 @@ A set of 400 points or more is split into two sessions run side by side (``sweep
 ``split_points`` in config/grids.tcl), so a cell with many jobs keeps two cores busy. Each extra session
 loads the models again, 6 to 10 s.
 
-The whole characterisation was timed in a CI run on a clean clone held to two cores
-(``taskset -c 0,1 bash .ci/run``), from the ``seconds`` that every run folder records. Each cell ran five
-sessions (the pilot, three refinement rounds and the capacitance), and the four leakage sessions took
-32 s together. In that run the test stage took 58 s, the flow stage 335 s and ``signoff run`` 210 s of
-wall time, 10 minutes in all.
+The whole flow was timed in a CI run of commit dd4a643 on a clean clone held to two cores
+(``taskset -c 0,1 bash .ci/run``) with an empty HOME. The test stage took 160 s, the flow stage (the grid
+search and characterisation of the eight cells, the merge, the OpenSTA reads and the Yosys mapping)
+1682 s, ``signoff run`` 147 s and the report under a second, 33 minutes in all, with 60 minutes of user
+time. The sessions of a cell share the two cores with up to three other sessions, so the seconds below,
+from the ``seconds`` that every run folder records, are wall times under that load and add up to more
+than the flow stage.
 
-======== ==================== ========================
-cell     final grid            sessions (s of one core)
-======== ==================== ========================
-inv_1    16 slews, 19 loads    71
-nand2_1  13 slews, 17 loads    112
-nor3_1   13 slews, 18 loads    168
-buf_8    14 slews, 19 loads    201
-======== ==================== ========================
+========= ========================== ======= ========= ======================
+cell      grid points of its tables  rounds  sessions  sessions (s, wall)
+========= ========================== ======= ========= ======================
+inv_1     121 to 247                 3       7         133
+nand2_1   110 to 192                 3       9         214
+nor3_1    49 to 195                  3       9         314
+buf_8     110 to 196                 4       8         457
+ebufn_4   49 to 88                   3       8         431
+a2bb2o_1  49 to 63                   2       6         648
+mux2i_2   49 to 121                  3       8         1000
+fa_1      49 to 63                   2       7         1946
+========= ========================== ======= ========= ======================
 
-Against the kit's own tt_025C_1v80 tables, the median error of the four cells' delays and slews is
-11.3 per cent in the same run (signoff's check reference, plain netlists, bound 25 per cent).
+The flow at this one corner is about 50 core-minutes against the 15 to 25 that the plan's budget gives
+for it, because CI still runs the grid search and because the time step now follows the output
+transition. The plan's budget assumes committed axes, with which CI runs no search. Those are not built
+yet (plan:ci:budget), and the mixed and weak references would not fit 60 minutes on two cores without
+them.
+
+Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
+14.46 per cent in the signoff run of commit 958d081 on eight cores, whose tables are those of
+dd4a643 (signoff's check reference, plain netlists, bound 25 per cent). reports/kit.md gives each cell's
+median and the distribution.
 
 The Liberty parser reads the kit's 12.8 MB tt_025C_1v80 file, 428 cells, in 2.9 s, against 0.83 s for
 OpenSTA's ``read_liberty`` of the same file, each one run of ``tclsh tests/bench/parse_speed.tcl`` with
