@@ -305,34 +305,21 @@ proc ::gorse::char::arc_jobs {context} {
               lappend jobs [dict merge $common [dict create edge $edge out_edge $out_edge levels $levels state $state]]
             }
           }
-          three_state_enable {
-            # held at the other rail while off, let go, then turned on
-            set on [dict get $group on_level]
+          three_state_enable - three_state_disable {
+            # an enable is held at the other rail while off, let go, then turned on; a disable is
+            # driven to the data's rail, turned off, and pulled toward the other rail
             set data [dict get $state data]
-            set levels [dict create $pin [list [expr {1 - $on}] $on]]
+            set enable [expr {$type eq "three_state_enable"}]
+            set from [expr {$enable ? 1 - [dict get $group on_level] : [dict get $group on_level]}]
+            set levels [dict create $pin [list $from [expr {1 - $from}]]]
             foreach input $inputs {
               if {$input ne $pin} {
                 set level [dict get $state $input]
                 dict set levels $input [list $level $level]
               }
             }
-            lappend jobs [dict merge $common [dict create edge [expr {$on ? "rise" : "fall"}] \
-              out_edge [expr {$data ? "rise" : "fall"}] levels $levels \
-              state [dict remove $state data] data $data]]
-          }
-          three_state_disable {
-            # driven to the data's rail, turned off, pulled toward the other rail
-            set on [dict get $group on_level]
-            set data [dict get $state data]
-            set levels [dict create $pin [list $on [expr {1 - $on}]]]
-            foreach input $inputs {
-              if {$input ne $pin} {
-                set level [dict get $state $input]
-                dict set levels $input [list $level $level]
-              }
-            }
-            lappend jobs [dict merge $common [dict create edge [expr {$on ? "fall" : "rise"}] \
-              out_edge [expr {$data ? "fall" : "rise"}] levels $levels \
+            lappend jobs [dict merge $common [dict create edge [expr {$from ? "fall" : "rise"}] \
+              out_edge [expr {$data == $enable ? "rise" : "fall"}] levels $levels \
               state [dict remove $state data] data $data]]
           }
         }
