@@ -44,7 +44,7 @@ Findings of the first review
        templates, and values have five significant digits.
      - tests/arcs.test (fa_1 gives 9 groups over 18 states), tests/samples.test and sta/check_libs.tcl
        (a file over 50 KB is refused), tests/refine.test (a file at the limit less its margin takes no point);
-       liberty/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib is 45 KB after refinement
+       liberty/tt_025C_1v80/sky130_fd_sc_hd__fa_1.lib is 44 KB after refinement
    * - The nfet_01v8 fit defines Vt where the weak and strong laws meet, which never happens above the
        intercept.
      - serious
@@ -59,8 +59,8 @@ Findings of the first review
    * - CI on two cores was undercounted, and a picosecond step over a microsecond window cannot finish.
      - serious
      - The budget was recounted, the time step follows the window, and the cost of a point is measured.
-     - .ci/run prints each stage's time; doc/method.rst holds the measured cost at 1.8 V for the four
-       cells; plan:char:point_cost for the rest
+     - .ci/run prints each stage's time; doc/method.rst holds the measured cost at 1.8 V for the eight
+       cells; plan:char:point_cost for 0.9 and 0.45 V
    * - At the weak corner the kit's 0.01 to 1.5 ns slew axis puts every later stage of a path far past
        the last index.
      - serious
@@ -127,8 +127,8 @@ These cases were found by reading the plan. Each was checked with the shortest r
      - plan:study:driven_inputs
    * - Low-voltage libraries inherit the kit's 1.5 ns ``default_max_transition``.
      - fixed
-     - Each written library states the largest slew characterised at its corner as
-       ``default_max_transition``, and each input pin's ``max_transition`` is the same value.
+     - Each written library states the largest slew of any cell's grid at its corner as
+       ``default_max_transition``, and each input pin's ``max_transition`` is its own cell's largest slew.
      - liberty/tt_025C_1v80/ samples; the OpenSTA path check is plan:paths:max_transition
 
 Review of the changes made while building the reference corner
@@ -171,8 +171,9 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
    * - With the grid search in CI, the full cell list at three references would take about 66 to 85
        minutes on two cores.
      - serious
-     - Not fixed yet. The four cells take 10 minutes of CI on two cores (doc/method.rst). The refined
-       axes are to be kept as committed data, so that CI rebuilds its sample without the search.
+     - Not fixed yet. The eight cells at the one reference corner take 33 minutes of CI on two cores
+       (doc/method.rst). The refined axes are to be kept as committed data, so that CI rebuilds its sample
+       without the search.
      - plan:ci:budget
    * - The pilot's window grows from 100 ns by eight times at most six runs, to 3.3 ms, while nor3_1 at
        0.45 V and -40 C settles 7 to 163 ms after its input edge.
