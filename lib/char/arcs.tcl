@@ -2,6 +2,20 @@ namespace eval ::gorse::char {
     variable side_limit 6
 }
 
+# every assignment of the pins in binary counting, the first pin most significant
+proc ::gorse::char::states_of {pins} {
+    set states {}
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        for {set k 0} {$k < $count} {incr k} {
+            dict set state [lindex $pins $k] [expr {($code >> ($count - 1 - $k)) & 1}]
+        }
+        lappend states $state
+    }
+    return $states
+}
+
 proc ::gorse::char::arcs_check_pins {what pins} {
     foreach pin $pins {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $pin]} {
@@ -52,16 +66,9 @@ proc ::gorse::char::arcs_of {function inputs {three_state ""}} {
             }
         }
 
-        # binary counting, first side pin most significant
         set states(positive) {}
         set states(negative) {}
-        for {set code 0} {$code < (1 << $count)} {incr code} {
-            set state {}
-            set bit [expr {$count - 1}]
-            foreach other $side {
-                dict set state $other [expr {($code >> $bit) & 1}]
-                incr bit -1
-            }
+        foreach state [states_of $side] {
             if {$off_tree ne "" && ([function_eval $off_tree [dict replace $state $pin 0]]
                     || [function_eval $off_tree [dict replace $state $pin 1]])} {
                 continue
@@ -111,16 +118,9 @@ proc ::gorse::char::three_state_arcs {function three_state inputs} {
     foreach pin [lsort -unique [function_pins $off_tree]] {
         set side [lsearch -all -inline -exact -not $inputs $pin]
         set side_used [lmap other $side {expr {$other in $used ? $other : [continue]}}]
-        set count [llength $side]
         set states {}
         set on_level ""
-        for {set code 0} {$code < (1 << $count)} {incr code} {
-            set state {}
-            set bit [expr {$count - 1}]
-            foreach other $side {
-                dict set state $other [expr {($code >> $bit) & 1}]
-                incr bit -1
-            }
+        foreach state [states_of $side] {
             set off_low [function_eval $off_tree [dict replace $state $pin 0]]
             set off_high [function_eval $off_tree [dict replace $state $pin 1]]
             if {$off_low == $off_high} {

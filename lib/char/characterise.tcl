@@ -590,38 +590,22 @@ proc ::gorse::char::outputs_switch {context pin state} {
   return 0
 }
 
-proc ::gorse::char::states_of {pins} {
-  set states {}
-  set count [llength $pins]
-  for {set code 0} {$code < (1 << $count)} {incr code} {
-    set state {}
-    for {set k 0} {$k < $count} {incr k} {
-      dict set state [lindex $pins $k] [expr {($code >> ($count - 1 - $k)) & 1}]
-    }
-    lappend states $state
+# every other value, and the last
+proc ::gorse::char::every_other {values} {
+  set picked {}
+  for {set k 0} {$k < [llength $values]} {incr k 2} {
+    lappend picked [lindex $values $k]
   }
-  return $states
+  if {[llength $values] % 2 == 0} {
+    lappend picked [lindex $values end]
+  }
+  return $picked
 }
 
 # the coarse axes of the internal power tables: every other point of the starting grid
 proc ::gorse::char::power_axes {context} {
   lassign [grid_axes $context] slews loads
-  set pick {}
-  for {set k 0} {$k < [llength $slews]} {incr k 2} {
-    lappend pick $k
-  }
-  if {[lindex $pick end] != [llength $slews] - 1} {
-    lappend pick [expr {[llength $slews] - 1}]
-  }
-  set power_slews [lmap k $pick {lindex $slews $k}]
-  set pick {}
-  for {set k 0} {$k < [llength $loads]} {incr k 2} {
-    lappend pick $k
-  }
-  if {[lindex $pick end] != [llength $loads] - 1} {
-    lappend pick [expr {[llength $loads] - 1}]
-  }
-  return [list $power_slews [lmap k $pick {lindex $loads $k}]]
+  return [list [every_other $slews] [every_other $loads]]
 }
 
 # input pins: charge over swing in every state of the other inputs at the fastest slew,
