@@ -9,11 +9,12 @@ NAMES := $(addprefix $(LIBRARY)__,$(CELLS))
 NETLISTS := $(foreach name,$(NAMES),$(BUILD)/netlists/$(name).spice)
 LIBS := $(foreach name,$(NAMES),$(BUILD)/lib/$(CORNER)/$(name).lib)
 MERGED := $(BUILD)/lib/gorse_$(CORNER).lib
-CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl decks/*.sp config/*.tcl)
+CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl) decks/arc.sp decks/capacitance.sp decks/leakage.sp \
+  config/cells.tcl config/corners.tcl config/grids.tcl
 
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all deps netlists header reference merge lib map ci test signoff report samples pending clean
+.PHONY: all deps netlists header reference merge lib map fits regimes constants ci test signoff report samples pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -54,7 +55,30 @@ lib: $(LIBS) $(MERGED)
 map: $(MERGED)
 	$(TCLSH) synth/map.tcl -out $(BUILD)/map $(MERGED)
 
-ci: lib map
+# device fits, the corner classes and the recomputed constants; their reports go to build/report/,
+# and REPORTS=reports renews the committed ones
+REPORTS ?= $(BUILD)/report
+DEVICE_SOURCES := $(wildcard lib/device/*.tcl) decks/device_iv.sp decks/playback.sp config/devices.tcl config/corners.tcl
+MODEL_SOURCES := $(wildcard lib/model/*.tcl)
+
+fits: $(BUILD)/fits/done
+
+$(BUILD)/fits/done: $(DEVICE_SOURCES) | deps
+	$(GORSE) fit -build $(BUILD) -report $(REPORTS)/device_fit.md -plots $(BUILD)/report -run "$(RUN)"
+	touch $@
+
+regimes: $(BUILD)/regimes.tcl
+
+$(BUILD)/regimes.tcl: $(BUILD)/fits/done $(MODEL_SOURCES) config/corners.tcl
+	$(GORSE) classify -build $(BUILD) -report $(REPORTS)/regimes.md -run "$(RUN)"
+
+constants: $(BUILD)/constants.done
+
+$(BUILD)/constants.done: $(BUILD)/fits/done $(MODEL_SOURCES) decks/discharge.sp decks/subthreshold.sp
+	$(GORSE) constants -build $(BUILD) -report $(REPORTS)/constants.md -run "$(RUN)"
+	touch $@
+
+ci: lib map fits regimes constants
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -9,5 +9,8 @@ set corners {
   tt_n40C_0v60 {process tt vdd 0.6  temperature -40 regime weak   source tt_025C_0v45}
 }
 
+# devices whose fitted thresholds classify the corners, the hd cells' own pull-down and pull-up
+set classify_devices {pulldown nfet_01v8 pullup pfet_01v8_hvt}
+
 # corners the flow builds now
 set built_corners {tt_025C_1v80}

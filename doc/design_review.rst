@@ -49,7 +49,9 @@ Findings of the first review
        intercept.
      - serious
      - Vt is the square-law intercept, I0 the weak law's current there, and the gap is reported.
-     - plan:fits:nfet_01v8 and the other fit rows
+     - tests/device.test (device-1.1 recovers k, Vt, n and I0 of a synthetic square-law and exponential
+       device, device-1.3 and 1.4 the gap and where the laws meet, by hand calculation); the gap table of
+       reports/device_fit.md
    * - The doubled-length fault edits the built nor3_1 netlist, but a cache keyed on the deck text alone
        reuses every old run.
      - serious
@@ -73,7 +75,10 @@ Findings of the first review
      - serious
      - Each edge follows its conducting device's own threshold, and a corner within 2 n phi_t of a
        threshold is not scaled.
-     - plan:model:regimes and plan:model:constant_current
+     - tests/regimes.test (regimes-2.1 to 2.5: Vtn below and above \|Vtp\| with a supply between them,
+       and a supply at \|Vtp\| that gives the edge no law rather than an infinite factor);
+       tests/model.test (delay-2.2, delay-4.1 to 4.4, and delay-5.1 with no time or factor infinite, zero
+       or negative at the seven corners)
 
 Minor findings
 --------------
@@ -88,9 +93,11 @@ Minor findings
      - A pilot run at the fastest slew and the extreme loads sizes every window (lib/char/characterise.tcl,
        proc pilot), and a window that proves short is doubled at most four times.
    * - The regime suite would read fitted thresholds that a clean checkout lacks.
-     - The suite keeps its own thresholds in tests/cases/ (plan:model:regimes).
+     - The suite keeps its own thresholds in tests/cases/model/thresholds.tcl.
    * - The A_n sign fault is absorbed by the anchor calibration.
-     - Only the delay-model suite and the uncalibrated anchor error are to be claimed (plan:fault:an_sign).
+     - Only the delay-model suite and the uncalibrated anchor error are claimed. The an_sign fault of
+       signoff/gorse.toml is caught by tests/model.test (delay-1.1); the anchor error waits for the scale
+       step (plan:scale:anchor).
 
 Cases of the second review
 --------------------------
@@ -279,3 +286,118 @@ Cases found while building the eight cells
    * - A transition taken as the largest of any side state does not belong to the slowest delay.
      - signoff compares the transition of the state with the slowest delay, and the tables now hold that.
      - tests/char.test (worst-5.6 and 5.7, in both orders)
+
+Cases found while building the device fits and the delay model
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 38 30
+
+   * - Case
+     - Run and fix
+     - Covered by
+   * - An unweighted line of sqrt(Id) follows the largest currents of a 0.15 um device.
+     - On nfet_01v8 at 1.8 V drain bias its intercept came out at 0.524 V against a tangent of 0.626 V,
+       and the worst strong error at the region's lower edge was 260 per cent. The line is now weighted
+       by 1/Id, so its residuals are relative, and the worst error is 30 per cent.
+     - the fit run (reports/device_fit.md); tests/device.test (device-3.5, a weighted line by hand)
+   * - The weighted line divided by the integer sum of integer weights.
+     - With weights 1, 1 and 4 the slope came out 1.2 instead of 11/7. The fits' own weights are floating
+       point, so no fit was affected. The sum is now taken as a double.
+     - tests/device.test (device-3.5)
+   * - A threshold that strays from its straight temperature law reaches the weak current exponentially.
+     - A Vt 10 mV off its line at 85 C moves the weak current about 25 per cent through
+       exp(-Vt / (n phi_t)). The I0 of each temperature is now moved to the law's Vt along its own weak line
+       before the I0 law is fitted, which leaves the weak law within 0.4 per cent in that case.
+     - tests/device.test (device-3.7)
+   * - pfet_01v8_lvt has no weak point with Vgs from 0 V at 85 and 125 C.
+     - Its square-law intercept is 0.15 V at 25 C and falls about 2 mV/K. The gate is now swept from
+       -0.5 V, and the device is fitted at every temperature.
+     - the fit run
+   * - Equation 1 of the paper cannot be played back with the fitted parameters.
+     - Its single prefactor and threshold cannot carry both k and I0, whose ratio I0 / (k (2 n phi_t)^2)
+       ranges from 0.2 to 1.7 over the devices. The playback subcircuit holds equation 3 below Vt and
+       equation 2 above it.
+     - tests/device.test (device-5.1, ngspice against the laws in Tcl); the playback table of
+       reports/device_fit.md
+   * - The weak region up to Vt - 2 n phi_t still holds moderate inversion in the pMOS devices.
+     - The local slope factor of pfet_01v8_hvt at 25 C and 1.8 V drain bias is about 1.35 from 0.2 to
+       0.4 V and 2.3 at 0.6 V, while Vt - 2 n phi_t is 0.64 V, so the weak law misses by up to 121 per
+       cent. No fix yet, since the band of each law belongs to the regime rule of the plan and to the
+       scale step.
+     - plan:fits:pfet_01v8_hvt and the other fit rows
+
+Review of the device fits and the delay model
+---------------------------------------------
+
+The device fits departed from the plan in five ways: a parameter set for each drain bias at the corners'
+supplies, a strong-inversion line weighted by 1/Id, I0 moved to the law's Vt before its temperature law
+is fitted, a playback subcircuit of equations 2 and 3 in place of equation 1, and a constant for the
+50 per cent delay that follows Vt / Vdd. One reviewer who had no part in them was given the requirements,
+the plan and a description of the changes with their measured results, and ran its own I-V decks of
+nfet_01v8 and pfet_01v8_hvt at W 0.42 um and their cell sizes, a replica of the fits and a playback deck.
+It found the algebra of the 50 per cent constant sound (continuous at Vt = Vdd / 2, and ln(19)/2 at the
+paper's end point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The playback current of nfet_01v8 at 25 C and 1.8 V drain bias fell from 3.52e-7 A at Vgs 0.58 V
+       to 1.62e-8 A at 0.59 V, just past Vt, where the square law starts from zero. The kit gives 3.64e-7 A.
+     - serious
+     - Between Vt - 2 n phi_t and Vt + 2 n phi_t the law is a straight line in ln(Id) from the weak law's
+       current at the lower edge to the square law's at the upper edge, in Tcl and in the subcircuit. It
+       rises whenever I0 / (k (2 n phi_t)^2) is below e^2, and the fitted ratios are 0.2 to 1.7.
+     - tests/device.test (device-5.1, ngspice at a point of the join against the Tcl law; device-5.2,
+       rising across the band at three drain biases and continuous at both ends of the join)
+   * - Only one width of each hd device was fitted, while a2bb2o_1 has 5 of its 6 hvt pull-ups and fa_1
+       12 of 14 of each kind at W 0.42 um, and ebufn_4 has hvt pull-ups at W 0.94 um. At Vgs = Vds = 0.45 V
+       and 25 C the W 0.42 pull-up carries 1.64 times the current per um of W 1.0, and its current ratio
+       from tt_025C_0v45 to tt_n40C_0v60 is 0.697 against 0.471.
+     - serious
+     - nfet_01v8 at W 0.42 um and pfet_01v8_hvt at W 0.42 and 0.94 um are fitted as devices of their own
+       (nfet_01v8_w0p42, pfet_01v8_hvt_w0p42, pfet_01v8_hvt_w0p94). The scale step must read the set of a
+       stage's own width.
+     - the fit run (reports/device_fit.md); plan:scale:command for the choice by width
+   * - The weak law of pfet_01v8_hvt misses the kit at the weak corners' own operating point
+       (Vgs = Vds = Vdd), because its region reaches into moderate inversion and n is curved in T. The
+       reviewer's replica gave -13.5 per cent at tt_025C_0v45 and -25.3 at tt_n40C_0v60, and a ratio
+       error of -13.6 per cent between them.
+     - serious
+     - The device-fit report now compares the laws with the kit at every corner's operating point and the
+       ratio of every scaled corner to its reference. The project's fits give -29.0 and -48.5 per cent and
+       a ratio error of -27.5 per cent. Taking the stage currents from the kit's own points, as the
+       reviewer proposes, is left to the scale step.
+     - reports/device_fit.md (operating points); tests/device.test (device-8.1 to 8.4);
+       plan:fits:operating_points
+   * - The weighted strong fit is worst where the step law reads it. At 1.8 V drain bias and 25 C
+       k (Vdd - Vt)^2 overstates the on-current of nfet_01v8 by 27 per cent.
+     - serious
+     - Reported at every operating point as above (+25.8 per cent at tt_025C_1v80, +30.9 at tt_n40C_1v80);
+       the ratios to tt_025C_1v80 are within 5.2 per cent for every device.
+     - reports/device_fit.md (operating points); plan:fits:operating_points
+   * - A supply that is not one of the locked corners has no fitted set, and taking the nearest one would
+       move the weak current by 1.8 times between 0.6 and 0.9 V.
+     - minor
+     - A drain bias that was not fitted is refused with the list of fitted ones, never rounded to the
+       nearest.
+     - tests/device.test (device-3.3)
+   * - The weak 50 per cent time takes the current at Vds = Vdd throughout the swing, while drain-induced
+       barrier lowering cuts it as the output falls: by the reviewer's arithmetic the time is 12 per cent
+       longer at 0.45 V and 17 at 0.6 V, a 4 per cent ratio error.
+     - minor
+     - Not fixed. The scale step's uncalibrated anchor error will show it first.
+     - plan:model:weak_drain_bias
+   * - The region iteration can cycle on one point at a region's edge (nfet_01v8 at W 0.42 um, 125 C,
+       1.8 V drain bias in the reviewer's replica).
+     - minor
+     - A cycle is closed by fitting the points common to its passes, and the fit fails if that moves any
+       other point. In the project's run eight sweeps closed such a cycle.
+     - tests/device.test (device-4.8, a cycling sweep of the project's deck that ends with its edge
+       point left out); plan:fits:cycle_start for a second starting point

@@ -205,6 +205,110 @@ ngspice's default of 1e-12 S, nor3_1 leaks 2 to 70 times more at 1.8 V than with
 -40 C its output high sits at 0.27 of the supply. At 1e-16 S a further tenth of gmin changed no delay,
 slew, output level or leakage by more than 0.63 per cent.
 
+Device fits
+-----------
+
+The delay model reads k, Vt, n and I0 of the kit's devices from fits to their own ngspice I-V curves
+(lib/device/, decks/device_iv.sp). Each device is swept with source and bulk at 0 V, the gate voltage magnitude from -0.5 to
+1.8 V in 10 mV steps, at a drain bias equal to each distinct supply of the locked corners (1.8, 0.9, 0.6
+and 0.45 V), in one ngspice session for each of -40, 0, 25, 85 and 125 C. A device has one parameter set
+for each drain bias, and a corner reads the set at its own supply. At 25 C the weak current of
+pfet_01v8_hvt at 1.8 V drain bias is about 3.8 times that at 0.45 V, so a single set could not serve
+every supply.
+
+=================== =========================== ====== ====== ===================================
+device              kit subcircuit              W (um) L (um) size
+=================== =========================== ====== ====== ===================================
+nfet_01v8           sky130_fd_pr__nfet_01v8     0.65   0.15   the hd cells' most common pull-down
+pfet_01v8_hvt       sky130_fd_pr__pfet_01v8_hvt 1.0    0.15   the hd cells' most common pull-up
+nfet_01v8_lvt       sky130_fd_pr__nfet_01v8_lvt 0.42   0.15   smallest model bin
+pfet_01v8_lvt       sky130_fd_pr__pfet_01v8_lvt 0.42   0.35   smallest model bin
+pfet_01v8           sky130_fd_pr__pfet_01v8     1.0    0.15   the hvt pull-up's size
+nfet_01v8_w0p42     sky130_fd_pr__nfet_01v8     0.42   0.15   a2bb2o_1 and fa_1
+pfet_01v8_hvt_w0p42 sky130_fd_pr__pfet_01v8_hvt 0.42   0.15   a2bb2o_1 and fa_1
+pfet_01v8_hvt_w0p94 sky130_fd_pr__pfet_01v8_hvt 0.94   0.15   ebufn_4
+=================== =========================== ====== ====== ===================================
+
+In strong inversion k and Vt come from a line of sqrt(Id) against Vgs over saturated points at or above
+Vt + 2 n phi_t, weighted by 1/Id so that its residuals are relative. Vt is the line's intercept. In weak
+inversion n comes from a line of ln(Id) against Vgs over points at or below Vt - 2 n phi_t whose drain
+current is at least ten times the bulk current, where junction leakage and GIDL leave. I0 is the weak
+law's current at Vt. The regions depend on the result, so the fit is repeated until they stop changing.
+The weak law's current at Vt and the square law's at Vt + 2 n phi_t are reported as the gap between the
+laws, which never meet at Vt.
+
+Vt and n are linear in temperature and k and I0 follow a power of the absolute temperature, fitted over
+-40, 25, 85 and 125 C. Before I0 is fitted, the I0 of each temperature is moved to the law's Vt along its
+own weak line, since otherwise a Vt that strays from its line by 10 mV moves the weak current by about
+25 per cent. The sweep at 0 C and every fifth point of each region are kept out of the fits. The fit error
+of a point is ``|I_law - I_kit| / I_kit`` with the parameters of the temperature laws, and the
+specification's bound is 15 per cent on the worst error in each region.
+
+The fitted devices are played back in ngspice beside the kit's devices at the points kept out of the fit
+(decks/playback.sp). The playback subcircuit holds equation 3 of the paper, with its drain term, below Vt
+and equation 2, with its linear region, at and above Vt, with the temperature laws in ``temper``.
+Equation 1 of the paper was not used, since its single prefactor and threshold cannot carry both the
+fitted k and the fitted I0. Between Vt - 2 n phi_t and Vt + 2 n phi_t, where neither law holds, the
+current is a straight line in ln(Id) from the weak law's current at the lower edge to the square law's at
+the upper edge, so it rises with Vgs and has no step. The same join is used by the laws in Tcl.
+
+The laws are also compared with the kit where the delay model reads them, at Vgs = Vds = Vdd and each
+corner's own temperature (100 C is swept for this alone), and as the current ratio of each scaled corner
+to its reference. The ratios of the 1.8 V corners are within 5.2 per cent, those of tt_125C_0v90 within
+9.2, and that of tt_n40C_0v60 misses by up to 27.6 per cent on the hvt pull-ups.
+
+``make fits`` writes build/fits/DEVICE.json, the plots of ln(Id) and sqrt(Id) in build/report/ and the
+device-fit report, whose committed copy is reports/device_fit.md. Every device misses 15 per cent in at
+least one region at one drain bias at least. The square law does not follow a 0.15 um device from
+Vt + 2 n phi_t up to 1.8 V, and in the pMOS devices the band between about 0.2 V and 2 n phi_t below the
+square-law intercept is still moderate inversion (the local slope factor of pfet_01v8_hvt rises from 1.35
+to 2.3 across it at 25 C). The misses stand on signoff/pending with their errors.
+
+Delay model
+-----------
+
+A stage of a cell is timed with the constant-current model of the paper on CMOS logic in weak, mixed and
+strong inversion (section 5), evaluated with the fitted device parameters. lib/model/delay.tcl holds its
+terms. Thresholds are magnitudes except in A_p, which takes the signed pMOS threshold as the paper writes
+it.
+
+=========================== =========================================================== ================
+term                        expression                                                  procedure
+=========================== =========================================================== ================
+strong-inversion time       C V / (A k (V - Vt)^2)                                      strong_time
+pull-down factor            A_n = 1 / (c - (c - 1) Vtn / V)                             a_n
+pull-up factor              A_p = 1 / (c + (c - 1) Vtp / V), Vtp < 0                    a_p
+50 per cent delay constant  c = ln((2 - x) / x) / 2 with x = V / (2 (V - Vt))           half_constant
+weak-inversion current      I0 exp((Vgs - Vt) / (n phi_t)) (1 - exp(-Vds / phi_t))      weak_current
+weak-inversion time         C (V + phi_t) exp((Vt - V) / (n phi_t)) / I0                weak_time
+weak 50 per cent time       C V / 2 exp((Vt - V) / (n phi_t)) / I0                      weak_half_time
+=========================== =========================================================== ================
+
+The drain term of the weak current applies below a drain bias of 3 phi_t and is dropped above it. The
+paper's constant 1.45 ends the linear-region discharge at a tenth of V - Vt, and integrates to
+ln(19)/2 = 1.4722. The project's delay ends at half the supply instead, a fixed share of V rather than of
+V - Vt, so its constant follows Vt / V. From Vt / V = 0.5 up the crossing lies within saturation and A is
+2 (half_a_n, half_a_p). The weak 50 per cent time holds while half the supply is above 3 phi_t, which is
+true at every locked corner. reports/constants.md gives each constant with its hand value, its
+integration and a second simulation in ngspice.
+
+The law that times an edge follows the conducting device's own threshold. The strong-inversion law holds
+from Vt + 2 n phi_t up and the weak-inversion law up to Vt - 2 n phi_t. Between them edge_law fails, and
+the corner is not scaled. Every input must be a finite number in its range and every result finite and
+positive, so a supply at a threshold gives an error and never an infinite factor.
+
+Regimes
+-------
+
+A corner is classified against the thresholds of the hd cells' pull-down (nfet_01v8) and pull-up
+(pfet_01v8_hvt), fitted at a drain bias equal to the corner's supply and taken from their temperature laws
+at the corner's temperature. A supply at or below 3 phi_t is refused. Below the lower threshold the corner
+is weak, above the sum of the two thresholds it is strong, and between them it is mixed (classify in
+lib/model/regimes.tcl). The paper states these bounds for equal thresholds. ``gorse classify`` writes
+build/regimes.tcl and reports/regimes.md, which compares each class with the corner table of
+config/corners.tcl. The suites keep their own thresholds in tests/cases/model/thresholds.tcl, so they run
+without fits.
+
 Runs and cache
 --------------
 

@@ -1,0 +1,16 @@
+gorse-scale playback of the fitted devices beside the kit's at {temperature} C
+.lib "{models}" {section}
+.temp {temperature}
+.option {options}
+
+{subcircuits}
+
+vg g 0 0
+egp gp 0 g 0 -1
+{instances}
+
+.control
+{points}
+quit
+.endc
+.end

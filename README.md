@@ -18,9 +18,13 @@ On a fresh machine two commands are needed.
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
 config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make merge`,
-`make lib`, `make map`, `make ci` (the fixed sample that CI builds), `make signoff`, `make report` (the
+`make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make ci` (the fixed sample that CI
+builds, which includes the fits, regimes and constants), `make signoff`, `make report` (the
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
-one) and `make samples` (copies the built Liberty into liberty/ for the rebuilt comparison).
+one) and `make samples` (copies the built Liberty into liberty/ for the rebuilt comparison). The fits,
+regimes and constants write their reports into build/report/, and `make -B fits regimes constants
+REPORTS=reports RUN="..."` renews the committed reports/device_fit.md, reports/regimes.md and
+reports/constants.md.
 
 Each per-cell file holds the corner's header, one template for each timing group and output edge, a
 coarse power template, and the cell: area, leakage in every state, pin capacitances (a three-state
@@ -40,6 +44,9 @@ The command line is bin/gorse.
 | `gorse merge OUT IN...` | joins the per-cell libraries of one corner into one library |
 | `gorse edit IN OUT ?-library NAME? ?-set LIST? ?-unset LIST?` | renames the library, sets or removes simple attributes of cells and pins |
 | `gorse report kit ?-csv FILE? ?-json FILE? ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the comparison with the kit's tables from signoff's reference CSV, with a gnuplot histogram |
+| `gorse fit ?-build DIR? ?-report FILE? ?-plots DIR? ?-run TEXT?` | sweeps the five fitted devices in ngspice, fits their weak and strong laws with temperature laws at each drain bias, plays the fits back beside the kit's devices and writes build/fits/DEVICE.json, the plots and the device-fit report |
+| `gorse classify ?-build DIR? ?-report FILE? ?-run TEXT?` | classifies every corner of config/corners.tcl as weak, mixed or strong with the fitted thresholds, with the law of each edge, and writes build/regimes.tcl and the regimes report |
+| `gorse constants ?-build DIR? ?-report FILE? ?-run TEXT?` | recomputes the delay model's constants by hand formula, integration and a second ngspice simulation, and writes the constants report |
 
 ### Subset, merge and edit
 
@@ -92,6 +99,8 @@ of the specification not built yet and every listed miss, each with its reason.
 | lib/liberty/ | Liberty parser, writer, header and table lookup |
 | lib/liberty/edit.tcl | subset, merge and edit |
 | lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, refinement, library writer, characteriser |
+| lib/device/ | device I-V decks, fits, temperature laws, playback subcircuits and the device-fit report |
+| lib/model/ | the delay model's terms, the regime classifier, the recomputed constants and their reports |
 | lib/report/ | the kit comparison report |
 | decks/ | SPICE deck templates |
 | config/ | cell list, corners, grids, solver settings, seeds |
