@@ -8,11 +8,8 @@ proc ::gorse::model::write_lines {path lines} {
 }
 
 proc ::gorse::model::run_text {run} {
-  if {$run ne ""} {
-    return $run
-  }
-  package require gorse::report
-  return [::gorse::report::unnamed_run]
+  package require gorse::device
+  return [::gorse::device::run_name $run]
 }
 
 proc ::gorse::model::figure {value {digits 4}} {
