@@ -199,7 +199,8 @@ proc ::gorse::device::run_name {run} {
   if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
     return "$run (the tree's commit could not be read)"
   }
-  set changed [expr {[catch {exec git -C $root status --porcelain} status] || $status ne ""}]
+  # the reports are this flow's own output, so a renewed report does not count as a change
+  set changed [expr {[catch {exec git -C $root status --porcelain -- . :!reports} status] || $status ne ""}]
   return "$run, at commit $commit[expr {$changed ? { plus uncommitted work} : {}}]"
 }
 
