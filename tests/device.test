@@ -408,6 +408,14 @@ test device-8.4 {a corner supply that is not a point of the gate sweep} -body {
   operating_points [dict create syn $fit] $measured {odd {vdd 1.85 temperature 25 source reference}}
 } -returnCodes error -result {syn: the sweep at 25 C has no point at Vgs = 1.85 V for odd}
 
+test device-8.5 {the largest magnitude of unequal errors of either sign, in both orders} -body {
+  list [largest_magnitude {3.0 -12.5 7.0}] [largest_magnitude {7.0 -12.5 3.0}] [largest_magnitude {-2.0 4.0}]
+} -result {12.5 12.5 4.0}
+
+test device-8.6 {no errors, or one that is not a number} -body {
+  list [catch {largest_magnitude {}} first] $first [catch {largest_magnitude {1.0 NaN}} second] $second
+} -result {1 {no value to take the largest of} 1 {'NaN' is not a finite number}}
+
 # known weakness
 
 test device-7.1 {a short-channel device (Id proportional to (Vgs - Vt)^1.3) misses 15 per cent in strong inversion} -body {

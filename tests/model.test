@@ -175,6 +175,19 @@ test constant-4.3 {the same at a drain bias of 3 phi_t} -body {
   near [simulate_subthreshold 0.63 1.4 1e-7 25 [expr {3 * $phi25}] $runs] 4.554101005 1e-4
 } -result 1
 
+test constant-5.1 {a second simulation just within and just past its tolerance} -body {
+  list [check_second_simulations 0.99e-3] [catch {check_second_simulations 1.01e-3} message] $message
+} -result {{} 1 {a second simulation differs from its hand value by 1.01e-03, more than 1e-3}}
+
+test constant-5.2 {a difference that is not a number fails} -body {
+  check_second_simulations NaN
+} -returnCodes error -result {the largest difference of a second simulation must be a finite number, not 'NaN'}
+
+test constant-5.3 {the constants report takes the largest difference, wherever it lies} -body {
+  lassign [constants_report $runs {} "a test run"] lines worst
+  list [expr {$worst > 0 && $worst < 1e-4}] [string match "*ngspice against hand*" [join $lines \n]]
+} -result {1 1}
+
 # the seven locked corners with the suite's own thresholds
 
 test delay-5.1 {no time or factor is infinite, zero or negative at the seven corners} -body {

@@ -82,6 +82,24 @@ test regimes-3.1 {the seven corners classify as config/corners.tcl expects} -bod
   set differ
 } -result {}
 
+# the regimes report
+
+test regimes-3.2 {the report names a corner whose class differs from the plan and an edge with no law} -body {
+  set classes [dict create \
+    first {regime weak plan weak vdd 0.45 temperature 25 phi 0.0257 vtn 0.63 vtp 0.76 fall {law weak margin -5} rise {law weak margin -8}} \
+    second {regime mixed plan strong vdd 0.8 temperature 25 phi 0.0257 vtn 0.5 vtp 0.8 fall {law strong margin 8} rise {law none margin 0 reason x}}]
+  lassign [regimes_report $classes nfet_01v8 pfet_01v8_hvt "a test run"] lines differ unscaled
+  list $differ $unscaled
+} -result {second {{second (rise)}}}
+
+test regimes-3.3 {the same corners in the other order} -body {
+  set classes [dict create \
+    second {regime mixed plan strong vdd 0.8 temperature 25 phi 0.0257 vtn 0.5 vtp 0.8 fall {law strong margin 8} rise {law none margin 0 reason x}} \
+    first {regime weak plan weak vdd 0.45 temperature 25 phi 0.0257 vtn 0.63 vtp 0.76 fall {law weak margin -5} rise {law weak margin -8}}]
+  lassign [regimes_report $classes nfet_01v8 pfet_01v8_hvt "a test run"] lines differ unscaled
+  list $differ $unscaled
+} -result {second {{second (rise)}}}
+
 # bad input
 
 test regimes-4.1 {a supply that is not a number} -body {

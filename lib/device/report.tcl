@@ -227,6 +227,20 @@ proc ::gorse::device::verdict {entry} {
   return $missed
 }
 
+proc ::gorse::device::largest_magnitude {values} {
+  if {![llength $values]} {
+    error "no value to take the largest of"
+  }
+  set largest 0.0
+  foreach value $values {
+    if {![finite $value]} {
+      error "'$value' is not a finite number"
+    }
+    set largest [expr {max($largest, abs($value))}]
+  }
+  return $largest
+}
+
 proc ::gorse::device::markdown {fits failures inputs} {
   set limit [setting fit_error_limit]
   set margin [setting inversion_margin]
@@ -414,18 +428,18 @@ proc ::gorse::device::markdown {fits failures inputs} {
       append rule "--:|"
     }
     lappend lines $header $rule
-    set worst 0.0
+    set errors {}
     dict for {name entries} $points {
       set row "| $name |"
       dict for {corner settings} $corners {
         set entry [dict get $entries $corner]
         set error [expr {100.0 * ([dict get $entry law] / [dict get $entry kit] - 1.0)}]
-        set worst [expr {max($worst, abs($error))}]
+        lappend errors $error
         append row " [format %+.1f $error] [string index [dict get $entry law_name] 0] |"
       }
       lappend lines $row
     }
-    lappend lines "" "The largest error at an operating point is [format %.1f $worst] per cent." ""
+    lappend lines "" "The largest error at an operating point is [format %.1f [largest_magnitude $errors]] per cent." ""
     set header "| device |"
     set rule "|---|"
     set scaled {}
@@ -437,17 +451,17 @@ proc ::gorse::device::markdown {fits failures inputs} {
       }
     }
     lappend lines $header $rule
-    set worst 0.0
+    set errors {}
     dict for {name entries} $points {
       set row "| $name |"
       foreach corner $scaled {
         set error [expr {100.0 * [dict get $entries $corner ratio_error]}]
-        set worst [expr {max($worst, abs($error))}]
+        lappend errors $error
         append row " [format %+.1f $error] |"
       }
       lappend lines $row
     }
-    lappend lines "" "The largest ratio error is [format %.1f $worst] per cent." ""
+    lappend lines "" "The largest ratio error is [format %.1f [largest_magnitude $errors]] per cent." ""
   }
 
   lappend lines "## Files" ""

@@ -3,6 +3,8 @@ namespace eval ::gorse::model {
   variable intervals 2000
   # the paper's end of switching, a tenth of the voltage left at the end of saturation
   variable paper_end 0.1
+  # a second simulation further than this from its hand value means a wrong deck or formula
+  variable simulation_tolerance 1e-3
   variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -135,4 +137,12 @@ proc ::gorse::model::simulate_subthreshold {vt n i0 temperature vds runs} {
 proc ::gorse::model::model_root {} {
   variable root
   return $root
+}
+
+proc ::gorse::model::check_second_simulations {worst} {
+  variable simulation_tolerance
+  finite "the largest difference of a second simulation" $worst
+  if {$worst > $simulation_tolerance} {
+    error "a second simulation differs from its hand value by [format %.2e $worst], more than $simulation_tolerance"
+  }
 }
