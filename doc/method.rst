@@ -373,6 +373,14 @@ transition. The plan's budget assumes committed axes, with which CI runs no sear
 yet (plan:ci:budget), and the mixed and weak references would not fit 60 minutes on two cores without
 them.
 
+The device fits, the classification and the constants add eleven sessions of the kit's models to
+``make ci``: six I-V sessions (the five fitted temperatures and 100 C) and five playback sessions, run side
+by side with the characterisation. In the CI run of commit e2e4b3a on a clean clone held to two cores
+(``taskset -c 2,3 bash .ci/run``) with an empty HOME, the test stage took 207 s, the flow stage 2124 s,
+``signoff run`` 148 s and the report a second, 41.3 minutes in all. A run of commit 07a541a the same way
+on cores 0 and 1, at the same time, took 201, 2128 and 154 s. The flow stage is about 190 s longer than
+in the run of 627873f (1935 s), which had no fits.
+
 Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
 14.46 per cent in the signoff run of commit 958d081 on eight cores, whose tables are those of
 dd4a643 (signoff's check reference, plain netlists, bound 25 per cent). reports/kit.md gives each cell's
