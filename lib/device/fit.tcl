@@ -344,19 +344,6 @@ proc ::gorse::device::square_law {k vt vgs vds} {
   return [expr {$k * ($vgs - $vt) ** 2}]
 }
 
-proc ::gorse::device::median {values} {
-  set sorted [lsort -real $values]
-  set count [llength $sorted]
-  if {!$count} {
-    error "median of no values"
-  }
-  set middle [expr {$count / 2}]
-  if {$count % 2} {
-    return [lindex $sorted $middle]
-  }
-  return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 proc ::gorse::device::worst {values} {
   if {![llength $values]} {
     error "worst of no values"
@@ -368,7 +355,7 @@ proc ::gorse::device::summary {errors} {
   if {![llength $errors]} {
     return [dict create count 0]
   }
-  return [dict create count [llength $errors] worst [worst $errors] median [median $errors]]
+  return [dict create count [llength $errors] worst [worst $errors] median [::gorse::report::median $errors]]
 }
 
 proc ::gorse::device::relative_error {model kit} {

@@ -87,6 +87,6 @@ proc ::gorse::device::fit_all {args} {
     sessions $sessions fits [relative $folder] plots [relative $plots] \
     operating $points corners $::gorse::config::corners]
   set report [dict get $options -report]
-  write_text $report [markdown $fits $failures $inputs]
+  ::gorse::char::write_text $report [markdown $fits $failures $inputs]
   return [dict create fits $fits failures $failures report $report jsons $jsons pngs $pngs operating $points]
 }

@@ -13,9 +13,7 @@ proc ::gorse::device::spice_value {value what} {
 
 # the fitted laws at one drain bias as a B source, temperature from temper
 proc ::gorse::device::subcircuit {fit bias} {
-  variable boltzmann
-  variable charge
-  variable zero_celsius
+  namespace upvar ::gorse::model boltzmann boltzmann charge charge zero_celsius zero_celsius
   set bias [bias_key $fit $bias]
   set laws [dict get $fit biases $bias laws]
   set name [dict get $fit device]
@@ -85,17 +83,10 @@ proc ::gorse::device::playback_deck {fits biases temperature models section} {
     }
   }
 
-  set sweep [setting gate_sweep]
   set column 0
   foreach bias $biases {
     incr column
-    set index 0
-    dict for {name fit} $fits {
-      incr index
-      set sign [expr {[dict get $fit polarity] eq "n" ? "" : "-"}]
-      lappend lines "alter vk$index dc=$sign$bias"
-    }
-    lappend lines "dc vg [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
+    lappend lines {*}[bias_sweep [lmap fit [dict values $fits] {dict get $fit polarity}] vk $bias]
     set index 0
     dict for {name fit} $fits {
       incr index

@@ -77,16 +77,8 @@ proc ::gorse::device::fit_json {fit} {
     biases [::json::write object {*}$biases]]
 }
 
-proc ::gorse::device::write_text {path text} {
-  file mkdir [file dirname $path]
-  set channel [open $path.tmp w]
-  puts -nonewline $channel $text
-  close $channel
-  file rename -force $path.tmp $path
-}
-
 proc ::gorse::device::write_fit {fit path} {
-  write_text $path "[fit_json $fit]\n"
+  ::gorse::char::write_text $path "[fit_json $fit]\n"
   return $path
 }
 
@@ -145,7 +137,7 @@ proc ::gorse::device::plot {fit sweep bias temperature folder} {
     }
     append data "$vgs $current [format %.6g $weak] $square\n"
   }
-  write_text $base.dat $data
+  ::gorse::char::write_text $base.dat $data
 
   set pngs {}
   set margin [expr {[setting inversion_margin] * $n * $phit}]

@@ -1,8 +1,5 @@
 namespace eval ::gorse::device {
   variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-  variable boltzmann 1.380649e-23
-  variable charge 1.602176634e-19
-  variable zero_celsius 273.15
   # path -> subcircuit names of a model file
   variable subcircuits [dict create]
 }
@@ -16,14 +13,11 @@ proc ::gorse::device::setting {name} {
 }
 
 proc ::gorse::device::kelvin {temperature} {
-  variable zero_celsius
-  return [expr {$temperature + $zero_celsius}]
+  return [expr {$temperature + $::gorse::model::zero_celsius}]
 }
 
 proc ::gorse::device::thermal_voltage {temperature} {
-  variable boltzmann
-  variable charge
-  return [expr {$boltzmann * [kelvin $temperature] / $charge}]
+  return [::gorse::model::thermal_voltage $temperature]
 }
 
 proc ::gorse::device::finite {value} {
@@ -137,17 +131,10 @@ proc ::gorse::device::iv_deck {devices temperature biases gates models section} 
       "x$index d$index $gate 0 b$index [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
   }
 
-  set sweep [setting gate_sweep]
   set lines {}
   set point 0
   foreach bias $biases {
-    set index 0
-    dict for {name device} $devices {
-      incr index
-      set sign [expr {[dict get $device polarity] eq "n" ? "" : "-"}]
-      lappend lines "alter vd$index dc=$sign$bias"
-    }
-    lappend lines "dc vg [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
+    lappend lines {*}[bias_sweep [lmap device [dict values $devices] {dict get $device polarity}] vd $bias]
 
     # drain current in its conducting direction, bulk current as a magnitude
     set index 0
@@ -172,6 +159,19 @@ proc ::gorse::device::iv_deck {devices temperature biases gates models section} 
   return [::gorse::char::fill_template [file join $root decks device_iv.sp] [list \
     temperature $temperature models $models section $section options [::gorse::char::spice_options] \
     instances [join $instances \n] points [join $lines \n]]]
+}
+
+# drain sources vd1, vd2 ... (prefix and index) set to one bias, then the gate sweep
+proc ::gorse::device::bias_sweep {polarities prefix bias} {
+  set lines {}
+  set index 0
+  foreach polarity $polarities {
+    incr index
+    lappend lines "alter $prefix$index dc=[expr {$polarity eq "n" ? "" : "-"}]$bias"
+  }
+  set sweep [setting gate_sweep]
+  lappend lines "dc vg [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
+  return $lines
 }
 
 # sweeps of one session as device -> bias -> {vgs, id and ib lists}

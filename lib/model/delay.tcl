@@ -99,31 +99,26 @@ proc ::gorse::model::weak_current {i0 vgs vt n phi vds} {
 
 # full swing in weak inversion, to a tenth of 3 phi_t: C (V + phi_t) exp((Vt - V) / (n phi_t)) / I0
 proc ::gorse::model::weak_time {capacitance vdd i0 vt n phi} {
-  positive capacitance $capacitance
-  positive vdd $vdd
-  positive i0 $i0
-  positive vt $vt
-  positive n $n
-  positive phi $phi
-  below_saturation $vdd $phi
+  weak_inputs $capacitance $vdd $i0 $vt $n $phi
   return [checked "weak-inversion time" \
     [expr {$capacitance * ($vdd + $phi) * exp(($vt - $vdd) / ($n * $phi)) / $i0}]]
 }
 
 # the output crosses half the supply while the device is still saturated
 proc ::gorse::model::weak_half_time {capacitance vdd i0 vt n phi} {
-  positive capacitance $capacitance
-  positive vdd $vdd
-  positive i0 $i0
-  positive vt $vt
-  positive n $n
-  positive phi $phi
-  below_saturation $vdd $phi
+  weak_inputs $capacitance $vdd $i0 $vt $n $phi
   if {$vdd / 2.0 < 3.0 * $phi} {
     error "half of $vdd V lies below 3 phi_t ([format %.4g [expr {3.0 * $phi}]] V), where the weak device is not saturated"
   }
   return [checked "weak-inversion half-swing time" \
     [expr {$capacitance * $vdd / 2.0 * exp(($vt - $vdd) / ($n * $phi)) / $i0}]]
+}
+
+proc ::gorse::model::weak_inputs {capacitance vdd i0 vt n phi} {
+  foreach name {capacitance vdd i0 vt n phi} {
+    positive $name [set $name]
+  }
+  below_saturation $vdd $phi
 }
 
 proc ::gorse::model::below_saturation {vdd phi} {

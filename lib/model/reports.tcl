@@ -111,7 +111,8 @@ proc ::gorse::model::constants_rows {runs reference_ratio} {
     set times [simulate_discharge $vdd $vt $k $capacitance $runs]
     set simulated [simulated_constants $vdd $vt $k $capacitance $times]
     set ratio [expr {$vt / $vdd}]
-    if {$vt == 0.45} {
+    # the paper's constant does not depend on Vt, so the first case gives it
+    if {$vt eq [lindex $cases 0]} {
       lappend rows [list "paper's constant, linear discharge to a tenth of Vdd - Vt" \
         "ln(19)/2" [discharge_hand $paper_end] [paper_constant] [dict get $simulated tenth]]
     }
@@ -121,8 +122,7 @@ proc ::gorse::model::constants_rows {runs reference_ratio} {
   }
 
   set phi [thermal_voltage 25]
-  foreach vds [list 1.8 0.45 [expr {3.0 * $phi}]] {
-    set name [expr {$vds == 1.8 || $vds == 0.45 ? "$vds V" : "3 phi_t"}]
+  foreach {name vds} [list "1.8 V" 1.8 "0.45 V" 0.45 "3 phi_t" [expr {3.0 * $phi}]] {
     lappend rows [list "sub-threshold definition in n phi_t at a drain bias of $name, 25 C" \
       "ln(100) + ln(1 - exp(-Vds/phi_t))" [subthreshold_offset $vds $phi] "" \
       [simulate_subthreshold 0.63 1.4 1e-7 25 $vds $runs]]
