@@ -14,7 +14,7 @@ CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl) decks/arc.sp decks/
 
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all deps netlists header reference merge lib map fits regimes constants ci test signoff report samples pending clean
+.PHONY: all deps netlists header reference merge lib map fits regimes constants scale proof proof-full ci test signoff report samples pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -49,11 +49,67 @@ merge: $(MERGED)
 $(MERGED): $(LIBS) lib/liberty/edit.tcl
 	$(GORSE) merge $@ $$(for path in $(LIBS); do [ -f $$path ] && echo $$path; done)
 
-lib: $(LIBS) $(MERGED)
-	$(TCLSH) sta/check_libs.tcl -merged $(MERGED) $(LIBS)
+# scaled corners: a candidate from the reference, the fits and one anchor session, then its proof,
+# which writes build/lib/CORNER/CELL.lib for a cell that passes and a .left file for one that misses
+SCALED := $(shell echo 'source config/corners.tcl; foreach c $$built_corners {if {[dict get $$corners $$c source] ne "reference"} {lappend s $$c}}; puts [join $$s]' | $(TCLSH))
+SCALE_SOURCES := $(wildcard lib/scale/*.tcl lib/proof/*.tcl lib/model/*.tcl) config/seeds.tcl
+CANDIDATES := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
+PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/proof/$(corner)/$(name).csv))
+SCALED_LIBS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/lib/$(corner)/$(name).lib))
+SCALED_MERGED := $(foreach corner,$(SCALED),$(BUILD)/lib/gorse_$(corner).lib)
 
-map: $(MERGED)
+define scaled_corner
+$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(CORNER)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
+	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(CORNER) -to $(1) -build $(BUILD)
+
+$(BUILD)/proof/$(1)/%.csv: $(BUILD)/scaled/$(1)/%.lib $(wildcard config/proof_points/$(1)/*.tcl)
+	$(GORSE) prove -cell $$(patsubst $(LIBRARY)__%,%,$$*) -corner $(1) -build $(BUILD)
+
+# a corner whose library lacks an inverter or a two-input NAND is left out whole: the cells that passed
+# their proof are set aside with it, and build/lib/CORNER.left says why
+$(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) lib/liberty/edit.tcl
+	@rm -f $$@ $(BUILD)/lib/$(1).left
+	@if [ -f $(BUILD)/lib/$(1)/$(LIBRARY)__inv_1.lib ] && [ -f $(BUILD)/lib/$(1)/$(LIBRARY)__nand2_1.lib ]; then \
+	  $(GORSE) merge $$@ $$$$(ls $(BUILD)/lib/$(1)/*.lib); \
+	else \
+	  for path in $(BUILD)/lib/$(1)/*.lib; do \
+	    [ ! -f $$$$path ] || { echo "passed its proof, left out with its corner" > $$$${path%.lib}.left; rm $$$$path; }; \
+	  done; \
+	  echo "its library lacks inv_1 or nand2_1, which miss their proof" > $(BUILD)/lib/$(1).left; \
+	  echo "$(1) is left out whole: its library lacks inv_1 or nand2_1"; \
+	fi
+endef
+$(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner))))
+
+scale: $(CANDIDATES)
+
+# CHECK names a seed whose draw (gorse prove -seed N) is reported apart
+CHECK ?=
+proof: $(PROOFS)
+	$(GORSE) report proof -build $(BUILD) -corners "$(SCALED)" -out $(REPORTS)/scale_proof.md -plot $(BUILD)/report \
+	  -run "$(RUN)" -check "$(CHECK)"
+
+# every grid point and midpoint of every scaled table, not part of make ci; it renews the committed
+# config/proof_points/, the points of each table furthest from its direct runs, which make proof runs again
+proof-full: $(CANDIDATES)
+	for corner in $(SCALED); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
+	  xargs -P $(shell nproc) -n 2 sh -c '$(GORSE) prove -full -cell $$0 -corner $$1 -build $(BUILD)'
+
+
+lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
+	$(TCLSH) sta/check_libs.tcl -merged $(MERGED) $(LIBS)
+	for corner in $(SCALED); do \
+	  if [ -f $(BUILD)/lib/$$corner.left ]; then option="-whole $(BUILD)/lib/$$corner.left"; \
+	  else option="-merged $(BUILD)/lib/gorse_$$corner.lib"; fi; \
+	  $(TCLSH) sta/check_libs.tcl $$option $(foreach name,$(NAMES),$(BUILD)/lib/$$corner/$(name).lib) || exit 1; \
+	done
+	$(TCLSH) sta/check_corners.tcl $(BUILD) $(SCALED)
+
+map: $(MERGED) $(SCALED_MERGED)
 	$(TCLSH) synth/map.tcl -out $(BUILD)/map $(MERGED)
+	for corner in $(SCALED); do \
+	  [ ! -f $(BUILD)/lib/gorse_$$corner.lib ] || $(TCLSH) synth/map.tcl -out $(BUILD)/map/$$corner $(BUILD)/lib/gorse_$$corner.lib || exit 1; \
+	done
 
 # device fits, the corner classes and the recomputed constants; their reports go to build/report/,
 # and REPORTS=reports renews the committed ones
@@ -78,7 +134,7 @@ $(BUILD)/constants.done: $(BUILD)/fits/done $(MODEL_SOURCES) decks/discharge.sp 
 	$(GORSE) constants -build $(BUILD) -report $(REPORTS)/constants.md -run "$(RUN)"
 	touch $@
 
-ci: lib map fits regimes constants
+ci: lib map fits regimes constants proof
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -92,10 +148,14 @@ RUN ?=
 report:
 	$(GORSE) report kit -out $(REPORT) -plot $(BUILD)/report -run "$(RUN)"
 
+# a corner left out whole has no samples
 samples: lib
-	mkdir -p liberty/$(CORNER)
-	rm -f liberty/$(CORNER)/*.lib
-	cp $(BUILD)/lib/$(CORNER)/*.lib liberty/$(CORNER)/
+	for corner in $(CORNER) $(SCALED); do \
+	  rm -rf liberty/$$corner; \
+	  if ls $(BUILD)/lib/$$corner/*.lib >/dev/null 2>&1; then \
+	    mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*.lib liberty/$$corner/ || exit 1; \
+	  fi; \
+	done
 
 pending:
 	@echo "signoff/pending:"

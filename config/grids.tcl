@@ -16,7 +16,7 @@ set grids {
 set spice_options {gmin 1e-16 method gear reltol 1e-4}
 
 # resistance (ohm) that pulls a three-state output toward the other rail in a disable run
-set disable_pull {tt_025C_1v80 50e3}
+set disable_pull {tt_025C_1v80 50e3 tt_100C_1v80 50e3 tt_n40C_1v80 50e3}
 
 # a set of this many points or more is split into sweep_sessions ngspice sessions run side by side
 set sweep_sessions 2

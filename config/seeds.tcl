@@ -1,1 +1,1 @@
-set seeds {proof 1301 study 1302}
+set seeds {proof 1301 study 1302 check 2602}

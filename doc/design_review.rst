@@ -401,3 +401,78 @@ paper's end point).
        other point. In the project's run eight sweeps closed such a cycle.
      - tests/device.test (device-4.8, a cycling sweep of the project's deck that ends with its edge
        point left out); plan:fits:cycle_start for a second starting point
+
+Review of the scale command, its anchor session and the proof
+-------------------------------------------------------------
+
+The scale step departed from the plan in four ways: the share of a stage's delay that follows its ramp
+is scaled through the ratio of the equivalent inverter's transconductance at its switching threshold, each
+table's output-stage factors are first set from its anchor of fastest slew and heaviest load, a transition
+is corrected by a ratio rather than a residual, and the proof always holds the slow-ramp, light-load points.
+One reviewer who had no part in the change was given the requirements, the plan and a description of the
+change with its measured results, read the code and scored the stored direct runs against the tables with
+scripts of its own. It ran no ngspice deck. It found the side-state handling, the classifier's margins at
+the four planned scaled corners and the forms of equations 9 and 10 sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stages of an arc were every inner node that switched, in the order they crossed, whether or not
+       it drove the output. fa_1 COUT with B rising took a_995_47_h, which crosses 158 ps after COUT, as
+       its last inner stage, and ebufn_4's enable put a_214_47_h ahead of Z, whose pull-up TE_B gates
+       directly, so the Z stage's delay reached -139 ps.
+     - serious
+     - The chain is built from the netlist: going back from the output, each stage's trigger is the latest
+       signal that gates its conducting network and turns it on, the input or an inner node that crossed
+       before it (stage_chain). A stage's candidate devices are those of its whole pull network.
+     - tests/scale.test (stages-5.6, 5.7, 5.13, 5.14), the proofs of fa_1 and ebufn_4 in make proof
+   * - Cells were written while the project's own full proofs found points over the bound: inv_1 1.41
+       times at tt_100C_1v80 and 1.93 at tt_n40C_1v80, nand2_1 1.42 and 1.58, buf_8 1.16. Scored against
+       the same tables, a draw with seed 2601 failed inv_1 and nand2_1 at tt_100C_1v80 and mux2i_2 at
+       tt_n40C_1v80, three of the nine cells that the seed 1301 draw had passed.
+     - serious
+     - ``make proof-full`` records the three points of each table furthest from its direct runs in
+       config/proof_points/, committed, and ``make proof`` runs them again beside its draw. A cell that a
+       full proof found missing is then left out in every later run by a direct run of its own, until
+       its tables pass there.
+     - tests/scale.test (scale-4.1 to 4.7); make proof in CI; signoff/pending names each cell left out
+   * - The form of the stage model was chosen by comparing proof results of the seed 1301 draw and of full
+       proofs that contain those points, so they score the choice, not unseen points.
+     - serious
+     - The choice and the points it was made on are stated in doc/method.rst and reports/scale_proof.md.
+       A check seed was written into config/seeds.tcl before it was run, and its draw is reported apart.
+     - plan:proof:model_choice; doc/method.rst (Proof)
+   * - The anchor and proof sessions of the two strong corners took about 20 core-minutes of wall seconds,
+       against 12 to 20 in the plan for all four scaled corners, on top of a CI run of 41 minutes.
+     - serious
+     - Measured on two cores in .ci/run, with the stage times in doc/method.rst.
+     - .ci/run stage times
+   * - A 3 by 3 anchor sub-grid is 18 per cent of a 7 by 7 table, more than the tenth that the plan allows,
+       on 40 of 54 tables at tt_100C_1v80.
+     - minor
+     - Not fixed. The ratio of each cell is in doc/method.rst. Refining those axes is left to the committed
+       axes of the next reference work.
+     - plan:scale:anchor_ratio
+   * - The switching threshold and transconductance were taken from single devices, not the equivalent
+       inverter, so nor3_1's threshold moved 0.0194 of the supply from 25 to 100 C against 0.0040 with its
+       three pull-ups in series.
+     - minor
+     - A device's k is divided by the devices in series on the way to its rail (pull_network).
+     - tests/scale.test (stages-5.14)
+   * - The stage curve is read past the reference's slowest slew, up to 1.34 times it for a falling input
+       at tt_100C_1v80.
+     - minor
+     - Not fixed. The extension is along the reference's last interval, where a stage follows its ramp,
+       and the anchors at the last slew correct it. doc/method.rst states it.
+     - tests/scale.test (stages-5.9, 5.10)
+   * - A proof file did not name the tables it was run on, so a report could pair a proof with later
+       tables.
+     - minor
+     - ``gorse prove`` writes a stamp of the scaled files beside each proof, and the report refuses a
+       proof whose stamp differs.
+     - tests/scale.test (scale-3.1, 3.2)

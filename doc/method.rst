@@ -309,6 +309,137 @@ build/regimes.tcl and reports/regimes.md, which compares each class with the cor
 config/corners.tcl. The suites keep their own thresholds in tests/cases/model/thresholds.tcl, so they run
 without fits.
 
+Scaled corners
+--------------
+
+A scaled corner is written from the reference corner of its own class, the device fits and one anchor
+session of its own, and each of its cells is kept only when direct runs at points that the calibration
+never read agree with the written tables. ``gorse scale -cell NAME -from REFERENCE -to CORNER`` writes the
+candidate build/scaled/CORNER/CELL.lib with its stage plans, tables and anchors in CELL.tcl beside it, and
+``gorse prove`` makes the direct runs and writes the cell to build/lib/CORNER/ or leaves it out. The class
+comes from build/regimes.tcl, and a corner whose class has no reference in config/corners.tcl, or a
+reference other than the one named, is refused. tt_100C_1v80 and tt_n40C_1v80 are scaled from
+tt_025C_1v80, the other two scaled corners wait for their references.
+
+Stage factors
+~~~~~~~~~~~~~
+
+The reference runs record the 50 per cent crossing and the transition of every inner node that switches on
+an arc, so each reference entry of a side state splits into stages. The inner stages are taken in the order
+they cross, and the output comes last. The devices of a stage are those whose drain or source is its output
+node, and the edge of that node names the conducting polarity. Each such device, matched to its fit by
+model, width and length, gives a delay factor and a transition factor, the target time over the reference
+time of the delay model with the fitted parameters at each corner's supply and temperature. A delay uses the
+project's 50 per cent constant, a transition the recomputed ln(19)/2, and the law is the conducting device's
+own (see Delay model). The largest delay factor of a stage's candidates is taken, and with it that device's
+transition factor. The output stage of a three-state disable is moved by the test's pull resistor, and
+takes factors of 1.
+
+A table's slew index at the target is the reference index times the transition factor of the edge that
+drives its input: pfet_01v8_hvt for a rising input, nfet_01v8 for a falling one. Rise and fall tables of a
+timing group therefore take different slew axes, and each keeps its own template. Every file of a corner
+states the largest reference slew times the larger of the two factors as ``default_max_transition``.
+
+=============== ====================== ====================
+corner          rising input (pull-up) falling input (pull-down)
+=============== ====================== ====================
+tt_100C_1v80    0.962                  1.130
+tt_n40C_1v80    1.022                  0.862
+=============== ====================== ====================
+
+Stage model
+~~~~~~~~~~~
+
+The model is evaluated along each reference column, one side state at one load over every reference
+slew, so a stage's reference delay and transition are known as functions of its own input slew. The
+column is read as a straight line between its points, held at its first value below its fastest slew and
+extended along its last interval above its slowest.
+
+================================ ======================================================================
+share                            target value
+================================ ======================================================================
+step                             delay factor times the stage's delay at the column's fastest slew
+ramp share of the delay          g_ref / g_target times the reference's rise in delay from the fastest slew,
+                                 both taken at the ramp times g_target / g_ref
+switching threshold              (x_target - x_ref) times the target input ramp, added for a rising stage
+                                 input and subtracted for a falling one
+transition                       transition factor times the reference transition at the ramp over that
+                                 factor
+================================ ======================================================================
+
+g is the transconductance of the stage's equivalent inverter at its switching threshold, both devices
+saturated: 2 kn (VT - Vtn) + 2 kp (V - VT - Vtp) with the square law, and I / (n phi_t) of each device
+with the weak law (switching_conductance). x is that threshold over the supply, from equation 9 of the paper
+with both devices strong and equation 10 with both weak (switching_share). With one device strong and the
+other weak neither equation holds and the stage is refused. The ramp's full duration is its slew over the
+share of the swing between the slew thresholds, so slew / 0.6. A stage's input slew is the predicted
+transition of the stage before it, and the first stage's is the table's slew. The table keeps the slowest
+side state at each point, with the transition rule of the reference (see Grid and refinement).
+
+The ramp share is not scaled with the stage's own factor. A light load behind a slow ramp moves once the
+input passes the switching threshold, by a lag that grows as the square root of C T / g, while the crossing
+itself follows the ramp. Taking the reference at the ramp times g_target / g_ref and multiplying by
+g_ref / g_target leaves the crossing alone and scales the lag by sqrt(g_ref / g_target). Time scaling with
+the conducting device's own factor, as first built, left inv_1's fall delay at tt_n40C_1v80 up to 2.6 times
+the bound in its full proof (1.9 with this form), and buf_8's rise delay at tt_100C_1v80 1.5 times (0.58).
+
+Anchors and calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+decks/anchor.sp runs, in one ngspice session for each cell and corner, every arc, edge and side state at
+the 3 by 3 anchor sub-grid of its table (the first, middle and last slew and load of the table's target
+axes), the input capacitance and input energy points, the unpulled disable energy and every leakage state,
+each point as its reference deck would run it. A three-state output's own capacitance needs a source on the
+pin and runs in a second session, and a point that did not settle runs again with its window doubled.
+Capacitance, leakage and internal energy of the written file come from this session, the output energy on
+each table's anchor sub-grid with a template of its own.
+
+The calibration reads only the anchors. First the output stage's delay and transition factors of each
+table are multiplied by anchor over model at its anchor of fastest slew and heaviest load, where the output
+stage's own current sets both, and the model is evaluated again. Then a delay is corrected by the residual
+at the nine anchors and a transition by their ratio, interpolated linearly in slew and in the logarithm of
+load, so the written table equals the anchor runs at the anchors. A delay keeps an additive residual because
+it can cross zero. A transition's error grows with its value, and an additive residual spread in the
+logarithm of load from buf_8's 5 pF anchor put its transition 25 per cent low at 0.23 pF. The anchors are
+never written as a table of their own.
+
+Proof
+~~~~~
+
+``gorse prove`` runs, in one session a cell and corner, eight points of every table at the target with
+every side state of its group and keeps the slowest, as signoff does. The points are drawn with the proof
+seed of config/seeds.tcl plus the table's position in the cell, never at an anchor.
+
+========================= ==============================================================================
+points                    which
+========================= ==============================================================================
+grid, fixed               (second slew, first load), (first slew, second load), (last slew but one, first load)
+grid, drawn               one more
+midpoint, fixed           the centre of the first cell, the slew midpoint of the last slew interval at the
+                          first load
+midpoint, drawn           one in the last load interval, and one more of any sort
+========================= ==============================================================================
+
+Beside its draw, the proof runs again the points of config/proof_points/CORNER/CELL.tcl, the three of each
+table that were furthest from their direct runs in the last ``make proof-full``, which writes that file. A
+cell that a full proof found missing is therefore left out by a direct run in every later proof, CI
+included, until its tables pass there. A recorded point at an anchor, outside its table or in a table
+that the cell does not have is refused.
+
+The points of slow ramp and light load were added after a signoff run of an earlier build found
+a2bb2o_1's B2 to X fall transition at 735 ps and 0.5 fF 10.5 per cent off while its proof passed, since the
+full proofs put the model's largest errors there. A table passes when its worst error is within 5 per cent
+or 2 ps, whichever is larger, and a cell when every table does. A passing cell is copied to
+build/lib/CORNER/, any other leaves a .left file with its worst error, and ``make lib`` fails unless
+signoff/pending lists it by name. A corner whose written library lacks inv_1 or nand2_1 is not merged.
+``make proof-full`` runs every grid point and midpoint instead, and ``gorse prove -seed N`` a draw with
+another seed. Neither is in CI or changes the library.
+
+The proof gives two baselines from the same anchors beside the model: one least-squares factor for each
+table, as a k-factor derating would, and the ratio of anchor to reference interpolated as the residual is,
+not computed for a table whose reference values come within 2 ps of zero. reports/scale_proof.md gives them
+with the model's error before calibration at the anchors, and gnuplot draws the histograms into build/report/.
+
 Runs and cache
 --------------
 

@@ -7,16 +7,17 @@ file mkdir $scratch
 # the merged library of the corner, which holds every per-cell library that exists, and the
 # list of unmet figures that must name every left-out cell
 set merged ""
+set whole ""
 set pending_path [file join $root signoff pending]
-while {[lindex $argv 0] in {-merged -pending}} {
+while {[lindex $argv 0] in {-merged -pending -whole}} {
   if {[llength $argv] < 2} {
     puts stderr "check_libs: [lindex $argv 0] needs a file"
     exit 1
   }
-  if {[lindex $argv 0] eq "-merged"} {
-    set merged [lindex $argv 1]
-  } else {
-    set pending_path [lindex $argv 1]
+  switch -- [lindex $argv 0] {
+    -merged {set merged [lindex $argv 1]}
+    -pending {set pending_path [lindex $argv 1]}
+    -whole {set whole [lindex $argv 1]}
   }
   set argv [lrange $argv 2 end]
 }
@@ -36,6 +37,43 @@ set pending [read $channel]
 close $channel
 set checked 0
 
+proc listed {row pending} {
+  return [regexp -line "^[string map {. \\.} $row]\\s" $pending]
+}
+
+# a corner left out whole stands on the list as a corner, and each of its cells as the project's own row
+if {$whole ne ""} {
+  if {![file readable $whole]} {
+    puts stderr "check_libs: $whole is missing"
+    exit 1
+  }
+  set corner [file rootname [file tail $whole]]
+  set channel [open $whole r]
+  set reason [string trim [read $channel]]
+  close $channel
+  set row "gorse:liberty:$corner/present"
+  if {![listed $row $pending]} {
+    puts stderr "check_libs: $corner was left out whole ($reason), and signoff/pending has no row $row"
+    incr failed
+  } else {
+    puts "check_libs: left out whole and listed: $row ($reason)"
+  }
+  foreach path $argv {
+    set name [file rootname [file tail $path]]
+    set row "plan:scale:[regsub {^.*__} $name {}]/$corner"
+    if {[file exists $path]} {
+      puts stderr "check_libs: $path is written although its corner was left out whole"
+      incr failed
+    } elseif {![listed $row $pending]} {
+      puts stderr "check_libs: $name was left out with its corner $corner, and signoff/pending has no row $row"
+      incr failed
+    } else {
+      puts "check_libs: left out and listed: $row"
+    }
+  }
+  exit [expr {$failed > 0}]
+}
+
 foreach path $argv {
   set left [file rootname $path].left
   if {![file readable $path] && [file readable $left]} {
@@ -44,7 +82,7 @@ foreach path $argv {
     set channel [open $left r]
     set reason [string trim [read $channel]]
     close $channel
-    if {![regexp -line "^[string map {. \\.} $row]\\s" $pending]} {
+    if {![listed $row $pending]} {
       puts stderr "check_libs: $path was left out ($reason), and signoff/pending has no row $row"
       incr failed
     } else {

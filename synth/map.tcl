@@ -52,11 +52,36 @@ if {[catch {::gorse::liberty::parse_file $library_path} library]} {
   fail $library
 }
 set library_cells [lmap cell [::gorse::liberty::children_of $library cell] {::gorse::liberty::name $cell}]
+
+# a buffer is a cell with one output whose function is its one input
+proc has_buffer {library} {
+  foreach cell [::gorse::liberty::children_of $library cell] {
+    set inputs {}
+    set functions {}
+    foreach pin [::gorse::liberty::children_of $cell pin] {
+      switch -- [::gorse::liberty::attr_value $pin direction] {
+        input {lappend inputs [::gorse::liberty::name $pin]}
+        output {lappend functions [string trim [::gorse::liberty::unquote [::gorse::liberty::attr_value $pin function]] " ()"]}
+      }
+    }
+    if {[llength $inputs] == 1 && [llength $functions] == 1 && [lindex $functions 0] eq [lindex $inputs 0]} {
+      return 1
+    }
+  }
+  return 0
+}
 if {![llength $library_cells]} {
   fail "$library_path holds no cell"
 }
 if {[auto_execok yosys] eq ""} {
   fail "yosys is not installed"
+}
+
+# ABC's default mapper (&nf) stops on a library without a buffer, which a scaled corner can lack
+# when its proof leaves buf_8 out, so such a library is mapped with ABC's map command
+set abc "abc -liberty $library_path"
+if {![has_buffer $library]} {
+  append abc " -script +strash;map"
 }
 
 # yosys run
@@ -71,7 +96,7 @@ set commands [list \
   "read_verilog $design" \
   "synth -top $top" \
   "libcache -scl -disable" \
-  "abc -liberty $library_path" \
+  $abc \
   "opt_clean" \
   "tee -o [file join $out stat.txt] stat -liberty $library_path" \
   "write_json [file join $out mapped.json]" \

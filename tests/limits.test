@@ -161,6 +161,67 @@ test leftout-5.3 {a library neither written nor left out fails} -body {
   check_libs [file join $scratch lib tt_025C_1v80 sky130_fd_sc_hd__nand2_1.lib]
 } -match glob -result {1 {*is missing*}}
 
+test leftout-5.4 {a corner left out whole passes when it and each of its cells are listed} -body {
+  set folder [file join $scratch lib tt_100C_1v80]
+  file mkdir $folder
+  set path [file join $folder sky130_fd_sc_hd__inv_1.lib]
+  ::gorse::char::write_text [file rootname $path].left "worst error -7.0 per cent\n"
+  ::gorse::char::write_text [file join $scratch lib tt_100C_1v80.left] "its library lacks inv_1\n"
+  set pending [file join $scratch pending_whole]
+  ::gorse::char::write_text $pending "gorse:liberty:tt_100C_1v80/present    left out whole\nplan:scale:inv_1/tt_100C_1v80    worst error\n"
+  check_libs -pending $pending -whole [file join $scratch lib tt_100C_1v80.left] $path
+} -match glob -result {0 {*left out whole and listed: gorse:liberty:tt_100C_1v80/present*left out and listed: plan:scale:inv_1/tt_100C_1v80*}}
+
+test leftout-5.5 {a cell of a corner left out whole that signoff/pending does not list fails} -body {
+  set pending [file join $scratch pending_corner_only]
+  ::gorse::char::write_text $pending "gorse:liberty:tt_100C_1v80/present    left out whole\n"
+  check_libs -pending $pending -whole [file join $scratch lib tt_100C_1v80.left] \
+    [file join $scratch lib tt_100C_1v80 sky130_fd_sc_hd__inv_1.lib]
+} -match glob -result {1 {*has no row plan:scale:inv_1/tt_100C_1v80*}}
+
+test leftout-5.6 {a written library in a corner left out whole fails} -body {
+  set path [file join $scratch lib tt_100C_1v80 sky130_fd_sc_hd__nand2_1.lib]
+  ::gorse::char::write_text $path "library (x) { }\n"
+  set pending [file join $scratch pending_whole]
+  check_libs -pending $pending -whole [file join $scratch lib tt_100C_1v80.left] $path
+} -match glob -result {1 {*is written although its corner was left out whole*}}
+
+test leftout-5.7 {a corner left out whole that signoff/pending does not list fails} -body {
+  set pending [file join $scratch pending_empty]
+  ::gorse::char::write_text $pending "\n"
+  check_libs -pending $pending -whole [file join $scratch lib tt_100C_1v80.left]
+} -match glob -result {1 {*was left out whole*has no row gorse:liberty:tt_100C_1v80/present*}}
+
+# the signoff configuration gives a corner a lib exactly when Liberty was written for it
+proc check_corners {args} {
+  set status [catch {exec tclsh [file join $::root sta check_corners.tcl] {*}$args 2>@1} output]
+  list $status $output
+}
+
+set corners_toml [file join $scratch corners.toml]
+::gorse::char::write_text $corners_toml "\[\[corner\]\]\nname = \"tt_100C_1v80\"\nlib = \[\"x/*.lib\"\]\n\n\[\[corner\]\]\nname = \"tt_n40C_1v80\"\n"
+
+test corners-6.1 {a corner with written libraries and a lib, and one with neither, pass} -body {
+  set build [file join $scratch corners_good]
+  ::gorse::char::write_text [file join $build lib tt_100C_1v80 sky130_fd_sc_hd__inv_1.lib] "library (x) { }\n"
+  check_corners -toml $corners_toml $build tt_100C_1v80 tt_n40C_1v80
+} -match glob -result {0 {*tt_100C_1v80 has 1 written libraries and a lib*tt_n40C_1v80 is left out whole and has no lib*}}
+
+test corners-6.2 {written libraries at a corner without a lib fail} -body {
+  set build [file join $scratch corners_unjudged]
+  ::gorse::char::write_text [file join $build lib tt_n40C_1v80 sky130_fd_sc_hd__inv_1.lib] "library (x) { }\n"
+  ::gorse::char::write_text [file join $build lib tt_100C_1v80 sky130_fd_sc_hd__inv_1.lib] "library (x) { }\n"
+  check_corners -toml $corners_toml $build tt_100C_1v80 tt_n40C_1v80
+} -match glob -result {1 {*tt_n40C_1v80 has 1 written libraries, and signoff/gorse.toml gives it no lib*}}
+
+test corners-6.3 {a lib at a corner with no written library fails} -body {
+  check_corners -toml $corners_toml [file join $scratch corners_empty] tt_100C_1v80
+} -match glob -result {1 {*tt_100C_1v80 has no written library, and signoff/gorse.toml gives it a lib*}}
+
+test corners-6.4 {a missing configuration fails} -body {
+  check_corners -toml [file join $scratch none.toml] [file join $scratch corners_empty] tt_100C_1v80
+} -match glob -result {1 {*none.toml is missing*}}
+
 rename ::gorse::char::run_points {}
 rename ::gorse::char::run_points_ngspice ::gorse::char::run_points
 file delete -force $scratch

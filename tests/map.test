@@ -70,6 +70,12 @@ test map-1.3 {an inverter and a two-input NAND are enough, an inverter and a NOR
   list $nand_status [used_cells $nand_output] $nor_status [string match "map: Yosys failed*" $nor_output]
 } -result {0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1} 1 1}
 
+test map-1.5 {a library without a buffer maps, with ABC's map command} -body {
+  gorse subset $merged [library unbuffered.lib] -cells {inv_1 nand2_1 nor3_1}
+  lassign [map [library unbuffered.lib]] status output
+  list $status [used_cells $output]
+} -result {0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
+
 # Yosys keeps the SCL form of a library on disk by path and time stamp, so both
 # versions here get the same time stamp.
 test map-1.4 {a library rewritten in place with the same time stamp maps with its new cells} -body {

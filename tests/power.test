@@ -204,7 +204,7 @@ proc power_values {group edge} {
 
 test library-6.1 {input internal_power in pJ, rise_power from the rising edges, none for a pin without a quiet state} -body {
   set input_power {A {rise {1e-15 2e-15 3e-15 4e-15} fall {-1e-15 -2e-15 -3e-15 -4e-15}}}
-  set cell [::gorse::char::cell_group $nand {} {} {} {{{A 0 B 0} 1e-12}} $input_power [::gorse::char::power_axes $nand] {}]
+  set cell [::gorse::char::cell_group $nand {} {} {} {} {{{A 0 B 0} 1e-12}} $input_power [::gorse::char::power_axes $nand] {}]
   set power [::gorse::liberty::children_of [pin_of $cell A] internal_power]
   list [power_values [lindex $power 0] rise] [power_values [lindex $power 0] fall] \
     [llength [::gorse::liberty::children_of [pin_of $cell B] internal_power]]
@@ -215,7 +215,7 @@ test library-6.2 {output internal_power: rise_power is the output rising, less i
   set results [list \
     [dict create output Y group 0 out_edge rise input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy 5e-15 {*}$rising] \
     [dict create output Y group 0 out_edge fall input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy -2e-15 {*}$falling]]
-  set cell [::gorse::char::cell_group $inv [dict create {Y 0 rise} $axes {Y 0 fall} $axes] $results {} {{{A 0} 1e-12}} {} $axes {}]
+  set cell [::gorse::char::cell_group $inv [dict create {Y 0 rise} $axes {Y 0 fall} $axes] [::gorse::char::worst_index $results] $results {} {{{A 0} 1e-12}} {} $axes {}]
   set power [lindex [::gorse::liberty::children_of [pin_of $cell Y] internal_power] 0]
   list [::gorse::liberty::attr $power related_pin] [::gorse::liberty::attr $power when] \
     [power_values $power rise] [power_values $power fall]

@@ -204,7 +204,7 @@ test library-6.1 {Z's groups: cell_rise of the disable is the run with A low} -b
     lappend results [made_up $job $delay]
   }
   set disable_energy [dict create [list Z 2 {A 0}] {{1e-11 5e-16} 7e-15} [list Z 2 {A 1}] {{1e-11 5e-16} 8e-15}]
-  set cell [::gorse::char::cell_group $context $axes $results {Z {rise 5e-15 fall 6e-15}} {{{A 0 TE_B 0} 1e-12}} {} \
+  set cell [::gorse::char::cell_group $context $axes [::gorse::char::worst_index $results] $results {Z {rise 5e-15 fall 6e-15}} {{{A 0 TE_B 0} 1e-12}} {} \
     {{1e-11} {5e-16}} $disable_energy]
   set pin [::gorse::liberty::child $cell pin Z]
   set found [lmap name {three_state rise_capacitance fall_capacitance} {::gorse::liberty::attr $pin $name}]
@@ -428,7 +428,7 @@ test simulation-8.2 {rise_power of the TE_B group of Z when A, the enable to 1, 
   set results [::gorse::char::sweep $context $::pilot \
     [lmap data {0 1} {list [job_of three_state_enable $data] $slew $load}]]
   set axes [dict create {Z 1 rise} $point_axes {Z 1 fall} $point_axes]
-  set cell [::gorse::char::cell_group $context $axes $results {} {{{A 0 TE_B 0} 0}} {} $point_axes $disable_energy]
+  set cell [::gorse::char::cell_group $context $axes [::gorse::char::worst_index $results] $results {} {{{A 0 TE_B 0} 0}} {} $point_axes $disable_energy]
   foreach power [::gorse::liberty::children_of [::gorse::liberty::child $cell pin Z] internal_power] {
     if {[::gorse::liberty::attr $power related_pin] eq {"TE_B"} && [::gorse::liberty::attr $power when] eq {"A"}} {
       set ::enable_project [dict create rise [values_of $power rise_power] fall [values_of $power fall_power]]

@@ -94,8 +94,14 @@ proc ::gorse::char::corner_of {corner} {
   return [dict get $::gorse::config::corners $corner]
 }
 
+# a scaled corner starts from its reference's grid, which sets its coarse power slews and the
+# fastest ramp; its tables take the reference axes with the slews scaled
 proc ::gorse::char::grid_of {corner short} {
   source_config grids
+  set settings [corner_of $corner]
+  if {[dict get $settings source] ne "reference"} {
+    set corner [dict get $settings source]
+  }
   if {![dict exists $::gorse::config::grids $corner $short]} {
     error "no grid for $short at $corner in config/grids.tcl"
   }
@@ -105,6 +111,10 @@ proc ::gorse::char::grid_of {corner short} {
 # the largest slew of any cell at a corner, so that every file of the corner has one header
 proc ::gorse::char::corner_slew {corner} {
   source_config grids
+  set settings [corner_of $corner]
+  if {[dict get $settings source] ne "reference"} {
+    set corner [dict get $settings source]
+  }
   if {![dict exists $::gorse::config::grids $corner]} {
     error "no grids for $corner in config/grids.tcl"
   }
@@ -229,9 +239,9 @@ proc ::gorse::char::sessions_of {count} {
 
 # run points in one deck, or in several side by side when there are many, and return their
 # results in order; maker is a command prefix that takes a point's number in its deck and the point
-proc ::gorse::char::run_points {context template fields points maker names} {
+proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
   set count [llength $points]
-  set sessions [sessions_of $count]
+  set sessions [expr {$split ? [sessions_of $count] : 1}]
   set size [expr {($count + $sessions - 1) / $sessions}]
   set texts {}
   set counts {}
@@ -611,16 +621,30 @@ proc ::gorse::char::power_axes {context} {
 # input pins: charge over swing in every state of the other inputs at the fastest slew,
 # and the supply energy of the edges that move no output at the power table's slews
 proc ::gorse::char::capacitances {context pilot} {
+  set points [capacitance_points $context $pilot]
+  set found [run_points $context capacitance.sp [transient_fields $context] $points \
+    [list ::gorse::char::capacitance_lines [dict get $context vdd] [dict get $context outputs]] {charge energy}]
+  return [capacitance_results $context $pilot $points $found]
+}
+
+# the settling time of the lightest load's pilot runs, which sizes the capacitance windows
+proc ::gorse::char::quiet_settle {context pilot} {
   lassign [grid_axes $context] slews loads
-  set slew [lindex $slews 0]
-  set load [lindex $loads 0]
-  lassign [power_axes $context] power_slews
   set settle 0
   foreach result $pilot {
     if {[dict get $result load] == [lindex $loads 0]} {
       set settle [expr {max($settle, abs([dict get $result delay]) + [dict get $result slew])}]
     }
   }
+  return $settle
+}
+
+proc ::gorse::char::capacitance_points {context pilot} {
+  lassign [grid_axes $context] slews loads
+  set slew [lindex $slews 0]
+  set load [lindex $loads 0]
+  lassign [power_axes $context] power_slews
+  set settle [quiet_settle $context $pilot]
   set inputs [dict get $context inputs]
   set vdd [dict get $context vdd]
   set off_pulls [dict create]
@@ -669,8 +693,23 @@ proc ::gorse::char::capacitances {context pilot} {
     }
   }
 
-  set found [run_points $context capacitance.sp [transient_fields $context] $points \
-    [list ::gorse::char::capacitance_lines $vdd [dict get $context outputs]] {charge energy}]
+  return $points
+}
+
+proc ::gorse::char::capacitance_results {context pilot points found} {
+  lassign [grid_axes $context] slews loads
+  set slew [lindex $slews 0]
+  lassign [power_axes $context] power_slews
+  set settle [quiet_settle $context $pilot]
+  set inputs [dict get $context inputs]
+  set vdd [dict get $context vdd]
+  foreach values $found {
+    foreach name {charge energy} {
+      if {![dict exists $values $name]} {
+        error "[dict get $context name]: a capacitance point printed no $name"
+      }
+    }
+  }
 
   set sums {}
   set energies {}
@@ -776,7 +815,20 @@ proc ::gorse::char::leakages {context} {
   set names [list power {*}[lmap pin $outputs {string cat level_[node $pin]}]]
   set found [run_points $context leakage.sp [list inputs [dc_sources $inputs]] $states \
     [list ::gorse::char::leakage_lines $inputs $outputs $vdd] $names]
+  return [leakage_results $context $states $found]
+}
 
+proc ::gorse::char::leakage_results {context states found} {
+  set outputs [dict get $context outputs]
+  set vdd [dict get $context vdd]
+  set names [list power {*}[lmap pin $outputs {string cat level_[node $pin]}]]
+  foreach values $found {
+    foreach name $names {
+      if {![dict exists $values $name]} {
+        error "[dict get $context name]: a leakage point printed no $name"
+      }
+    }
+  }
   set result {}
   foreach state $states values $found {
     foreach pin $outputs {
@@ -833,8 +885,8 @@ proc ::gorse::char::write_tcl {path value} {
 
 proc ::gorse::char::projected_size {context measured axes results} {
   dict with measured {
-    return [string length [library_text $context $axes $results $capacitance $leakage $input_power $power_axes \
-      $disable_energy]]
+    return [string length [library_text $context $axes [worst_index $results] $results $capacitance $leakage \
+      $input_power $power_axes $disable_energy]]
   }
 }
 
@@ -864,7 +916,8 @@ proc ::gorse::char::characterise {cell corner args} {
   set axes [dict get $sweep axes]
   set results [dict get $sweep results]
   dict with measured {
-    set text [library_text $context $axes $results $capacitance $leakage $input_power $power_axes $disable_energy]
+    set text [library_text $context $axes [worst_index $results] $results $capacitance $leakage $input_power \
+      $power_axes $disable_energy]
   }
   if {[string length $text] >= $size_limit} {
     error "[dict get $context name] at $corner: the Liberty file would be [string length $text] bytes, over the 50 KB limit"

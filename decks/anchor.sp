@@ -1,0 +1,20 @@
+gorse-scale anchor session of {cell} at {corner}
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temperature}
+.option {options}
+.param vdd={supply}
+
+vvpwr vpwr 0 {vdd}
+vvpb vpb 0 {vdd}
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+{inputs}
+{loads}
+xdut {ports} {cell}
+
+.control
+{points}
+quit
+.endc
+.end

@@ -1,0 +1,474 @@
+namespace eval ::gorse::scale {
+  variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+proc ::gorse::scale::read_value {path what} {
+  if {![file readable $path]} {
+    error "$what $path is missing"
+  }
+  set value [::gorse::char::read_text $path]
+  if {[catch {dict size $value}]} {
+    error "$what $path is not a Tcl dictionary"
+  }
+  return $value
+}
+
+# the reference corner that serves a target: the listed reference of the target's own class
+proc ::gorse::scale::reference_of {target regimes} {
+  set settings [::gorse::char::corner_of $target]
+  if {[dict get $settings source] eq "reference"} {
+    error "$target is a reference corner, which is characterised directly, not scaled"
+  }
+  if {![dict exists $regimes $target regime]} {
+    error "the corner classes (build/regimes.tcl) have no class for $target; run make regimes"
+  }
+  set regime [dict get $regimes $target regime]
+  ::gorse::char::source_config corners
+  dict for {corner entry} $::gorse::config::corners {
+    if {[dict get $entry source] eq "reference" && [dict exists $regimes $corner regime]
+        && [dict get $regimes $corner regime] eq $regime} {
+      return $corner
+    }
+  }
+  error "$target classifies as $regime, and config/corners.tcl lists no reference corner of that class"
+}
+
+proc ::gorse::scale::load_fits {build} {
+  set paths [lsort [glob -nocomplain -directory [file join $build fits] *.json]]
+  if {[llength $paths] == 0} {
+    error "no device fits in [file join $build fits]; run make fits"
+  }
+  set fits {}
+  foreach path $paths {
+    dict set fits [file rootname [file tail $path]] [::gorse::device::load_fit $path]
+  }
+  return $fits
+}
+
+proc ::gorse::scale::side {corner} {
+  set settings [::gorse::char::corner_of $corner]
+  return [dict create vdd [dict get $settings vdd] temperature [dict get $settings temperature]]
+}
+
+# delay and slew factors of every device of one polarity on a node
+proc ::gorse::scale::candidates {fits devices polarity from to} {
+  set found {}
+  foreach device $devices {
+    if {[dict get $device polarity] ne $polarity} {
+      continue
+    }
+    set fit [dict get $fits [::gorse::model::fit_of $fits $device]]
+    set before [dict merge [side $from] [dict create parameters \
+      [::gorse::device::parameters_at $fit [dict get [side $from] vdd] [dict get [side $from] temperature]]]]
+    set after [dict merge [side $to] [dict create parameters \
+      [::gorse::device::parameters_at $fit [dict get [side $to] vdd] [dict get [side $to] temperature]]]]
+    try {
+      set factor [::gorse::model::time_factor $before $after $polarity delay]
+      set slew_factor [::gorse::model::time_factor $before $after $polarity slew]
+    } on error {message} {
+      error "[dict get $device name] ([dict get $device model]) from $from to $to: $message"
+    }
+    lappend found [dict create factor $factor slew_factor $slew_factor device [dict get $device name] \
+      before [dict get $before parameters] after [dict get $after parameters]]
+  }
+  return $found
+}
+
+# factor of the edge that drives a table's input: a rising input comes from a pull-up, a falling one
+# from a pull-down, of the devices that classify the corners
+proc ::gorse::scale::input_factor {fits from to edge} {
+  ::gorse::char::source_config corners
+  set role [expr {$edge eq "rise" ? "pullup" : "pulldown"}]
+  set name [dict get $::gorse::config::classify_devices $role]
+  if {![dict exists $fits $name]} {
+    error "no device fit for $name, which times the edge that drives a $edge input; run make fits"
+  }
+  set fit [dict get $fits $name]
+  set polarity [dict get $fit polarity]
+  set sides {}
+  foreach corner [list $from $to] {
+    lappend sides [dict merge [side $corner] [dict create parameters \
+      [::gorse::device::parameters_at $fit [dict get [side $corner] vdd] [dict get [side $corner] temperature]]]]
+  }
+  return [::gorse::model::time_factor {*}$sides $polarity slew]
+}
+
+# one record for each stage of an arc: the inner stages in the order they cross, then the output
+proc ::gorse::scale::plan {fits devices nodes edges in_edge type from to} {
+  set plan {}
+  set driving $in_edge
+  set last [expr {[llength $nodes] - 1}]
+  set position -1
+  foreach node $nodes edge $edges {
+    incr position
+    # a disable's output is moved by the test's pull resistor, which temperature leaves alone
+    if {$position == $last && $type eq "three_state_disable"} {
+      lappend plan [dict create node $node delay_factor 1.0 slew_factor 1.0 ramp_factor 1.0 shift 0.0 \
+        rising [expr {$driving eq "rise"}] device pull]
+      set driving $edge
+      continue
+    }
+    # the equivalent inverter of section 6 of the paper: a device's k over the devices in series
+    set pulls {}
+    foreach polarity {n p} {
+      set network [::gorse::model::pull_network $devices $node $polarity]
+      set members [::gorse::model::sized_devices [dict get $network devices]]
+      set worst [::gorse::model::worst_factor [candidates $fits $members $polarity $from $to]]
+      foreach when {before after} {
+        dict set worst $when k [expr {[dict get $worst $when k] / [dict get $network series]}]
+      }
+      dict set pulls $polarity $worst
+    }
+    set conducting [dict get $pulls [expr {$edge eq "fall" ? "n" : "p"}]]
+    set shares {}
+    set conductances {}
+    foreach corner [list $from $to] when {before after} {
+      set arguments [list [dict get $pulls n $when] [dict get $pulls p $when] \
+        [dict get [side $corner] vdd] [dict get [side $corner] temperature]]
+      lappend shares [::gorse::model::switching_share {*}$arguments]
+      lappend conductances [::gorse::model::switching_conductance {*}$arguments]
+    }
+    lappend plan [dict create node $node delay_factor [dict get $conducting factor] \
+      slew_factor [dict get $conducting slew_factor] ramp_factor [expr {[lindex $conductances 0] / [lindex $conductances 1]}] \
+      shift [expr {[lindex $shares 1] - [lindex $shares 0]}] rising [expr {$driving eq "rise"}] \
+      device [dict get $conducting device]]
+    set driving $edge
+  }
+  return $plan
+}
+
+# a table's axes at the target: the reference slews times the factor of the edge that drives its input
+proc ::gorse::scale::table_axes {reference_axes key edge input_factors} {
+  lassign [dict get $reference_axes $key] slews loads
+  set factor [dict get $input_factors $edge]
+  return [list [lmap slew $slews {expr {$factor * $slew}}] $loads]
+}
+
+proc ::gorse::scale::job_id {job} {
+  return [list [dict get $job output] [dict get $job group] [dict get $job pin] [dict get $job edge] [dict get $job state]]
+}
+
+# reference results of one job by slew and load
+proc ::gorse::scale::by_point {results} {
+  set found {}
+  foreach result $results {
+    dict set found [job_id $result] [list [dict get $result input_slew] [dict get $result load]] $result
+  }
+  return $found
+}
+
+proc ::gorse::scale::entry_at {points job slew load} {
+  set id [job_id $job]
+  if {![dict exists $points $id [list $slew $load]]} {
+    error "the reference has no run of [dict get $job output] group [dict get $job group] [dict get $job pin]\
+      [dict get $job edge] in state [dict get $job state] at slew $slew, load $load"
+  }
+  return [dict get $points $id [list $slew $load]]
+}
+
+# crossing time and edge of every switching inner node of a reference entry
+proc ::gorse::scale::crossings {entry} {
+  set found {}
+  foreach stage [dict get $entry switching] {
+    foreach key [list ${stage}_delay ${stage}_start ${stage}_end] {
+      if {![dict exists $entry $key]} {
+        error "the reference has no inner-stage crossing $key, which the multi-stage arc needs"
+      }
+    }
+    set edge [expr {[dict get $entry ${stage}_end] > [dict get $entry ${stage}_start] ? "rise" : "fall"}]
+    dict set found $stage [dict create time [dict get $entry ${stage}_delay] edge $edge]
+  }
+  return $found
+}
+
+proc ::gorse::scale::anchor_values {values} {
+  return [lmap index [::gorse::proof::anchor_indices [llength $values]] {lindex $values $index}]
+}
+
+# a value of a dense table at a point, linear in slew and in the logarithm of load
+proc ::gorse::scale::log_lookup {slews loads rows slew load} {
+  return [::gorse::liberty::lookup $slews [lmap value $loads {expr {log($value)}}] $rows $slew [expr {log($load)}]]
+}
+
+proc ::gorse::scale::table_of {index key slews loads kind} {
+  lassign $key output group edge
+  return [lmap slew $slews {lmap load $loads {::gorse::char::worst_in $index $output $group $edge $kind $slew $load}}]
+}
+
+# the baselines from the same anchors: one least-squares factor per table, and the ratio at the
+# anchors interpolated as the residual is; no ratio where a reference value comes within 2 ps of zero
+proc ::gorse::scale::baselines {reference measured anchor_slews anchor_loads slews loads} {
+  set numerator 0.0
+  set denominator 0.0
+  set ratios {}
+  set near_zero 0
+  foreach row $reference {
+    foreach value $row {
+      if {abs($value) < 2e-12} {
+        set near_zero 1
+      }
+    }
+  }
+  set reference_anchors [lmap i [::gorse::proof::anchor_indices [llength $slews]] {
+    set row [lindex $reference $i]
+    lmap j [::gorse::proof::anchor_indices [llength $loads]] {lindex $row $j}
+  }]
+  foreach reference_row $reference_anchors measured_row $measured {
+    set ratio_row {}
+    foreach r $reference_row m $measured_row {
+      set numerator [expr {$numerator + $r * $m}]
+      set denominator [expr {$denominator + $r * $r}]
+      lappend ratio_row [expr {$near_zero ? 0.0 : $m / $r}]
+    }
+    lappend ratios $ratio_row
+  }
+  if {$denominator <= 0} {
+    error "a reference table is zero at every anchor"
+  }
+  set factor [expr {$numerator / $denominator}]
+  set factor_table [lmap row $reference {lmap value $row {expr {$factor * $value}}}]
+  if {$near_zero} {
+    set ratio_table none
+  } else {
+    set ratio_table [lmap slew $slews row $reference {
+      lmap load $loads value $row {expr {$value * [log_lookup $anchor_slews $anchor_loads $ratios $slew $load]}}
+    }]
+  }
+  return [dict create factor $factor factor_table $factor_table ratio_table $ratio_table]
+}
+
+# expected settling time and output transition of a target point, for its window
+proc ::gorse::scale::timed {context job slew load settle transition} {
+  if {!($transition > 0) || !($settle > 0)} {
+    error "[dict get $context name] at [dict get $context corner]: [dict get $job pin] [dict get $job edge] at slew $slew,\
+      load $load has an expected transition of $transition s and settling time of $settle s, so no window can be sized"
+  }
+  set point [::gorse::char::timed_point $context $job $slew $load $settle]
+  dict set point stages [dict get $job switching]
+  dict set point switching [dict get $job switching]
+  dict set point step [expr {$transition / 16.0}]
+  return $point
+}
+
+# the model of every job at every point of its table, with the output stage of each table's plans
+# multiplied by that table's correction {delay K slew K}, if it has one
+proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio corrections} {
+  set modelled {}
+  foreach record $jobs {
+    set job [dict get $record job]
+    set key [::gorse::char::job_key $job]
+    lassign [dict get $reference_axes $key] slews loads
+    lassign [dict get $axes $key] target_slews
+    set plan [dict get $record plan]
+    if {[dict exists $corrections $key]} {
+      set last [lindex $plan end]
+      dict set last delay_factor [expr {[dict get $last delay_factor] * [dict get $corrections $key delay]}]
+      dict set last slew_factor [expr {[dict get $last slew_factor] * [dict get $corrections $key slew]}]
+      lset plan end $last
+    }
+    foreach load $loads {
+      set column [lmap slew $slews {entry_at $points $job $slew $load}]
+      foreach target $target_slews predicted [::gorse::model::predict_column $column [dict get $job stages] $plan \
+        $target_slews $ramp_ratio] {
+        lappend modelled [dict merge [dict create output [dict get $job output] group [dict get $job group] \
+          out_edge [dict get $job out_edge] input_slew $target load $load] $predicted]
+      }
+    }
+  }
+  return [::gorse::char::worst_index $modelled]
+}
+
+# the output stage's factor of a table from its anchor at the fastest slew and heaviest load, where the
+# output stage's own current sets both the delay and the transition
+proc ::gorse::scale::correction {model measured key slew load} {
+  set found {}
+  foreach kind {delay slew} {
+    lassign $key output group edge
+    set modelled [::gorse::char::worst_in $model $output $group $edge $kind $slew $load]
+    set anchor [::gorse::char::worst_in $measured $output $group $edge $kind $slew $load]
+    if {!($modelled > 0) || !($anchor > 0)} {
+      error "[join $key { }] $kind at the fastest slew and heaviest load is not positive (model $modelled s,\
+        anchor $anchor s), so it cannot set the output stage's factor"
+    }
+    dict set found $kind [expr {$anchor / $modelled}]
+  }
+  return $found
+}
+
+# a table calibrated at its anchors: a delay by the residual itself, which can cross zero with the
+# delay, and a transition by its ratio, since a transition error grows with the load; both linear in
+# slew and in the logarithm of load
+proc ::gorse::scale::calibrated {modelled measured at_anchors kind slews loads anchor_slews anchor_loads} {
+  if {$kind eq "delay"} {
+    set residual [lmap measured_row $measured model_row $at_anchors {
+      lmap m $measured_row u $model_row {expr {$m - $u}}
+    }]
+    return [lmap slew $slews row $modelled {
+      lmap load $loads value $row {expr {$value + [log_lookup $anchor_slews $anchor_loads $residual $slew $load]}}
+    }]
+  }
+  set ratio [lmap measured_row $measured model_row $at_anchors {
+    lmap m $measured_row u $model_row {
+      if {!($u > 0)} {
+        error "a modelled transition at an anchor is not positive ($u s)"
+      }
+      expr {$m / $u}
+    }
+  }]
+  return [lmap slew $slews row $modelled {
+    lmap load $loads value $row {expr {$value * [log_lookup $anchor_slews $anchor_loads $ratio $slew $load]}}
+  }]
+}
+
+# one cell from its reference corner to a target: stage plans, the model at every point of the
+# reference axes with the slews scaled, one anchor session, the calibrated tables and a candidate library
+proc ::gorse::scale::scale {cell from to args} {
+  variable root
+  set options [dict merge [dict create -build [file join $root build]] $args]
+  set build [dict get $options -build]
+  set regimes [read_value [file join $build regimes.tcl] "the corner classes"]
+  set reference [reference_of $to $regimes]
+  if {$from ne $reference} {
+    error "$to classifies as [dict get $regimes $to regime] and is served by $reference, not $from"
+  }
+  set fits [load_fits $build]
+  set context [::gorse::char::context $cell $to -build $build]
+  set name [dict get $context name]
+  set stored [read_value [file join $build char $from $name.tcl] "the reference runs of $name at $from"]
+  foreach key {results axes} {
+    if {![dict exists $stored $key]} {
+      error "the reference runs of $name at $from hold no $key"
+    }
+  }
+  set points [by_point [dict get $stored results]]
+  set reference_axes [dict get $stored axes]
+  set devices [::gorse::char::subckt_devices [::gorse::char::read_text [dict get $context netlist]]]
+  set ramp_ratio [::gorse::char::ramp_of $context 1.0]
+  set vdd [dict get $context vdd]
+
+  # input factors of both edges, so that every file of the corner has one default_max_transition
+  set input_factors [dict create rise [input_factor $fits $from $to rise] fall [input_factor $fits $from $to fall]]
+  dict set context corner_slew [expr {[dict get $context corner_slew] * max([dict get $input_factors rise], [dict get $input_factors fall])}]
+
+  # stage plans
+  set jobs {}
+  set axes {}
+  set plans {}
+  foreach job [::gorse::char::arc_jobs $context] {
+    set key [::gorse::char::job_key $job]
+    if {![dict exists $reference_axes $key]} {
+      error "the reference runs of $name at $from have no axes for [join $key { }]"
+    }
+    lassign [dict get $reference_axes $key] slews loads
+    set factor [dict get $input_factors [dict get $job edge]]
+    dict set axes $key [table_axes $reference_axes $key [dict get $job edge] $input_factors]
+    dict set input_by_key $key $factor
+    dict set types $key [dict get $job type]
+    set first [entry_at $points $job [lindex $slews 0] [lindex $loads 0]]
+    lassign [::gorse::model::stage_chain $devices [dict get $job pin] [dict get $job edge] [dict get $job output] \
+      [dict get $job out_edge] [dict get $first delay] [crossings $first]] stages edges
+    dict set job switching [dict get $first switching]
+    dict set job stages $stages
+    set plan [plan $fits $devices [list {*}$stages [dict get $job output]] \
+      [list {*}$edges [dict get $job out_edge]] [dict get $job edge] [dict get $job type] $from $to]
+    lappend plans [list [job_id $job] $plan]
+    lappend jobs [dict create job $job plan $plan factor $factor]
+  }
+  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]
+  set reference_index [::gorse::char::worst_index [dict get $stored results]]
+
+  # anchor session: every job at the 3 by 3 sub-grid, then the corner's capacitance, energy and leakage
+  lassign [::gorse::char::grid_axes $context] grid_slews grid_loads
+  set anchor_points {}
+  set pilot {}
+  set power_grids {}
+  foreach record $jobs {
+    set job [dict get $record job]
+    set key [::gorse::char::job_key $job]
+    lassign [dict get $reference_axes $key] slews loads
+    lassign [dict get $axes $key] target_slews
+    set grid [list [anchor_values $target_slews] [anchor_values $loads]]
+    dict set power_grids $key $grid
+    set largest [tcl::mathfunc::max [dict get $record factor] {*}[lmap stage [dict get $record plan] {
+      expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
+    foreach slew [anchor_values $slews] target [lindex $grid 0] {
+      foreach load [lindex $grid 1] {
+        set entry [entry_at $points $job $slew $load]
+        set settle [expr {$largest * (abs([dict get $entry delay]) + [dict get $entry slew])}]
+        lappend anchor_points [timed $context $job $target $load $settle [expr {$largest * [dict get $entry slew]}]]
+        # the expected settling at the lightest load sizes the capacitance windows, as a pilot does
+        if {$load == [lindex $loads 0]} {
+          lappend pilot [dict create load [lindex $grid_loads 0] delay $settle slew 0.0]
+        }
+      }
+    }
+  }
+  set session [anchor_session $context $anchor_points $pilot]
+  set anchors [dict get $session arcs]
+  set measured_index [::gorse::char::worst_index $anchors]
+
+  # the output stage's factor from one anchor of each table, then the residual at all nine
+  set corrections {}
+  dict for {key grid} $power_grids {
+    lassign $grid anchor_slews anchor_loads
+    dict set corrections $key [correction $model $measured_index $key [lindex $anchor_slews 0] [lindex $anchor_loads end]]
+  }
+  set corrected [model_index $jobs $points $axes $reference_axes $ramp_ratio $corrections]
+
+  set index {}
+  set tables {}
+  set anchor_records {}
+  dict for {key grid} $axes {
+    lassign $grid target_slews loads
+    lassign [dict get $power_grids $key] anchor_slews anchor_loads
+    set type [dict get $types $key]
+    foreach kind {delay slew} {
+      set measured [table_of $measured_index $key $anchor_slews $anchor_loads $kind]
+      set uncalibrated [table_of $model $key $anchor_slews $anchor_loads $kind]
+      set modelled_table [table_of $corrected $key $target_slews $loads $kind]
+      set table [calibrated $modelled_table $measured [table_of $corrected $key $anchor_slews $anchor_loads $kind] \
+        $kind $target_slews $loads $anchor_slews $anchor_loads]
+      lassign [dict get $reference_axes $key] slews
+      set baseline [baselines [table_of $reference_index $key $slews $loads $kind] $measured \
+        $anchor_slews $anchor_loads $target_slews $loads]
+      dict set tables $key $kind [dict merge $baseline [dict create model [table_of $model $key $target_slews $loads $kind] \
+        corrected $modelled_table calibrated $table correction [dict get $corrections $key $kind]]]
+      foreach slew $anchor_slews measured_row $measured model_row $uncalibrated {
+        foreach load $anchor_loads m $measured_row u $model_row {
+          lappend anchor_records [dict create corner $to cell $cell output [lindex $key 0] group [lindex $key 1] \
+            edge [lindex $key 2] kind $kind type $type slew $slew load $load measured $m uncalibrated $u]
+        }
+      }
+      foreach slew $target_slews row $table {
+        foreach load $loads value $row {
+          dict set index [list {*}$key $slew $load] $kind $value
+        }
+      }
+    }
+    dict set tables $key type $type
+    dict set tables $key slews $target_slews
+    dict set tables $key loads $loads
+    dict set tables $key input_factor [dict get $input_by_key $key]
+  }
+
+  # capacitance, input energy, disable energy and leakage at the target, from the same session
+  set measured [dict get $session measured]
+  set power_axes [::gorse::char::power_axes $context]
+  set leakage [dict get $session leakage]
+
+  dict set context power_grids $power_grids
+  dict set context note "generated by gorse scale -cell $cell -from $from -to $to from the reference runs,\
+    the device fits and its own anchor runs"
+  set text [::gorse::char::library_text $context $axes $index $anchors [dict get $measured capacitance] $leakage \
+    [dict get $measured input_power] $power_axes [dict get $measured disable_energy]]
+  if {[string length $text] >= $::gorse::char::size_limit} {
+    error "$name at $to: the scaled Liberty file would be [string length $text] bytes, over the 50 KB limit"
+  }
+
+  set folder [file join $build scaled $to]
+  ::gorse::char::write_tcl [file join $folder $name.tcl] [dict create cell $cell corner $to reference $from \
+    input_factors $input_factors plans $plans tables $tables anchors $anchor_records \
+    anchor_points [llength $anchor_points]]
+  ::gorse::char::write_text [file join $folder $name.lib] $text
+  return [file join $folder $name.lib]
+}

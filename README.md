@@ -1,11 +1,12 @@
 # gorse-scale
 
 gorse-scale is a Tcl 8.6 Liberty toolkit for sign-off engineers who will not trust a corner they did not
-simulate. It characterises sky130_fd_sc_hd cells with its own ngspice decks and writes NLDM Liberty. It will
-also scale reference corners to other supplies and temperatures with the constant-current delay model of the
-paper on CMOS logic in weak, mixed and strong inversion, and prove every scaled table against direct ngspice
-runs. The kit (sky130A under `PDK_ROOT`) is read and never written. Every number in a written table comes
-from the project's own ngspice runs.
+simulate. It characterises sky130_fd_sc_hd cells with its own ngspice decks and writes NLDM Liberty. It
+scales a reference corner to other temperatures with the constant-current delay model of the paper on CMOS
+logic in weak, mixed and strong inversion, calibrated by one anchor session a cell and corner, and proves
+every scaled table against direct ngspice runs before the cell is written. The kit (sky130A under
+`PDK_ROOT`) is read and never written. Every number in a written table comes from the project's own ngspice
+runs.
 
 ## Use
 
@@ -13,18 +14,21 @@ On a fresh machine two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing, characterises the listed cells at the reference corner, writes their Liberty under build/lib/, runs `signoff run signoff/gorse.toml` and prints signoff/pending |
+| `make` | installs what is missing, characterises the listed cells at the reference corner, scales them to tt_100C_1v80 and tt_n40C_1v80 and proves them, writes the Liberty of every cell that passes under build/lib/, runs `signoff run signoff/gorse.toml` and prints signoff/pending |
 | `make test` | runs the tcltest suites in tests/ |
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
 config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make merge`,
-`make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make ci` (the fixed sample that CI
-builds, which includes the fits, regimes and constants), `make signoff`, `make report` (the
+`make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make scale` (the candidates of the
+scaled corners), `make proof` (their proof and reports/scale_proof.md's copy in build/report/),
+`make proof-full` (every grid point and midpoint, not in CI, which renews the committed
+config/proof_points/ that `make proof` runs again), `make ci` (the fixed sample that CI
+builds, which includes the fits, regimes, constants and the proof), `make signoff`, `make report` (the
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
-one) and `make samples` (copies the built Liberty into liberty/ for the rebuilt comparison). The fits,
-regimes and constants write their reports into build/report/, and `make -B fits regimes constants
-REPORTS=reports RUN="..."` renews the committed reports/device_fit.md, reports/regimes.md and
-reports/constants.md.
+one) and `make samples` (copies the built Liberty of every built corner into liberty/ for the rebuilt
+comparison). The fits, regimes, constants and proof write their reports into build/report/, and
+`make -B fits regimes constants proof REPORTS=reports RUN="..."` renews the committed reports/device_fit.md,
+reports/regimes.md, reports/constants.md and reports/scale_proof.md.
 
 Each per-cell file holds the corner's header, one template for each timing group and output edge, a
 coarse power template, and the cell: area, leakage in every state, pin capacitances (a three-state
@@ -47,6 +51,9 @@ The command line is bin/gorse.
 | `gorse fit ?-build DIR? ?-report FILE? ?-plots DIR? ?-run TEXT?` | sweeps the five fitted devices in ngspice, fits their weak and strong laws with temperature laws at each drain bias, plays the fits back beside the kit's devices and writes build/fits/DEVICE.json, the plots and the device-fit report |
 | `gorse classify ?-build DIR? ?-report FILE? ?-run TEXT?` | classifies every corner of config/corners.tcl as weak, mixed or strong with the fitted thresholds, with the law of each edge, and writes build/regimes.tcl and the regimes report |
 | `gorse constants ?-build DIR? ?-report FILE? ?-run TEXT?` | recomputes the delay model's constants by hand formula, integration and a second ngspice simulation, and writes the constants report |
+| `gorse scale -cell NAME -from CORNER -to CORNER` | scales a reference cell to a target corner by stage, runs its anchor session and writes the candidate build/scaled/CORNER/CELL.lib |
+| `gorse prove -cell NAME -corner CORNER ?-full? ?-seed N?` | runs a scaled cell directly at unseen points, then writes it to build/lib/CORNER/ or leaves it out with its worst error; `-full` and `-seed` are probes that leave the library alone |
+| `gorse report proof -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report with the model and both baselines, and its histograms |
 
 ### Subset, merge and edit
 
@@ -100,7 +107,9 @@ of the specification not built yet and every listed miss, each with its reason.
 | lib/liberty/edit.tcl | subset, merge and edit |
 | lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, refinement, library writer, characteriser |
 | lib/device/ | device I-V decks, fits, temperature laws, playback subcircuits and the device-fit report |
-| lib/model/ | the delay model's terms, the regime classifier, the recomputed constants and their reports |
+| lib/model/ | the delay model's terms, the regime classifier, the recomputed constants, the stage factors and stage model, and their reports |
+| lib/scale/ | the scale command, its anchor session and the proof runs |
+| lib/proof/ | proof sampling, the comparison and verdict, and the proof report |
 | lib/report/ | the kit comparison report |
 | decks/ | SPICE deck templates |
 | config/ | cell list, corners, grids, solver settings, seeds |
