@@ -440,6 +440,102 @@ table, as a k-factor derating would, and the ratio of anchor to reference interp
 not computed for a table whose reference values come within 2 ps of zero. reports/scale_proof.md gives them
 with the model's error before calibration at the anchors, and gnuplot draws the histograms into build/report/.
 
+Results
+~~~~~~~
+
+No cell passes its proof at either scaled corner, so both are left out whole and signoff/pending names
+every cell with its worst error (rows plan:scale:CELL/CORNER). The figures below come from the runs of
+commit 0ab4c0a on this machine: ``make proof-full`` (every grid point and midpoint of every table, each with
+every side state), then ``make proof`` (the draw with the proof seed 1301 and the recorded points), and a
+draw with the check seed 2602, which was written into config/seeds.tcl before it was run. reports/scale_proof.md
+gives the proof and the baselines by cell and arc class.
+
+============ ========= ============ ========== ============== ==========================
+corner       cell      full proof   points     worst, times   check draw (8 points a
+                       points       over bound the bound      table, no recorded points)
+============ ========= ============ ========== ============== ==========================
+tt_100C_1v80 inv_1     2696         23         1.41           pass
+tt_100C_1v80 nand2_1   4284         29         1.44           pass
+tt_100C_1v80 nor3_1    4636         28         1.43           miss
+tt_100C_1v80 buf_8     2220         21         1.17           pass
+tt_100C_1v80 a2bb2o_1  2768         36         2.02           miss
+tt_100C_1v80 mux2i_2   4396         44         1.61           pass
+tt_100C_1v80 fa_1      6540         76         2.64           miss
+tt_100C_1v80 ebufn_4   2644         127        4.49           miss
+tt_n40C_1v80 inv_1     2696         146        1.93           pass
+tt_n40C_1v80 nand2_1   4284         86         1.58           pass
+tt_n40C_1v80 nor3_1    4636         54         1.25           pass
+tt_n40C_1v80 buf_8     2220         57         2.04           miss
+tt_n40C_1v80 a2bb2o_1  2768         6          1.22           pass
+tt_n40C_1v80 mux2i_2   4396         51         1.27           pass
+tt_n40C_1v80 fa_1      6540         54         2.41           miss
+tt_n40C_1v80 ebufn_4   2644         87         6.40           miss
+============ ========= ============ ========== ============== ==========================
+
+Between 0.2 and 5.4 per cent of a cell's points lie over the bound, at slow ramps into light loads for
+the most part, where a delay is a few ps and the 2 ps floor holds, and on the three-state arcs of ebufn_4.
+A draw of eight points a table passes 9 of the 16, so the plan's sample alone would have written cells
+whose tables miss elsewhere. The ratio baseline from the same anchors comes close to the model. Of the
+1160 proof points at tt_100C_1v80 the model puts 86 over the bound, the ratio baseline 98 of the 1116
+where it is computed, and one factor per table 546. At tt_n40C_1v80 the counts are 72, 55 of 1136, and
+463, so there the ratio baseline does better than the model. The model's error before calibration at the
+anchors has a median of 27 to 158 per cent of the bound by cell and arc class, and reaches 83 times the
+bound on delays near zero (ebufn_4's enable at slow ramps).
+
+The form of the stage model, the transconductance ratio for a delay's ramp share and the stage's own
+factor for a transition, was chosen by comparing the draw with the proof seed and full proofs of inv_1,
+nand2_1, nor3_1 and buf_8 at tt_100C_1v80 and of inv_1 at tt_n40C_1v80, so those figures scored that
+choice. The check draw and the cells and corners not in that list did not.
+
+Two earlier builds of uncommitted work, before the stage chain and the recorded points, wrote the cells
+that passed the proof seed's draw alone, and ``signoff run`` judged them on eight cores. In the first
+(five cells at tt_100C_1v80, six at tt_n40C_1v80) its arcs check found a2bb2o_1's B2 to X fall transition
+at 735 ps and 0.5 fF 10.5 per cent off, after which the draw took the slow-ramp, light-load points. In the
+second (four cells and five) it passed all 530 arcs items, and the kit median at tt_100C_1v80 was
+14.08 per cent against the bound of 25.
+
+Costs
+~~~~~
+
+The core seconds of the scaled corner against a direct characterisation of the same cells at
+tt_100C_1v80, each cell one process timed by ``/usr/bin/time`` (user seconds, ngspice included), three
+cells at a time on eight cores with other runs beside them. The direct characterisation ran
+``gorse characterise -corner tt_100C_1v80`` with its pilot, grid search, capacitance and leakage, as the
+reference does; the scaled cell ran ``gorse scale`` (one anchor session) and ``gorse prove`` (one proof
+session, without fa_1's recorded points, whose full proof had not finished). Both started from an empty
+run cache.
+
+========= ============== =============== ============= ===================
+cell      anchor points  scale (s)       prove (s)     direct (s)
+========= ============== =============== ============= ===================
+inv_1     18             14              9             128
+nand2_1   36             12              9             164
+nor3_1    54             19              12            228
+buf_8     18             18              16            401
+ebufn_4   54             49              22            316
+a2bb2o_1  216            79              45            459
+mux2i_2   108            47              29            513
+fa_1      324            147             134           1717
+all       828            385             276           3926
+========= ============== =============== ============= ===================
+
+The scaled corner took 661 core-seconds, 17 per cent of the 3926 of the direct characterisation. The
+anchor points of a table are 9 of its grid points, a tenth or less only where the reference axes grew
+past 90 points.
+
+========= ============= =========================== =================
+cell      tables        grid points of a table      anchors over grid
+========= ============= =========================== =================
+inv_1     2             121 to 247                  0.036 to 0.074
+nand2_1   4             110 to 192                  0.047 to 0.082
+nor3_1    6             49 to 195                   0.046 to 0.184
+buf_8     2             110 to 196                  0.046 to 0.082
+ebufn_4   6             49 to 88                    0.102 to 0.184
+a2bb2o_1  8             49 to 63                    0.143 to 0.184
+mux2i_2   8             49 to 121                   0.074 to 0.184
+fa_1      18            49 to 63                    0.143 to 0.184
+========= ============= =========================== =================
+
 Runs and cache
 --------------
 

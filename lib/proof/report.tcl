@@ -278,7 +278,7 @@ proc ::gorse::proof::plot {proof_records folder} {
       "set output '$png'" \
       "set title 'error over the bound of [llength $model] proof points, $corner'" \
       "set ylabel 'points'" \
-      "set yrange \[0:[expr {$most + 1}]\]" \
+      "set yrange \[0:[expr {int(ceil(1.1 * $most)) + 1}]\]" \
       "set ytics [expr {($most + 9) / 10}]" \
       "set style data histograms" \
       "set style histogram clustered gap 1" \
