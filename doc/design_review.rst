@@ -450,8 +450,10 @@ the four planned scaled corners and the forms of equations 9 and 10 sound.
    * - The anchor and proof sessions of the two strong corners took about 20 core-minutes of wall seconds,
        against 12 to 20 in the plan for all four scaled corners, on top of a CI run of 41 minutes.
      - serious
-     - Measured on two cores in .ci/run, with the stage times in doc/method.rst.
-     - .ci/run stage times
+     - Measured on two cores in .ci/run: 51.3 minutes for commit 0ab4c0a, the flow stage 396 to 568 s longer
+       than without the scaled corners. Not cut here. The plan's remedies (committed axes, decks that load
+       only the FET models) come with the mixed and weak references.
+     - .ci/run stage times (doc/method.rst, Measured costs); plan:ci:budget
    * - A 3 by 3 anchor sub-grid is 18 per cent of a 7 by 7 table, more than the tenth that the plan allows,
        on 40 of 54 tables at tt_100C_1v80.
      - minor

@@ -325,11 +325,14 @@ Stage factors
 ~~~~~~~~~~~~~
 
 The reference runs record the 50 per cent crossing and the transition of every inner node that switches on
-an arc, so each reference entry of a side state splits into stages. The inner stages are taken in the order
-they cross, and the output comes last. The devices of a stage are those whose drain or source is its output
-node, and the edge of that node names the conducting polarity. Each such device, matched to its fit by
-model, width and length, gives a delay factor and a transition factor, the target time over the reference
-time of the delay model with the fitted parameters at each corner's supply and temperature. A delay uses the
+an arc, so each reference entry of a side state splits into stages. The chain of stages is read from the
+netlist going back from the output (stage_chain). A stage's edge names its conducting polarity, and its
+pull network is every device of that polarity between the stage's node and its rail, through the inner
+nodes of a series stack (pull_network). Its trigger is the latest signal that gates that network and turns
+it on, the arc's input or an inner node that crossed before the stage did, and an inner node off the path
+or crossing after the output is never a stage. Each device of the network, matched to its fit by model,
+width and length, gives a delay factor and a transition factor, the target time over the reference time of
+the delay model with the fitted parameters at each corner's supply and temperature. A delay uses the
 project's 50 per cent constant, a transition the recomputed ln(19)/2, and the law is the conducting device's
 own (see Delay model). The largest delay factor of a stage's candidates is taken, and with it that device's
 transition factor. The output stage of a three-state disable is moved by the test's pull resistor, and
@@ -367,8 +370,9 @@ transition                       transition factor times the reference transitio
                                  factor
 ================================ ======================================================================
 
-g is the transconductance of the stage's equivalent inverter at its switching threshold, both devices
-saturated: 2 kn (VT - Vtn) + 2 kp (V - VT - Vtp) with the square law, and I / (n phi_t) of each device
+g is the transconductance of the stage's equivalent inverter at its switching threshold, whose devices are
+the worst candidates of its two pull networks with k divided by the devices in series on the way to the rail
+(section 6 of the paper), both saturated: 2 kn (VT - Vtn) + 2 kp (V - VT - Vtp) with the square law, and I / (n phi_t) of each device
 with the weak law (switching_conductance). x is that threshold over the supply, from equation 9 of the paper
 with both devices strong and equation 10 with both weak (switching_share). With one device strong and the
 other weak neither equation holds and the stage is refused. The ramp's full duration is its slew over the
@@ -406,9 +410,10 @@ never written as a table of their own.
 Proof
 ~~~~~
 
-``gorse prove`` runs, in one session a cell and corner, eight points of every table at the target with
-every side state of its group and keeps the slowest, as signoff does. The points are drawn with the proof
-seed of config/seeds.tcl plus the table's position in the cell, never at an anchor.
+``gorse prove`` runs, in one session a cell and corner (two from 400 points up), eight points of every
+table at the target with every side state of its group and keeps the slowest, as signoff does. The points
+are drawn with the proof seed of config/seeds.tcl plus the table's position in the cell, never at an
+anchor.
 
 ========================= ==============================================================================
 points                    which
@@ -431,7 +436,10 @@ a2bb2o_1's B2 to X fall transition at 735 ps and 0.5 fF 10.5 per cent off while 
 full proofs put the model's largest errors there. A table passes when its worst error is within 5 per cent
 or 2 ps, whichever is larger, and a cell when every table does. A passing cell is copied to
 build/lib/CORNER/, any other leaves a .left file with its worst error, and ``make lib`` fails unless
-signoff/pending lists it by name. A corner whose written library lacks inv_1 or nand2_1 is not merged.
+signoff/pending lists it by name. A corner whose written library lacks inv_1 or nand2_1 is left out whole.
+Its passing cells are set aside with it, build/lib/CORNER.left says why, signoff/gorse.toml gives the corner
+no lib, and ``make lib`` fails when the configuration and the written libraries disagree
+(sta/check_corners.tcl).
 ``make proof-full`` runs every grid point and midpoint instead, and ``gorse prove -seed N`` a draw with
 another seed. Neither is in CI or changes the library.
 
@@ -607,6 +615,14 @@ by side with the characterisation. In the CI run of commit e2e4b3a on a clean cl
 ``signoff run`` 148 s and the report a second, 41.3 minutes in all. A run of commit 07a541a the same way
 on cores 0 and 1, at the same time, took 201, 2128 and 154 s. The flow stage is about 190 s longer than
 in the run of 627873f (1935 s), which had no fits.
+
+The scaled corners add two sessions a cell and corner (the anchor session and the proof). In the CI run of
+commit 0ab4c0a on a clean clone held to two cores (``taskset -c 0,1 bash .ci/run``) with an empty HOME, the
+test stage took 230 s, the flow stage 2692 s, ``signoff run`` 153 s and the report a second, 51.3 minutes in
+all. The flow stage is 396 to 568 s longer than in the runs of 8faef3f and e2e4b3a, which had no scaled
+corners. That passes the 50 minutes at which the plan's budget asks for the CI scope to come back with the
+measured times. The plan's own remedies, committed axes so that CI runs no grid search and decks that load
+only the kit's FET models, come with the mixed and weak references (plan:ci:budget).
 
 Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
 14.46 per cent in the signoff run of commit 958d081 on eight cores, whose tables are those of

@@ -31,21 +31,25 @@ test stages-1.2 {a garbled size fails} -body {
   ::gorse::model::size_value 65x0u
 } -returnCodes error -result {device size '65x0u' is not a number}
 
-test stages-1.3 {the devices on a node, with their polarity and size} -body {
-  lmap device [::gorse::model::node_devices $devices Y] {
+proc network_devices {node polarity} {
+  ::gorse::model::sized_devices [dict get [::gorse::model::pull_network $::devices $node $polarity] devices]
+}
+
+test stages-1.3 {the devices of a pull network, with their polarity and size} -body {
+  lmap device [concat [network_devices Y n] [network_devices Y p]] {
     list [dict get $device name] [dict get $device polarity] [dict get $device w]
   }
-} -result {{X2 n 0.42} {X4 p 0.94}}
+} -result {{X2 n 0.42} {X3 n 0.42} {X4 p 0.94}}
 
 test stages-1.4 {a device that no fit covers fails with its name} -body {
   set fits [dict create nfet_01v8 {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15}]
-  ::gorse::model::fit_of $fits [lindex [::gorse::model::node_devices $devices Y] 0]
+  ::gorse::model::fit_of $fits [lindex [network_devices Y n] 0]
 } -returnCodes error -result {no device fit for sky130_fd_pr__nfet_01v8 at W 0.42 um, L 0.15 um (X2)}
 
 test stages-1.5 {the fit of the same model and size} -body {
   set fits [dict create nfet_01v8 {model sky130_fd_pr__nfet_01v8 w 0.65 l 0.15} \
     nfet_01v8_w0p42 {model sky130_fd_pr__nfet_01v8 w 0.42 l 0.15}]
-  ::gorse::model::fit_of $fits [lindex [::gorse::model::node_devices $devices Y] 0]
+  ::gorse::model::fit_of $fits [lindex [network_devices Y n] 0]
 } -result nfet_01v8_w0p42
 
 # factors against hand values

@@ -10,14 +10,6 @@ proc ::gorse::model::size_value {text} {
   return [expr {$number * [dict get $multipliers [string tolower $suffix]]}]
 }
 
-# devices whose drain or source is node, as {name model polarity w l}
-proc ::gorse::model::node_devices {devices node} {
-  return [sized_devices [lmap device $devices {
-    lassign $device name drain gate source
-    expr {$drain eq $node || $source eq $node ? $device : [continue]}
-  }]]
-}
-
 # netlist devices as {name model polarity w l}
 proc ::gorse::model::sized_devices {devices} {
   set found {}

@@ -10,31 +10,17 @@ namespace eval ::gorse::proof {
 # a value on a bin edge is counted in the bin below it, so a point at the bound stays among the passes
 proc ::gorse::proof::bin_of {ratio} {
   variable bins
-  set bin 0
-  for {set k 1} {$k < [llength $bins]} {incr k} {
-    if {$ratio > [lindex $bins $k]} {
-      set bin $k
-    }
-  }
-  return $bin
+  return [::gorse::report::bin_in $ratio $bins below]
 }
 
 proc ::gorse::proof::bin_label {bin} {
   variable bins
-  if {$bin == [llength $bins] - 1} {
-    return "over [lindex $bins $bin]"
-  }
-  return "[lindex $bins $bin] to [lindex $bins $bin+1]"
+  return [::gorse::report::bin_name $bin $bins "over %s"]
 }
 
 proc ::gorse::proof::bin_counts {ratios} {
   variable bins
-  set counts [lrepeat [llength $bins] 0]
-  foreach ratio $ratios {
-    set bin [bin_of $ratio]
-    lset counts $bin [expr {[lindex $counts $bin] + 1}]
-  }
-  return $counts
+  return [::gorse::report::counts_in $ratios $bins below]
 }
 
 # one row for each bin: its label and the counts of the model and the two baselines

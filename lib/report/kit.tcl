@@ -152,33 +152,50 @@ proc ::gorse::report::furthest {values} {
   return $worst
 }
 
-# histogram bins; a value on an edge belongs to the bin above it
-proc ::gorse::report::bin_of {value} {
-  variable edges
+# bin of a value among lower bin edges, the last bin open above. A value on an edge belongs to the bin
+# above it, or with side below to the bin below it
+proc ::gorse::report::bin_in {value edges {side above}} {
   set bin 0
   for {set k 1} {$k < [llength $edges]} {incr k} {
-    if {$value >= [lindex $edges $k]} {
+    set edge [lindex $edges $k]
+    if {$side eq "above" ? $value >= $edge : $value > $edge} {
       set bin $k
     }
   }
   return $bin
 }
 
-proc ::gorse::report::bin_label {bin} {
-  variable edges
+# a bin's label; last is the format of the open last bin, with its lower edge
+proc ::gorse::report::bin_name {bin edges last} {
   if {$bin == [llength $edges] - 1} {
-    return "[lindex $edges $bin] and over"
+    return [format $last [lindex $edges $bin]]
   }
   return "[lindex $edges $bin] to [lindex $edges $bin+1]"
 }
 
-proc ::gorse::report::histogram {values} {
-  variable edges
+proc ::gorse::report::counts_in {values edges {side above}} {
   set counts [lrepeat [llength $edges] 0]
   foreach value $values {
-    lset counts [bin_of $value] [expr {[lindex $counts [bin_of $value]] + 1}]
+    set bin [bin_in $value $edges $side]
+    lset counts $bin [expr {[lindex $counts $bin] + 1}]
   }
   return $counts
+}
+
+# the kit comparison's bins, in per cent
+proc ::gorse::report::bin_of {value} {
+  variable edges
+  return [bin_in $value $edges]
+}
+
+proc ::gorse::report::bin_label {bin} {
+  variable edges
+  return [bin_name $bin $edges "%s and over"]
+}
+
+proc ::gorse::report::histogram {values} {
+  variable edges
+  return [counts_in $values $edges]
 }
 
 proc ::gorse::report::analyse {rows} {

@@ -50,7 +50,14 @@ proc ::gorse::scale::side {corner} {
   return [dict create vdd [dict get $settings vdd] temperature [dict get $settings temperature]]
 }
 
-# delay and slew factors of every device of one polarity on a node
+# a corner's supply and temperature with a fit's parameters there
+proc ::gorse::scale::sided {fit corner} {
+  set settings [side $corner]
+  return [dict merge $settings [dict create parameters \
+    [::gorse::device::parameters_at $fit [dict get $settings vdd] [dict get $settings temperature]]]]
+}
+
+# delay and slew factors of every device of one polarity in a list
 proc ::gorse::scale::candidates {fits devices polarity from to} {
   set found {}
   foreach device $devices {
@@ -58,10 +65,8 @@ proc ::gorse::scale::candidates {fits devices polarity from to} {
       continue
     }
     set fit [dict get $fits [::gorse::model::fit_of $fits $device]]
-    set before [dict merge [side $from] [dict create parameters \
-      [::gorse::device::parameters_at $fit [dict get [side $from] vdd] [dict get [side $from] temperature]]]]
-    set after [dict merge [side $to] [dict create parameters \
-      [::gorse::device::parameters_at $fit [dict get [side $to] vdd] [dict get [side $to] temperature]]]]
+    set before [sided $fit $from]
+    set after [sided $fit $to]
     try {
       set factor [::gorse::model::time_factor $before $after $polarity delay]
       set slew_factor [::gorse::model::time_factor $before $after $polarity slew]
@@ -84,16 +89,10 @@ proc ::gorse::scale::input_factor {fits from to edge} {
     error "no device fit for $name, which times the edge that drives a $edge input; run make fits"
   }
   set fit [dict get $fits $name]
-  set polarity [dict get $fit polarity]
-  set sides {}
-  foreach corner [list $from $to] {
-    lappend sides [dict merge [side $corner] [dict create parameters \
-      [::gorse::device::parameters_at $fit [dict get [side $corner] vdd] [dict get [side $corner] temperature]]]]
-  }
-  return [::gorse::model::time_factor {*}$sides $polarity slew]
+  return [::gorse::model::time_factor [sided $fit $from] [sided $fit $to] [dict get $fit polarity] slew]
 }
 
-# one record for each stage of an arc: the inner stages in the order they cross, then the output
+# one record for each stage of an arc: the inner stages of its chain, then the output
 proc ::gorse::scale::plan {fits devices nodes edges in_edge type from to} {
   set plan {}
   set driving $in_edge
