@@ -241,8 +241,6 @@ proc ::gorse::proof::plot {proof_records folder} {
 
     # data
     set base [file join $folder scale_proof_$corner]
-    set png $base.png
-    file delete $png
     set data {}
     set most 1
     foreach row [histogram_rows $model $factor $ratio] {
@@ -250,18 +248,7 @@ proc ::gorse::proof::plot {proof_records folder} {
       append data "\"$label\" $model_count $factor_count $ratio_count\n"
       set most [expr {max($most, $model_count, $factor_count, $ratio_count)}]
     }
-    set channel [open $base.dat w]
-    puts -nonewline $channel $data
-    close $channel
-
-    # script
-    set script [join [list \
-      "if (strstrt(GPVAL_TERMINALS, ' pngcairo ') > 0) {" \
-      "  set terminal pngcairo noenhanced size 800,480" \
-      "} else {" \
-      "  set terminal png noenhanced size 800,480" \
-      "}" \
-      "set output '$png'" \
+    lappend written [::gorse::report::gnuplot_png $base $data [list \
       "set title 'error over the bound of [llength $model] proof points, $corner'" \
       "set ylabel 'points'" \
       "set yrange \[0:[expr {int(ceil(1.1 * $most)) + 1}]\]" \
@@ -271,19 +258,7 @@ proc ::gorse::proof::plot {proof_records folder} {
       "set style fill solid 0.6 border -1" \
       "set key below horizontal" \
       "plot '$base.dat' using 2:xtic(1) title 'model', '' using 3 title 'factor baseline',\
-        '' using 4 title 'ratio baseline'" \
-    ] \n]
-    set channel [open $base.gp w]
-    puts $channel $script
-    close $channel
-
-    if {[catch {exec gnuplot $base.gp 2>@1} message]} {
-      error "gnuplot failed on $base.gp: $message"
-    }
-    if {![file isfile $png] || [file size $png] == 0} {
-      error "gnuplot wrote no $png"
-    }
-    lappend written $png
+        '' using 4 title 'ratio baseline'"]]
   }
   return $written
 }

@@ -313,8 +313,6 @@ proc ::gorse::report::plot {analysis folder corner} {
   }
   file mkdir $folder
   set base [file join $folder kit_$corner]
-  set png $base.png
-  file delete $png
 
   set data {}
   set bin 0
@@ -322,6 +320,21 @@ proc ::gorse::report::plot {analysis folder corner} {
     append data "\"[bin_label $bin]\" $count\n"
     incr bin
   }
+  return [gnuplot_png $base $data [list \
+    "set title 'relative error of [dict get $analysis overall count] entries against the kit, $corner'" \
+    "set xlabel 'relative error (%)'" \
+    "set ylabel 'entries'" \
+    "set yrange \[0:*\]" \
+    "set style fill solid 0.5" \
+    "set boxwidth 0.8" \
+    "unset key" \
+    "plot '$base.dat' using 0:2:xtic(1) with boxes"]]
+}
+
+# base.dat from data, base.gp from the commands after a PNG terminal, then base.png by gnuplot
+proc ::gorse::report::gnuplot_png {base data commands} {
+  set png $base.png
+  file delete $png
   set channel [open $base.dat w]
   puts -nonewline $channel $data
   close $channel
@@ -333,15 +346,7 @@ proc ::gorse::report::plot {analysis folder corner} {
     "  set terminal png noenhanced size 800,480" \
     "}" \
     "set output '$png'" \
-    "set title 'relative error of [dict get $analysis overall count] entries against the kit, $corner'" \
-    "set xlabel 'relative error (%)'" \
-    "set ylabel 'entries'" \
-    "set yrange \[0:*\]" \
-    "set style fill solid 0.5" \
-    "set boxwidth 0.8" \
-    "unset key" \
-    "plot '$base.dat' using 0:2:xtic(1) with boxes" \
-  ] \n]
+    {*}$commands] \n]
   set channel [open $base.gp w]
   puts $channel $script
   close $channel
