@@ -96,12 +96,14 @@ proc ::gorse::char::corner_of {corner} {
 
 # a scaled corner starts from its reference's grid, which sets its coarse power slews and the
 # fastest ramp; its tables take the reference axes with the slews scaled
+proc ::gorse::char::grid_corner {corner} {
+  set settings [corner_of $corner]
+  return [expr {[dict get $settings source] eq "reference" ? $corner : [dict get $settings source]}]
+}
+
 proc ::gorse::char::grid_of {corner short} {
   source_config grids
-  set settings [corner_of $corner]
-  if {[dict get $settings source] ne "reference"} {
-    set corner [dict get $settings source]
-  }
+  set corner [grid_corner $corner]
   if {![dict exists $::gorse::config::grids $corner $short]} {
     error "no grid for $short at $corner in config/grids.tcl"
   }
@@ -111,10 +113,7 @@ proc ::gorse::char::grid_of {corner short} {
 # the largest slew of any cell at a corner, so that every file of the corner has one header
 proc ::gorse::char::corner_slew {corner} {
   source_config grids
-  set settings [corner_of $corner]
-  if {[dict get $settings source] ne "reference"} {
-    set corner [dict get $settings source]
-  }
+  set corner [grid_corner $corner]
   if {![dict exists $::gorse::config::grids $corner]} {
     error "no grids for $corner in config/grids.tcl"
   }

@@ -76,15 +76,21 @@ proc ::gorse::char::template_group {context key axes} {
   return [list lu_table_template [list [template_name $context $key $axes]] $attributes {}]
 }
 
-proc ::gorse::char::power_templates {context power_axes} {
-  lassign $power_axes slews loads
+# an output energy template over input transition and load
+proc ::gorse::char::output_power_template {context name slews loads} {
   set units [dict get $context units]
-  set cell [dict get $context cell]
-  set output [list power_lut_template [list ${cell}_power_[llength $slews]x[llength $loads]] [list \
+  return [list power_lut_template [list $name] [list \
     [attribute variable_1 input_transition_time] \
     [attribute variable_2 total_output_net_capacitance] \
     [list index_1 complex [index_row $slews [dict get $units time]]] \
     [list index_2 complex [index_row $loads [dict get $units capacitance]]]] {}]
+}
+
+proc ::gorse::char::power_templates {context power_axes} {
+  lassign $power_axes slews loads
+  set units [dict get $context units]
+  set cell [dict get $context cell]
+  set output [output_power_template $context ${cell}_power_[llength $slews]x[llength $loads] $slews $loads]
   set input [list power_lut_template [list ${cell}_power_[llength $slews]] [list \
     [attribute variable_1 input_transition_time] \
     [list index_1 complex [index_row $slews [dict get $units time]]]] {}]
@@ -302,15 +308,9 @@ proc ::gorse::char::key_power_templates {context} {
   if {![dict exists $context power_grids]} {
     return {}
   }
-  set units [dict get $context units]
   set found {}
   dict for {key grid} [dict get $context power_grids] {
-    lassign $grid slews loads
-    lappend found [list power_lut_template [list [template_name $context $key $grid]_power] [list \
-      [attribute variable_1 input_transition_time] \
-      [attribute variable_2 total_output_net_capacitance] \
-      [list index_1 complex [index_row $slews [dict get $units time]]] \
-      [list index_2 complex [index_row $loads [dict get $units capacitance]]]] {}]
+    lappend found [output_power_template $context [template_name $context $key $grid]_power {*}$grid]
   }
   return $found
 }
