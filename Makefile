@@ -1,20 +1,21 @@
 TCLSH ?= tclsh
 GORSE := $(TCLSH) bin/gorse
 LIBRARY := sky130_fd_sc_hd
-CORNER := tt_025C_1v80
 BUILD := build
 CELLS := $(shell echo 'source config/cells.tcl; puts $$cells' | $(TCLSH))
 NAMES := $(addprefix $(LIBRARY)__,$(CELLS))
 
+REFERENCES := $(shell echo 'source config/corners.tcl; foreach c $$built_corners {if {[dict get $$corners $$c source] eq "reference"} {lappend s $$c}}; puts [join $$s]' | $(TCLSH))
+
 NETLISTS := $(foreach name,$(NAMES),$(BUILD)/netlists/$(name).spice)
-LIBS := $(foreach name,$(NAMES),$(BUILD)/lib/$(CORNER)/$(name).lib)
-MERGED := $(BUILD)/lib/gorse_$(CORNER).lib
-CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl) decks/arc.sp decks/capacitance.sp decks/leakage.sp \
+LIBS := $(foreach corner,$(REFERENCES),$(foreach name,$(NAMES),$(BUILD)/lib/$(corner)/$(name).lib))
+MERGED := $(foreach corner,$(REFERENCES),$(BUILD)/lib/gorse_$(corner).lib)
+CHAR_SOURCES := $(wildcard lib/char/*.tcl lib/liberty/*.tcl) decks/arc.sp decks/capacitance.sp decks/drive.sp \
   config/cells.tcl config/corners.tcl config/grids.tcl
 
 MAKEFLAGS += -j$(shell nproc)
 
-.PHONY: all deps netlists header reference merge lib map fits regimes constants scale proof proof-full ci test signoff report samples pending clean
+.PHONY: all deps netlists header axes reference merge gmin lib map fits regimes constants scale proof proof-full ci test signoff report samples pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -38,20 +39,43 @@ header: $(BUILD)/header.tcl
 $(BUILD)/header.tcl: config/cells.tcl lib/liberty/liberty.tcl lib/liberty/header.tcl | deps
 	$(GORSE) header -cells "$(CELLS)" -build $(BUILD)
 
+# the grid search of every cell at every reference corner, which renews the committed config/axes/;
+# not part of make ci, which reads them. A derived grid needs the probes of every cell first
+JOBS := $(shell nproc)
+axes: $(NETLISTS) $(BUILD)/header.tcl
+	for corner in $(REFERENCES); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c '$(GORSE) axes -probe -cell $$0 -corner $$1 -build $(BUILD)'
+	for cell in $(CELLS); do for corner in $(REFERENCES); do echo "$$cell $$corner"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c '$(GORSE) axes -cell $$0 -corner $$1 -build $(BUILD)'
+	for corner in $(REFERENCES); do \
+	  $(GORSE) axes -collect -corner $$corner -cells "$(CELLS)" -build $(BUILD) || exit 1; \
+	done
+
 reference: $(LIBS)
 
-$(BUILD)/lib/$(CORNER)/%.lib: $(BUILD)/netlists/%.spice $(BUILD)/header.tcl $(CHAR_SOURCES)
-	$(GORSE) characterise -cell $(patsubst $(LIBRARY)__%,%,$*) -corner $(CORNER) -build $(BUILD)
+# a left-out cell has a .left file in place of its .lib, so only the written ones are merged
+define reference_corner
+$(BUILD)/lib/$(1)/%.lib: $(BUILD)/netlists/%.spice $(BUILD)/header.tcl $(CHAR_SOURCES) config/axes/$(1).tcl
+	$(GORSE) characterise -cell $$(patsubst $(LIBRARY)__%,%,$$*) -corner $(1) -build $(BUILD)
+
+$(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/lib/$(1)/%,$(LIBS)) lib/liberty/edit.tcl
+	$(GORSE) merge $$@ $$$$(for path in $(filter $(BUILD)/lib/$(1)/%,$(LIBS)); do [ -f $$$$path ] && echo $$$$path; done)
+endef
+$(foreach corner,$(REFERENCES),$(eval $(call reference_corner,$(corner))))
 
 merge: $(MERGED)
 
-# a left-out cell has a .left file in place of its .lib, so only the written ones are merged
-$(MERGED): $(LIBS) lib/liberty/edit.tcl
-	$(GORSE) merge $@ $$(for path in $(LIBS); do [ -f $$path ] && echo $$path; done)
+# one arc point and every leakage state of each cell again at a tenth of the decks' gmin
+gmin: $(BUILD)/gmin.done
+
+$(BUILD)/gmin.done: $(LIBS)
+	$(GORSE) gmin -corners "$(REFERENCES)" -cells "$(CELLS)" -report $(REPORTS)/gmin.md -run "$(RUN)" -build $(BUILD)
+	touch $@
 
 # scaled corners: a candidate from the reference, the fits and one anchor session, then its proof,
 # which writes build/lib/CORNER/CELL.lib for a cell that passes and a .left file for one that misses
 SCALED := $(shell echo 'source config/corners.tcl; foreach c $$built_corners {if {[dict get $$corners $$c source] ne "reference"} {lappend s $$c}}; puts [join $$s]' | $(TCLSH))
+source_of = $(shell echo 'source config/corners.tcl; puts [dict get $$corners $(1) source]' | $(TCLSH))
 SCALE_SOURCES := $(wildcard lib/scale/*.tcl lib/proof/*.tcl lib/model/*.tcl) config/seeds.tcl
 CANDIDATES := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
 PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/proof/$(corner)/$(name).csv))
@@ -59,8 +83,8 @@ SCALED_LIBS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/lib/$
 SCALED_MERGED := $(foreach corner,$(SCALED),$(BUILD)/lib/gorse_$(corner).lib)
 
 define scaled_corner
-$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(CORNER)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
-	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(CORNER) -to $(1) -build $(BUILD)
+$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
+	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(2) -to $(1) -build $(BUILD)
 
 $(BUILD)/proof/$(1)/%.csv: $(BUILD)/scaled/$(1)/%.lib $(wildcard config/proof_points/$(1)/*.tcl)
 	$(GORSE) prove -cell $$(patsubst $(LIBRARY)__%,%,$$*) -corner $(1) -build $(BUILD)
@@ -79,7 +103,7 @@ $(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) lib/liber
 	  echo "$(1) is left out whole: its library lacks inv_1 or nand2_1"; \
 	fi
 endef
-$(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner))))
+$(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner),$(call source_of,$(corner)))))
 
 scale: $(CANDIDATES)
 
@@ -93,21 +117,22 @@ proof: $(PROOFS)
 # config/proof_points/, the points of each table furthest from its direct runs, which make proof runs again
 proof-full: $(CANDIDATES)
 	for corner in $(SCALED); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
-	  xargs -P $(shell nproc) -n 2 sh -c '$(GORSE) prove -full -cell $$0 -corner $$1 -build $(BUILD)'
+	  xargs -P $(JOBS) -n 2 sh -c '$(GORSE) prove -full -cell $$0 -corner $$1 -build $(BUILD)'
 
 
 lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
-	$(TCLSH) sta/check_libs.tcl -merged $(MERGED) $(LIBS)
+	for corner in $(REFERENCES); do \
+	  $(TCLSH) sta/check_libs.tcl -merged $(BUILD)/lib/gorse_$$corner.lib $(foreach name,$(NAMES),$(BUILD)/lib/$$corner/$(name).lib) || exit 1; \
+	done
 	for corner in $(SCALED); do \
 	  if [ -f $(BUILD)/lib/$$corner.left ]; then option="-whole $(BUILD)/lib/$$corner.left"; \
 	  else option="-merged $(BUILD)/lib/gorse_$$corner.lib"; fi; \
 	  $(TCLSH) sta/check_libs.tcl $$option $(foreach name,$(NAMES),$(BUILD)/lib/$$corner/$(name).lib) || exit 1; \
 	done
-	$(TCLSH) sta/check_corners.tcl $(BUILD) $(SCALED)
+	$(TCLSH) sta/check_corners.tcl $(BUILD) $(REFERENCES) $(SCALED)
 
 map: $(MERGED) $(SCALED_MERGED)
-	$(TCLSH) synth/map.tcl -out $(BUILD)/map $(MERGED)
-	for corner in $(SCALED); do \
+	for corner in $(REFERENCES) $(SCALED); do \
 	  [ ! -f $(BUILD)/lib/gorse_$$corner.lib ] || $(TCLSH) synth/map.tcl -out $(BUILD)/map/$$corner $(BUILD)/lib/gorse_$$corner.lib || exit 1; \
 	done
 
@@ -134,7 +159,7 @@ $(BUILD)/constants.done: $(BUILD)/fits/done $(MODEL_SOURCES) decks/discharge.sp 
 	$(GORSE) constants -build $(BUILD) -report $(REPORTS)/constants.md -run "$(RUN)"
 	touch $@
 
-ci: lib map fits regimes constants proof
+ci: lib map gmin fits regimes constants proof
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -150,7 +175,7 @@ report:
 
 # a corner left out whole has no samples
 samples: lib
-	for corner in $(CORNER) $(SCALED); do \
+	for corner in $(REFERENCES) $(SCALED); do \
 	  rm -rf liberty/$$corner; \
 	  if ls $(BUILD)/lib/$$corner/*.lib >/dev/null 2>&1; then \
 	    mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*.lib liberty/$$corner/ || exit 1; \

@@ -13,4 +13,4 @@ set corners {
 set classify_devices {pulldown nfet_01v8 pullup pfet_01v8_hvt}
 
 # corners the flow builds now
-set built_corners {tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80}
+set built_corners {tt_025C_1v80 tt_100C_1v80 tt_n40C_1v80 tt_025C_0v90 tt_025C_0v45}

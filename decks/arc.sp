@@ -1,5 +1,5 @@
 gorse-scale arc sweep of {cell} at {corner}
-.lib "{models}" {section}
+{models}
 .include "{netlist}"
 .temp {temperature}
 .option {options}

@@ -1,5 +1,5 @@
 gorse-scale input capacitance of {cell} at {corner}
-.lib "{models}" {section}
+{models}
 .include "{netlist}"
 .temp {temperature}
 .option {options}

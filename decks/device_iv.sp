@@ -1,5 +1,5 @@
 gorse-scale drain current of the fitted devices at {temperature} C
-.lib "{models}" {section}
+{models}
 .temp {temperature}
 .option {options}
 

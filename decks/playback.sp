@@ -1,5 +1,5 @@
 gorse-scale playback of the fitted devices beside the kit's at {temperature} C
-.lib "{models}" {section}
+{models}
 .temp {temperature}
 .option {options}
 

@@ -478,3 +478,46 @@ the four planned scaled corners and the forms of equations 9 and 10 sound.
      - ``gorse prove`` writes a stamp of the scaled files beside each proof, and the report refuses a
        proof whose stamp differs.
      - tests/scale.test (scale-3.1, 3.2)
+
+Findings of the review of the plan's changes after the first reference corner
+-----------------------------------------------------------------------------
+
+The plan was changed after the first four cells were built at tt_025C_1v80, and one reviewer who had no
+part in the changes was given the requirements, the whole plan and the change. Three of its findings are
+covered by the committed axes, the refinement order and the measured CI stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After a deck, netlist, option or ngspice change, nor3_1's tables are rebuilt on unchanged committed
+       axes. signoff samples one between-point a table, so an interval that drifted past the bound is
+       seldom seen.
+     - serious
+     - config/axes/CORNER.tcl carries a stamp: the ngspice version, the digest of the characteriser's
+       sources and search decks, the digest of the FET model files that the decks load, the corner's
+       supply, temperature, solver settings, disable pull and starting grids, and for each cell the digest
+       of its netlist, its kit pins and the header. ``gorse characterise`` compares it with the present
+       one and fails with a message that names ``make axes`` and the part that changed.
+     - tests/axes.test (axes-1.3: one width changed in a copied netlist fails, axes-1.4: the unchanged
+       copy passes, axes-1.5: another source digest fails)
+   * - fa_1's first refinement round would want about 93 KB, and refining until the size limit would leave
+       the groups reached last at 7 by 7, with up to 15 per cent between points.
+     - serious
+     - Misses of all groups are ranked together, and while any interval misses the arc bound only those
+       gain points, so every interval reaches the arc bound before any is taken to the half bound. The
+       size is projected with the internal power tables counted, 2 KB under the limit.
+     - tests/refine.test (additions-4.1 to 4.7, ratio just past the arc bound in both orders); the refined
+       fa_1 file at each reference corner under 50 KB in ``make lib``
+   * - The CI budget assumed 17 core-minutes for tt_025C_1v80, but the four new cells carry most of the side
+       states and fa_1 costs four times nor3_1 a point, and a smaller CI sample cannot work because
+       signoff judges every listed cell at every corner.
+     - serious
+     - CI reads committed axes and windows, runs no search and no pilot, and runs one session for each
+       cell and corner (a second one for a three-state output's own capacitance). Decks load the FET
+       models only. Every cell stays built.
+     - .ci/run's stage times and the measured costs in doc/method.rst

@@ -2,12 +2,14 @@ Characterisation method
 =======================
 
 gorse-scale writes NLDM Liberty for sky130_fd_sc_hd cells from its own ngspice runs. A cell is
-characterised at a reference corner in five ngspice sessions and their window reruns: a pilot, the input
-capacitance and input energy, the leakage, the sweep with its refinement rounds, and, for a three-state
-output, its capacitance with the driver off. Each session loads the kit's models once
-(``.lib libs.tech/combined/sky130.lib.spice tt``) and includes the cell's subcircuit, copied from the kit's
+characterised at a reference corner on committed axes, in one ngspice session that runs every grid point
+of every table with every side state, the input capacitance and input energy points and every leakage
+state, with a second session for a three-state output's own capacitance. The axes come from a grid search
+(``make axes``) that is run apart and kept in config/axes/CORNER.tcl. Each session loads the FET models of
+the kit's tt section once (Model load, below) and includes the cell's subcircuit, copied from the kit's
 SPICE netlist into build/netlists/ with ``#`` in node names replaced by ``_h`` (ngspice reads ``#`` as the
-start of a branch name).
+start of a branch name). The reference corners are tt_025C_1v80 (strong), tt_025C_0v90 (mixed) and
+tt_025C_0v45 (weak).
 
 Arcs and side states
 --------------------
@@ -63,6 +65,9 @@ groups, their defaults and the kit's table templates are not copied. ``default_m
 the largest slew of any cell's grid at the corner (5 ns at tt_025C_1v80, from buf_8), because the kit's
 1.5 ns would be wrong for any corner whose transitions are longer, and because per-cell files of one corner
 must share one header to be merged. Each input's ``max_transition`` is its own cell's largest slew.
+At tt_025C_0v90 and tt_025C_0v45 every cell shares the corner's derived slew axis, so their
+``default_max_transition`` is its top (Grid and refinement). The kit ships neither of these corners, so
+signoff's check reference has no kit table to compare there, and no kit figure is claimed for them.
 
 Delay and transition
 --------------------
@@ -83,8 +88,8 @@ inner-stage slew      time between 20 and 80 per cent of the supply at that node
 
 All thresholds are read from the header. An inner node is a net of the subcircuit, not a port, that drives
 a gate (buf_8 has a_27_47, a2bb2o_1 has a_76_199 and a_226_47, fa_1 has a_76_199 and a_995_47, ebufn_4
-has a_27_47 and a_214_47). It is measured where the pilot shows it switching by more than half the
-supply, and its crossings are kept in build/char/CORNER/CELL.tcl for the scale model. Every measurement of
+has a_27_47 and a_214_47). It is measured where the pilot shows it passing both the 20 and the 80 per cent
+level of the supply, and its crossings are kept in build/char/CORNER/CELL.tcl for the scale model. Every measurement of
 a point starts at the input edge's start (``td``), so nothing that moves earlier is taken for the edge.
 
 Three-state arcs
@@ -99,13 +104,17 @@ simulated and dropped, because the data edge couples through the output devices'
 output: with A rising while off, Z sat at -0.42 V at a 2.6 fF load before the enable, and the enable delay
 came out 18 per cent longer than from 0 V (53.6 against 45.4 ps at a 16.5 ps slew).
 
-A disable starts from the enabled DC point with a pull resistor of 50 kohm from the output to the opposite
-rail (``disable_pull`` in config/grids.tcl). Its delay runs from TE_B's input threshold to the moment the
+A disable starts from the enabled DC point with a pull resistor from the output to the opposite rail
+(``disable_pull`` in config/grids.tcl): 50 kohm at 1.8 V, 1 Mohm at 0.9 V and 2 Gohm at 0.45 V, where the
+enabled driver's current is smaller by orders. At 0.9 V 680 kohm is the least pull against which ebufn_4
+holds its output within 0.05 of the supply (50 kohm leaves Z at 0.165 of it), at 0.45 V 1.5 Gohm, and at
+0.45 V a 20 Gohm pull never moves Z past the far threshold within the pilot's windows. Its delay runs from TE_B's input threshold to the moment the
 output has moved a tenth of the supply from its level at the start of the edge toward the pull. Its
 transition is the output's time between the slew thresholds under the pull, over the derate, which is the
 RC of the pull and the load, so a tool that propagates it sees a slow edge. Before the edge the enabled
 driver must hold the output within 0.05 of the supply of its rail against the pull, or the run fails (a
-10 kohm pull left ebufn_4's low output at 0.070 of the supply). A disable that never moves the output
+10 kohm pull left ebufn_4's low output at 0.070 of the supply). A point whose output has already left its
+rail when the edge starts prints its levels only, so that this check names the level. A disable that never moves the output
 past the far slew threshold within the pilot's count of window growths fails with a message that TE_B
 never turns Z off. signoff does not simulate disable arcs, so one point of each disable table is compared
 with a second simulation in tests/tristate.test.
@@ -113,11 +122,19 @@ with a second simulation in tests/tristate.test.
 Windows and time step
 ~~~~~~~~~~~~~~~~~~~~~
 
-The pilot runs every side state and edge at the fastest slew and at the lightest and heaviest loads, in a
-100 ns window that grows eight times for the points whose output has not settled (past 98 per cent of its
-swing), at most six runs. A sweep point's window is t0 + ramp + 4 s, where s is the pilot's delay plus
-transition interpolated to the point's load and t0 = s/2 is the flat start of the input. A point whose
-output has not settled is run again with its window doubled, at most four times, after which the run
+The pilot runs every side state and edge at the fastest slew and at the lightest and heaviest loads. Its
+first window is 40 settling times past the ramp, where the settling time is C V / I: the point's load
+times the supply over the current that the arc's output delivers into a node held at half the supply
+with the inputs at the levels that end the arc (decks/drive.sp, one DC session a cell). A disable's
+current is half the supply over its pull. The window grows eight times for the points whose output has not
+settled (past 98 per cent of its swing), at most six runs, after which the pilot fails with the path of
+its last deck. A fixed 100 ns first window grown the same way ends at 3.3 ms, short of nor3_1's settling at
+0.45 V and -40 C, and at tt_025C_0v45 it needed four or five of its growths for every cell. A sweep point's window is t0 + ramp + 4 s, where s is the pilot's delay plus
+transition interpolated to the point's load and t0 = s/2 is the flat start of the input. A point has
+settled once its output is past 98 per cent of its swing and every inner node that it measures is past
+its far slew level, since an inner node can finish after the output: at 0.9 V fa_1's a_995_47_h crossed
+half the supply 3.9 ns after the input and had not reached 80 per cent when SUM had settled. A point
+that has not settled is run again with its window doubled, at most four times, after which the run
 fails. The corners of the ramp are breakpoints. The maximum time step is a four-hundredth of the window,
 or a sixteenth of the pilot's output transition interpolated to the point's load where that is smaller.
 The second limit is needed because an output edge can come late in a window that is long beside it:
@@ -131,25 +148,62 @@ Grid and refinement
 ~~~~~~~~~~~~~~~~~~~
 
 Each cell's grid at tt_025C_1v80 starts geometric, seven slews by seven loads, and spans the kit's index
-range of that cell (config/grids.tcl). Grids then belong to tables: each timing group has one template for
-its rising-output tables and one for its falling-output tables, named after the cell, output, group, edge
-and size (``fa_1_cout_1_rise_9x11``), so per-cell files of one corner merge without a clash.
+range of that cell (config/grids.tcl). At tt_025C_0v90 and tt_025C_0v45 the kit's range would not serve,
+since at 0.45 V inv_1's fastest output transition is 119 ns and its rise at 0.18 pF 145 us. Those grids
+are derived from the cells' own pilots (``derived_grids`` in config/grids.tcl): every cell is first probed
+on the tt_025C_1v80 grid with its slews scaled (4.3 times at 0.9 V, 12000 times at 0.45 V), the corner's
+slew axis runs from the fastest output transition of any cell at its lightest load to 150 times that, the
+span of 0.01 to 1.5 ns at 1.8 V, and each cell's load axis runs from 0.5 fF to the load at which its
+slowest output transition, linear between the probe's two loads, equals the largest slew. A disable's
+transition is its pull's and sets neither axis. Every cell of a corner shares the slew axis, so the
+corner's ``default_max_transition`` is its largest slew.
+
+Grids then belong to tables: each timing group has one template for its rising-output tables and one for
+its falling-output tables, named after the cell, output, group, edge and size
+(``fa_1_cout_1_rise_9x11``), so per-cell files of one corner merge without a clash.
 
 Every interval of every table is checked by direct runs at its midpoint: slew midpoints at the table's
 loads, load midpoints at its slews, and the centres of the cells. A check misses where the direct run
 differs from the bilinear interpolation of the table by more than 2.5 per cent or 1 ps, whichever is
 larger (half the arc bound). The misses of all tables of a file are ranked together by their error over
-that bound, and the worst gain a point first. A slew or load check adds its own midpoint. A centre adds the
-midpoint of the axis whose edge midpoints around that cell miss more, not both. Before each point is
-added, the file's growth is projected at ten bytes a value (one value in the delay and the transition
-table at every point of the other axis, and an index entry) and twelve bytes a row, and refining stops
+that bound, and the worst gain a point first. While any interval misses the arc bound itself, only those
+intervals gain points, so every interval reaches the arc bound before any is taken to the half bound. A
+slew or load check adds its own midpoint. A centre adds the midpoint of the axis whose edge midpoints
+around that cell miss more, not both. Before each point is added, the file's growth is projected at ten
+bytes a value (one value in the delay and the transition table at every point of the other axis, and an
+index entry) and twelve bytes a row, on a file that holds the internal power tables, and refining stops
 when the projected file would come within 2 KB of the 50 KB limit. Each round runs only points that no
-earlier round ran, and there are at most four rounds, the last of which only checks. The residual misses
-are kept with the results in build/char/CORNER/CELL.tcl. A cell whose residual misses exceed the arc bound
-(5 per cent or 2 ps) is left out of the library and must stand on signoff/pending by name.
+earlier round ran, and there are at most four rounds, the last of which only checks. A cell whose
+residual misses exceed the arc bound (5 per cent or 2 ps) is left out of the library and must stand on
+signoff/pending by name.
+
+Committed axes
+~~~~~~~~~~~~~~
+
+The search (``make axes``, ``gorse axes``) runs each cell's pilot and refinement at every reference corner
+and writes its refined axes, its pilot and its residual misses over the arc bound to
+config/axes/CORNER.tcl, which is committed. ``make reference`` and CI read that file and run every grid
+point of it in one session, with windows and time steps from the recorded pilot, so CI runs no search and
+no pilot. A cell whose search left a residual miss is left out with that miss. The file carries a stamp:
+
+=================== =====================================================================================
+part                what it holds
+=================== =====================================================================================
+ngspice             the version line of ``ngspice -v``
+sources             the digest of lib/char/*.tcl, lib/liberty/*.tcl and the decks that the search runs
+models              the digest of the section's parameter lines and of every model file the load reads
+corner              the corner's supply, temperature and process
+settings            the solver settings, the corner's disable pull and its starting or derived grids
+cell (each)         the digest of the cell's netlist, its kit pins and the header
+=================== =====================================================================================
+
+``gorse characterise`` compares every part with the present one and fails with a message that names the
+part that changed and ``make axes``. A committed file that is missing, has no entry for the cell, names a
+table the cell does not have, lacks one it has, or holds an axis that does not increase fails the same way.
 
 Internal power tables use one coarse template for each cell (``fa_1_power_4x4``): every other slew and
-load of the starting grid, which every refined table keeps.
+load of the starting grid, which every refined table keeps. The starting grid is kept in the committed
+axes with the tables.
 
 Input capacitance
 -----------------
@@ -543,6 +597,23 @@ a2bb2o_1  8             49 to 63                    0.143 to 0.184
 mux2i_2   8             49 to 121                   0.074 to 0.184
 fa_1      18            49 to 63                    0.143 to 0.184
 ========= ============= =========================== =================
+
+Model load
+----------
+
+Every deck loads the part of the tt section of libs.tech/combined/sky130.lib.spice that FETs need: the
+section's own ``.param`` lines and its includes of the FET, resistor and capacitor parameter files,
+models_global.spice and models_fet.spice, each by its absolute path (lib/char/models.tcl). The bipolar,
+diode, passive and legacy discrete files are left out, since no listed cell and no fitted device
+instantiates them. The section's lines are read from the kit's file, never typed in, and a section that
+lacks one of the kept files fails. Before a session runs, every subcircuit that the cell's netlist
+instantiates must be defined by a loaded file, or the run fails with the device's name.
+
+An ngspice session that loads the models, includes inv_1 and solves one operating point took 0.31 to 0.46 s
+with this load against 14.3 to 16.0 s with the whole section, three runs each with the machine's eight
+cores busy with other sessions (load average 10). tests/models.test runs one arc point, one capacitance
+point and both leakage states of inv_1 under both loads and requires the same delay, transitions, energy,
+charge and leakage to a part in a million.
 
 Runs and cache
 --------------

@@ -78,6 +78,11 @@ test arc-2.4 {settling is judged at 98 per cent of the swing} -body {
     [matching [::gorse::char::arc_point_lines 1 $rising $half 1.8 Y] {^if }]
 } -result {{{if vend > 0.036}} {{if vend < 1.764}}}
 
+test arc-2.6 {a measured inner node must also be past its far slew level} -body {
+  set staged [dict merge $point {stages n1 switching n1}]
+  matching [::gorse::char::arc_point_lines 1 $staged $half 0.9 Y] {^if }
+} -result {{if vend > 0.018 | (n1_start < 0.45 & n1_end < 0.72) | (n1_start > 0.45 & n1_end > 0.18)}}
+
 test arc-2.5 {the ramp and load of a point} -body {
   matching [::gorse::char::arc_point_lines 7 $point $half 1.8 Y] {^alter|^tran|echo point}
 } -result {{alter @va[pwl] = [ 0 0 1e-11 0 2.6667e-11 1.8 ]} {alter cload_y = 1e-15} {tran 2.5e-13 1e-09 0 2.5e-12} {  echo point 7 settled=0 out_y_start=$&out_y_start out_y_end=$&out_y_end} {  echo point 7 settled=1 delay=$&delay slew=$&slew energy=$&energy out_y_start=$&out_y_start out_y_end=$&out_y_end}}
@@ -95,8 +100,8 @@ test capacitance-3.2 {the measured source follows the pin} -body {
 } -result {{meas tran drawn integ i(vb) from=0 to=9.99e-11} {let standing = i(vb)[length(time)-1]}}
 
 test leakage-4.1 {power of every source in one state} -body {
-  ::gorse::char::leakage_point_lines 3 {A 1 B 0} {A B} Y 1.8
-} -result {{alter va dc=1.8} {alter vb dc=0} op {let power = -(v(vpwr)*i(vvpwr) + v(vpb)*i(vvpb) + v(a)*i(va) + v(b)*i(vb))} {let level_y = v(y)} {echo point 3 power=$&power level_y=$&level_y} {destroy all}}
+  ::gorse::char::leakage_point_lines 3 {A B} Y
+} -result {op {let power = -(v(vpwr)*i(vvpwr) + v(vpb)*i(vvpb) + v(a)*i(va) + v(b)*i(vb))} {let level_y = v(y)} {echo point 3 power=$&power level_y=$&level_y} {destroy all}}
 
 # simulation checks against decks written for the test
 
@@ -123,7 +128,7 @@ proc hand_run {name template fields} {
 }
 
 proc hand_fields {context} {
-  list {{cell}} [dict get $context name] {{models}} [dict get $context models] \
+  list {{cell}} [dict get $context name] {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] \
     {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
     {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
     {{supply}} [dict get $context vdd]
@@ -188,6 +193,32 @@ test simulation-5.2 {inv_1 leakage against rail currents from an op run} -body {
     list [lindex $entry 0] [agreement [lindex $entry 1] $hand 0.02]
   }
 } -result {{{A 0} agree} {{A 1} agree}}
+
+# the pilot's first window: C V over the pull-down current of inv_1 with Y held at half the supply,
+# against the drain current of its nfet_01v8 (W 0.65, L 0.15) at Vgs 1.8 V and Vds 0.9 V
+test simulation-5.3 {inv_1's drive seed against the current of its pull-down device} -body {
+  set context [::gorse::char::context inv_1 tt_025C_1v80 -build $build]
+  set jobs [::gorse::char::arc_jobs $context]
+  set currents [::gorse::char::drive_currents $context $jobs]
+  set fall [lsearch -inline -index 3 -exact [dict keys $currents] rise]
+  set project [::gorse::char::drive_settle 1e-13 1.8 [dict get $currents $fall]]
+
+  set folder [hand_run drive hand_drive.sp [list {*}[hand_fields $context] {{half}} 0.9]]
+  set hand ""
+  foreach line [split [::gorse::char::read_text [file join $folder ngspice.log]] \n] {
+    if {[lindex $line 0] eq "hand"} {
+      set hand [expr {1e-13 * 1.8 / [lindex $line 2]}]
+    }
+  }
+  if {$hand eq ""} {
+    error "hand run printed no current"
+  }
+  agreement $project $hand 0.005
+} -result agree
+
+test simulation-5.4 {a seed needs a positive current} -body {
+  ::gorse::char::drive_settle 1e-13 1.8 0.0
+} -returnCodes error -result {drive_settle needs a positive load, supply and current (1e-13, 1.8, 0.0)}
 
 file delete -force -- $scratch
 cleanupTests

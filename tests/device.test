@@ -297,17 +297,17 @@ test device-5.2 {the law current rises with Vgs across the band and is continuou
 
 test device-6.1 {a device that the kit does not have} -body {
   check_models {nokit {model sky130_fd_pr__nokit polarity n w 1 l 0.15}} [models_path] tt
-} -returnCodes error -match glob -result {device nokit: the kit's models (*sky130.lib.spice, section tt) have no subcircuit sky130_fd_pr__nokit}
+} -returnCodes error -match glob -result {device nokit: the FET models of *sky130.lib.spice (section tt) have no subcircuit sky130_fd_pr__nokit}
 
 test device-6.2 {the kit's own devices are found in its model text} -body {
   check_models [devices] [models_path] tt
 } -result {}
 
-test device-6.3 {a subcircuit is looked for only in the included section} -body {
+test device-6.3 {a subcircuit is looked for only in the FET files of the section} -body {
   set models [case models/models.spice]
   list [catch {check_models {syn {model sky130_fd_pr__syn_01v8}} $models tt}] \
     [catch {check_models {fast {model sky130_fd_pr__fast_01v8}} $models tt} message] $message
-} -match glob -result {0 1 {device fast: the kit's models (*models.spice, section tt) have no subcircuit sky130_fd_pr__fast_01v8}}
+} -match glob -result {0 1 {device fast: the FET models of *models.spice (section tt) have no subcircuit sky130_fd_pr__fast_01v8}}
 
 test device-6.4 {a sweep with no point in the weak region} -body {
   fit_sweep [synthetic $hand 1.8 25 1e-3] 1.8 25 synthetic

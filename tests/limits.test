@@ -16,9 +16,17 @@ set context [::gorse::char::context inv_1 tt_025C_1v80 -build [small_build [file
 proc stand_in {settles} {
   set ::runs 0
   set ::settles $settles
-  proc ::gorse::char::run_points {context template fields points maker names} {
-    incr ::runs
+  proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
     set found {}
+    # the drive session that seeds the pilot's windows is not a pilot run
+    if {$template eq "drive.sp"} {
+      foreach point $points {
+        lappend found {current 1e-4}
+      }
+      return $found
+    }
+    incr ::runs
+    set ::gorse::char::last_folders [list /runs/$::runs]
     for {set k 0} {$k < [llength $points]} {incr k} {
       if {$::runs >= $::settles} {
         lappend found {settled 1 delay 1e-11 slew 2e-11 energy 1e-15}
@@ -55,7 +63,18 @@ test pilot-2.2 {a pilot still unsettled after six runs fails} -body {
   stand_in 7
   set jobs [list [dict create output Y group 0 pin A edge rise out_edge fall levels {A {0 1}} state {} type combinational]]
   ::gorse::char::pilot $context $jobs
-} -returnCodes error -match glob -result {*never settled in the pilot*}
+} -returnCodes error -match glob -result {*A rise to Y at 5e-16 F never settled in the pilot after 6 windows, the last * s (deck /runs/6/deck.sp)}
+
+test moved-2.4 {an inner node is measured only where it passes both slew levels, rising and falling} -body {
+  set result [dict create stages {n1 n2 n3 n4} n1_start 0.05 n1_end 0.85 n2_start 0.05 n2_end 0.7 \
+    n3_start 0.85 n3_end 0.05 n4_start 0.85 n4_end 0.25]
+  ::gorse::char::moved_stages $result 1.0
+} -result {n1 n3}
+
+test moved-2.5 {just past the slew levels, and just short of them} -body {
+  set result [dict create stages {n1 n2} n1_start 0.1799 n1_end 0.7201 n2_start 0.1801 n2_end 0.7201]
+  ::gorse::char::moved_stages $result 0.9
+} -result n1
 
 test sessions-2.3 {a set one point short of the split runs in one session, the split size in two} -body {
   source [file join $root config grids.tcl]
@@ -65,7 +84,7 @@ test sessions-2.3 {a set one point short of the split runs in one session, the s
 # leakage levels: an output must sit within a tenth of the swing of its rail
 proc levels_stand_in {level} {
   set ::level $level
-  proc ::gorse::char::run_points {context template fields points maker names} {
+  proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
     set found {}
     for {set k 0} {$k < [llength $points]} {incr k} {
       lappend found [dict create power 1e-12 level_y [expr {$k == 0 ? 1.8 - $::level : $::level}]]
@@ -87,7 +106,7 @@ test hold-3.2 {an output 0.101 of the swing from its rail fails} -body {
 
 # state A=0 holds Y at its rail, state A=1 leaves Y at 0.4 of the supply
 proc off_stand_in {} {
-  proc ::gorse::char::run_points {context template fields points maker names} {
+  proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
     return [list {power 1e-12 level_y 1.8} {power 1e-12 level_y 0.72}]
   }
 }

@@ -152,7 +152,7 @@ test quiet-5.2 {inv_1 A always moves Y} -body {
 # the levels of the other pins, weighted A 1, B 2, C 4
 proc with_energies {body} {
   rename ::gorse::char::run_points ::gorse::char::run_points_ngspice
-  proc ::gorse::char::run_points {context template fields points maker names} {
+  proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
     set power_slews [lindex [::gorse::char::power_axes $context] 0]
     lmap point $points {
       set weight 0
@@ -244,7 +244,7 @@ proc hand_run {name template fields} {
 }
 
 proc hand_fields {context} {
-  list {{cell}} [dict get $context name] {{models}} [dict get $context models] \
+  list {{cell}} [dict get $context name] {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] \
     {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
     {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
     {{supply}} [dict get $context vdd]

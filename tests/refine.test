@@ -96,17 +96,17 @@ test wanted-3.5 {the other kind's edges do not count} -body {
 # ranking
 
 test additions-4.1 {the worst miss comes first, worst given last} -body {
-  lmap entry [::gorse::char::additions [list [record delay slew 0 0 1.5] [record delay load 2 1 4.0]]] {lrange $entry 0 2}
-} -result {{4.0 {Y 0 rise} load} {1.5 {Y 0 rise} slew}}
+  lmap entry [::gorse::char::additions [list [record delay slew 0 0 1.5] [record delay load 2 1 1.9]]] {lrange $entry 0 2}
+} -result {{1.9 {Y 0 rise} load} {1.5 {Y 0 rise} slew}}
 
 test additions-4.2 {the worst miss comes first, worst given first} -body {
-  lmap entry [::gorse::char::additions [list [record delay load 2 1 4.0] [record delay slew 0 0 1.5]]] {lrange $entry 0 2}
-} -result {{4.0 {Y 0 rise} load} {1.5 {Y 0 rise} slew}}
+  lmap entry [::gorse::char::additions [list [record delay load 2 1 1.9] [record delay slew 0 0 1.5]]] {lrange $entry 0 2}
+} -result {{1.9 {Y 0 rise} load} {1.5 {Y 0 rise} slew}}
 
 test additions-4.3 {misses of two tables rank together} -body {
   lmap entry [::gorse::char::additions [list [record delay slew 0 0 1.5 Y 0 rise] \
-    [record slew slew 0 0 2.5 Y 1 fall]]] {lrange $entry 0 1}
-} -result {{2.5 {Y 1 fall}} {1.5 {Y 0 rise}}}
+    [record slew slew 0 0 1.8 Y 1 fall]]] {lrange $entry 0 1}
+} -result {{1.8 {Y 1 fall}} {1.5 {Y 0 rise}}}
 
 test additions-4.4 {one point asked for twice keeps the larger ratio, in both orders} -body {
   list [lmap entry [::gorse::char::additions [list [record delay slew 0 0 1.5] [record slew slew 0 0 3.5]]] {lindex $entry 0}] \
@@ -117,6 +117,16 @@ test additions-4.5 {a ratio of exactly 1 is not a miss, just past it is} -body {
   list [llength [::gorse::char::additions [list [record delay slew 0 0 1.0]]]] \
     [llength [::gorse::char::additions [list [record delay slew 0 0 1.0001]]]]
 } -result {0 1}
+
+test additions-4.6 {a miss of the arc bound holds back the misses of the half bound, in both orders} -body {
+  list [lmap entry [::gorse::char::additions [list [record delay slew 0 0 1.5] [record delay load 2 1 4.0]]] {lindex $entry 0}] \
+    [lmap entry [::gorse::char::additions [list [record delay load 2 1 4.0] [record delay slew 0 0 1.5]]] {lindex $entry 0}]
+} -result {4.0 4.0}
+
+test additions-4.7 {a ratio of exactly 2 is within the arc bound, just past it is not} -body {
+  list [llength [::gorse::char::additions [list [record delay slew 0 0 1.5] [record delay load 2 1 2.0]]]] \
+    [llength [::gorse::char::additions [list [record delay slew 0 0 1.5] [record delay load 2 1 2.0001]]]]
+} -result {2 1}
 
 test bytes-5.1 {a slew point adds a row to the delay and slew tables and an index entry} -body {
   list [::gorse::char::point_bytes {{1 2 3} {1 2 3 4}} slew] [::gorse::char::point_bytes {{1 2 3} {1 2 3 4}} load]

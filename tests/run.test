@@ -228,6 +228,7 @@ test run-3.10 {two processes racing for one key end with one finished folder} -s
     write_file $script [string map [list @root@ $root @runs@ [file join $scratch runs3] @deck@ [list $rc_deck]] {
         source @root@/lib/char/cache.tcl
         source @root@/lib/char/run.tcl
+        set ::gorse::char::quiet 1
         puts [::gorse::char::run_deck @deck@ -root @runs@]
     }]
 } -body {

@@ -5,15 +5,16 @@ lappend auto_path [file join $root lib]
 
 package require gorse::liberty
 
-set folder [file join $root liberty tt_025C_1v80]
+set folder [file join $root liberty]
 set scratch [file join $root build tests samples]
 file delete -force -- $scratch
 file mkdir $scratch
 
+# the samples of every corner
 proc samples {} {
-  set paths [lsort [glob -nocomplain -type f -directory $::folder *.lib]]
+  set paths [lsort [glob -nocomplain -type f -directory $::folder */*.lib]]
   if {[llength $paths] == 0} {
-    error "no Liberty sample in $::folder"
+    error "no Liberty sample under $::folder"
   }
   return $paths
 }

@@ -122,7 +122,11 @@ test lines-3.6 {a disable is timed to Z moving a tenth of the supply from its le
       [::gorse::char::arc_point_lines 1 $point [dict get $context thresholds] 1.8 Z] {zmark =|^if |tran tout}]
   }
   set found
-} -result {{{let zmark = out_z_start + 0.18} {if vend < 1.44} {  meas tran tout when v(z)=$&zmark cross=1 td=1e-10}} {{let zmark = out_z_start - 0.18} {if vend > 0.36} {  meas tran tout when v(z)=$&zmark cross=1 td=1e-10}}}
+} -result {{{let zmark = out_z_start + 0.18} {if abs(out_z_start - 0) > 0.09} {if vend < 1.44} {  meas tran tout when v(z)=$&zmark cross=1 td=1e-10}} {{let zmark = out_z_start - 0.18} {if abs(out_z_start - 1.8) > 0.09} {if vend > 0.36} {  meas tran tout when v(z)=$&zmark cross=1 td=1e-10}}}
+
+test lines-3.7 {a leakage point holds the inputs and opens the pull and hold that an earlier point set} -body {
+  lrange [::gorse::char::held_lines $context 4 {A 1 TE_B 1}] 0 3
+} -result {{alter @va[pwl] = [ 0 1.8 1 1.8 ]} {alter @vte_b[pwl] = [ 0 1.8 1 1.8 ]} {alter rpull_z = 1e+15} {alter @vcontrol_z[pwl] = [ 0 0 1 0 ]}}
 
 # the driven level before a disable
 
@@ -154,7 +158,7 @@ test driven-4.5 {an enable is not checked} -body {
 # run_points is replaced by a stand-in whose points never settle, with Z driven to its data's rail
 test pilot-4.6 {a disable that never settles in the pilot names the pin and output} -setup {
   rename ::gorse::char::run_points ::gorse::char::run_points_ngspice
-  proc ::gorse::char::run_points {context template fields points maker names} {
+  proc ::gorse::char::run_points {context template fields points maker names {split 1}} {
     lmap point $points {
       set level [expr {1.8 * [dict get $point data]}]
       dict create settled 0 out_z_start $level out_z_end $level
@@ -242,7 +246,7 @@ proc hand_run {name template fields} {
 }
 
 proc hand_fields {context} {
-  list {{cell}} [dict get $context name] {{models}} [dict get $context models] \
+  list {{cell}} [dict get $context name] {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] \
     {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
     {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
     {{supply}} [dict get $context vdd]
@@ -508,11 +512,11 @@ proc rewired {text} {
 }
 
 # the headers under TE_B tied on, the footers under a_214_47_h tied on
-test damaged-9.1 {an ebufn_4 whose TE_B never turns the driver off fails characterisation} -body {
+test damaged-9.1 {an ebufn_4 whose TE_B never turns the driver off fails its grid search} -body {
   set name sky130_fd_sc_hd__ebufn_4
   set text [rewired [::gorse::char::netlist_copy sky130A sky130_fd_sc_hd $name]]
   set build [more_build [file join $scratch damaged] [list $name $text]]
-  ::gorse::char::characterise ebufn_4 tt_025C_1v80 -build $build
+  ::gorse::char::search ebufn_4 tt_025C_1v80 ebufn_4 -build $build
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__ebufn_4 at tt_025C_1v80: TE_B never turns Z off;*}
 
 proc with_attribute {build name value} {
@@ -523,14 +527,14 @@ proc with_attribute {build name value} {
   return $build
 }
 
-test function-9.2 {a function the arc enumerator cannot parse fails characterisation and is named} -body {
+test function-9.2 {a function the arc enumerator cannot parse fails the grid search and is named} -body {
   set build [with_attribute [more_build [file join $scratch garbled_function]] function (A&)]
-  ::gorse::char::characterise ebufn_4 tt_025C_1v80 -build $build
+  ::gorse::char::search ebufn_4 tt_025C_1v80 ebufn_4 -build $build
 } -returnCodes error -match glob -result {*function "(A&)"*}
 
-test function-9.3 {a garbled three_state fails characterisation and is named} -body {
+test function-9.3 {a garbled three_state fails the grid search and is named} -body {
   set build [with_attribute [more_build [file join $scratch garbled_three_state]] three_state (TE_B]
-  ::gorse::char::characterise ebufn_4 tt_025C_1v80 -build $build
+  ::gorse::char::search ebufn_4 tt_025C_1v80 ebufn_4 -build $build
 } -returnCodes error -match glob -result {*three_state function "(TE_B"*}
 
 file delete -force -- $scratch

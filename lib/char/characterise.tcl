@@ -83,7 +83,22 @@ proc ::gorse::char::source_config {name} {
   if {![file readable $path]} {
     error "config file $path is missing"
   }
-  namespace eval ::gorse::config [list source $path]
+  # read in an interpreter of its own, since a global of the same name would otherwise take the value
+  set reader [interp create]
+  try {
+    set before [$reader eval {info globals}]
+    if {[catch {$reader eval [list source $path]} message]} {
+      error "config file $path cannot be read: $message"
+    }
+    namespace eval ::gorse::config {}
+    foreach name [$reader eval {info globals}] {
+      if {$name ni $before} {
+        set ::gorse::config::$name [$reader eval [list set $name]]
+      }
+    }
+  } finally {
+    interp delete $reader
+  }
 }
 
 proc ::gorse::char::corner_of {corner} {
@@ -101,25 +116,22 @@ proc ::gorse::char::grid_corner {corner} {
   return [expr {[dict get $settings source] eq "reference" ? $corner : [dict get $settings source]}]
 }
 
+# the grid a cell starts from: its committed one, or at a scaled corner its reference's
 proc ::gorse::char::grid_of {corner short} {
-  source_config grids
-  set corner [grid_corner $corner]
-  if {![dict exists $::gorse::config::grids $corner $short]} {
-    error "no grid for $short at $corner in config/grids.tcl"
+  set path [axes_path [grid_corner $corner]]
+  set axes [read_axes $path]
+  if {![dict exists $axes cells $short grid]} {
+    error "the committed axes $path have no grid for $short; run make axes"
   }
-  return [dict get $::gorse::config::grids $corner $short]
+  return [dict get $axes cells $short grid]
 }
 
 # the largest slew of any cell at a corner, so that every file of the corner has one header
 proc ::gorse::char::corner_slew {corner} {
-  source_config grids
-  set corner [grid_corner $corner]
-  if {![dict exists $::gorse::config::grids $corner]} {
-    error "no grids for $corner in config/grids.tcl"
-  }
+  set axes [read_axes [axes_path [grid_corner $corner]]]
   set largest 0.0
-  dict for {cell grid} [dict get $::gorse::config::grids $corner] {
-    set largest [expr {max($largest, [lindex [dict get $grid slew] 1])}]
+  dict for {cell entry} [dict get $axes cells] {
+    set largest [expr {max($largest, [lindex [dict get $entry grid slew] 1])}]
   }
   return $largest
 }
@@ -132,10 +144,11 @@ proc ::gorse::char::pull_of {corner} {
   return [dict get $::gorse::config::disable_pull $corner]
 }
 
-proc ::gorse::char::spice_options {} {
+# the decks' solver settings, with any of them replaced
+proc ::gorse::char::spice_options {{replaced {}}} {
   source_config grids
   set words {}
-  dict for {name value} $::gorse::config::spice_options {
+  dict for {name value} [dict merge $::gorse::config::spice_options $replaced] {
     lappend words $name=$value
   }
   return [join $words " "]
@@ -148,13 +161,23 @@ proc ::gorse::char::load_tcl_value {path what} {
   return [read_text $path]
 }
 
-# everything the decks of one cell at one corner share
+# everything the decks of one cell at one corner share; a search gives the grid it starts from and
+# the corner's largest slew, otherwise both come from the committed axes
 proc ::gorse::char::context {cell corner args} {
   variable root
-  set options [dict merge [dict create -kit sky130A -library sky130_fd_sc_hd -build [file join $root build]] $args]
+  set options [dict merge [dict create -kit sky130A -library sky130_fd_sc_hd -build [file join $root build] \
+    -grid "" -corner_slew ""] $args]
   set kit [dict get $options -kit]
   set library [dict get $options -library]
   set build [dict get $options -build]
+  set grid [dict get $options -grid]
+  if {$grid eq ""} {
+    set grid [grid_of $corner $cell]
+  }
+  set largest [dict get $options -corner_slew]
+  if {$largest eq ""} {
+    set largest [corner_slew $corner]
+  }
 
   set name ${library}__$cell
   set settings [corner_of $corner]
@@ -207,19 +230,24 @@ proc ::gorse::char::context {cell corner args} {
     vdd [dict get $settings vdd] temperature [dict get $settings temperature] process [dict get $settings process] \
     header $header kit_cell $kit_cell netlist $netlist ports $ports stages [stage_nodes $text] \
     inputs $inputs outputs $outputs functions $functions disabled $disabled \
-    thresholds [thresholds $header] units $units grid [grid_of $corner $cell] \
-    corner_slew [expr {[corner_slew $corner] * [dict get $units time]}] \
+    thresholds [thresholds $header] units $units grid $grid corner_slew [expr {$largest * [dict get $units time]}] \
     pulled $pulled pull [expr {$pulled eq "" ? 0 : [pull_of $corner]}] \
-    models [kit_file $kit $library models] runs [file join $build runs]]
+    models [checked_load $kit $library [dict get $settings process] $text $name] runs [file join $build runs]]
+}
+
+proc ::gorse::char::checked_load {kit library process netlist_text name} {
+  set load [kit_model_load $kit $library $process]
+  check_load $netlist_text $load $name
+  return $load
 }
 
 proc ::gorse::char::deck {context template fields} {
   variable root
   set common [list cell [dict get $context name] corner [dict get $context corner] \
-    models [dict get $context models] section [dict get $context process] \
+    models [dict get $context models] \
     netlist [dict get $context netlist] temperature [dict get $context temperature] \
-    options [spice_options] supply [dict get $context vdd] \
-    ports [join [lmap port [dict get $context ports] {node $port}] " "]]
+    options [spice_options [expr {[dict exists $context replaced] ? [dict get $context replaced] : {}}]] \
+    supply [dict get $context vdd] ports [join [lmap port [dict get $context ports] {node $port}] " "]]
   return [fill_template [file join $root decks $template] [list {*}$common {*}$fields]]
 }
 
@@ -253,8 +281,10 @@ proc ::gorse::char::run_points {context template fields points maker names {spli
     lappend texts [deck $context $template [list {*}$fields points [join $lines \n]]]
     lappend counts $number
   }
+  variable last_folders
+  set last_folders [run_decks $texts -root [dict get $context runs]]
   set results {}
-  foreach folder [run_decks $texts -root [dict get $context runs]] number $counts {
+  foreach folder $last_folders number $counts {
     lappend results {*}[read_points [file join $folder ngspice.log] $number $names]
   }
   return $results
@@ -270,10 +300,6 @@ proc ::gorse::char::arc_lines {thresholds vdd outputs number point} {
 
 proc ::gorse::char::capacitance_lines {vdd outputs number point} {
   return [capacitance_point_lines $number $point $vdd $outputs]
-}
-
-proc ::gorse::char::leakage_lines {inputs outputs vdd number state} {
-  return [leakage_point_lines $number $state $inputs $outputs $vdd]
 }
 
 proc ::gorse::char::transient_fields {context} {
@@ -401,56 +427,6 @@ proc ::gorse::char::timed_point {context job slew load settle} {
   return $point
 }
 
-# pilot: fastest slew at the extreme loads, with a long window that grows until the output settles
-proc ::gorse::char::pilot {context jobs} {
-  lassign [grid_axes $context] slews loads
-  set slew [lindex $slews 0]
-  set extremes [list [lindex $loads 0] [lindex $loads end]]
-  set stages [dict get $context stages]
-
-  set pending {}
-  foreach job $jobs {
-    foreach load $extremes {
-      lappend pending [dict merge $job [dict create stages $stages switching {} load $load]]
-    }
-  }
-
-  set window 100e-9
-  set results {}
-  for {set attempt 1} {[llength $pending] > 0} {incr attempt} {
-    if {$attempt > 6} {
-      set point [lindex $pending 0]
-      set name [dict get $context name]
-      if {[dict get $point type] eq "three_state_disable"} {
-        error "$name at [dict get $context corner]: [dict get $point pin] never turns [dict get $point output] off;\
-          with a pull toward the other rail the output never passed the far slew threshold\
-          in a window of [format %.3g [expr {$window / 8}]] s"
-      }
-      error "$name at [dict get $context corner]: the output never settled in the pilot, with a window of [format %.3g [expr {$window / 8}]] s"
-    }
-    # the pilot's window is fixed, so the settling time of a point is a share of it
-    set timed {}
-    foreach point $pending {
-      set point [timed_point $context $point $slew [dict get $point load] [expr {$window / 40.0}]]
-      dict set point window $window
-      lappend timed $point
-    }
-    set found [run_points $context arc.sp [transient_fields $context] $timed [arc_maker $context] settled]
-    set still {}
-    foreach point $pending values $found {
-      check_driven $context $point $values
-      if {[dict get $values settled] == 1} {
-        lappend results [dict merge $point [dict create input_slew $slew] $values]
-      } else {
-        lappend still $point
-      }
-    }
-    set pending $still
-    set window [expr {$window * 8}]
-  }
-  return $results
-}
-
 # an enable's output must still sit at the rail it was held at when the enable starts, and
 # before a disable the driver must hold its output near the rail against the pull
 proc ::gorse::char::check_driven {context point values} {
@@ -504,31 +480,29 @@ proc ::gorse::char::expected {pilot job load {what settle}} {
   return [expr {max($time_low, $time_low + $share * ($time_high - $time_low))}]
 }
 
-proc ::gorse::char::switching_stages {pilot job vdd} {
+proc ::gorse::char::switching_stages {pilot job} {
   set found {}
   foreach result $pilot {
-    if {![same_job $result $job]} {
-      continue
-    }
-    foreach stage [dict get $result stages] {
-      if {abs([dict get $result ${stage}_end] - [dict get $result ${stage}_start]) > 0.5 * $vdd && $stage ni $found} {
-        lappend found $stage
+    if {[same_job $result $job]} {
+      foreach stage [dict get $result moved] {
+        if {$stage ni $found} {
+          lappend found $stage
+        }
       }
     }
   }
   return $found
 }
 
-# the sweep: each {job slew load} in one session, with windows from the pilot
-proc ::gorse::char::sweep {context pilot entries} {
-  set vdd [dict get $context vdd]
+# points of a sweep: each {job slew load}, with windows and time steps from the pilot
+proc ::gorse::char::sweep_points {context pilot entries} {
   set points {}
   set stages {}
   foreach entry $entries {
     lassign $entry job slew load
-    set id [list [dict get $job output] [dict get $job group] [dict get $job pin] [dict get $job edge] [dict get $job state]]
+    set id [job_id $job]
     if {![dict exists $stages $id]} {
-      dict set stages $id [switching_stages $pilot $job $vdd]
+      dict set stages $id [switching_stages $pilot $job]
     }
     set switching [dict get $stages $id]
     # the time step must resolve the output edge, which can come late in a long window
@@ -536,6 +510,11 @@ proc ::gorse::char::sweep {context pilot entries} {
     set step [expr {[expected $pilot $job $load slew] / 16.0}]
     lappend points [dict merge $point [dict create stages $switching switching $switching step $step]]
   }
+  return $points
+}
+
+proc ::gorse::char::sweep {context pilot entries} {
+  set points [sweep_points $context $pilot $entries]
   if {[llength $points] == 0} {
     return {}
   }
@@ -621,7 +600,7 @@ proc ::gorse::char::power_axes {context} {
 # and the supply energy of the edges that move no output at the power table's slews
 proc ::gorse::char::capacitances {context pilot} {
   set points [capacitance_points $context $pilot]
-  set found [run_points $context capacitance.sp [transient_fields $context] $points \
+  set found [run_points $context arc.sp [transient_fields $context] $points \
     [list ::gorse::char::capacitance_lines [dict get $context vdd] [dict get $context outputs]] {charge energy}]
   return [capacitance_results $context $pilot $points $found]
 }
@@ -806,14 +785,9 @@ proc ::gorse::char::output_capacitance {context pin slew settle} {
 
 # leakage in every input state, with each output held within a tenth of the swing of its rail
 proc ::gorse::char::leakages {context} {
-  set inputs [dict get $context inputs]
-  set outputs [dict get $context outputs]
-  set vdd [dict get $context vdd]
-  set states [states_of $inputs]
-
-  set names [list power {*}[lmap pin $outputs {string cat level_[node $pin]}]]
-  set found [run_points $context leakage.sp [list inputs [dc_sources $inputs]] $states \
-    [list ::gorse::char::leakage_lines $inputs $outputs $vdd] $names]
+  set states [states_of [dict get $context inputs]]
+  set points [lmap state $states {dict create session leakage state $state}]
+  set found [run_points $context arc.sp [transient_fields $context] $points [list ::gorse::char::session_lines $context] {}]
   return [leakage_results $context $states $found]
 }
 
@@ -889,31 +863,44 @@ proc ::gorse::char::projected_size {context measured axes results} {
   }
 }
 
-# one cell at one reference corner: pilot, capacitance and input energy, leakage, the
-# refined sweep, then its Liberty file
+# one cell at one reference corner on its committed axes: every grid point of every table, the
+# capacitance, energy and leakage points in one session, then its Liberty file
 proc ::gorse::char::characterise {cell corner args} {
   variable size_limit
   set context [context $cell $corner {*}$args]
-  set jobs [arc_jobs $context]
-  set pilot [pilot $context $jobs]
-  set measured [capacitances $context $pilot]
-  dict set measured power_axes [power_axes $context]
-  dict set measured leakage [leakages $context]
-  set sweep [refined_sweep $context $jobs $pilot [list ::gorse::char::projected_size $context $measured]]
+  set entry [committed_axes $context]
+  set pilot [dict get $entry pilot]
+  set axes {}
+  set entries {}
+  foreach job [arc_jobs $context] {
+    set key [job_key $job]
+    set slews [dict get $entry tables $key slews]
+    set loads [dict get $entry tables $key loads]
+    dict set axes $key [list $slews $loads]
+    foreach slew $slews {
+      foreach load $loads {
+        lappend entries [list $job $slew $load]
+      }
+    }
+  }
   set build [dict get $context build]
   set path [file join $build lib $corner [dict get $context name].lib]
   set left [file rootname $path].left
   file delete $left
 
-  # a cell whose table still misses a direct run by the arc bound is left out of the library
-  set failing [beyond_bound [dict get $sweep misses] 0.05 2e-12]
+  # a cell whose search left a table missing a direct run by the arc bound is left out unrun
+  set failing [dict get $entry misses]
   if {[llength $failing] > 0} {
     file delete $path
     write_text $left "[miss_text [lindex $failing 0] [dict get $context units]]\n"
     return $left
   }
-  set axes [dict get $sweep axes]
-  set results [dict get $sweep results]
+
+  set session [cell_session $context arc.sp [sweep_points $context $pilot $entries] $pilot]
+  set results [dict get $session arcs]
+  set measured [dict get $session measured]
+  dict set measured power_axes [power_axes $context]
+  dict set measured leakage [dict get $session leakage]
   dict with measured {
     set text [library_text $context $axes [worst_index $results] $results $capacitance $leakage $input_power \
       $power_axes $disable_energy]
@@ -923,7 +910,6 @@ proc ::gorse::char::characterise {cell corner args} {
   }
   write_text $path $text
   write_tcl [file join $build char $corner [dict get $context name].tcl] \
-    [dict create results [dict get $sweep all] measured $measured axes $axes \
-      misses [dict get $sweep misses] rounds [dict get $sweep rounds] limited [dict get $sweep limited]]
+    [dict create results $results measured $measured axes $axes misses $failing]
   return $path
 }

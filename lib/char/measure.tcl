@@ -133,6 +133,13 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
   } else {
     set unsettled "vend > [spice_number [expr {0.02 * $vdd}]]"
   }
+  # and once every measured inner node is past its far slew level, since an inner node can finish after
+  # the output (fa_1 at 0.9 V)
+  set mid [spice_number [expr {0.5 * $vdd}]]
+  foreach stage [dict get $point switching] {
+    append unsettled " | (${stage}_start < $mid & ${stage}_end < [spice_number [expr {0.8 * $vdd}]])" \
+      " | (${stage}_start > $mid & ${stage}_end > [spice_number [expr {0.2 * $vdd}]])"
+  }
 
   # an enable whose output has already left its held rail at t0 was never off; it prints
   # released=0 and no measurement, which would fail for want of a crossing
@@ -141,6 +148,13 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
     set held [expr {$out_edge eq "rise" ? 0.0 : $vdd}]
     lappend lines "if abs(out_${output}_start - [spice_number $held]) > [spice_number [expr {0.1 * $vdd}]]" \
       "  echo point $number settled=1 released=0 [join $level_words { }]" else
+  }
+  # a disable whose driver lost its rail to the pull prints its levels only, so that check_driven
+  # names the level rather than a measurement failing on a missing crossing
+  if {$disable} {
+    set driven [expr {[dict get $point data] * $vdd}]
+    lappend lines "if abs(out_${output}_start - [spice_number $driven]) > [spice_number [expr {0.05 * $vdd}]]" \
+      "  echo point $number settled=1 held=0 [join $level_words { }]" else
   }
   lappend lines "if $unsettled" "  echo point $number settled=0 [join $level_words { }]" else
   lappend lines "  meas tran tin when v($input)=[spice_number $in_mid] $in_edge=1 td=$t0"
@@ -171,7 +185,7 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
     lappend words "${stage}_delay=\$&${stage}_delay" "${stage}_slew=\$&${stage}_slew"
   }
   lappend lines "  echo point $number settled=1 [join $words { }] [join $level_words { }]" end
-  if {$enable} {
+  if {$enable || $disable} {
     lappend lines end
   }
   lappend lines "destroy all"
@@ -196,12 +210,12 @@ proc ::gorse::char::capacitance_point_lines {number point vdd outputs} {
   return $lines
 }
 
-proc ::gorse::char::leakage_point_lines {number state inputs outputs vdd} {
+# the inputs are set to the state's levels before these lines
+proc ::gorse::char::leakage_point_lines {number inputs outputs} {
   set lines {}
   set terms [list "v(vpwr)*i(vvpwr)" "v(vpb)*i(vvpb)"]
   foreach pin $inputs {
     set node [node $pin]
-    lappend lines "alter v$node dc=[spice_number [expr {[dict get $state $pin] * $vdd}]]"
     lappend terms "v($node)*i(v$node)"
   }
   lappend lines op "let power = -([join $terms { + }])"

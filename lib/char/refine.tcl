@@ -129,16 +129,21 @@ proc ::gorse::char::wanted_point {record ratios} {
   return [list slew [dict get $record slew]]
 }
 
-# points to add, the worst first: each entry is {ratio key axis value}
+# points to add, the worst first: each entry is {ratio key axis value}. Ratios are to the half
+# bound, so while any interval misses the arc bound (a ratio over 2) only those gain points, and a
+# file that meets its size limit early has not spent it on the half bound
 proc ::gorse::char::additions {records} {
   set ratios {}
+  set worst 0.0
   foreach record $records {
     dict set ratios [dict get $record kind] [dict get $record axes] [dict get $record i] [dict get $record j] \
       [dict get $record ratio]
+    set worst [expr {max($worst, [dict get $record ratio])}]
   }
+  set floor [expr {$worst > 2 ? 2.0 : 1.0}]
   set wanted {}
   foreach record $records {
-    if {[dict get $record ratio] <= 1} {
+    if {[dict get $record ratio] <= $floor} {
       continue
     }
     set key [list [dict get $record output] [dict get $record group] [dict get $record edge]]

@@ -75,6 +75,22 @@ proc ::gorse::char::publish_run {work folder} {
     error "cannot move $work to $folder: $message"
 }
 
+# one line for each finished session, since a weak corner's session runs for minutes
+proc ::gorse::char::progress {work seconds} {
+    variable quiet
+    if {[info exists quiet] && $quiet} {
+        return
+    }
+    set channel [open [file join $work deck.sp] r]
+    set text [read $channel]
+    close $channel
+    set title [deck_title $text]
+    regsub {^gorse-scale } $title {} title
+    set points [llength [lsort -unique [regexp -all -inline {echo point \d+} $text]]]
+    puts "ngspice: $title, $points points, [format %.1f $seconds] s"
+    flush stdout
+}
+
 proc ::gorse::char::run_deck {deck_text args} {
     return [lindex [run_decks [list $deck_text] {*}$args] 0]
 }
@@ -172,6 +188,7 @@ proc ::gorse::char::run_decks {deck_texts args} {
             set channel [open [file join $work done] w]
             puts $channel "seconds $seconds"
             close $channel
+            progress $work $seconds
 
             if {![publish_run $work $folder]} {
                 file delete -force -- $work

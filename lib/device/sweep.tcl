@@ -1,7 +1,5 @@
 namespace eval ::gorse::device {
   variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-  # path -> subcircuit names of a model file
-  variable subcircuits [dict create]
 }
 
 proc ::gorse::device::setting {name} {
@@ -90,31 +88,12 @@ proc ::gorse::device::models_path {} {
   return [::gorse::char::kit_file [setting device_kit] [setting device_library] models]
 }
 
-# subcircuits defined anywhere in the model section, read as text so that no model is loaded
-proc ::gorse::device::kit_subcircuits {models section} {
-  variable subcircuits
-  set probe "subcircuit probe\n.lib \"$models\" $section\n"
-  set names {}
-  foreach input [::gorse::char::deck_inputs $probe [pwd]] {
-    set path [lindex $input 0]
-    if {![dict exists $subcircuits $path]} {
-      set found {}
-      foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [::gorse::char::read_text $path]] {
-        lappend found [string tolower $name]
-      }
-      dict set subcircuits $path $found
-    }
-    lappend names {*}[dict get $subcircuits $path]
-  }
-  return $names
-}
-
 proc ::gorse::device::check_models {devices models section} {
-  set known [kit_subcircuits $models $section]
+  set known [::gorse::char::load_defines [::gorse::char::model_load $models $section]]
   dict for {name device} $devices {
     set model [dict get $device model]
-    if {[string tolower $model] ni $known} {
-      error "device $name: the kit's models ($models, section $section) have no subcircuit $model"
+    if {![dict exists $known [string tolower $model]]} {
+      error "device $name: the FET models of $models (section $section) have no subcircuit $model"
     }
   }
 }
@@ -157,7 +136,7 @@ proc ::gorse::device::iv_deck {devices temperature biases gates models section} 
     }
   }
   return [::gorse::char::fill_template [file join $root decks device_iv.sp] [list \
-    temperature $temperature models $models section $section options [::gorse::char::spice_options] \
+    temperature $temperature models [::gorse::char::model_load $models $section] options [::gorse::char::spice_options] \
     instances [join $instances \n] points [join $lines \n]]]
 }
 

@@ -143,21 +143,17 @@ proc ::gorse::scale::table_axes {reference_axes key edge input_factors} {
   return [list [lmap slew $slews {expr {$factor * $slew}}] $loads]
 }
 
-proc ::gorse::scale::job_id {job} {
-  return [list [dict get $job output] [dict get $job group] [dict get $job pin] [dict get $job edge] [dict get $job state]]
-}
-
 # reference results of one job by slew and load
 proc ::gorse::scale::by_point {results} {
   set found {}
   foreach result $results {
-    dict set found [job_id $result] [list [dict get $result input_slew] [dict get $result load]] $result
+    dict set found [::gorse::char::job_id $result] [list [dict get $result input_slew] [dict get $result load]] $result
   }
   return $found
 }
 
 proc ::gorse::scale::entry_at {points job slew load} {
-  set id [job_id $job]
+  set id [::gorse::char::job_id $job]
   if {![dict exists $points $id [list $slew $load]]} {
     error "the reference has no run of [dict get $job output] group [dict get $job group] [dict get $job pin]\
       [dict get $job edge] in state [dict get $job state] at slew $slew, load $load"
@@ -370,7 +366,7 @@ proc ::gorse::scale::scale {cell from to args} {
     dict set job stages $stages
     set plan [plan $fits $devices [list {*}$stages [dict get $job output]] \
       [list {*}$edges [dict get $job out_edge]] [dict get $job edge] [dict get $job type] $from $to]
-    lappend plans [list [job_id $job] $plan]
+    lappend plans [list [::gorse::char::job_id $job] $plan]
     lappend jobs [dict create job $job plan $plan factor $factor]
   }
   set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]

@@ -1,5 +1,6 @@
 # deliberate test bug: doubles the channel length of X0 in the built nor3_1 netlist, the only
-# pull-down that A drives, and rebuilds nor3_1 at tt_025C_1v80 from the damaged copy.
+# pull-down that A drives, searches nor3_1's axes again into the copy's committed axes, since their
+# stamp names the netlist, and rebuilds nor3_1 at tt_025C_1v80 from the damaged copy.
 # signoff simulates the kit's own netlist, so the A to Y fall delay it measures no longer
 # matches the rebuilt table.
 
@@ -21,4 +22,5 @@ puts -nonewline $channel $damaged
 close $channel
 
 cd $root
+exec tclsh bin/gorse axes -cell nor3_1 -corner tt_025C_1v80 -update >@ stdout 2>@ stderr
 exec tclsh bin/gorse characterise -cell nor3_1 -corner tt_025C_1v80 >@ stdout 2>@ stderr

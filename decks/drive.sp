@@ -1,5 +1,5 @@
-gorse-scale leakage of {cell} at {corner}
-.lib "{models}" {section}
+gorse-scale drive of {cell} at {corner}
+{models}
 .include "{netlist}"
 .temp {temperature}
 .option {options}
@@ -10,6 +10,7 @@ vvpb vpb 0 {vdd}
 vvgnd vgnd 0 0
 vvnb vnb 0 0
 {inputs}
+{forces}
 xdut {ports} {cell}
 
 .control

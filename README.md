@@ -14,11 +14,18 @@ On a fresh machine two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing, characterises the listed cells at the reference corner, scales them to tt_100C_1v80 and tt_n40C_1v80 and proves them, writes the Liberty of every cell that passes under build/lib/, runs `signoff run signoff/gorse.toml` and prints signoff/pending |
+| `make` | installs what is missing, characterises the listed cells at the reference corners tt_025C_1v80, tt_025C_0v90 and tt_025C_0v45 on their committed axes, scales them to tt_100C_1v80 and tt_n40C_1v80 and proves them, writes the Liberty of every cell that passes under build/lib/, runs `signoff run signoff/gorse.toml` and prints signoff/pending |
 | `make test` | runs the tcltest suites in tests/ |
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
-config/corners.tcl. Other targets are `make netlists`, `make header`, `make reference`, `make merge`,
+config/corners.tcl. The refined axes of every cell at every reference corner are committed data in
+config/axes/CORNER.tcl, written by `make axes`, which runs the grid search (a pilot, the refinement rounds
+and, at tt_025C_0v90 and tt_025C_0v45, a probe of every cell that sets the corner's grid). `make reference`
+and CI read those axes and the pilot's windows and run no search. Each file carries a stamp of the
+characteriser's sources, the decks, the model files, the corner's settings, each cell's netlist and the
+ngspice version, and `gorse characterise` fails with a message that names `make axes` when the stamp no
+longer matches. Other targets are `make netlists`, `make header`, `make reference`, `make merge`, `make gmin`
+(one arc point and every leakage state of each cell again at a tenth of the decks' gmin),
 `make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make scale` (the candidates of the
 scaled corners), `make proof` (their proof and reports/scale_proof.md's copy in build/report/),
 `make proof-full` (every grid point and midpoint, not in CI, which renews the committed
@@ -42,7 +49,9 @@ The command line is bin/gorse.
 |---|---|
 | `gorse netlists -cells LIST` | copies each cell's subcircuit from the kit's SPICE netlist into build/netlists/ |
 | `gorse header -cells LIST` | reads the kit's tt_025C_1v80 Liberty once and keeps its header and the listed cells' pin descriptions in build/ |
-| `gorse characterise -cell NAME -corner NAME` | runs the decks of one cell at one reference corner and writes build/lib/CORNER/CELL.lib |
+| `gorse axes -corner NAME -cell NAME ?-probe?`, `gorse axes -corner NAME -collect -cells LIST` | searches one cell's grid (or probes it for a derived grid) into build/axes/CORNER/, or writes config/axes/CORNER.tcl from those searches |
+| `gorse characterise -cell NAME -corner NAME` | runs one cell at one reference corner on its committed axes, in one ngspice session, and writes build/lib/CORNER/CELL.lib |
+| `gorse gmin -corners LIST -cells LIST ?-report FILE?` | runs one arc point and every leakage state of each cell at the decks' gmin and at a tenth of it, and fails a change over 1 per cent |
 | `gorse parse FILE`, `gorse write FILE OUT` | reads a Liberty file, and writes it again |
 | `gorse subset IN OUT -cells LIST` | keeps the header, every template and the listed cells |
 | `gorse merge OUT IN...` | joins the per-cell libraries of one corner into one library |
@@ -66,7 +75,7 @@ the cells is the header.
 headers of all inputs must be equal, and the error names the first attribute or group that differs and both
 files. A template name may appear in several inputs only with the same contents, and a cell may appear in
 one input only. Every per-cell library of a corner states the largest slew of the corner as
-`default_max_transition`, so their headers are equal. `make merge` writes build/lib/gorse_tt_025C_1v80.lib
+`default_max_transition`, so their headers are equal. `make merge` writes build/lib/gorse_CORNER.lib of each reference corner
 from the per-cell libraries that were written (a left-out cell has no .lib), and `make lib` has OpenSTA
 read it with no warning. The 50 KB limit applies to the per-cell files only.
 
@@ -75,7 +84,7 @@ or CELL/PIN (for example `-set {inv_1 dont_use true inv_1/A max_transition 1.2}`
 quotes of the value it replaces. A path that does not exist, an attribute that `-unset` does not find, or a
 name that is a group fails.
 
-`make map` maps synth/small.v onto the merged library with Yosys (`synth`, `abc -liberty`, `opt_clean`,
+`make map` maps synth/small.v onto every merged library with Yosys (`synth`, `abc -liberty`, `opt_clean`,
 `stat -liberty`) through `tclsh synth/map.tcl LIB`, and prints the cell counts. The check fails when Yosys
 fails, when the netlist still holds an internal cell (`$_DLATCH_P_`) or a cell
 that the library does not define, or when no library cell is placed. The on-disk SCL cache of `abc` is turned
