@@ -521,3 +521,35 @@ covered by the committed axes, the refinement order and the measured CI stages.
        cell and corner (a second one for a three-state output's own capacitance). Decks load the FET
        models only. Every cell stays built.
      - .ci/run's stage times and the measured costs in doc/method.rst
+
+Cases found while building the mixed and weak references
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Case
+     - Result
+     - Run and fix
+     - Covered by
+   * - ebufn_4's enable held at its opposite rail from the DC point leaves the node between its series
+       pull-ups at a lower level than a free output pulled to that rail afterwards, so the enable is slower.
+     - fixed
+     - signoff's check arcs found TE_B to Z rise at tt_025C_0v90 8.4 per cent slow (991 against 914 ps)
+       and the fall 7.4 per cent. The output is now free at the DC point and held for sixteen settling
+       times after it; all 807 arcs items then passed.
+     - tests/tristate.test (timed-3.1, 3.4, setup-3.4, and the hand decks of simulation-7.5, 7.6 and 8.2,
+       which hold Z the same way); signoff check arcs at both corners
+   * - At 0.9 V an inner node of fa_1 passes half the supply and stops short of 80 per cent inside the
+       output's settling window, so its slew measurement found no crossing and the run failed.
+     - fixed
+     - An inner node is measured where the pilot shows it passing both slew levels, and a point settles
+       only once every measured inner node is past its far level.
+     - tests/limits.test (moved-2.4, 2.5), tests/deck.test (arc-2.6); the search of fa_1 at tt_025C_0v90
+   * - At 0.45 V ebufn_4's disable from 1 to Z crosses zero delay at slow ramps, where the arc bound's
+       5 per cent of a few ns cannot be met by interpolation, while its 2 ps floor is nothing at that scale.
+     - listed
+     - The search leaves ebufn_4 out at tt_025C_0v45 with its measured miss (10.0 per cent, 0.78 ns at
+       2.5 us and 0.5 fF). The bound is the specification's and is not widened.
+     - signoff/pending (gorse:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_0v45/present)

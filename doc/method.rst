@@ -95,14 +95,22 @@ a point starts at the input edge's start (``td``), so nothing that moves earlier
 Three-state arcs
 ~~~~~~~~~~~~~~~~
 
-An enable starts from the DC point of the disabled state with the final data on A, and the output is held
-at the opposite rail by a switch of 1 ohm to a source at that rail. The switch opens at half a settling
-time, with an edge as fast as the grid's fastest ramp, and TE_B starts its edge at one settling time. The
-delay and transition are then measured as for any arc. The plan first drove the output to the opposite
-rail with an enabled phase of the opposite data, then turned it off and changed the data. That was
-simulated and dropped, because the data edge couples through the output devices' gates into the floating
-output: with A rising while off, Z sat at -0.42 V at a 2.6 fF load before the enable, and the enable delay
-came out 18 per cent longer than from 0 V (53.6 against 45.4 ps at a 16.5 ps slew).
+An enable starts from the DC point of the disabled state with the final data on A and the output free.
+From one settling time after that the output is held at the opposite rail by a switch of 1 ohm to a source
+at that rail, the switch opens 17 settling times in, with an edge as fast as the grid's fastest ramp, and
+TE_B starts its edge at 18 settling times (or the same multiples of the fastest ramp, where that is
+longer). The delay and transition are then measured as for any arc. The output must be free at the DC
+point: with A high and the driver off, Z floats up to 0.83 V at 0.9 V, the node between ebufn_4's series
+pull-ups follows it, and pulling Z down after the DC point leaves that node charged, as signoff's own
+enable run does, while a Z held at the rail from the DC point leaves it at 0.24 V. Held from the DC point,
+ebufn_4's TE_B to Z rise at tt_025C_0v90 (36 ps slew, 0.95 fF) came out 991 ps against signoff's 914 ps
+in its check arcs; in probe decks run beside it, a hold after the DC point gave 893 ps for 30 ns and
+832 ps for 2 ns, and at 1.8 V (16.5 ps, 2.6 fF) 45.1 to 45.8 ps against signoff's 45.15 ps. The value still drifts with the length of the hold as that node leaks away, so the
+hold is a fixed number of settling times. The plan first drove the output to the opposite rail with an
+enabled phase of the opposite data, then turned it off and changed the data. That was simulated and
+dropped, because the data edge couples through the output devices' gates into the floating output: with
+A rising while off, Z sat at -0.42 V at a 2.6 fF load before the enable, and the enable delay came out 18
+per cent longer than from 0 V (53.6 against 45.4 ps at a 16.5 ps slew).
 
 A disable starts from the enabled DC point with a pull resistor from the output to the opposite rail
 (``disable_pull`` in config/grids.tcl): 50 kohm at 1.8 V, 1 Mohm at 0.9 V and 2 Gohm at 0.45 V, where the
@@ -256,8 +264,12 @@ Solver settings
 Every deck sets ``gmin=1e-16 method=gear reltol=1e-4`` (config/grids.tcl) and runs one thread. The kit's
 netlists give the devices no junction areas, so gmin is the only conduction across the junctions. With
 ngspice's default of 1e-12 S, nor3_1 leaks 2 to 70 times more at 1.8 V than with 1e-16 S, and at 0.40 V and
--40 C its output high sits at 0.27 of the supply. At 1e-16 S a further tenth of gmin changed no delay,
-slew, output level or leakage by more than 0.63 per cent.
+-40 C its output high sits at 0.27 of the supply. ``make gmin`` runs each cell's arc point at the centre
+of its first table and every leakage state at each reference corner again at a tenth of the decks' gmin,
+and fails a change over 1 per cent. In the run of commit b9d78a6 (reports/gmin.md) no delay, transition or
+output level moved by more than 0.0005 per cent at any of the three corners, and the largest leakage change
+was 0.63 per cent at 1.8 V (nor3_1), 0.69 at 0.9 V (inv_1) and 0.55 at 0.45 V (nor3_1), so 1e-16 S serves
+the mixed and weak references as it is, and signoff's ``[spice]`` options keep it.
 
 Device fits
 -----------
@@ -583,18 +595,19 @@ all       828            385             276           3926
 
 The scaled corner took 661 core-seconds, 17 per cent of the 3926 of the direct characterisation. The
 anchor points of a table are 9 of its grid points, a tenth or less only where the reference axes grew
-past 90 points.
+past 90 points. The grid points below are those of the committed axes of tt_025C_1v80
+(config/axes/tt_025C_1v80.tcl).
 
 ========= ============= =========================== =================
 cell      tables        grid points of a table      anchors over grid
 ========= ============= =========================== =================
-inv_1     2             121 to 247                  0.036 to 0.074
-nand2_1   4             110 to 192                  0.047 to 0.082
+inv_1     2             121 to 221                  0.041 to 0.074
+nand2_1   4             110 to 196                  0.046 to 0.082
 nor3_1    6             49 to 195                   0.046 to 0.184
-buf_8     2             110 to 196                  0.046 to 0.082
+buf_8     2             110 to 182                  0.049 to 0.082
 ebufn_4   6             49 to 88                    0.102 to 0.184
 a2bb2o_1  8             49 to 63                    0.143 to 0.184
-mux2i_2   8             49 to 121                   0.074 to 0.184
+mux2i_2   8             49 to 132                   0.068 to 0.184
 fa_1      18            49 to 63                    0.143 to 0.184
 ========= ============= =========================== =================
 
@@ -627,73 +640,34 @@ deck. No value is defaulted.
 Measured costs
 --------------
 
-The cost of one point was measured with ``tclsh tests/bench/point_cost.tcl`` at tt_025C_1v80, as the time
-of a deck holding every job at all 49 points of the starting grid less that of a deck holding one point a
-job, over the difference in points. Each deck ran as one session in a fresh run folder, one cell at a time,
-held to two cores of eight (``taskset -c 6,7``) with a load average of 0.6 to 2.0 from other work, at the
-time step and window of the present method.
+The cost of a point below is the wall time of each cell's reference session over its points, from the
+``seconds`` that the run folder records, on the committed axes of commit b9d78a6. The sessions ran with
+``make -j8 reference`` (or, where their decks were unchanged, in the earlier runs of the same decks that
+the cache kept), eight at a time on eight cores. A session's model load is 0.3 to 0.5 s of it (Model
+load), and its capacitance and leakage points are counted with its arc points. ebufn_4 at tt_025C_0v45
+is left out by its search and runs no reference session in the flow; its row is from the session that ran
+before that rule.
 
-========= ====== ============ ================ ===============
-cell      jobs   grid points  model load (s)   one point (s)
-========= ====== ============ ================ ===============
-inv_1     2      98           9.5              0.021
-nand2_1   4      196          8.5              0.029
-nor3_1    6      294          8.3              0.044
-buf_8     2      98           8.2              0.261
-ebufn_4   6      294          7.4              0.110
-a2bb2o_1  24     1176         6.2              0.074
-mux2i_2   12     588          8.1              0.099
-fa_1      36     1764         7.8              0.151
-========= ====== ============ ================ ===============
+========= ====================== ====================== ======================
+cell      tt_025C_1v80           tt_025C_0v90           tt_025C_0v45
+          points, s, s a point   points, s, s a point   points, s, s a point
+========= ====================== ====================== ======================
+inv_1     346, 11.1, 0.032       182, 4.3, 0.024        230, 3.4, 0.015
+nand2_1   583, 16.2, 0.028       403, 10.4, 0.026       425, 7.6, 0.018
+nor3_1    662, 28.7, 0.043       494, 26.3, 0.053       480, 17.7, 0.037
+buf_8     296, 86.4, 0.292       102, 9.5, 0.094        102, 9.4, 0.092
+ebufn_4   442, 49.9, 0.113       372, 55.6, 0.149       446, 38.3, 0.086
+a2bb2o_1  1460, 112.0, 0.077     1376, 108.7, 0.079     1397, 76.5, 0.055
+mux2i_2   1140, 146.1, 0.128     834, 67.5, 0.081       969, 68.4, 0.071
+fa_1      2006, 328.8, 0.164     1796, 300.1, 0.167     1824, 213.6, 0.117
+all       779 s                  582 s                  435 s
+========= ====================== ====================== ======================
 
-A point costs most where the output edge is fast against its window, since the time step then follows the
-output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is large.
-A set of 400 points or more is split into two sessions run side by side (``sweep_sessions`` and
-``split_points`` in config/grids.tcl), so a cell with many jobs keeps two cores busy. Each extra session
-loads the models again, 6 to 10 s.
-
-The whole flow was timed in a CI run of commit dd4a643 on a clean clone held to two cores
-(``taskset -c 0,1 bash .ci/run``) with an empty HOME. The test stage took 160 s, the flow stage (the grid
-search and characterisation of the eight cells, the merge, the OpenSTA reads and the Yosys mapping)
-1682 s, ``signoff run`` 147 s and the report under a second, 33 minutes in all, with 60 minutes of user
-time. The sessions of a cell share the two cores with up to three other sessions, so the seconds below,
-from the ``seconds`` that every run folder records, are wall times under that load and add up to more
-than the flow stage.
-
-========= ========================== ======= ========= ======================
-cell      grid points of its tables  rounds  sessions  sessions (s, wall)
-========= ========================== ======= ========= ======================
-inv_1     121 to 247                 3       7         133
-nand2_1   110 to 192                 3       9         214
-nor3_1    49 to 195                  3       9         314
-buf_8     110 to 196                 4       8         457
-ebufn_4   49 to 88                   3       8         431
-a2bb2o_1  49 to 63                   2       6         648
-mux2i_2   49 to 121                  3       8         1000
-fa_1      49 to 63                   2       7         1946
-========= ========================== ======= ========= ======================
-
-The flow at this one corner is about 50 core-minutes against the 15 to 25 that the plan's budget gives
-for it, because CI still runs the grid search and because the time step now follows the output
-transition. The plan's budget assumes committed axes, with which CI runs no search. Those are not built
-yet (plan:ci:budget), and the mixed and weak references would not fit 60 minutes on two cores without
-them.
-
-The device fits, the classification and the constants add eleven sessions of the kit's models to
-``make ci``: six I-V sessions (the five fitted temperatures and 100 C) and five playback sessions, run side
-by side with the characterisation. In the CI run of commit e2e4b3a on a clean clone held to two cores
-(``taskset -c 2,3 bash .ci/run``) with an empty HOME, the test stage took 207 s, the flow stage 2124 s,
-``signoff run`` 148 s and the report a second, 41.3 minutes in all. A run of commit 07a541a the same way
-on cores 0 and 1, at the same time, took 201, 2128 and 154 s. The flow stage is about 190 s longer than
-in the run of 627873f (1935 s), which had no fits.
-
-The scaled corners add two sessions a cell and corner (the anchor session and the proof). In the CI run of
-commit 0ab4c0a on a clean clone held to two cores (``taskset -c 0,1 bash .ci/run``) with an empty HOME, the
-test stage took 230 s, the flow stage 2692 s, ``signoff run`` 153 s and the report a second, 51.3 minutes in
-all. The flow stage is 396 to 568 s longer than in the runs of 8faef3f and e2e4b3a, which had no scaled
-corners. That passes the 50 minutes at which the plan's budget asks for the CI scope to come back with the
-measured times. The plan's own remedies, committed axes so that CI runs no grid search and decks that load
-only the kit's FET models, come with the mixed and weak references (plan:ci:budget).
+A point costs about as much at 0.45 V as at 1.8 V, because the window and the time step follow the
+pilot's delay and transition, so a transient of microseconds takes as many steps as one of picoseconds.
+A point costs most where the output edge is fast against its window, since the time step then follows
+the output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is
+large. The grid search that ``make axes`` runs is not part of the flow.
 
 Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
 14.46 per cent in the signoff run of commit 958d081 on eight cores, whose tables are those of

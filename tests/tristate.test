@@ -89,10 +89,14 @@ proc timing {point} {
     [expr {[dict exists $point held] ? [numbers [dict get $point held Z]] : "-"}]
 }
 
-test timed-3.1 {an enable holds Z at the other rail and lets go at half the settling time} -body {
+test timed-3.1 {an enable holds Z at the other rail from one settling time to seventeen, the edge at eighteen} -body {
   list [timing [::gorse::char::timed_point $context [job_of three_state_enable 1] 1e-11 1e-15 2e-10]] \
     [timing [::gorse::char::timed_point $context [job_of three_state_enable 0] 1e-11 1e-15 2e-10]]
-} -result {{2e-10 {1e+15 0} {0 1e-10}} {2e-10 {1e+15 0} {1 1e-10}}}
+} -result {{3.6e-09 {1e+15 0} {0 2e-10 3.4e-09}} {3.6e-09 {1e+15 0} {1 2e-10 3.4e-09}}}
+
+test timed-3.4 {a settling time shorter than the fastest ramp takes the ramp} -body {
+  timing [::gorse::char::timed_point $context [job_of three_state_enable 1] 1e-11 1e-15 1e-12]
+} -result {3e-10 {1e+15 0} {0 1.6667e-11 2.8333e-10}}
 
 test timed-3.2 {a disable pulls Z toward the other rail through 50 kohm} -body {
   list [timing [::gorse::char::timed_point $context [job_of three_state_disable 0] 1e-11 1e-15 2e-10]] \
@@ -106,7 +110,7 @@ test timed-3.3 {a combinational point leaves Z open and free} -body {
 test setup-3.4 {deck lines of an enable with A high} -body {
   set point [::gorse::char::timed_point $context [job_of three_state_enable 1] 1e-11 1e-15 2e-10]
   ::gorse::char::point_setup $point 1.8 Z
-} -result {{alter @vte_b[pwl] = [ 0 1.8 2e-10 1.8 2.16667e-10 0 ]} {alter @va[pwl] = [ 0 1.8 2e-10 1.8 2.16667e-10 1.8 ]} {alter cload_z = 1e-15} {alter rpull_z = 1e+15} {alter vpull_z dc = 0} {alter vhold_z dc = 0} {alter @vcontrol_z[pwl] = [ 0 1 1e-10 1 1.16667e-10 0 ]} {tran 2.54167e-13 1.01667e-09 0 2.54167e-12}}
+} -result {{alter @vte_b[pwl] = [ 0 1.8 3.6e-09 1.8 3.61667e-09 0 ]} {alter @va[pwl] = [ 0 1.8 3.6e-09 1.8 3.61667e-09 1.8 ]} {alter cload_z = 1e-15} {alter rpull_z = 1e+15} {alter vpull_z dc = 0} {alter vhold_z dc = 0} {alter @vcontrol_z[pwl] = [ 0 0 2e-10 0 2.16667e-10 1 3.4e-09 1 3.41667e-09 0 ]} {tran 1.10417e-12 4.41667e-09 0 1.10417e-11}}
 
 test setup-3.5 {deck lines of a disable with A low} -body {
   set point [::gorse::char::timed_point $context [job_of three_state_disable 0] 1e-11 1e-15 2e-10]
@@ -300,25 +304,36 @@ test simulation-7.2 {disable cell_rise (A low) against a plain deck with a 50 ko
       [dict create delay [dict get $result delay] slew [dict get $result slew]]
   }
 
+  # each enable's edge and hold at the times of the project's own point
   set vdd [dict get $context vdd]
-  set start 2e-9
   set ramp [expr {$slew / 0.6}]
-  set release [expr {0.5 * $start}]
-  set stop [expr {$start + $ramp + 5e-9}]
-  set folder [hand_run three_state hand_three_state.sp [list {*}[hand_fields $context] \
-    {{start}} $start {{end}} [expr {$start + $ramp}] {{sampled}} [expr {$start + 1e-12}] \
-    {{release}} $release {{open}} [expr {$release + [lindex $slews 0] / 0.6}] {{load}} $load \
+  set fast [expr {[lindex $slews 0] / 0.6}]
+  set enables {}
+  foreach point [::gorse::char::sweep_points $context $::pilot $entries] {
+    if {[dict get $point type] eq "three_state_enable"} {
+      set data [dict get $point data]
+      lassign [dict get $point held Z] level close release
+      set t0 [dict get $point t0]
+      lappend enables {*}[list "{start$data}" $t0 "{end$data}" [expr {$t0 + $ramp}] "{close$data}" $close \
+        "{closed$data}" [expr {$close + $fast}] "{release$data}" $release "{open$data}" [expr {$release + $fast}]]
+      lappend starts $t0
+    }
+  }
+  set start 2e-9
+  set stop [expr {max($start, [tcl::mathfunc::max {*}$starts]) + $ramp + 5e-9}]
+  set folder [hand_run three_state hand_three_state.sp [list {*}[hand_fields $context] {*}$enables \
+    {{start}} $start {{end}} [expr {$start + $ramp}] {{sampled}} [expr {$start + 1e-12}] {{load}} $load \
     {{tenth}} [expr {0.1 * $vdd}] {{middle}} [expr {0.5 * $vdd}] {{lower}} [expr {0.2 * $vdd}] \
-    {{upper}} [expr {0.8 * $vdd}] {{tstep}} [expr {$stop / 4000}] {{stop}} $stop]]
-  set hand [measured $folder {toff ton zd0_mark zd1_mark zd0_low zd0_high zd1_low zd1_high
+    {{upper}} [expr {0.8 * $vdd}] {{tstep}} [expr {$stop / 8000}] {{stop}} $stop]]
+  set hand [measured $folder {toff ton1 ton0 zd0_mark zd1_mark zd0_low zd0_high zd1_low zd1_high
     ze1_middle ze0_middle ze1_low ze1_high ze0_low ze0_high}]
   set ::three_hand [dict create \
     three_state_disable [dict create \
       0 [dict create delay [span $hand zd0_mark toff] slew [span $hand zd0_high zd0_low]] \
       1 [dict create delay [span $hand zd1_mark toff] slew [span $hand zd1_low zd1_high]]] \
     three_state_enable [dict create \
-      1 [dict create delay [span $hand ze1_middle ton] slew [span $hand ze1_high ze1_low]] \
-      0 [dict create delay [span $hand ze0_middle ton] slew [span $hand ze0_low ze0_high]]]]
+      1 [dict create delay [span $hand ze1_middle ton1] slew [span $hand ze1_high ze1_low]] \
+      0 [dict create delay [span $hand ze0_middle ton0] slew [span $hand ze0_low ze0_high]]]]
   within [dict get $::three_project three_state_disable 0 delay] [dict get $::three_hand three_state_disable 0 delay] 0.02 1e-12
 } -result agree
 
@@ -452,17 +467,25 @@ test simulation-8.2 {rise_power of the TE_B group of Z when A, the enable to 1, 
   }
   set off_start [expr {0.5 * $settle}]
   set off_stop [expr {$off_start + $ramp + 10 * $settle}]
+  lassign [dict get [lindex $results 1] held Z] level close release
+  set fast [expr {[lindex $slews 0] / 0.6}]
   set folder [hand_run enable_energy hand_enable_energy.sp [list {*}[hand_fields $context] {{load}} $load \
-    {{on_start}} $on_start {{on_end}} [expr {$on_start + $ramp}] {{release}} [expr {0.5 * $on_start}] \
-    {{open}} [expr {0.5 * $on_start + [lindex $slews 0] / 0.6}] {{on_step}} [expr {$on_stop / 4000}] \
+    {{on_start}} $on_start {{on_end}} [expr {$on_start + $ramp}] {{close}} $close {{closed}} [expr {$close + $fast}] \
+    {{release}} $release {{open}} [expr {$release + $fast}] {{on_step}} [expr {$on_stop / 8000}] \
     {{on_stop}} $on_stop {{on_data}} on.txt \
     {{off_start}} $off_start {{off_end}} [expr {$off_start + $ramp}] {{off_step}} [expr {$off_stop / 4000}] \
     {{off_stop}} $off_stop {{off_data}} off.txt]]
 
   set on [hand_rows [file join $folder on.txt]]
   set off [hand_rows [file join $folder off.txt]]
-  if {[lindex $on 0 3] > 0.01 * $vdd || [lindex $on end 3] < 0.98 * $vdd} {
-    error "the enable took Z from [lindex $on 0 3] V to [lindex $on end 3] V"
+  set held_level ""
+  foreach row $on {
+    if {[lindex $row 0] <= $on_start} {
+      set held_level [lindex $row 3]
+    }
+  }
+  if {$held_level eq "" || $held_level > 0.01 * $vdd || [lindex $on end 3] < 0.98 * $vdd} {
+    error "the enable took Z from $held_level V to [lindex $on end 3] V"
   }
   if {[lindex $off 0 3] < 0.99 * $vdd || [lindex $off end 3] < 0.98 * $vdd} {
     error "the disable took Z from [lindex $off 0 3] V to [lindex $off end 3] V"

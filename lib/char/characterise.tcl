@@ -410,15 +410,18 @@ proc ::gorse::char::pulls {context job} {
   return $pulled
 }
 
-# a point's timing: t0 is where the measured edge starts; an enable's output is let go
-# half a settling time before it
+# a point's timing: t0 is where the measured edge starts; an enable's output is held at the other rail
+# for sixteen settling times and let go one before t0
 proc ::gorse::char::timed_point {context job slew load settle} {
   set ramp [ramp_of $context $slew [dict get $job edge]]
   set fast [ramp_of $context [lindex [grid_axes $context] 0 0]]
   set point [dict merge $job [dict create input_slew $slew load $load ramp $ramp fast $fast pulled [pulls $context $job]]]
   if {[dict get $job type] eq "three_state_enable"} {
-    set t0 $settle
-    dict set point held [dict get $job output] [list [expr {1 - [dict get $job data]}] [expr {0.5 * $settle}]]
+    # the output is free at the DC point, held from one settling time to seventeen, then let go one
+    # before the edge
+    set lead [expr {max($settle, $fast)}]
+    set t0 [expr {18 * $lead}]
+    dict set point held [dict get $job output] [list [expr {1 - [dict get $job data]}] $lead [expr {17 * $lead}]]
   } else {
     set t0 [expr {0.5 * $settle}]
   }

@@ -55,10 +55,15 @@ proc ::gorse::char::point_setup {point vdd outputs} {
     lappend lines "alter rpull_$node = [spice_number $resistance]"
     lappend lines "alter vpull_$node dc = [spice_number [expr {$level * $vdd}]]"
     if {[dict exists $point held $pin]} {
-      lassign [dict get $point held $pin] level release
-      set open [spice_number [expr {$release + [dict get $point fast]}]]
+      # the hold closes only after the DC point, which leaves the off driver's inner nodes where a
+      # floating output leaves them; held from DC, ebufn_4's enable at 0.9 V came out 8 per cent slower
+      # than signoff's, whose output is pulled to its rail after the DC point
+      lassign [dict get $point held $pin] level close release
+      set fast [dict get $point fast]
+      set open [spice_number [expr {$release + $fast}]]
       lappend lines "alter vhold_$node dc = [spice_number [expr {$level * $vdd}]]"
-      lappend lines "alter @vcontrol_$node\[pwl\] = \[ 0 1 [spice_number $release] 1 $open 0 \]"
+      lappend lines "alter @vcontrol_$node\[pwl\] = \[ 0 0 [spice_number $close] 0 [spice_number [expr {$close + $fast}]] 1\
+        [spice_number $release] 1 $open 0 \]"
     } else {
       lappend lines "alter @vcontrol_$node\[pwl\] = \[ 0 0 1 0 \]"
     }

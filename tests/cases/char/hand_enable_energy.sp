@@ -12,8 +12,9 @@ vte_b1 te_b1 0 pwl(0 {supply} {on_start} {supply} {on_end} 0)
 cload1 z1 0 {load}
 x1 a1 te_b1 0 0 vpb1 vpwr1 z1 {cell}
 
-* z1 held at 0 V until half way to the edge, then let go over the fastest ramp
-vhold hold 0 pwl(0 1 {release} 1 {open} 0)
+* z1 free at the DC point, held at 0 V from one settling time, let go one before the edge over the
+* fastest ramp
+vhold hold 0 pwl(0 0 {close} 0 {closed} 1 {release} 1 {open} 0)
 .model clamp sw vt=0.5 vh=0 ron=1 roff=1e15
 shold z1 0 hold 0 clamp
 

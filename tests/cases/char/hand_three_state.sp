@@ -31,21 +31,24 @@ csd1 sd1 0 1p
 bmark0 mark0 0 v=v(sd0)+{tenth}
 bmark1 mark1 0 v=v(sd1)-{tenth}
 
-* enables, with z held at the other rail until just before te_b falls
-vteon teon 0 pwl(0 {supply} {start} {supply} {end} 0)
-vhold hold 0 pwl(0 1 {release} 1 {open} 0)
+* enables, with z free at the DC point, then held at the other rail until just before te_b falls
+vteon1 teon1 0 pwl(0 {supply} {start1} {supply} {end1} 0)
+vteon0 teon0 0 pwl(0 {supply} {start0} {supply} {end0} 0)
+vhold1 hold1 0 pwl(0 0 {close1} 0 {closed1} 1 {release1} 1 {open1} 0)
+vhold0 hold0 0 pwl(0 0 {close0} 0 {closed0} 1 {release0} 1 {open0} 0)
 .model clamp sw vt=0.5 vh=0 ron=1 roff=1e15
-xe1 a1 teon vgnd vgnd vpwr vpwr ze1 {cell}
-xe0 a0 teon vgnd vgnd vpwr vpwr ze0 {cell}
+xe1 a1 teon1 vgnd vgnd vpwr vpwr ze1 {cell}
+xe0 a0 teon0 vgnd vgnd vpwr vpwr ze0 {cell}
 ce1 ze1 0 {load}
 ce0 ze0 0 {load}
-se1 ze1 vgnd hold 0 clamp
-se0 ze0 vpwr hold 0 clamp
+se1 ze1 vgnd hold1 0 clamp
+se0 ze0 vpwr hold0 0 clamp
 
 .tran {tstep} {stop} 0 {tstep}
 
 .meas tran toff when v(teoff)={middle} rise=1
-.meas tran ton when v(teon)={middle} fall=1
+.meas tran ton1 when v(teon1)={middle} fall=1
+.meas tran ton0 when v(teon0)={middle} fall=1
 .meas tran zd0_start find v(zd0) at={start}
 .meas tran zd1_start find v(zd1) at={start}
 .meas tran zd0_mark when v(zd0)=v(mark0) cross=1 td={start}
@@ -54,10 +57,10 @@ se0 ze0 vpwr hold 0 clamp
 .meas tran zd0_high when v(zd0)={upper} rise=1 td={start}
 .meas tran zd1_high when v(zd1)={upper} fall=1 td={start}
 .meas tran zd1_low when v(zd1)={lower} fall=1 td={start}
-.meas tran ze1_middle when v(ze1)={middle} rise=1 td={start}
-.meas tran ze0_middle when v(ze0)={middle} fall=1 td={start}
-.meas tran ze1_low when v(ze1)={lower} rise=1 td={start}
-.meas tran ze1_high when v(ze1)={upper} rise=1 td={start}
-.meas tran ze0_high when v(ze0)={upper} fall=1 td={start}
-.meas tran ze0_low when v(ze0)={lower} fall=1 td={start}
+.meas tran ze1_middle when v(ze1)={middle} rise=1 td={start1}
+.meas tran ze0_middle when v(ze0)={middle} fall=1 td={start0}
+.meas tran ze1_low when v(ze1)={lower} rise=1 td={start1}
+.meas tran ze1_high when v(ze1)={upper} rise=1 td={start1}
+.meas tran ze0_high when v(ze0)={upper} fall=1 td={start0}
+.meas tran ze0_low when v(ze0)={lower} fall=1 td={start0}
 .end
