@@ -61,8 +61,8 @@ Findings of the first review
    * - CI on two cores was undercounted, and a picosecond step over a microsecond window cannot finish.
      - serious
      - The budget was recounted, the time step follows the window, and the cost of a point is measured.
-     - .ci/run prints each stage's time; doc/method.rst holds the measured cost at 1.8 V for the eight
-       cells; plan:char:point_cost for 0.9 and 0.45 V
+     - .ci/run prints each stage's time; doc/method.rst (Measured costs) holds the measured cost of a point
+       for the eight cells at 1.8, 0.9 and 0.45 V
    * - At the weak corner the kit's 0.01 to 1.5 ns slew axis puts every later stage of a path far past
        the last index.
      - serious
@@ -120,7 +120,7 @@ These cases were found by reading the plan. Each was checked with the shortest r
        conduction across the junctions. Leakage at 1.8 V and 25 C was 2 to 70 times too high, and the
        A to Y rise at 0.60 V and -40 C was 4.6 per cent fast. Every deck now sets gmin to 1e-16 S, where a
        further tenth changed no delay, slew, level or leakage by more than 0.63 per cent.
-     - config/grids.tcl (spice_options); plan:char:gmin_weak_check for the check at the weak references
+     - config/grids.tcl (spice_options); ``make gmin`` at every reference corner (reports/gmin.md)
    * - Scaled corners have no source for leakage, internal energy or pin capacitance, so they would be
        copied from 25 C.
      - not built yet
@@ -160,8 +160,8 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
        light-load entries at the weak corners would miss signoff's bound.
      - serious
      - signoff/gorse.toml gives signoff the same gmin in its ``[spice]`` options.
-     - tests/grids.test (gmin-signoff compares the two settings); the weak-corner run both ways is
-       plan:char:gmin_weak_check
+     - tests/grids.test (gmin-signoff compares the two settings); ``make gmin`` at tt_025C_0v90 and
+       tt_025C_0v45 (reports/gmin.md), and signoff's check arcs at both corners
    * - ebufn_4 with TE_B high floats Z at 0.43 V (A low) and 1.48 V (A high) at 1.8 V, so the leakage
        run's rail check would fail the cell.
      - serious
@@ -178,16 +178,16 @@ shown with ngspice runs, cases 3 and 4 partly by arithmetic.
    * - With the grid search in CI, the full cell list at three references would take about 66 to 85
        minutes on two cores.
      - serious
-     - Not fixed yet. The eight cells at the one reference corner take 33 minutes of CI on two cores
-       (doc/method.rst). The refined axes are to be kept as committed data, so that CI rebuilds its sample
-       without the search.
-     - plan:ci:budget
+     - The refined axes are committed data (config/axes/CORNER.tcl, written by ``make axes``), so CI
+       rebuilds every cell at the three references without the search, in one session a cell and corner.
+     - .ci/run's stage times (doc/method.rst, Measured costs); tests/axes.test
    * - The pilot's window grows from 100 ns by eight times at most six runs, to 3.3 ms, while nor3_1 at
        0.45 V and -40 C settles 7 to 163 ms after its input edge.
      - serious
-     - Not fixed yet, since the weak references are not built. The pilot's first window is to come from
-       the cell's drive.
-     - plan:char:weak_pilot_window
+     - The pilot's first window is 40 times C V / I, the point's load times the supply over the arc's
+       output current into half the supply, measured in a DC session of the cell.
+     - tests/deck.test (simulation-5.3: the seed of inv_1 against the drain current of its pull-down in a
+       hand deck), tests/limits.test (pilot-2.1, 2.2); the searches of tt_025C_0v45
 
 Review of the changes for the eight-cell reference corner
 ---------------------------------------------------------
@@ -452,8 +452,8 @@ the four planned scaled corners and the forms of equations 9 and 10 sound.
      - serious
      - Measured on two cores in .ci/run: 51.3 minutes for commit 0ab4c0a, the flow stage 396 to 568 s longer
        than without the scaled corners. Not cut here. The plan's remedies (committed axes, decks that load
-       only the FET models) come with the mixed and weak references.
-     - .ci/run stage times (doc/method.rst, Measured costs); plan:ci:budget
+       only the FET models) came with the mixed and weak references.
+     - .ci/run stage times (doc/method.rst, Measured costs)
    * - A 3 by 3 anchor sub-grid is 18 per cent of a 7 by 7 table, more than the tenth that the plan allows,
        on 40 of 54 tables at tt_100C_1v80.
      - minor

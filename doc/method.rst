@@ -519,42 +519,42 @@ Results
 
 No cell passes its proof at either scaled corner, so both are left out whole and signoff/pending names
 every cell with its worst error (rows plan:scale:CELL/CORNER). The figures below come from the runs of
-commit 0ab4c0a on this machine: ``make proof-full`` (every grid point and midpoint of every table, each with
-every side state), then ``make proof`` (the draw with the proof seed 1301 and the recorded points), and a
-draw with the check seed 2602, which was written into config/seeds.tcl before it was run. reports/scale_proof.md
+commit ffea1aa on this machine, on the committed axes of tt_025C_1v80: ``make proof-full`` (every grid
+point and midpoint of every table, each with every side state), then ``make ci`` (the proof seed's draw
+and the recorded points). The check seed's draw was not run again on these tables. reports/scale_proof.md
 gives the proof and the baselines by cell and arc class.
 
-============ ========= ============ ========== ============== ==========================
-corner       cell      full proof   points     worst, times   check draw (8 points a
-                       points       over bound the bound      table, no recorded points)
-============ ========= ============ ========== ============== ==========================
-tt_100C_1v80 inv_1     2696         23         1.41           pass
-tt_100C_1v80 nand2_1   4284         29         1.44           pass
-tt_100C_1v80 nor3_1    4636         28         1.43           miss
-tt_100C_1v80 buf_8     2220         21         1.17           pass
-tt_100C_1v80 a2bb2o_1  2768         36         2.02           miss
-tt_100C_1v80 mux2i_2   4396         44         1.61           pass
-tt_100C_1v80 fa_1      6540         76         2.64           miss
-tt_100C_1v80 ebufn_4   2644         127        4.49           miss
-tt_n40C_1v80 inv_1     2696         146        1.93           pass
-tt_n40C_1v80 nand2_1   4284         86         1.58           pass
-tt_n40C_1v80 nor3_1    4636         54         1.25           pass
-tt_n40C_1v80 buf_8     2220         57         2.04           miss
-tt_n40C_1v80 a2bb2o_1  2768         6          1.22           pass
-tt_n40C_1v80 mux2i_2   4396         51         1.27           pass
-tt_n40C_1v80 fa_1      6540         54         2.41           miss
-tt_n40C_1v80 ebufn_4   2644         87         6.40           miss
-============ ========= ============ ========== ============== ==========================
+============ ========= ============ ========== ==============
+corner       cell      full proof   points     worst, times
+                       points       over bound the bound
+============ ========= ============ ========== ==============
+tt_100C_1v80 inv_1     2496         22         1.41
+tt_100C_1v80 nand2_1   4032         26         1.38
+tt_100C_1v80 nor3_1    4052         28         1.43
+tt_100C_1v80 buf_8     2112         21         1.17
+tt_100C_1v80 a2bb2o_1  2768         38         2.02
+tt_100C_1v80 mux2i_2   4640         44         1.61
+tt_100C_1v80 fa_1      6540         77         2.64
+tt_100C_1v80 ebufn_4   2652         163        3.75
+tt_n40C_1v80 inv_1     2496         117        2.40
+tt_n40C_1v80 nand2_1   4032         79         1.96
+tt_n40C_1v80 nor3_1    4052         73         1.56
+tt_n40C_1v80 buf_8     2112         57         2.04
+tt_n40C_1v80 a2bb2o_1  2768         6          1.21
+tt_n40C_1v80 mux2i_2   4640         55         1.27
+tt_n40C_1v80 fa_1      6540         55         2.41
+tt_n40C_1v80 ebufn_4   2652         86         5.36
+============ ========= ============ ========== ==============
 
-Between 0.2 and 5.4 per cent of a cell's points lie over the bound, at slow ramps into light loads for
+Between 0.2 and 6.1 per cent of a cell's points lie over the bound, at slow ramps into light loads for
 the most part, where a delay is a few ps and the 2 ps floor holds, and on the three-state arcs of ebufn_4.
-A draw of eight points a table passes 9 of the 16, so the plan's sample alone would have written cells
-whose tables miss elsewhere. The ratio baseline from the same anchors comes close to the model. Of the
-1160 proof points at tt_100C_1v80 the model puts 86 over the bound, the ratio baseline 98 of the 1116
-where it is computed, and one factor per table 546. At tt_n40C_1v80 the counts are 72, 55 of 1136, and
-463, so there the ratio baseline does better than the model. The model's error before calibration at the
-anchors has a median of 27 to 158 per cent of the bound by cell and arc class, and reaches 83 times the
-bound on delays near zero (ebufn_4's enable at slow ramps).
+In the runs of commit 0ab4c0a, on the axes of that build, a draw of eight points a table with the check
+seed 2602 passed 9 of the 16, so the plan's sample alone would have written cells whose tables miss
+elsewhere. The ratio baseline from the same anchors comes close to the model. Of the 1160 proof points at
+tt_100C_1v80 the model puts 86 over the bound, the ratio baseline 102 of the 1116 where it is computed,
+and one factor per table 547. At tt_n40C_1v80 the counts are 73 of 1180, 61 of 1136, and 469, so there
+the ratio baseline does better than the model. The model's error before calibration at the anchors is in
+reports/scale_proof.md by cell and arc class.
 
 The form of the stage model, the transconductance ratio for a delay's ramp share and the stage's own
 factor for a transition, was chosen by comparing the draw with the proof seed and full proofs of inv_1,
@@ -670,8 +670,10 @@ the output transition (buf_8 at its light loads, fa_1 behind two inner stages), 
 large. The grid search that ``make axes`` runs is not part of the flow.
 
 Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
-14.46 per cent in the signoff run of commit 958d081 on eight cores, whose tables are those of
-dd4a643 (signoff's check reference, plain netlists, bound 25 per cent). reports/kit.md gives each cell's
+14.45 per cent in the signoff run of the build of commit ffea1aa on eight cores (signoff's check
+reference, plain netlists, bound 25 per cent). In the same run signoff's check arcs passed all 807 items
+at tt_025C_1v80, tt_025C_0v90 and tt_025C_0v45, logic 26 of 26, rebuilt 23 of 23 and faults 3 of 3.
+reports/kit.md gives each cell's
 median and the distribution.
 
 The Liberty parser reads the kit's 12.8 MB tt_025C_1v80 file, 428 cells, in 2.9 s, against 0.83 s for

@@ -2,7 +2,7 @@
 
 Each cell's arc point at the centre of its first table and every leakage state were run at the decks' gmin (1e-16 S) and at a tenth of it by gorse gmin. The tables give the largest change of each figure, the output level as a share of the supply and the others as a share of the figure. A change over 1 per cent fails.
 
-Run: make gmin of commit b9d78a6 on eight cores.
+Run: make ci of commit ffea1aa on eight cores.
 
 ## tt_025C_1v80
 

@@ -15,53 +15,53 @@ A kit value of zero gives no relative error, and such a row fails the report wit
 | cell | entries | median (%) | 90th percentile (%) | largest (%) |
 |---|--:|--:|--:|--:|
 | sky130_fd_sc_hd__a2bb2o_1 | 840 | 14.90 | 26.19 | 36.13 |
-| sky130_fd_sc_hd__buf_8 | 612 | 15.46 | 25.08 | 273.33 |
-| sky130_fd_sc_hd__ebufn_4 | 290 | 11.10 | 17.93 | 20.20 |
-| sky130_fd_sc_hd__fa_1 | 1974 | 18.34 | 30.33 | 41.65 |
-| sky130_fd_sc_hd__inv_1 | 736 | 11.38 | 29.92 | 297.99 |
-| sky130_fd_sc_hd__mux2i_2 | 1272 | 20.30 | 38.56 | 63.69 |
-| sky130_fd_sc_hd__nand2_1 | 1184 | 6.76 | 19.03 | 182.54 |
-| sky130_fd_sc_hd__nor3_1 | 1304 | 10.51 | 25.06 | 342.21 |
-| all cells | 8212 | 14.46 | 29.49 | 342.21 |
+| sky130_fd_sc_hd__buf_8 | 584 | 15.46 | 25.28 | 273.32 |
+| sky130_fd_sc_hd__ebufn_4 | 298 | 11.13 | 17.93 | 20.20 |
+| sky130_fd_sc_hd__fa_1 | 1974 | 18.34 | 30.36 | 41.70 |
+| sky130_fd_sc_hd__inv_1 | 684 | 9.76 | 29.25 | 297.99 |
+| sky130_fd_sc_hd__mux2i_2 | 1336 | 19.90 | 37.79 | 63.69 |
+| sky130_fd_sc_hd__nand2_1 | 1118 | 6.53 | 18.69 | 182.54 |
+| sky130_fd_sc_hd__nor3_1 | 1152 | 10.29 | 25.19 | 342.21 |
+| all cells | 7986 | 14.45 | 29.38 | 342.21 |
 
-The furthest cell is sky130_fd_sc_hd__mux2i_2, with a median of 20.30 per cent. The largest error, 342.21 per cent, is in the cell_fall table of sky130_fd_sc_hd__nor3_1 (arc C-Y@!A&!B) at index 12 0, where the project gives -46.911 ps and the kit 19.3679 ps.
+The furthest cell is sky130_fd_sc_hd__mux2i_2, with a median of 19.90 per cent. The largest error, 342.21 per cent, is in the cell_fall table of sky130_fd_sc_hd__nor3_1 (arc C-Y@!A&!B) at index 14 0, where the project gives -46.911 ps and the kit 19.3679 ps.
 
 ## Table kinds
 
 | table | entries | median (%) | 90th percentile (%) | largest (%) |
 |---|--:|--:|--:|--:|
-| cell_rise | 1766 | 15.20 | 28.32 | 273.33 |
-| cell_fall | 2340 | 15.70 | 30.78 | 342.21 |
-| rise_transition | 1766 | 14.17 | 31.85 | 52.74 |
-| fall_transition | 2340 | 12.56 | 27.90 | 50.17 |
+| cell_rise | 1752 | 15.28 | 28.32 | 273.32 |
+| cell_fall | 2241 | 15.56 | 30.28 | 342.21 |
+| rise_transition | 1752 | 14.11 | 32.14 | 52.74 |
+| fall_transition | 2241 | 12.56 | 27.97 | 50.17 |
 
 ## Histogram
 
 Entries by relative error in per cent. A value on a bin edge is counted in the bin above it.
 
 ```text
-0 to 5         1290   15.7 %  ###########################################
-5 to 10        1481   18.0 %  #################################################
-10 to 15       1502   18.3 %  ##################################################
-15 to 20       1440   17.5 %  ################################################
-20 to 25        999   12.2 %  #################################
-25 to 50       1396   17.0 %  ##############################################
-50 and over     104    1.3 %  ###
+0 to 5         1284   16.1 %  ############################################
+5 to 10        1433   17.9 %  ##################################################
+10 to 15       1447   18.1 %  ##################################################
+15 to 20       1388   17.4 %  ################################################
+20 to 25        968   12.1 %  #################################
+25 to 50       1382   17.3 %  ################################################
+50 and over      84    1.1 %  ###
 ```
 
 The same bins are drawn in build/report/kit_tt_025C_1v80.png, which is not committed.
 
 ## Bound
 
-The median error over all cells is 14.458 per cent, within the specification's bound of 25 per cent against the kit's tables for plain netlists. Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 14.45767 per cent and this report's 14.45767 per cent, a difference of 0.00001 per cent. Signoff's item tt_025C_1v80/plain reads "14.458 % (at most 25), the median of 8212 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 20.3%".
+The median error over all cells is 14.449 per cent, within the specification's bound of 25 per cent against the kit's tables for plain netlists. Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 14.44870 per cent and this report's 14.44874 per cent, a difference of 0.00004 per cent. Signoff's item tt_025C_1v80/plain reads "14.449 % (at most 25), the median of 7986 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 19.9%".
 
 ## Run
 
-Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the signoff run of the eight-cell build of commit 958d081, on this machine with 8 cores.
+Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the signoff run of the build of commit ffea1aa on eight cores.
 
 | input | read |
 |---|---|
-| build/signoff/gorse/models/reference.tt_025C_1v80.csv | 8212 rows of 8 cells, 8212 of them delay and slew entries and 0 constraint entries |
+| build/signoff/gorse/models/reference.tt_025C_1v80.csv | 7986 rows of 8 cells, 7986 of them delay and slew entries and 0 constraint entries |
 | build/signoff/gorse/report.json | the figure kit_median_error_tt_025C_1v80_plain_pct and the item tt_025C_1v80/plain of check reference |
 
 Not read: the Liberty files of the project and of the kit, whose values reach this report only through signoff's CSV, the project's entries outside the kit's slew and load range (signoff writes none), the other corners and signoff's other checks.
