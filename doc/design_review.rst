@@ -553,3 +553,59 @@ Cases found while building the mixed and weak references
      - The search leaves ebufn_4 out at tt_025C_0v45 with its measured miss (10.0 per cent, 0.78 ns at
        2.5 us and 0.5 fF). The bound is the specification's and is not widened.
      - signoff/pending (gorse:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_0v45/present)
+
+Review of the committed axes and the mixed and weak references
+--------------------------------------------------------------
+
+One reviewer who had no part in the change was given the requirements, the plan and a description of the
+change, read the code and the committed axes, and ran short decks of its own on ebufn_4, nor3_1 and
+inv_1. It found the FET model load, the slew floor at 0.45 V, the pilot's reach and the gmin setting
+sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ebufn_4's TE_B to Z rise at tt_025C_0v90 after the change's hold is 829 ps at 0.5 fF and 1543 ps
+       at 5 fF, against 923 and 1624 ps with Z parked at its rail from the DC point, where a bus ends up
+       after a long idle. The value rises with the hold's length (792 ps for 3.8 ns, 900 ps for 34 us) as
+       the node between the series pull-ups leaks away, and the hold is 16 settling times, so it also
+       moves along the load axis.
+     - serious
+     - Not fixed. A start held from the DC point is the slowest case, but signoff's check arcs found it
+       8.4 per cent slow against its own run, whose output is pulled to the rail after the DC point. No
+       definition that both accept is built.
+     - plan:char:enable_start_history
+   * - The derived load axes end where a cell's slowest transition reaches the corner's top slew: nor3_1
+       reaches 3.06 fF at 0.9 V and 5.17 fF at 0.45 V against 52.2 fF at 1.8 V, below two inv_1 inputs
+       (1.6 fF each at 0.9 V). The top slew is 150 times the fastest transition of the probe, whose ramp
+       follows the typed slew_scale.
+     - serious
+     - Not fixed. The fix is a stated load need for every cell (the 1.8 V range, or fan-out and wire) and
+       a slew top taken from the slowest transition over it.
+     - plan:char:derived_load_range
+   * - Refinement stops after four rounds, a count, so ebufn_4 at tt_025C_0v45 is left out with one miss
+       while its file at 0.9 V is 17.8 KB, far from the size limit.
+     - serious
+     - Not fixed. The miss lies where the disable delay crosses zero, where the 2 ps floor is the bound,
+       and whether more rounds meet it was not run.
+     - plan:char:refine_rounds; signoff/pending names ebufn_4 at tt_025C_0v45
+   * - The largest output transition at a cell's heaviest load passes the corner's top slew by up to
+       0.5 per cent (nand2_1 18000 ns against 17908 ns at 0.45 V), since the reach is solved from the
+       probe at the fastest ramp.
+     - minor
+     - Not fixed.
+     - plan:char:derived_slew_top
+   * - The stamp did not hold the cell list, while a derived grid follows the probes of every listed cell.
+     - minor
+     - The corner's stamp holds the listed cells.
+     - tests/axes.test (axes-1.9)
+   * - ``make gmin`` runs each cell's first arc only, so it never runs an enable or a disable point.
+     - minor
+     - Not fixed. The reviewer's own run of the held enable at a tenth of gmin moved it from 1624.28 to
+       1624.31 ps.
+     - reports/gmin.md states which point is run

@@ -65,8 +65,10 @@ proc ::gorse::char::corner_stamp {context} {
     settings [corner_settings $corner]]
 }
 
-# the solver settings, the disable pull and the starting grids that a corner's search ran with
+# the solver settings, the disable pull, the starting grids and the listed cells that a corner's search
+# ran with; a derived grid follows the probes of every listed cell
 proc ::gorse::char::corner_settings {corner} {
+  source_config cells
   source_config grids
   set pull [expr {[dict exists $::gorse::config::disable_pull $corner] ? [dict get $::gorse::config::disable_pull $corner] : ""}]
   set derived [derived_setting $corner]
@@ -75,7 +77,7 @@ proc ::gorse::char::corner_settings {corner} {
   } else {
     set grids [list $derived [fixed_grids [dict get $derived from]]]
   }
-  return [list options $::gorse::config::spice_options pull $pull grids $grids]
+  return [list options $::gorse::config::spice_options pull $pull grids $grids cells $::gorse::config::cells]
 }
 
 proc ::gorse::char::cell_stamp {context} {
