@@ -670,6 +670,39 @@ A point costs most where the output edge is fast against its window, since the t
 the output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is
 large. The grid search that ``make axes`` runs is not part of the flow.
 
+The whole CI was timed in a run of .ci/run on a clean clone of commit c64d717 held to two cores
+(``taskset -c 0,1``, ``CI=true``, an empty HOME), while another clone ran on two other cores.
+
+==================== ========
+stage                seconds
+==================== ========
+install              0
+tests                209
+flow (``make ci``)   1600
+``signoff run``      154
+report               1
+all                  1964
+==================== ========
+
+That is 32.7 minutes, within the 50 at which the plan brings the CI scope back. In the flow the sessions'
+own wall seconds, which overlap because two to six sessions share the two cores, add up as follows.
+
+=============================================== ========= ======== ==============
+sessions                                        sessions  points   seconds (wall)
+=============================================== ========= ======== ==============
+references, tt_025C_1v80                        8         6935     899
+references, tt_025C_0v90                        8         5559     607
+references, tt_025C_0v45 (ebufn_4 left out)     7         5427     425
+device I-V and playback, run side by side       11        12473    1328
+anchors of the two strong scaled corners        16        2592     353
+proofs of the two strong scaled corners         16        1992     304
+gmin check and other small sessions, 3 corners 49        371      12
+=============================================== ========= ======== ==============
+
+fa_1 at tt_025C_1v80 is the longest single session, 503 s for 2006 points. The fault rebuild in
+``signoff run`` now searches nor3_1 again before it rebuilds it (tests/faults/double_length.tcl), and its
+check faults took 102 s of the 154.
+
 Against the kit's own tt_025C_1v80 tables, the median error of the eight cells' delays and slews is
 14.45 per cent in the signoff run of the build of commit ffea1aa on eight cores (signoff's check
 reference, plain netlists, bound 25 per cent). In the same run signoff's check arcs passed all 807 items
