@@ -696,7 +696,7 @@ references, tt_025C_0v45 (ebufn_4 left out)     7         5427     425
 device I-V and playback, run side by side       11        12473    1328
 anchors of the two strong scaled corners        16        2592     353
 proofs of the two strong scaled corners         16        1992     304
-gmin check and other small sessions, 3 corners 49        371      12
+gmin check and small sessions, three corners    49        371      12
 =============================================== ========= ======== ==============
 
 fa_1 at tt_025C_1v80 is the longest single session, 503 s for 2006 points. The fault rebuild in
