@@ -12,23 +12,22 @@ proc ::gorse::char::axes_path {corner} {
   return [file join $root config axes $corner.tcl]
 }
 
-proc ::gorse::char::digest_text {text} {
-  if {[catch {exec sha256sum << $text} output]} {
-    error "sha256sum failed: $output"
-  }
-  return [lindex $output 0]
-}
-
 # digest of files by content, listed by their names under the root so that the stamp does not
 # depend on where the checkout lies
 proc ::gorse::char::digest_files {paths {root ""}} {
-  set lines {}
-  foreach path [lsort $paths] {
+  set paths [lsort $paths]
+  foreach path $paths {
     if {![file readable $path]} {
       error "cannot read $path for the stamp"
     }
+  }
+  if {[catch {exec sha256sum -- {*}$paths} output]} {
+    error "sha256sum failed on the stamp's files: $output"
+  }
+  set lines {}
+  foreach path $paths line [split [string trim $output \n] \n] {
     set name [expr {$root eq "" ? [file tail $path] : [string range $path [string length $root]+1 end]}]
-    lappend lines "[digest_text [read_text $path]] $name"
+    lappend lines "[lindex $line 0] $name"
   }
   return [digest_text [join $lines \n]]
 }
@@ -81,7 +80,6 @@ proc ::gorse::char::corner_settings {corner} {
 }
 
 proc ::gorse::char::cell_stamp {context} {
-  set build [dict get $context build]
   return [dict create netlist [digest_text [read_text [dict get $context netlist]]] \
     pins [digest_text [dict get $context kit_cell]] header [digest_text [dict get $context header]]]
 }

@@ -201,10 +201,13 @@ proc ::gorse::char::deck_manifest {deck_text deck_dir} {
     return $manifest
 }
 
-proc ::gorse::char::deck_key {deck_text deck_dir} {
-    set manifest [deck_manifest $deck_text $deck_dir]
-    if {[catch {exec sha256sum << $manifest} output]} {
-        error "sha256sum failed on the deck manifest: $output"
+proc ::gorse::char::digest_text {text} {
+    if {[catch {exec sha256sum << $text} output]} {
+        error "sha256sum failed: $output"
     }
     return [lindex $output 0]
+}
+
+proc ::gorse::char::deck_key {deck_text deck_dir} {
+    return [digest_text [deck_manifest $deck_text $deck_dir]]
 }

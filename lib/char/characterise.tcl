@@ -129,9 +129,14 @@ proc ::gorse::char::grid_of {corner short} {
 # the largest slew of any cell at a corner, so that every file of the corner has one header
 proc ::gorse::char::corner_slew {corner} {
   set axes [read_axes [axes_path [grid_corner $corner]]]
+  return [largest_slew [dict map {cell entry} [dict get $axes cells] {dict get $entry grid}]]
+}
+
+# grids: cell -> {slew {low high} ...}
+proc ::gorse::char::largest_slew {grids} {
   set largest 0.0
-  dict for {cell entry} [dict get $axes cells] {
-    set largest [expr {max($largest, [lindex [dict get $entry grid slew] 1])}]
+  dict for {cell grid} $grids {
+    set largest [expr {max($largest, [lindex [dict get $grid slew] 1])}]
   }
   return $largest
 }
@@ -901,9 +906,7 @@ proc ::gorse::char::characterise {cell corner args} {
 
   set session [cell_session $context arc.sp [sweep_points $context $pilot $entries] $pilot]
   set results [dict get $session arcs]
-  set measured [dict get $session measured]
-  dict set measured power_axes [power_axes $context]
-  dict set measured leakage [dict get $session leakage]
+  set measured [session_measured $context $session]
   dict with measured {
     set text [library_text $context $axes [worst_index $results] $results $capacitance $leakage $input_power \
       $power_axes $disable_energy]

@@ -122,11 +122,7 @@ proc ::gorse::char::start_grid {corner cell build cells units} {
     if {![dict exists $grids $cell]} {
       error "no grid for $cell at $corner in config/grids.tcl"
     }
-    set largest 0.0
-    dict for {name grid} $grids {
-      set largest [expr {max($largest, [lindex [dict get $grid slew] 1])}]
-    }
-    return [list [dict get $grids $cell] $largest]
+    return [list [dict get $grids $cell] [largest_slew $grids]]
   }
   set pilots {}
   foreach name $cells {
@@ -154,9 +150,7 @@ proc ::gorse::char::search {cell corner cells args} {
   set jobs [arc_jobs $context]
   set pilot [pilot $context $jobs]
   set session [cell_session $context arc.sp {} $pilot]
-  set measured [dict get $session measured]
-  dict set measured power_axes [power_axes $context]
-  dict set measured leakage [dict get $session leakage]
+  set measured [session_measured $context $session]
   set sweep [refined_sweep $context $jobs $pilot [list ::gorse::char::projected_size $context $measured]]
   dict set sweep pilot $pilot
   dict set sweep failing [beyond_bound [dict get $sweep misses] 0.05 2e-12]

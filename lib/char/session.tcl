@@ -88,3 +88,11 @@ proc ::gorse::char::cell_session {context template arc_points pilot} {
     measured [capacitance_results $context $pilot $capacitance_points $capacitances] \
     leakage [leakage_results $context $states $leakages]]
 }
+
+# capacitance, energy and leakage of a session, with the power axes, as the cell writer takes them
+proc ::gorse::char::session_measured {context session} {
+  set measured [dict get $session measured]
+  dict set measured power_axes [power_axes $context]
+  dict set measured leakage [dict get $session leakage]
+  return $measured
+}
