@@ -130,6 +130,9 @@ lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
 	  $(TCLSH) sta/check_libs.tcl $$option $(foreach name,$(NAMES),$(BUILD)/lib/$$corner/$(name).lib) || exit 1; \
 	done
 	$(TCLSH) sta/check_corners.tcl $(BUILD) $(REFERENCES) $(SCALED)
+	for corner in $(REFERENCES); do \
+	  $(GORSE) states -corner $$corner -cells "$(CELLS)" -build $(BUILD) || exit 1; \
+	done
 
 map: $(MERGED) $(SCALED_MERGED)
 	for corner in $(REFERENCES) $(SCALED); do \

@@ -609,3 +609,66 @@ sound.
      - Not fixed. The reviewer's own run of the held enable at a tenth of gmin moved it from 1624.28 to
        1624.31 ps.
      - reports/gmin.md states which point is run
+
+Cases of the split of timing groups by side state
+-------------------------------------------------
+
+A random draw of 60 off-grid points of the eight written cells at tt_025C_1v80 (seed 20261220), each run
+directly in every side state of its group, and the latest review's finding 15 changed the plan's grouping
+rule. The last three rows were found while the rule was built. Split counts and file sizes are those of the
+``make ci`` run on this change's axes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59 of the draw's 60 points were within 5 per cent or 2 ps. mux2i_2 A1 to Y ``when`` S, rise
+       transition at 0.907 ns and 0.79 fF: the table gave 146 ps, the transition of A0 high (delay 287 ps,
+       transition 147 ps), while A0 low gives 230 ps and 199 ps, so a timer that takes this group for a
+       circuit with A0 low takes a transition 27 per cent short. The earlier blend (the slowest state's
+       transition raised toward states whose delay lay within half the bound) cannot serve when the
+       states' delays are far apart and their transitions cross.
+     - serious
+     - The delay entry is the slowest state's, with that state's transition. A state whose transition at
+       any grid point exceeds the written one by more than the arc bound is split into a group of its own
+       with that edge's tables, and the parent's ``when`` for that edge drops it. mux2i_2 has four split
+       parts at tt_025C_1v80 and tt_025C_0v45 and two at tt_025C_0v90.
+     - tests/groups.test (mux-6.1 runs both states of A0 at the draw's point against the committed sample;
+       split-1.* on case tables just past, just inside and below the bound in both orders);
+       ``gorse states`` in ``make lib`` (every state of every written cell at every grid point of the
+       three references); tests/states.test
+   * - Finding 15 of the latest review: fa_1 at tt_025C_1v80, grid point 0.1225 ns and 8.85 fF, differs
+       between states by more than the bound in eight of its nine groups (B to SUM by 28.8 per cent in
+       delay), and splitting every such group needs 17 groups, about 78 KB against the 50 KB limit.
+     - serious
+     - Only the edges with an optimistic transition are split, sharing the parent's template and internal
+       power; a file over the limit at five significant digits is printed at four, and one that still
+       does not fit is left out and listed. fa_1 has seven split parts at tt_025C_1v80 (21 timing groups,
+       47.6 KB at five digits), four at tt_025C_0v90 and five at tt_025C_0v45.
+     - tests/groups.test (digits-5.1 and 5.2: four digits move no value by more than 0.05 per cent;
+       written-3.* place the parent and split groups); the fa_1 files under 50 KB in ``make lib``
+   * - With one template for each table, fa_1's seven split parts made the projected file 50.9 KB
+       (52,100 bytes) on the starting 7 by 7 grid, so refinement stopped in its first round with three
+       COUT fall transition intervals at 1.07 times the arc bound, and fa_1 would have been left out.
+     - serious
+     - Tables on one grid share one template, named after the cell, the grid's size and a digest of its
+       printed indices (45.8 KB at the same point), and the size projection counts a template of its own
+       for a table that leaves a shared grid. The search of fa_1 then ran four rounds with no residual
+       miss.
+     - tests/groups.test (template-7.1, 7.2); config/axes/tt_025C_1v80.tcl (fa_1 with no misses)
+   * - A centre miss chose its axis from the edge misses recorded under the same indices, whichever table
+       had been recorded there last, since the table was not part of the lookup (found by reading).
+     - minor
+     - Edge misses are kept by table and part.
+     - tests/refine.test (wanted-3.6, 3.7)
+   * - At a scaled corner the proof reduces its direct runs to the parts that the candidate split, so a
+       state whose own transition lies past the bound above its parent's table was never reported (found
+       by reasoning; the scaled corners are left out whole, so no written table depended on it).
+     - serious
+     - Each parent state whose own direct transition lies past the bound above the written one is a proof
+       record of its own, with its run as the direct value.
+     - tests/scale.test (states-7.1 to 7.4)

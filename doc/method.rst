@@ -18,29 +18,58 @@ The arcs of an output follow from its Liberty function. For each input, a side s
 the other inputs under which the output depends on that input, and the function on both sides gives the
 sense. The side states of one sense form one timing group. Its ``when`` is their sum of products over the
 side pins that the function uses, reduced exactly, and it is "1" where the group holds every assignment.
-Every side state is simulated, and each delay entry holds the slowest side state at that point. The
-transition entry at the same point is that of the same state, because a timer takes the transition of the
-arc whose delay it takes, raised toward the larger transition of any other state whose delay lies within
-half the arc bound (2.5 per cent or 1 ps) of the slowest. The weight is 1 where the two delays are equal
-and falls linearly to 0 at the edge of that band. Without it the table jumps where two states of nearly
-equal delay trade places, and no grid refines a jump away: fa_1's CIN to COUT rise has two states 0.5 to
-4 per cent apart in delay and 12 to 18 per cent apart in transition, and their crossing left a 5.5 per cent
-miss after four rounds when the slowest state's transition alone was written. Taking the largest
-transition of any state instead put fa_1's B to SUM rise 10 per cent above the slowest state's at a grid
-point in signoff's check.
+Every side state is simulated. Each delay entry holds the slowest side state's delay at that point, and the
+transition entry beside it holds that same state's transition, because a timer takes the transition of the
+arc whose delay it takes.
 
-======== ============ ==============
-cell     side states  timing groups
-======== ============ ==============
-inv_1    1            1
-buf_8    1            1
-nand2_1  2            2
-nor3_1   3            3
-mux2i_2  6            4
-a2bb2o_1 12           4
-fa_1     18           9
-ebufn_4  5            3
-======== ============ ==============
+That transition can be optimistic for another state that the ``when`` allows: a state with a shorter delay
+can have a longer transition. Where another state's transition at any grid point exceeds the written one
+by more than the arc bound, 5 per cent of that state's own run or 2 ps (the error that signoff's arc check
+and the proof measure), the state's edge is split off into a timing group of its own. That group holds
+only that edge's delay and transition tables, shares the parent's template and its internal power, and
+has the state's own ``when``. The parent's ``when`` for that edge drops the state, and the parent is
+reduced again over the states it keeps, until no state it allows exceeds the bound. Where the two edges of
+a parent keep the same states, one timing group holds both; otherwise the parent is written as one group
+for each edge, each with its own ``when``. If every state of an edge exceeds the written transition
+somewhere, the parent keeps the state that is slowest at the most grid points. STA takes the worst of the
+groups that a pin pair has, so each split state reaches the timer with its own delay and transition. The
+split is decided at the grid points of each table (lib/char/groups.tcl).
+
+Splitting every group whose states differ would not fit a 50 KB file: at tt_025C_1v80 fa_1's states differ
+by more than the bound in eight of its nine groups, and splitting all of them would need about 78 KB.
+Only the edges with an optimistic transition are split. In the ``make ci`` run on this change's committed
+axes, fa_1 had seven split parts at tt_025C_1v80, four at tt_025C_0v90 and five at tt_025C_0v45, mux2i_2
+four, two and four, and no other cell any: their states' transitions agree within the bound. An earlier
+method wrote the slowest state's transition raised toward any state whose delay lay within half the bound;
+it could not serve where the states' delays are far apart and their transitions cross, as a random draw
+of 60 off-grid points found on mux2i_2 (doc/design_review.rst).
+
+Tables on one grid share one template, named after the cell, the grid's size and a digest of its printed
+indices (``fa_1_7x7_9151febd`` at tt_025C_1v80), so the per-cell files of one corner merge without a
+clash. A file that reaches the 50 KB limit at five significant digits is written at four, which moves no
+value by more than 0.05 per cent (tests/groups.test); a file that still does not fit is left out and
+listed.
+
+``gorse states`` (in ``make lib``) reads each written file and the sweep of every cell at every reference
+corner, evaluates each ``when`` on each state, and fails if any state's delay or transition at a grid point
+lies more than the arc bound above that of a group whose ``when`` allows it, or if no written group allows
+a state.
+
+The table gives each cell's side states, the timing groups of its function, and the timing groups written
+at each reference corner in that run (ebufn_4 is left out at tt_025C_0v45 for a search miss).
+
+======== ============ ================ ============ ============ ============
+cell     side states  function groups  tt_025C_1v80 tt_025C_0v90 tt_025C_0v45
+======== ============ ================ ============ ============ ============
+inv_1    1            1                1            1            1
+buf_8    1            1                1            1            1
+nand2_1  2            2                2            2            2
+nor3_1   3            3                3            3            3
+mux2i_2  6            4                10           8            10
+a2bb2o_1 12           4                4            4            4
+fa_1     18           9                21           17           19
+ebufn_4  5            3                3            3            left out
+======== ============ ================ ============ ============ ============
 
 Every timing group carries ``related_pin``, ``timing_sense``, ``timing_type`` and ``when``. Pin names,
 directions, functions, ``three_state`` strings, ``pg_pin`` groups and ``cell_footprint`` are read from the
@@ -167,21 +196,23 @@ slowest output transition, linear between the probe's two loads, equals the larg
 transition is its pull's and sets neither axis. Every cell of a corner shares the slew axis, so the
 corner's ``default_max_transition`` is its largest slew.
 
-Grids then belong to tables: each timing group has one template for its rising-output tables and one for
-its falling-output tables, named after the cell, output, group, edge and size
-(``fa_1_cout_1_rise_9x11``), so per-cell files of one corner merge without a clash.
+Grids then belong to tables: each timing group has one grid for its rising-output tables and one for its
+falling-output tables, and a split part takes its parent's. Tables whose grids are equal share a template.
 
 Every interval of every table is checked by direct runs at its midpoint: slew midpoints at the table's
 loads, load midpoints at its slews, and the centres of the cells. A check misses where the direct run
 differs from the bilinear interpolation of the table by more than 2.5 per cent or 1 ps, whichever is
 larger (half the arc bound). The misses of all tables of a file are ranked together by their error over
-that bound, and the worst gain a point first. While any interval misses the arc bound itself, only those
-intervals gain points, so every interval reaches the arc bound before any is taken to the half bound. A
-slew or load check adds its own midpoint. A centre adds the midpoint of the axis whose edge midpoints
-around that cell miss more, not both. Before each point is added, the file's growth is projected at ten
-bytes a value (one value in the delay and the transition table at every point of the other axis, and an
-index entry) and twelve bytes a row, on a file that holds the internal power tables, and refining stops
-when the projected file would come within 2 KB of the 50 KB limit. Each round runs only points that no
+that bound, and the worst gain a point first. The parts of a table are checked apart, each against the
+direct runs reduced to its own states, with the split decided at the table's grid points. While any
+interval misses the arc bound itself, only those intervals gain points, so every interval reaches the arc
+bound before any is taken to the half bound. A slew or load check adds its own midpoint. A centre adds the
+midpoint of the axis whose edge midpoints around that cell of the same table and part miss more, not
+both. Before each point is added, the file's growth is projected at ten bytes a value (one value in the
+delay and the transition table of each part at every point of the other axis, and an index entry), twelve
+bytes a row, and a template of its own for a table that leaves a shared grid, on a file that holds the
+internal power tables, and refining stops when the projected file would come within 2 KB of the 50 KB
+limit. Each round runs only points that no
 earlier round ran, and there are at most four rounds, the last of which only checks. A cell whose
 residual misses exceed the arc bound (5 per cent or 2 ps) is left out of the library and must stand on
 signoff/pending by name.
@@ -519,43 +550,46 @@ Results
 ~~~~~~~
 
 No cell passes its proof at either scaled corner, so both are left out whole and signoff/pending names
-every cell with its worst error (rows plan:scale:CELL/CORNER). The figures below come from the runs of
-commit ffea1aa on this machine, on the committed axes of tt_025C_1v80: ``make proof-full`` (every grid
-point and midpoint of every table, each with every side state), then ``make ci`` (the proof seed's draw
-and the recorded points). The check seed's draw was not run again on these tables. reports/scale_proof.md
-gives the proof and the baselines by cell and arc class.
+every cell with its worst error (rows plan:scale:CELL/CORNER). The figures below come from the runs on
+this machine of the change that split timing groups by side state, before its commit, on the committed
+axes of tt_025C_1v80: ``make proof-full`` (every grid point and midpoint of every table, each with every
+side state), then ``make ci`` (the proof seed's draw and the recorded points). An entry is one delay or
+transition of one table part at one point. A split part is proved against its own state's runs, and a
+parent against the slowest of its states, together with an entry for any of its states whose own
+transition lies past the bound above the written one. The check seed's draw was not run again on these
+tables. reports/scale_proof.md gives the proof and the baselines by cell and arc class.
 
 ============ ========= ============ ========== ==============
-corner       cell      full proof   points     worst, times
-                       points       over bound the bound
+corner       cell      full proof   entries    worst, times
+                       entries      over bound the bound
 ============ ========= ============ ========== ==============
 tt_100C_1v80 inv_1     2496         22         1.41
-tt_100C_1v80 nand2_1   4032         26         1.38
-tt_100C_1v80 nor3_1    4052         28         1.43
+tt_100C_1v80 nand2_1   3816         26         1.38
+tt_100C_1v80 nor3_1    4236         28         1.43
 tt_100C_1v80 buf_8     2112         21         1.17
 tt_100C_1v80 a2bb2o_1  2768         38         2.02
-tt_100C_1v80 mux2i_2   4640         44         1.61
-tt_100C_1v80 fa_1      6540         77         2.64
-tt_100C_1v80 ebufn_4   2652         163        3.75
+tt_100C_1v80 mux2i_2   8324         18         1.46
+tt_100C_1v80 fa_1      8736         127        2.65
+tt_100C_1v80 ebufn_4   2712         121        3.75
 tt_n40C_1v80 inv_1     2496         117        2.40
-tt_n40C_1v80 nand2_1   4032         79         1.96
-tt_n40C_1v80 nor3_1    4052         73         1.56
+tt_n40C_1v80 nand2_1   3816         61         1.88
+tt_n40C_1v80 nor3_1    4236         78         1.54
 tt_n40C_1v80 buf_8     2112         57         2.04
 tt_n40C_1v80 a2bb2o_1  2768         6          1.21
-tt_n40C_1v80 mux2i_2   4640         55         1.27
-tt_n40C_1v80 fa_1      6540         55         2.41
-tt_n40C_1v80 ebufn_4   2652         86         5.36
+tt_n40C_1v80 mux2i_2   8324         102        1.33
+tt_n40C_1v80 fa_1      7783         80         2.43
+tt_n40C_1v80 ebufn_4   2712         62         5.36
 ============ ========= ============ ========== ==============
 
-Between 0.2 and 6.1 per cent of a cell's points lie over the bound, at slow ramps into light loads for
+Between 0.2 and 4.7 per cent of a cell's entries lie over the bound, at slow ramps into light loads for
 the most part, where a delay is a few ps and the 2 ps floor holds, and on the three-state arcs of ebufn_4.
 In the runs of commit 0ab4c0a, on the axes of that build, a draw of eight points a table with the check
 seed 2602 passed 9 of the 16, so the plan's sample alone would have written cells whose tables miss
-elsewhere. The ratio baseline from the same anchors comes close to the model. Of the 1160 proof points at
-tt_100C_1v80 the model puts 86 over the bound, the ratio baseline 102 of the 1116 where it is computed,
-and one factor per table 547. At tt_n40C_1v80 the counts are 73 of 1180, 61 of 1136, and 469, so there
-the ratio baseline does better than the model. The model's error before calibration at the anchors is in
-reports/scale_proof.md by cell and arc class.
+elsewhere. The ratio baseline from the same anchors comes close to the model. Of the 1500 entries of the
+proof at tt_100C_1v80 the model puts 165 over the bound, the ratio baseline 153 of the 1456 where it is
+computed, and one factor per table 671. At tt_n40C_1v80 the counts are 69 of 1379, 76 of 1335, and 533,
+so the ratio baseline does better than the model at 100 C and worse at -40 C. The model's error before
+calibration at the anchors is in reports/scale_proof.md by cell and arc class.
 
 The form of the stage model, the transconductance ratio for a delay's ramp share and the stage's own
 factor for a transition, was chosen by comparing the draw with the proof seed and full proofs of inv_1,

@@ -91,24 +91,24 @@ set kit {
 
 test arcs-kit-1 {inv_1} {
     ::gorse::char::arcs_of "!A" {A}
-} {{related_pin A timing_sense negative_unate when 1 states {{}} side {} timing_type combinational}}
+} {{related_pin A timing_sense negative_unate when 1 states {{}} side {} side_used {} timing_type combinational}}
 
 test arcs-kit-2 {nand2_1} {
     ::gorse::char::arcs_of "!(A&B)" {A B}
 } [list \
-    {related_pin A timing_sense negative_unate when B states {{B 1}} side B timing_type combinational} \
-    {related_pin B timing_sense negative_unate when A states {{A 1}} side A timing_type combinational}]
+    {related_pin A timing_sense negative_unate when B states {{B 1}} side B side_used B timing_type combinational} \
+    {related_pin B timing_sense negative_unate when A states {{A 1}} side A side_used A timing_type combinational}]
 
 test arcs-kit-3 {nor3_1} {
     ::gorse::char::arcs_of "(!A&!B&!C)" {A B C}
 } [list \
-    {related_pin A timing_sense negative_unate when !B&!C states {{B 0 C 0}} side {B C} timing_type combinational} \
-    {related_pin B timing_sense negative_unate when !A&!C states {{A 0 C 0}} side {A C} timing_type combinational} \
-    {related_pin C timing_sense negative_unate when !A&!B states {{A 0 B 0}} side {A B} timing_type combinational}]
+    {related_pin A timing_sense negative_unate when !B&!C states {{B 0 C 0}} side {B C} side_used {B C} timing_type combinational} \
+    {related_pin B timing_sense negative_unate when !A&!C states {{A 0 C 0}} side {A C} side_used {A C} timing_type combinational} \
+    {related_pin C timing_sense negative_unate when !A&!B states {{A 0 B 0}} side {A B} side_used {A B} timing_type combinational}]
 
 test arcs-kit-4 {buf_8} {
     ::gorse::char::arcs_of "(A)" {A}
-} {{related_pin A timing_sense positive_unate when 1 states {{}} side {} timing_type combinational}}
+} {{related_pin A timing_sense positive_unate when 1 states {{}} side {} side_used {} timing_type combinational}}
 
 test arcs-kit-5 {mux2i_2} {
     set groups [::gorse::char::arcs_of "(!A0&!S) | (!A1&S)" {A0 A1 S}]
@@ -178,11 +178,11 @@ test arcs-order-2 {side pins and when literals follow the input order} {
 
 test arcs-unused-1 {input absent from the function gets no group but is a side pin} {
     ::gorse::char::arcs_of "(A)" {A B}
-} {{related_pin A timing_sense positive_unate when 1 states {{B 0} {B 1}} side B timing_type combinational}}
+} {{related_pin A timing_sense positive_unate when 1 states {{B 0} {B 1}} side B side_used {} timing_type combinational}}
 
 test arcs-unused-2 {input that never changes the output gets no group} {
     ::gorse::char::arcs_of "(A&B) | (A&!B)" {A B}
-} {{related_pin A timing_sense positive_unate when 1 states {{B 0} {B 1}} side B timing_type combinational}}
+} {{related_pin A timing_sense positive_unate when 1 states {{B 0} {B 1}} side B side_used B timing_type combinational}}
 
 test arcs-unused-3 {when leaves out side pins the function does not use} {
     summary [::gorse::char::arcs_of "!(A&B)" {A B C}]

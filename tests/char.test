@@ -201,23 +201,13 @@ test worst-5.7 {the transition is that of the slowest delay, slower first} -body
   ::gorse::char::worst_at [list [slow_result 3e-11 4e-11 {B 1}] [slow_result 2e-11 9e-11 {B 0}]] Y 0 rise slew 1e-11 1e-15
 } -result 4e-11
 
-test worst-5.8 {a state 1 per cent faster in delay raises the transition by 0.6 of the difference, in both orders} -body {
-  list [format %.4g [::gorse::char::worst_at [list [slow_result 99e-12 6e-11 {B 0}] [slow_result 100e-12 4e-11 {B 1}]] Y 0 rise slew 1e-11 1e-15]] \
-    [format %.4g [::gorse::char::worst_at [list [slow_result 100e-12 4e-11 {B 1}] [slow_result 99e-12 6e-11 {B 0}]] Y 0 rise slew 1e-11 1e-15]]
-} -result {5.2e-11 5.2e-11}
-
-test worst-5.9 {a state just past half the arc bound in delay does not count} -body {
-  ::gorse::char::worst_at [list [slow_result 97.4e-12 6e-11 {B 0}] [slow_result 100e-12 4e-11 {B 1}]] Y 0 rise slew 1e-11 1e-15
-} -result 4e-11
-
 test worst-5.10 {states of equal delay give the larger transition} -body {
   ::gorse::char::worst_at [list [slow_result 100e-12 4e-11 {B 1}] [slow_result 100e-12 6e-11 {B 0}]] Y 0 rise slew 1e-11 1e-15
 } -result 6e-11
 
-test worst-5.11 {below 40 ps the band is 1 ps} -body {
-  list [format %.4g [::gorse::char::worst_at [list [slow_result 19.5e-12 6e-11 {B 0}] [slow_result 20e-12 4e-11 {B 1}]] Y 0 rise slew 1e-11 1e-15]] \
-    [::gorse::char::worst_at [list [slow_result 18.9e-12 6e-11 {B 0}] [slow_result 20e-12 4e-11 {B 1}]] Y 0 rise slew 1e-11 1e-15]
-} -result {5e-11 4e-11}
+test worst-5.11 {states of equal delay give the larger transition, larger first} -body {
+  ::gorse::char::worst_at [list [slow_result 100e-12 6e-11 {B 0}] [slow_result 100e-12 4e-11 {B 1}]] Y 0 rise slew 1e-11 1e-15
+} -result 6e-11
 
 test worst-5.5 {an edge with no result} -body {
   ::gorse::char::worst_at [list $faster $slower] Y 0 fall delay 1e-11 1e-15

@@ -213,13 +213,49 @@ test library-6.1 {input internal_power in pJ, rise_power from the rising edges, 
 test library-6.2 {output internal_power: rise_power is the output rising, less its C V^2} -body {
   set axes {{1e-11} {5e-16}}
   set results [list \
-    [dict create output Y group 0 out_edge rise input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy 5e-15 {*}$rising] \
-    [dict create output Y group 0 out_edge fall input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy -2e-15 {*}$falling]]
+    [dict create output Y group 0 out_edge rise input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy 5e-15 state {} {*}$rising] \
+    [dict create output Y group 0 out_edge fall input_slew 1e-11 load 5e-16 delay 2e-11 slew 3e-11 energy -2e-15 state {} {*}$falling]]
   set cell [::gorse::char::cell_group $inv [dict create {Y 0 rise} $axes {Y 0 fall} $axes] [::gorse::char::worst_index $results] $results {} {{{A 0} 1e-12}} {} $axes {}]
   set power [lindex [::gorse::liberty::children_of [pin_of $cell Y] internal_power] 0]
   list [::gorse::liberty::attr $power related_pin] [::gorse::liberty::attr $power when] \
     [power_values $power rise] [power_values $power fall]
 } -result {{"A"} {"1"} {{"0.00338"}} {{"-0.002"}}}
+
+# a file over the size limit at five significant digits is printed at four
+
+proc inv_text {limit} {
+  set axes {{1.23456789e-11 2.3456789e-11} {5.4321e-16 6.54321e-16}}
+  set results {}
+  foreach slew [lindex $axes 0] {
+    foreach load [lindex $axes 1] {
+      foreach edge {rise fall} values [list $::rising $::falling] {
+        lappend results [dict create output Y group 0 out_edge $edge input_slew $slew load $load \
+          delay [expr {1.23456789e-11 + $slew}] slew [expr {3.3333333e-11 + 1e4 * $load}] energy 5.4321e-15 state {} {*}$values]
+      }
+    }
+  }
+  set saved $::gorse::char::size_limit
+  set ::gorse::char::size_limit $limit
+  try {
+    return [::gorse::char::fitted_text $::inv [dict create {Y 0 rise} $axes {Y 0 fall} $axes] \
+      [::gorse::char::worst_index $results] $results {} {{{A 0} 1.23456e-12} {{A 1} 2.34567e-12}} {} $axes {}]
+  } finally {
+    set ::gorse::char::size_limit $saved
+  }
+}
+
+test digits-7.1 {a file under the limit keeps five digits; one just at it is printed at four, and shorter} -body {
+  set five [inv_text 1000000]
+  set four [inv_text [string length $five]]
+  list [string match {*"0.024691, 0.024691"*} $five] [string match {*"0.02469, 0.02469"*} $four] \
+    [expr {[string length $four] < [string length $five]}] \
+    [string equal [inv_text [expr {[string length $five] + 1}]] $five]
+} -result {1 1 1 1}
+
+test digits-7.2 {a file over the limit even at four digits comes back at four for the caller to leave out} -body {
+  set four [inv_text 100]
+  list [expr {[string length $four] >= 100}] [string match {*"0.02469, 0.02469"*} $four] $::gorse::char::digits
+} -result {1 1 5}
 
 # simulation checks against decks written for the test
 

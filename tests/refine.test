@@ -30,7 +30,7 @@ proc plane {slews loads} {
   foreach slew $slews {
     foreach load $loads {
       lappend results [dict create output Y group 0 out_edge rise input_slew $slew load $load \
-        delay [expr {2e-11 + 3 * $slew + 4e3 * $load}] slew 1e-11]
+        delay [expr {2e-11 + 3 * $slew + 4e3 * $load}] slew 1e-11 state {}]
     }
   }
   return $results
@@ -54,7 +54,7 @@ test errors-2.2 {a midpoint 2.6 per cent off is a miss of ratio 1.014, 2.4 per c
   set found {}
   foreach share {0.026 0.024} {
     set direct [dict create output Y group 0 out_edge rise input_slew 2e-11 load 1e-15 \
-      delay [expr {$table * (1 + $share)}] slew 1e-11]
+      delay [expr {$table * (1 + $share)}] slew 1e-11 state {}]
     set index [::gorse::char::worst_index [linsert $results end $direct]]
     set records [::gorse::char::interval_errors $index {Y 0 rise} $slews $loads {{2e-11 1e-15 slew 0 0}} 0.025 1e-12]
     lappend found [format %.3f [dict get [lindex $records 0] ratio]]
@@ -78,20 +78,33 @@ test wanted-3.2 {a load miss asks for its load midpoint} -body {
 } -result {load 1.5e-15}
 
 test wanted-3.3 {a centre whose slew edges miss more asks for the slew midpoint} -body {
-  set ratios [dict create delay [dict create slew {0 {0 1.8 1 0.4}} load {0 {0 0.9} 1 {0 1.2}}]]
+  set ratios [dict create {Y 0 rise 0 delay} [dict create slew {0 {0 1.8 1 0.4}} load {0 {0 0.9} 1 {0 1.2}}]]
   wanted [record delay both 0 0 3.0] $ratios
 } -result {slew 1.5e-11}
 
 test wanted-3.4 {a centre whose load edges miss more asks for the load midpoint} -body {
-  set ratios [dict create delay [dict create slew {0 {0 0.4 1 1.1}} load {0 {0 0.9} 1 {0 1.6}}]]
+  set ratios [dict create {Y 0 rise 0 delay} [dict create slew {0 {0 0.4 1 1.1}} load {0 {0 0.9} 1 {0 1.6}}]]
   wanted [record delay both 0 0 3.0] $ratios
 } -result {load 1.5e-15}
 
 test wanted-3.5 {the other kind's edges do not count} -body {
-  set ratios [dict create delay [dict create slew {0 {0 1.0}} load {0 {0 0.5}}] \
-    slew [dict create slew {0 {0 0.1}} load {0 {0 9.0}}]]
+  set ratios [dict create {Y 0 rise 0 delay} [dict create slew {0 {0 1.0}} load {0 {0 0.5}}] \
+    {Y 0 rise 0 slew} [dict create slew {0 {0 0.1}} load {0 {0 9.0}}]]
   wanted [record delay both 0 0 3.0] $ratios
 } -result {slew 1.5e-11}
+
+test wanted-3.6 {the edges of another group or of a split part do not count} -body {
+  set ratios [dict create {Y 0 rise 0 delay} [dict create slew {0 {0 1.0}} load {0 {0 0.5}}] \
+    {Y 1 rise 0 delay} [dict create slew {0 {0 0.1}} load {0 {0 9.0}}] \
+    {Y 0 rise 1 delay} [dict create slew {0 {0 0.1}} load {0 {0 9.0}}]]
+  wanted [record delay both 0 0 3.0] $ratios
+} -result {slew 1.5e-11}
+
+test wanted-3.7 {a split part's own load edges ask for its load midpoint} -body {
+  set ratios [dict create {Y 0 rise 0 delay} [dict create slew {0 {0 1.0}} load {0 {0 0.5}}] \
+    {Y 0 rise 1 delay} [dict create slew {0 {0 0.1}} load {0 {0 9.0}}]]
+  wanted [dict merge [record delay both 0 0 3.0] {part 1}] $ratios
+} -result {load 1.5e-15}
 
 # ranking
 

@@ -296,9 +296,10 @@ proc index_of {delays slews} {
   set index {}
   foreach slew [lindex $::unit_axes 0] delay_row $delays slew_row $slews {
     foreach load [lindex $::unit_axes 1] delay $delay_row transition $slew_row {
-      dict set index [list Y 0 rise $slew $load] [dict create delay $delay slew $transition]
+      dict set index values [list Y 0 rise 0 $slew $load] [dict create delay $delay slew $transition]
     }
   }
+  dict set index parts {Y 0 rise} {{{}}}
   return $index
 }
 
@@ -481,5 +482,38 @@ test scale-4.7 {the worst three points of each table are recorded, the worst fir
   set second [::gorse::scale::worst_points [lreverse $records]]
   list [lmap point [dict get $first {Y 0 rise}] {dict get $point slew}] [expr {$first eq $second}]
 } -result {{3e-11 1e-11 4e-11} 1}
+
+# a parent's state whose own transition lies past the bound above the written one is a proof miss
+
+proc state_record {model} {
+  dict create corner tt_100C_1v80 cell sky130_fd_sc_hd__mux2i_2 output Y group 1 edge rise kind slew \
+    type combinational point grid slew 9.07e-10 load 7.9e-16 direct 1.47e-10 model $model factor 1.47e-10 ratio none
+}
+
+test states-7.1 {a state just past the bound above the written transition gives a record with its own run} -body {
+  lmap record [::gorse::scale::state_records [state_record 1.47e-10] {{A0 1 S 1} 1.47e-10 {A0 0 S 1} 1.548e-10} {}] {
+    dict get $record direct
+  }
+} -result 1.548e-10
+
+test states-7.2 {just inside the bound, or far below, gives none, in both orders} -body {
+  list [::gorse::scale::state_records [state_record 1.47e-10] {{A0 1 S 1} 1.47e-10 {A0 0 S 1} 1.547e-10} {}] \
+    [::gorse::scale::state_records [state_record 1.47e-10] {{A0 0 S 1} 1.547e-10 {A0 1 S 1} 1.47e-10} {}] \
+    [::gorse::scale::state_records [state_record 1.47e-10] {{A0 0 S 1} 1.0e-10 {A0 1 S 1} 1.47e-10} {}]
+} -result {{} {} {}}
+
+test states-7.3 {a split state is proved by its own part, not the parent's} -body {
+  ::gorse::scale::state_records [state_record 1.47e-10] {{A0 1 S 1} 1.47e-10 {A0 0 S 1} 1.99e-10} {{A0 0 S 1}}
+} -result {}
+
+test states-7.5 {the slowest state itself gives no second record, since the record's own direct value is its run} -body {
+  ::gorse::scale::state_records [state_record 1.2e-10] {{A0 1 S 1} 1.47e-10} {}
+} -result {}
+
+test states-7.4 {the record is a miss of the verdict} -body {
+  set records [list [state_record 1.47e-10] {*}[::gorse::scale::state_records [state_record 1.47e-10] \
+    {{A0 1 S 1} 1.47e-10 {A0 0 S 1} 1.99e-10} {}]]
+  dict get [::gorse::proof::cell_verdict $records] pass
+} -result 0
 
 cleanupTests

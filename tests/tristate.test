@@ -24,15 +24,15 @@ proc numbers {values} {
 
 test arcs-1.1 {the A group of ebufn_4 holds only with TE_B low} -body {
   ::gorse::char::arcs_of (A) {A TE_B} (TE_B)
-} -result {{related_pin A timing_sense positive_unate when !TE_B states {{TE_B 0}} side TE_B timing_type combinational}}
+} -result {{related_pin A timing_sense positive_unate when !TE_B states {{TE_B 0}} side TE_B side_used TE_B timing_type combinational}}
 
 test arcs-1.2 {without three_state the A group covers both TE_B levels} -body {
   ::gorse::char::arcs_of (A) {A TE_B}
-} -result {{related_pin A timing_sense positive_unate when 1 states {{TE_B 0} {TE_B 1}} side TE_B timing_type combinational}}
+} -result {{related_pin A timing_sense positive_unate when 1 states {{TE_B 0} {TE_B 1}} side TE_B side_used {} timing_type combinational}}
 
 test arcs-1.3 {TE_B low turns Z on: a negative enable and a positive disable with the data of A} -body {
   ::gorse::char::three_state_arcs (A) (TE_B) {A TE_B}
-} -result {{related_pin TE_B timing_sense negative_unate when 1 states {{A 0 data 0} {A 1 data 1}} side A timing_type three_state_enable on_level 0} {related_pin TE_B timing_sense positive_unate when 1 states {{A 0 data 0} {A 1 data 1}} side A timing_type three_state_disable on_level 0}}
+} -result {{related_pin TE_B timing_sense negative_unate when 1 states {{A 0 data 0} {A 1 data 1}} side A side_used A timing_type three_state_enable on_level 0} {related_pin TE_B timing_sense positive_unate when 1 states {{A 0 data 0} {A 1 data 1}} side A side_used A timing_type three_state_disable on_level 0}}
 
 test arcs-1.4 {an enable that turns Z on high has the opposite senses} -body {
   lmap group [::gorse::char::three_state_arcs (A) (!EN) {A EN}] {

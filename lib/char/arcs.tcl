@@ -90,6 +90,7 @@ proc ::gorse::char::arcs_of {function inputs {three_state ""}} {
                 when [when_of $states($sense) $side_used] \
                 states $states($sense) \
                 side $side \
+                side_used $side_used \
                 timing_type combinational]
         }
     }
@@ -142,9 +143,9 @@ proc ::gorse::char::three_state_arcs {function three_state inputs} {
         set enable_sense [expr {$on_level ? "positive_unate" : "negative_unate"}]
         set disable_sense [expr {$on_level ? "negative_unate" : "positive_unate"}]
         lappend groups [dict create related_pin $pin timing_sense $enable_sense when $when \
-            states $states side $side timing_type three_state_enable on_level $on_level]
+            states $states side $side side_used $side_used timing_type three_state_enable on_level $on_level]
         lappend groups [dict create related_pin $pin timing_sense $disable_sense when $when \
-            states $states side $side timing_type three_state_disable on_level $on_level]
+            states $states side $side side_used $side_used timing_type three_state_disable on_level $on_level]
     }
     return $groups
 }

@@ -1,7 +1,11 @@
-namespace eval ::gorse::char {}
+namespace eval ::gorse::char {
+  # significant digits of every computed number; four only where five do not fit the size limit
+  variable digits 5
+}
 
 proc ::gorse::char::format_value {value} {
-  set text [format %.5g $value]
+  variable digits
+  set text [format %.${digits}g $value]
   if {$text eq "-0"} {
     set text 0
   }
@@ -55,10 +59,17 @@ proc ::gorse::char::area_of {context} {
 
 # templates
 
+# a template is named after its grid: the cell, the grid's size and a digest of its printed indices, so
+# that tables on one grid share one template and the files of one corner merge without a clash
 proc ::gorse::char::template_name {context key axes} {
-  lassign $key output group edge
+  variable template_names
   lassign $axes slews loads
-  return "[dict get $context cell]_[string tolower $output]_${group}_${edge}_[llength $slews]x[llength $loads]"
+  set units [dict get $context units]
+  set text "[index_row $slews [dict get $units time]] [index_row $loads [dict get $units capacitance]]"
+  if {![info exists template_names($text)]} {
+    set template_names($text) [string range [digest_text $text] 0 7]
+  }
+  return "[dict get $context cell]_[llength $slews]x[llength $loads]_$template_names($text)"
 }
 
 proc ::gorse::char::index_row {values unit} {
@@ -99,14 +110,111 @@ proc ::gorse::char::power_templates {context power_axes} {
 
 # tables
 
-# the slowest side state at each point of one table, in the library's units
-proc ::gorse::char::key_table {context index key axes kind} {
+# one part of one table at each point, in the library's units
+proc ::gorse::char::key_table {context index key axes kind {part 0}} {
   lassign $key output group edge
   lassign $axes slews loads
   set time [dict get $context units time]
   return [lmap slew $slews {
-    lmap load $loads {expr {[worst_in $index $output $group $edge $kind $slew $load] / $time}}
+    lmap load $loads {expr {[worst_in $index $output $group $edge $kind $slew $load $part] / $time}}
   }]
+}
+
+# the when of a set of side states of a group, which must name exactly those states: a state that
+# differs from one of them only in a pin that the function does not use would be allowed too
+proc ::gorse::char::states_when {context output group states} {
+  set where "[dict get $context name] pin $output, [dict get $group related_pin] to $output"
+  set side_used [dict get $group side_used]
+  set plain [lmap state [dict get $group states] {dict remove $state data}]
+  try {
+    set when [when_of $states $side_used]
+  } on error {message} {
+    error "$where: no when can be written for the side states {$states}: $message"
+  }
+  foreach state $plain {
+    set allowed 0
+    foreach other $states {
+      set same 1
+      foreach pin $side_used {
+        if {[dict get $state $pin] ne [dict get $other $pin]} {
+          set same 0
+        }
+      }
+      incr allowed $same
+    }
+    if {$allowed && $state ni $states} {
+      error "$where: no when can be written for the side states {$states}, since it would allow {$state} too"
+    }
+  }
+  return $when
+}
+
+# the side states of a group that drive one output edge: all of them, except for a three-state
+# group, where the data decides which edge each state drives
+proc ::gorse::char::edge_states {group edge} {
+  set type [dict get $group timing_type]
+  set found {}
+  foreach state [dict get $group states] {
+    if {$type ne "combinational"} {
+      set enable [expr {$type eq "three_state_enable"}]
+      if {([dict get $state data] == $enable) != ($edge eq "rise")} {
+        continue
+      }
+    }
+    lappend found [dict remove $state data]
+  }
+  return [lsort $found]
+}
+
+# the timing groups written for one group of the function: each {edges when parts}. The parent
+# allows every state of the group but the split ones, under one when for both edges where both split
+# the same states, else one group for each edge; each split state follows with its one edge
+proc ::gorse::char::written_groups {context index axes output group_index group} {
+  set where "[dict get $context name] pin $output, [dict get $group related_pin] to $output"
+  set plain [lsort [lmap state [dict get $group states] {dict remove $state data}]]
+  set allowed {}
+  set splits {}
+  foreach edge {rise fall} {
+    set key [list $output $group_index $edge]
+    if {![dict exists $axes $key]} {
+      continue
+    }
+    if {[catch {index_parts $index $key} parts]} {
+      error "$where: the sweep ran no side state of its $edge edge"
+    }
+    set ran [lsort [concat {*}$parts]]
+    set expected [edge_states $group $edge]
+    foreach state $expected {
+      if {$state ni $ran} {
+        error "$where: the sweep never ran its $edge edge in the side state {$state}"
+      }
+    }
+    foreach state $ran {
+      if {$state ni $expected} {
+        error "$where: the sweep ran its $edge edge in the side state {$state}, which the group does not hold"
+      }
+    }
+    set split [lmap part [lrange $parts 1 end] {lindex $part 0}]
+    dict set allowed $edge [lmap state $plain {expr {$state in $split ? [continue] : $state}}]
+    set part 0
+    foreach state $split {
+      lappend splits [list $edge [incr part] $state]
+    }
+  }
+  set found {}
+  set edges [dict keys $allowed]
+  if {[llength $edges] == 2 && [dict get $allowed rise] eq [dict get $allowed fall]} {
+    lappend found [list $edges [states_when $context $output $group [dict get $allowed rise]] {0 0}]
+  } else {
+    foreach edge $edges {
+      lappend found [list [list $edge] [states_when $context $output $group [dict get $allowed $edge]] {0}]
+    }
+  }
+  foreach split $splits {
+    lassign $split edge part state
+    lappend found [list [list $edge] [states_when $context $output $group [list $state]] [list $part]]
+  }
+  return $found
 }
 
 # internal energy of one arc run: the supply energy less leakage, less the load's C V^2 for
@@ -247,31 +355,40 @@ proc ::gorse::char::cell_group {context axes index results capacitance leakage i
       set group_index 0
       foreach group [output_groups $context $name] {
         set type [dict get $group timing_type]
-        set timing [list \
-          [attribute related_pin [quote [dict get $group related_pin]]] \
-          [attribute timing_sense [dict get $group timing_sense]] \
-          [attribute timing_type $type] \
-          [attribute when [quote [dict get $group when]]]]
-        set kinds {}
-        set energies {}
-        foreach edge {rise fall} {
-          set key [list $name $group_index $edge]
-          if {![dict exists $axes $key]} {
-            continue
+        set written [written_groups $context $index $axes $name $group_index $group]
+        foreach entry $written {
+          lassign $entry edges when parts
+          set timing [list \
+            [attribute related_pin [quote [dict get $group related_pin]]] \
+            [attribute timing_sense [dict get $group timing_sense]] \
+            [attribute timing_type $type] \
+            [attribute when [quote $when]]]
+          set kinds {}
+          foreach edge $edges part $parts {
+            set key [list $name $group_index $edge]
+            set grid [dict get $axes $key]
+            set template [template_name $context $key $grid]
+            lappend kinds [table_group cell_$edge $template [key_table $context $index $key $grid delay $part]]
+            lappend kinds [table_group ${edge}_transition $template [key_table $context $index $key $grid slew $part]]
           }
-          set grid [dict get $axes $key]
-          set template [template_name $context $key $grid]
-          lappend kinds [table_group cell_$edge $template [key_table $context $index $key $grid delay]]
-          lappend kinds [table_group ${edge}_transition $template [key_table $context $index $key $grid slew]]
-          if {$type eq "combinational"} {
-            lassign [output_power_grid $context $key $power_axes $output_power] energy_template energy_axes
-            lappend energies [table_group ${edge}_power $energy_template \
-              [energy_table $context $results $name $group_index $edge $energy_axes]]
+          lappend pin_children [list timing {} $timing $kinds]
+        }
+        # internal energy stays with the whole group, the mean of all its side states
+        set energies {}
+        if {$type eq "combinational"} {
+          foreach edge {rise fall} {
+            set key [list $name $group_index $edge]
+            if {[dict exists $axes $key]} {
+              lassign [output_power_grid $context $key $power_axes $output_power] energy_template energy_axes
+              lappend energies [table_group ${edge}_power $energy_template \
+                [energy_table $context $results $name $group_index $edge $energy_axes]]
+            }
           }
         }
-        lappend pin_children [list timing {} $timing $kinds]
         if {[llength $energies] > 0} {
-          lappend pin_children [list internal_power {} [list [lindex $timing 0] [lindex $timing 3]] $energies]
+          lappend pin_children [list internal_power {} [list \
+            [attribute related_pin [quote [dict get $group related_pin]]] \
+            [attribute when [quote [dict get $group when]]]] $energies]
         }
         if {$type eq "three_state_enable"} {
           set enables($group_index) $group
@@ -309,8 +426,13 @@ proc ::gorse::char::key_power_templates {context} {
     return {}
   }
   set found {}
+  set written {}
   dict for {key grid} [dict get $context power_grids] {
-    lappend found [output_power_template $context [template_name $context $key $grid]_power {*}$grid]
+    set name [template_name $context $key $grid]_power
+    if {$name ni $written} {
+      lappend written $name
+      lappend found [output_power_template $context $name {*}$grid]
+    }
   }
   return $found
 }
@@ -323,8 +445,13 @@ proc ::gorse::char::library_text {context axes index results capacitance leakage
   set header [::gorse::liberty::set_attr $header default_max_transition \
     [format_value [expr {[dict get $context corner_slew] / [dict get $context units time]}]]]
   lassign $header type names attributes children
+  set written {}
   dict for {key grid} $axes {
-    lappend children [template_group $context $key $grid]
+    set template [template_group $context $key $grid]
+    if {[lindex $template 1] ni $written} {
+      lappend written [lindex $template 1]
+      lappend children $template
+    }
   }
   lappend children {*}[power_templates $context $power_axes]
   lappend children {*}[key_power_templates $context]
@@ -335,4 +462,20 @@ proc ::gorse::char::library_text {context axes index results capacitance leakage
     set note "/* generated by gorse characterise -cell [dict get $context cell] -corner $corner from its own ngspice runs */\n"
   }
   return $note[::gorse::liberty::write [list $type $names $attributes $children]]
+}
+
+# the library at five significant digits, or at four where five reach the 50 KB limit
+proc ::gorse::char::fitted_text {args} {
+  variable size_limit
+  variable digits
+  set text [library_text {*}$args]
+  if {[string length $text] < $size_limit} {
+    return $text
+  }
+  set digits 4
+  try {
+    return [library_text {*}$args]
+  } finally {
+    set digits 5
+  }
 }

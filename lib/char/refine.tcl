@@ -19,48 +19,6 @@ proc ::gorse::char::middles {values} {
   return $found
 }
 
-# the slowest side state of every table at every point. The transition is that of the slowest
-# state, raised toward the larger transition of any state whose delay is within half the arc bound of
-# it, fully where the delays are equal and not at all at the edge of that band, so that the table does
-# not jump where two states of nearly equal delay trade places
-proc ::gorse::char::worst_index {results} {
-  variable refine_share
-  variable refine_time
-  set states {}
-  foreach result $results {
-    set key [list [dict get $result output] [dict get $result group] [dict get $result out_edge] \
-      [dict get $result input_slew] [dict get $result load]]
-    dict lappend states $key [list [dict get $result delay] [dict get $result slew]]
-  }
-  set index {}
-  dict for {key entries} $states {
-    lassign [lindex [lsort -real -decreasing -index 0 $entries] 0] delay slew
-    set band [expr {max($refine_share * abs($delay), $refine_time)}]
-    set transition $slew
-    foreach entry $entries {
-      lassign $entry other_delay other_slew
-      set weight [expr {1.0 - ($delay - $other_delay) / $band}]
-      if {$weight > 0 && $other_slew > $slew} {
-        set transition [expr {max($transition, $slew + $weight * ($other_slew - $slew))}]
-      }
-    }
-    dict set index $key [dict create delay $delay slew $transition]
-  }
-  return $index
-}
-
-proc ::gorse::char::worst_in {index output group edge kind slew load} {
-  set key [list $output $group $edge $slew $load]
-  if {![dict exists $index $key $kind]} {
-    error "no result for $output group $group $edge $kind at slew $slew, load $load"
-  }
-  return [dict get $index $key $kind]
-}
-
-proc ::gorse::char::worst_at {results output group edge kind slew load} {
-  return [worst_in [worst_index $results] $output $group $edge $kind $slew $load]
-}
-
 # check points between grid points: slew midpoints at the grid's loads, load midpoints
 # at the grid's slews, and the centres of the cells, each with its interval
 proc ::gorse::char::interval_checks {slews loads} {
@@ -83,22 +41,31 @@ proc ::gorse::char::interval_checks {slews loads} {
   return $checks
 }
 
-# every check of one table as its error over the bound; above 1 is a miss
+# every check of every part of one key's tables as its error over the bound; above 1 is a miss
 proc ::gorse::char::interval_errors {index key slews loads checks bound_share bound_time} {
   lassign $key output group edge
   set found {}
-  foreach kind {delay slew} {
-    set rows [lmap slew $slews {lmap load $loads {worst_in $index $output $group $edge $kind $slew $load}}]
-    foreach check $checks {
-      lassign $check slew load axes i j
-      set direct [worst_in $index $output $group $edge $kind $slew $load]
-      set table [::gorse::liberty::lookup $slews $loads $rows $slew $load]
-      set ratio [expr {abs($table - $direct) / max($bound_share * abs($direct), $bound_time)}]
-      lappend found [dict create output $output group $group edge $edge kind $kind slew $slew load $load \
-        axes $axes i $i j $j table $table direct $direct ratio $ratio]
+  set count [llength [index_parts $index $key]]
+  for {set part 0} {$part < $count} {incr part} {
+    foreach kind {delay slew} {
+      set rows [lmap slew $slews {lmap load $loads {worst_in $index $output $group $edge $kind $slew $load $part}}]
+      foreach check $checks {
+        lassign $check slew load axes i j
+        set direct [worst_in $index $output $group $edge $kind $slew $load $part]
+        set table [::gorse::liberty::lookup $slews $loads $rows $slew $load]
+        set ratio [expr {abs($table - $direct) / max($bound_share * abs($direct), $bound_time)}]
+        lappend found [dict create output $output group $group edge $edge part $part kind $kind slew $slew \
+          load $load axes $axes i $i j $j table $table direct $direct ratio $ratio]
+      }
     }
   }
   return $found
+}
+
+# the one table that a check record belongs to
+proc ::gorse::char::record_table {record} {
+  set part [expr {[dict exists $record part] ? [dict get $record part] : 0}]
+  return [list [dict get $record output] [dict get $record group] [dict get $record edge] $part [dict get $record kind]]
 }
 
 # the point that a miss asks for: a midpoint on its own axis, or for a centre the axis
@@ -110,17 +77,17 @@ proc ::gorse::char::wanted_point {record ratios} {
     slew {return [list slew [dict get $record slew]]}
     load {return [list load [dict get $record load]]}
   }
-  set kind [dict get $record kind]
+  set table [record_table $record]
   set slew_side 0.0
   foreach column [list $j [expr {$j + 1}]] {
-    if {[dict exists $ratios $kind slew $i $column]} {
-      set slew_side [expr {max($slew_side, [dict get $ratios $kind slew $i $column])}]
+    if {[dict exists $ratios $table slew $i $column]} {
+      set slew_side [expr {max($slew_side, [dict get $ratios $table slew $i $column])}]
     }
   }
   set load_side 0.0
   foreach row [list $i [expr {$i + 1}]] {
-    if {[dict exists $ratios $kind load $row $j]} {
-      set load_side [expr {max($load_side, [dict get $ratios $kind load $row $j])}]
+    if {[dict exists $ratios $table load $row $j]} {
+      set load_side [expr {max($load_side, [dict get $ratios $table load $row $j])}]
     }
   }
   if {$load_side > $slew_side} {
@@ -136,7 +103,7 @@ proc ::gorse::char::additions {records} {
   set ratios {}
   set worst 0.0
   foreach record $records {
-    dict set ratios [dict get $record kind] [dict get $record axes] [dict get $record i] [dict get $record j] \
+    dict set ratios [record_table $record] [dict get $record axes] [dict get $record i] [dict get $record j] \
       [dict get $record ratio]
     set worst [expr {max($worst, [dict get $record ratio])}]
   }
@@ -159,8 +126,8 @@ proc ::gorse::char::additions {records} {
   return [lsort -real -decreasing -index 0 $found]
 }
 
-# bytes that one more point on an axis adds to the file: a value in each table of the
-# key's delay and slew at every point of the other axis, and its index entry
+# bytes that one more point on an axis adds to one part of a key: a value in its delay and slew
+# tables at every point of the other axis, and its index entry
 proc ::gorse::char::point_bytes {axes axis} {
   variable value_bytes
   variable row_bytes
@@ -169,6 +136,13 @@ proc ::gorse::char::point_bytes {axes axis} {
     return [expr {2 * ([llength $loads] * $value_bytes + $row_bytes) + $value_bytes}]
   }
   return [expr {2 * [llength $slews] * $value_bytes + $value_bytes}]
+}
+
+# bytes of one template: its name, variables and both indices
+proc ::gorse::char::template_bytes {axes} {
+  variable value_bytes
+  lassign $axes slews loads
+  return [expr {160 + $value_bytes * ([llength $slews] + [llength $loads])}]
 }
 
 # grid, then midpoints of every interval of every table; the misses of all tables are
@@ -218,7 +192,8 @@ proc ::gorse::char::refined_sweep {context jobs pilot sizer} {
     }
     lappend results {*}[sweep $context $pilot $points]
 
-    set index [worst_index $results]
+    # parts are split at each table's grid points, and its checks are reduced to the same parts
+    set index [worst_index $results [split_states $results $axes]]
     set records {}
     dict for {key grid} $axes {
       lassign $grid key_slews key_loads
@@ -235,7 +210,11 @@ proc ::gorse::char::refined_sweep {context jobs pilot sizer} {
     foreach entry [additions $records] {
       lassign $entry ratio key axis value
       set grid [dict get $axes $key]
-      set growth [point_bytes $grid $axis]
+      set growth [expr {[point_bytes $grid $axis] * [llength [index_parts $index $key]]}]
+      # a table that leaves a shared grid takes a template of its own
+      if {[llength [lsearch -all -exact [dict values $axes] $grid]] > 1} {
+        incr growth [template_bytes $grid]
+      }
       if {$size + $growth > $size_limit - $size_margin} {
         set limited 1
         break

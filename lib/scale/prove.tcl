@@ -101,6 +101,20 @@ proc ::gorse::scale::worst_points {records} {
   return $kept
 }
 
+# records of the parent's states whose own transitions lie past the bound above the written one, each
+# with its own run as the direct value; states holds {state transition ...} at the record's point. The
+# record's own direct value is the slowest state's, so a state no longer than that is already judged
+proc ::gorse::scale::state_records {record states splits} {
+  set found {}
+  dict for {state transition} $states {
+    if {$state ni $splits && $transition > [dict get $record direct]
+        && [::gorse::char::optimistic [dict get $record model] $transition]} {
+      lappend found [dict replace $record direct $transition]
+    }
+  }
+  return $found
+}
+
 # direct runs of a scaled cell at points its calibration never used: the fixed sample of every table,
 # or with -full every grid point and midpoint that is not an anchor. A cell whose tables all pass goes to
 # build/lib/CORNER/; any other is left out with its worst error
@@ -165,38 +179,67 @@ proc ::gorse::scale::prove {cell corner args} {
     foreach point [dict get $drawn $key] {
       set slew [dict get $point slew]
       set load [dict get $point load]
-      set delay [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
-        [dict get $table delay calibrated] $slew $load]
-      set transition [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
-        [dict get $table slew calibrated] $slew $load]
-      lappend points [timed $context $job $slew $load [expr {abs($delay) + $transition}] $transition]
+      # the window of the slowest part: every state runs at every point of its key
+      set delay 0.0
+      set transition 0.0
+      foreach part_tables [dict get $table parts] {
+        set delay [expr {max($delay, abs([::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
+          [dict get $part_tables delay calibrated] $slew $load]))}]
+        set transition [expr {max($transition, [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
+          [dict get $part_tables slew calibrated] $slew $load])}]
+      }
+      lappend points [timed $context $job $slew $load [expr {$delay + $transition}] $transition]
     }
   }
-  set direct [::gorse::char::worst_index [::gorse::char::run_settled $context $points]]
+  # the direct runs are reduced to the parts that the scaled tables split
+  set splits {}
+  dict for {key table} $tables {
+    dict set splits $key [dict get $table splits]
+  }
+  set runs [::gorse::char::run_settled $context $points]
+  set direct [::gorse::char::worst_index $runs $splits]
+  # each state's own transition, so that no state a parent allows finds the parent's table optimistic
+  set own {}
+  foreach run $runs {
+    dict set own [list {*}[::gorse::char::job_key $run] [dict get $run input_slew] [dict get $run load]] \
+      [dict get $run state] [dict get $run slew]
+  }
 
   # the written table, the factor baseline and the ratio baseline at each point
   set records {}
   dict for {key table} $tables {
     lassign $key output group edge
-    foreach point [dict get $drawn $key] {
-      set slew [dict get $point slew]
-      set load [dict get $point load]
-      foreach kind {delay slew} {
-        set values [dict get $table $kind]
-        set predicted {}
-        foreach predictor {calibrated factor_table ratio_table} {
-          set rows [dict get $values $predictor]
-          if {$rows eq "none"} {
-            lappend predicted none
-          } else {
-            lappend predicted [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] $rows $slew $load]
+    set part -1
+    foreach part_tables [dict get $table parts] {
+      incr part
+      foreach point [dict get $drawn $key] {
+        set slew [dict get $point slew]
+        set load [dict get $point load]
+        foreach kind {delay slew} {
+          set values [dict get $part_tables $kind]
+          set predicted {}
+          foreach predictor {calibrated factor_table ratio_table} {
+            set rows [dict get $values $predictor]
+            if {$rows eq "none"} {
+              lappend predicted none
+            } else {
+              lappend predicted [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] $rows $slew $load]
+            }
+          }
+          lassign $predicted model factor ratio
+          # the parts of one key share its records' table: a verdict takes the worst of them
+          set record [dict create corner $corner cell $cell output $output group $group edge $edge kind $kind \
+            type [dict get $table type] point [dict get $point point] slew $slew load $load \
+            direct [::gorse::char::worst_in $direct $output $group $edge $kind $slew $load $part] \
+            model $model factor $factor ratio $ratio]
+          lappend records $record
+          # a state of the parent whose own transition lies past the bound above the written one is a
+          # miss too, with its own run as the direct value
+          if {$part == 0 && $kind eq "slew"} {
+            lappend records {*}[state_records $record [dict get $own [list $output $group $edge $slew $load]] \
+              [dict get $table splits]]
           }
         }
-        lassign $predicted model factor ratio
-        lappend records [dict create corner $corner cell $cell output $output group $group edge $edge kind $kind \
-          type [dict get $table type] point [dict get $point point] slew $slew load $load \
-          direct [::gorse::char::worst_in $direct $output $group $edge $kind $slew $load] \
-          model $model factor $factor ratio $ratio]
       }
     }
   }

@@ -185,9 +185,9 @@ proc ::gorse::scale::log_lookup {slews loads rows slew load} {
   return [::gorse::liberty::lookup $slews [lmap value $loads {expr {log($value)}}] $rows $slew [expr {log($load)}]]
 }
 
-proc ::gorse::scale::table_of {index key slews loads kind} {
+proc ::gorse::scale::table_of {index key slews loads kind {part 0}} {
   lassign $key output group edge
-  return [lmap slew $slews {lmap load $loads {::gorse::char::worst_in $index $output $group $edge $kind $slew $load}}]
+  return [lmap slew $slews {lmap load $loads {::gorse::char::worst_in $index $output $group $edge $kind $slew $load $part}}]
 }
 
 # the baselines from the same anchors: one least-squares factor per table, and the ratio at the
@@ -246,8 +246,9 @@ proc ::gorse::scale::timed {context job slew load settle transition} {
 }
 
 # the model of every job at every point of its table, with the output stage of each table's plans
-# multiplied by that table's correction {delay K slew K}, if it has one
-proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio corrections} {
+# multiplied by that table's correction {delay K slew K}, if it has one; side states are split as
+# splits gives them, or by the model's own transitions with auto
+proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio corrections {splits auto}} {
   set modelled {}
   foreach record $jobs {
     set job [dict get $record job]
@@ -266,11 +267,11 @@ proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio cor
       foreach target $target_slews predicted [::gorse::model::predict_column $column [dict get $job stages] $plan \
         $target_slews $ramp_ratio] {
         lappend modelled [dict merge [dict create output [dict get $job output] group [dict get $job group] \
-          out_edge [dict get $job out_edge] input_slew $target load $load] $predicted]
+          out_edge [dict get $job out_edge] state [dict get $job state] input_slew $target load $load] $predicted]
       }
     }
   }
-  return [::gorse::char::worst_index $modelled]
+  return [::gorse::char::worst_index $modelled $splits]
 }
 
 # the output stage's factor of a table from its anchor at the fastest slew and heaviest load, where the
@@ -369,8 +370,11 @@ proc ::gorse::scale::scale {cell from to args} {
     lappend plans [list [::gorse::char::job_id $job] $plan]
     lappend jobs [dict create job $job plan $plan factor $factor]
   }
+  # the model's own transitions decide which side states are split off, and every other index of
+  # the cell (reference, anchors, corrected model, proof) is reduced to the same parts
   set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]
-  set reference_index [::gorse::char::worst_index [dict get $stored results]]
+  set splits [::gorse::char::index_splits $model]
+  set reference_index [::gorse::char::worst_index [dict get $stored results] $splits]
 
   # anchor session: every job at the 3 by 3 sub-grid, then the corner's capacitance, energy and leakage
   lassign [::gorse::char::grid_axes $context] grid_slews grid_loads
@@ -400,7 +404,7 @@ proc ::gorse::scale::scale {cell from to args} {
   }
   set session [anchor_session $context $anchor_points $pilot]
   set anchors [dict get $session arcs]
-  set measured_index [::gorse::char::worst_index $anchors]
+  set measured_index [::gorse::char::worst_index $anchors $splits]
 
   # the output stage's factor from one anchor of each table, then the residual at all nine
   set corrections {}
@@ -408,38 +412,48 @@ proc ::gorse::scale::scale {cell from to args} {
     lassign $grid anchor_slews anchor_loads
     dict set corrections $key [correction $model $measured_index $key [lindex $anchor_slews 0] [lindex $anchor_loads end]]
   }
-  set corrected [model_index $jobs $points $axes $reference_axes $ramp_ratio $corrections]
+  set corrected [model_index $jobs $points $axes $reference_axes $ramp_ratio $corrections $splits]
 
-  set index {}
+  set index [dict create parts [dict get $corrected parts] values {}]
   set tables {}
   set anchor_records {}
   dict for {key grid} $axes {
     lassign $grid target_slews loads
     lassign [dict get $power_grids $key] anchor_slews anchor_loads
     set type [dict get $types $key]
-    foreach kind {delay slew} {
-      set measured [table_of $measured_index $key $anchor_slews $anchor_loads $kind]
-      set uncalibrated [table_of $model $key $anchor_slews $anchor_loads $kind]
-      set modelled_table [table_of $corrected $key $target_slews $loads $kind]
-      set table [calibrated $modelled_table $measured [table_of $corrected $key $anchor_slews $anchor_loads $kind] \
-        $kind $target_slews $loads $anchor_slews $anchor_loads]
-      lassign [dict get $reference_axes $key] slews
-      set baseline [baselines [table_of $reference_index $key $slews $loads $kind] $measured \
-        $anchor_slews $anchor_loads $target_slews $loads]
-      dict set tables $key $kind [dict merge $baseline [dict create model [table_of $model $key $target_slews $loads $kind] \
-        corrected $modelled_table calibrated $table correction [dict get $corrections $key $kind]]]
-      foreach slew $anchor_slews measured_row $measured model_row $uncalibrated {
-        foreach load $anchor_loads m $measured_row u $model_row {
-          lappend anchor_records [dict create corner $to cell $cell output [lindex $key 0] group [lindex $key 1] \
-            edge [lindex $key 2] kind $kind type $type slew $slew load $load measured $m uncalibrated $u]
+    set parts {}
+    set count [llength [::gorse::char::index_parts $model $key]]
+    for {set part 0} {$part < $count} {incr part} {
+      set part_tables {}
+      foreach kind {delay slew} {
+        set measured [table_of $measured_index $key $anchor_slews $anchor_loads $kind $part]
+        set uncalibrated [table_of $model $key $anchor_slews $anchor_loads $kind $part]
+        set modelled_table [table_of $corrected $key $target_slews $loads $kind $part]
+        set table [calibrated $modelled_table $measured [table_of $corrected $key $anchor_slews $anchor_loads $kind $part] \
+          $kind $target_slews $loads $anchor_slews $anchor_loads]
+        lassign [dict get $reference_axes $key] slews
+        set baseline [baselines [table_of $reference_index $key $slews $loads $kind $part] $measured \
+          $anchor_slews $anchor_loads $target_slews $loads]
+        dict set part_tables $kind [dict merge $baseline [dict create \
+          model [table_of $model $key $target_slews $loads $kind $part] \
+          corrected $modelled_table calibrated $table correction [dict get $corrections $key $kind]]]
+        foreach slew $anchor_slews measured_row $measured model_row $uncalibrated {
+          foreach load $anchor_loads m $measured_row u $model_row {
+            lappend anchor_records [dict create corner $to cell $cell output [lindex $key 0] group [lindex $key 1] \
+              edge [lindex $key 2] kind $kind type $type slew $slew load $load measured $m uncalibrated $u]
+          }
+        }
+        foreach slew $target_slews row $table {
+          foreach load $loads value $row {
+            dict set index values [list {*}$key $part $slew $load] $kind $value
+          }
         }
       }
-      foreach slew $target_slews row $table {
-        foreach load $loads value $row {
-          dict set index [list {*}$key $slew $load] $kind $value
-        }
-      }
+      lappend parts $part_tables
     }
+    # part 0 is the parent, each later part one split side state
+    dict set tables $key parts $parts
+    dict set tables $key splits [dict get $splits $key]
     dict set tables $key type $type
     dict set tables $key slews $target_slews
     dict set tables $key loads $loads
@@ -454,7 +468,7 @@ proc ::gorse::scale::scale {cell from to args} {
   dict set context power_grids $power_grids
   dict set context note "generated by gorse scale -cell $cell -from $from -to $to from the reference runs,\
     the device fits and its own anchor runs"
-  set text [::gorse::char::library_text $context $axes $index $anchors [dict get $measured capacitance] $leakage \
+  set text [::gorse::char::fitted_text $context $axes $index $anchors [dict get $measured capacitance] $leakage \
     [dict get $measured input_power] $power_axes [dict get $measured disable_energy]]
   if {[string length $text] >= $::gorse::char::size_limit} {
     error "$name at $to: the scaled Liberty file would be [string length $text] bytes, over the 50 KB limit"

@@ -1,0 +1,8 @@
+package ifneeded gorse::check 0.1 [list apply {{dir} {
+  package require gorse::liberty
+  package require gorse::char
+  foreach file {states} {
+    uplevel #0 [list source [file join $dir $file.tcl]]
+  }
+  package provide gorse::check 0.1
+}} $dir]

@@ -37,10 +37,14 @@ comparison). The fits, regimes, constants and proof write their reports into bui
 `make -B fits regimes constants proof REPORTS=reports RUN="..."` renews the committed reports/device_fit.md,
 reports/regimes.md, reports/constants.md and reports/scale_proof.md.
 
-Each per-cell file holds the corner's header, one template for each timing group and output edge, a
+Each per-cell file holds the corner's header, one template for each grid that its tables use, a
 coarse power template, and the cell: area, leakage in every state, pin capacitances (a three-state
 output's with its driver off), delay and transition tables with their `when`, three-state enable and
-disable groups, and internal power for input pins and for every related pin of an output. The method and
+disable groups, and internal power for input pins and for every related pin of an output. A table holds
+the slowest side state's delay and that state's transition; a side state whose transition exceeds the
+written one by more than the arc bound at a grid point is split into a timing group of its own, so that no
+state a `when` allows finds its table optimistic, and `make lib` checks every state of every written cell
+against the groups that allow it (`gorse states`). The method and
 its definitions are in doc/method.rst.
 
 The command line is bin/gorse.
@@ -51,6 +55,7 @@ The command line is bin/gorse.
 | `gorse header -cells LIST` | reads the kit's tt_025C_1v80 Liberty once and keeps its header and the listed cells' pin descriptions in build/ |
 | `gorse axes -corner NAME -cell NAME ?-probe?`, `gorse axes -corner NAME -collect -cells LIST` | searches one cell's grid (or probes it for a derived grid) into build/axes/CORNER/, or writes config/axes/CORNER.tcl from those searches |
 | `gorse characterise -cell NAME -corner NAME` | runs one cell at one reference corner on its committed axes, in one ngspice session, and writes build/lib/CORNER/CELL.lib |
+| `gorse states -corner NAME -cells LIST` | compares each side state's delay and transition at every grid point of each written cell with every timing group whose `when` allows it, and fails one that lies more than the arc bound above the written table |
 | `gorse gmin -corners LIST -cells LIST ?-report FILE?` | runs one arc point and every leakage state of each cell at the decks' gmin and at a tenth of it, and fails a change over 1 per cent |
 | `gorse parse FILE`, `gorse write FILE OUT` | reads a Liberty file, and writes it again |
 | `gorse subset IN OUT -cells LIST` | keeps the header, every template and the listed cells |

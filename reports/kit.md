@@ -16,52 +16,52 @@ A kit value of zero gives no relative error, and such a row fails the report wit
 |---|--:|--:|--:|--:|
 | sky130_fd_sc_hd__a2bb2o_1 | 840 | 14.90 | 26.19 | 36.13 |
 | sky130_fd_sc_hd__buf_8 | 584 | 15.46 | 25.28 | 273.32 |
-| sky130_fd_sc_hd__ebufn_4 | 298 | 11.13 | 17.93 | 20.20 |
-| sky130_fd_sc_hd__fa_1 | 1974 | 18.34 | 30.36 | 41.70 |
+| sky130_fd_sc_hd__ebufn_4 | 308 | 11.96 | 17.84 | 20.20 |
+| sky130_fd_sc_hd__fa_1 | 2562 | 19.54 | 32.69 | 44.24 |
 | sky130_fd_sc_hd__inv_1 | 684 | 9.76 | 29.25 | 297.99 |
-| sky130_fd_sc_hd__mux2i_2 | 1336 | 19.90 | 37.79 | 63.69 |
-| sky130_fd_sc_hd__nand2_1 | 1118 | 6.53 | 18.69 | 182.54 |
-| sky130_fd_sc_hd__nor3_1 | 1152 | 10.29 | 25.19 | 342.21 |
-| all cells | 7986 | 14.45 | 29.38 | 342.21 |
+| sky130_fd_sc_hd__mux2i_2 | 2364 | 20.04 | 41.54 | 126.98 |
+| sky130_fd_sc_hd__nand2_1 | 1062 | 6.75 | 18.67 | 182.54 |
+| sky130_fd_sc_hd__nor3_1 | 1200 | 9.71 | 23.94 | 342.21 |
+| all cells | 9604 | 15.34 | 32.07 | 342.21 |
 
-The furthest cell is sky130_fd_sc_hd__mux2i_2, with a median of 19.90 per cent. The largest error, 342.21 per cent, is in the cell_fall table of sky130_fd_sc_hd__nor3_1 (arc C-Y@!A&!B) at index 14 0, where the project gives -46.911 ps and the kit 19.3679 ps.
+The furthest cell is sky130_fd_sc_hd__mux2i_2, with a median of 20.04 per cent. The largest error, 342.21 per cent, is in the cell_fall table of sky130_fd_sc_hd__nor3_1 (arc C-Y@!A&!B) at index 12 0, where the project gives -46.911 ps and the kit 19.3679 ps.
 
 ## Table kinds
 
 | table | entries | median (%) | 90th percentile (%) | largest (%) |
 |---|--:|--:|--:|--:|
-| cell_rise | 1752 | 15.28 | 28.32 | 273.32 |
-| cell_fall | 2241 | 15.56 | 30.28 | 342.21 |
-| rise_transition | 1752 | 14.11 | 32.14 | 52.74 |
-| fall_transition | 2241 | 12.56 | 27.97 | 50.17 |
+| cell_rise | 2064 | 16.72 | 31.10 | 273.32 |
+| cell_fall | 2738 | 17.56 | 36.73 | 342.21 |
+| rise_transition | 2064 | 14.80 | 32.49 | 52.74 |
+| fall_transition | 2738 | 12.48 | 29.09 | 50.17 |
 
 ## Histogram
 
 Entries by relative error in per cent. A value on a bin edge is counted in the bin above it.
 
 ```text
-0 to 5         1284   16.1 %  ############################################
-5 to 10        1433   17.9 %  ##################################################
-10 to 15       1447   18.1 %  ##################################################
-15 to 20       1388   17.4 %  ################################################
-20 to 25        968   12.1 %  #################################
-25 to 50       1382   17.3 %  ################################################
-50 and over      84    1.1 %  ###
+0 to 5         1391   14.5 %  ####################################
+5 to 10        1644   17.1 %  ##########################################
+10 to 15       1643   17.1 %  ##########################################
+15 to 20       1621   16.9 %  ##########################################
+20 to 25       1201   12.5 %  ###############################
+25 to 50       1953   20.3 %  ##################################################
+50 and over     151    1.6 %  ####
 ```
 
 The same bins are drawn in build/report/kit_tt_025C_1v80.png, which is not committed.
 
 ## Bound
 
-The median error over all cells is 14.449 per cent, within the specification's bound of 25 per cent against the kit's tables for plain netlists. Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 14.44870 per cent and this report's 14.44874 per cent, a difference of 0.00004 per cent. Signoff's item tt_025C_1v80/plain reads "14.449 % (at most 25), the median of 7986 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 19.9%".
+The median error over all cells is 15.337 per cent, within the specification's bound of 25 per cent against the kit's tables for plain netlists. Signoff's figure kit_median_error_tt_025C_1v80_plain_pct is 15.33706 per cent and this report's 15.33710 per cent, a difference of 0.00004 per cent. Signoff's item tt_025C_1v80/plain reads "15.337 % (at most 25), the median of 9604 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 20%".
 
 ## Run
 
-Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the signoff run of the build of commit ffea1aa on eight cores.
+Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the local signoff run of the make ci build on this change's committed axes (split timing groups).
 
 | input | read |
 |---|---|
-| build/signoff/gorse/models/reference.tt_025C_1v80.csv | 7986 rows of 8 cells, 7986 of them delay and slew entries and 0 constraint entries |
+| build/signoff/gorse/models/reference.tt_025C_1v80.csv | 9604 rows of 8 cells, 9604 of them delay and slew entries and 0 constraint entries |
 | build/signoff/gorse/report.json | the figure kit_median_error_tt_025C_1v80_plain_pct and the item tt_025C_1v80/plain of check reference |
 
 Not read: the Liberty files of the project and of the kit, whose values reach this report only through signoff's CSV, the project's entries outside the kit's slew and load range (signoff writes none), the other corners and signoff's other checks.
