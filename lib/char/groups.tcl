@@ -111,11 +111,7 @@ proc ::gorse::char::key_splits {points} {
 # the split states of every key: key -> {state ...}, decided at the grid points of axes (at every
 # point of the results without them)
 proc ::gorse::char::split_states {results {axes {}}} {
-  set found {}
-  dict for {key points} [entries_by_point $results $axes] {
-    dict set found $key [lindex [key_splits $points] 1]
-  }
-  return $found
+  return [dict map {key points} [entries_by_point $results $axes] {lindex [key_splits $points] 1}]
 }
 
 # every table entry of every part: parts holds key -> {parent_states split_state ...}, values holds
@@ -125,10 +121,7 @@ proc ::gorse::char::split_states {results {axes {}}} {
 proc ::gorse::char::worst_index {results {splits auto}} {
   set by_point [entries_by_point $results]
   if {$splits eq "auto"} {
-    set splits {}
-    dict for {key points} $by_point {
-      dict set splits $key [lindex [key_splits $points] 1]
-    }
+    set splits [dict map {key points} $by_point {lindex [key_splits $points] 1}]
   }
   set parts {}
   set values {}

@@ -1,11 +1,9 @@
 # every side state of a characterised cell against the written Liberty: at each grid point of the
 # sweep, each state's delay and transition must not exceed those of any timing group whose when
 # allows it by more than the arc bound (5 per cent of the state's own run or 2 ps). The Liberty is
-# read as written, and each when is evaluated on the state, apart from the code that wrote them
-namespace eval ::gorse::check {
-  variable share 0.05
-  variable floor 2e-12
-}
+# read as written, and each when is evaluated on the state, apart from the code that wrote them; the
+# bound is the proof's (::gorse::proof::bound)
+namespace eval ::gorse::check {}
 
 # numbers of one quoted index or row of a complex attribute
 proc ::gorse::check::numbers {text where} {
@@ -95,9 +93,7 @@ proc ::gorse::check::on_grid {value index what} {
 
 # how far a state's run lies above the written value, over the bound; above 1 is optimistic
 proc ::gorse::check::over {written state} {
-  variable share
-  variable floor
-  return [expr {($state - $written) / max($share * abs($state), $floor)}]
+  return [expr {($state - $written) / [::gorse::proof::bound $state]}]
 }
 
 # whether a written group holds a result: its output, pin, type and sense, its when on the state
