@@ -75,9 +75,12 @@ $(BUILD)/gmin.done: $(LIBS)
 # scaled corners: a candidate from the reference, the fits and one anchor session, then its proof,
 # which writes build/lib/CORNER/CELL.lib for a cell that passes and a .left file for one that misses
 SCALED := $(shell echo 'source config/corners.tcl; foreach c $$built_corners {if {[dict get $$corners $$c source] ne "reference"} {lappend s $$c}}; puts [join $$s]' | $(TCLSH))
-source_of = $(shell echo 'source config/corners.tcl; puts [dict get $$corners $(1) source]' | $(TCLSH))
-SCALE_SOURCES := $(wildcard lib/scale/*.tcl lib/proof/*.tcl lib/model/*.tcl) config/seeds.tcl
+source_of = $(shell echo 'source config/corners.tcl; puts [dict get [dict merge $$corners $$selection_corners] $(1) source]' | $(TCLSH))
+SELECTION := $(shell echo 'source config/corners.tcl; puts [dict keys $$selection_corners]' | $(TCLSH))
+SCALE_SOURCES := $(wildcard lib/scale/*.tcl lib/proof/*.tcl lib/model/*.tcl) config/seeds.tcl config/stage.tcl \
+  decks/anchor.sp decks/surface.sp decks/stage_model.sp
 CANDIDATES := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
+SELECTED := $(foreach corner,$(SELECTION),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
 PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/proof/$(corner)/$(name).csv))
 SCALED_LIBS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/lib/$(corner)/$(name).lib))
 SCALED_MERGED := $(foreach corner,$(SCALED),$(BUILD)/lib/gorse_$(corner).lib)
@@ -105,6 +108,12 @@ $(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) lib/liber
 endef
 $(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner),$(call source_of,$(corner)))))
 
+define selection_corner
+$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
+	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(2) -to $(1) -build $(BUILD)
+endef
+$(foreach corner,$(SELECTION),$(eval $(call selection_corner,$(corner),$(call source_of,$(corner)))))
+
 scale: $(CANDIDATES)
 
 # CHECK names a seed whose draw (gorse prove -seed N) is reported apart
@@ -113,14 +122,17 @@ proof: $(PROOFS)
 	$(GORSE) report proof -build $(BUILD) -corners "$(SCALED)" -out $(REPORTS)/scale_proof.md -plot $(BUILD)/report \
 	  -run "$(RUN)" -check "$(CHECK)"
 
-# every grid point and midpoint of every scaled table, not part of make ci; it renews the committed
-# config/proof_points/, the points of each table furthest from its direct runs, which make proof runs again
-proof-full: $(CANDIDATES)
-	for corner in $(SCALED); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
+# every grid point and midpoint of every scaled table, not part of make ci. At a selection corner it scores
+# every candidate form of the stage model (reports/stage_selection.md); at a written corner it renews the
+# committed config/proof_points/, the stamp, verdict and worst points that make proof and make lib check
+proof-full: $(CANDIDATES) $(SELECTED)
+	for corner in $(SELECTION) $(SCALED); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c '$(GORSE) prove -full -cell $$0 -corner $$1 -build $(BUILD)'
+	$(GORSE) select -corners "$(SELECTION)" -cells "$(CELLS)" -out $(REPORTS)/stage_selection.md -run "$(RUN)" -build $(BUILD)
 
 
 lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
+	$(GORSE) stamps -corners "$(SCALED)" -cells "$(CELLS)" -build $(BUILD)
 	for corner in $(REFERENCES); do \
 	  $(TCLSH) sta/check_libs.tcl -merged $(BUILD)/lib/gorse_$$corner.lib $(foreach name,$(NAMES),$(BUILD)/lib/$$corner/$(name).lib) || exit 1; \
 	done
@@ -134,9 +146,20 @@ lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
 	  $(GORSE) states -corner $$corner -cells "$(CELLS)" -build $(BUILD) || exit 1; \
 	done
 
+# ABC derives no library from a Liberty of two cells, so a corner whose written library holds only inv_1
+# and nand2_1 cannot be mapped; that failure passes only while signoff/pending lists the corner
 map: $(MERGED) $(SCALED_MERGED)
 	for corner in $(REFERENCES) $(SCALED); do \
-	  [ ! -f $(BUILD)/lib/gorse_$$corner.lib ] || $(TCLSH) synth/map.tcl -out $(BUILD)/map/$$corner $(BUILD)/lib/gorse_$$corner.lib || exit 1; \
+	  [ -f $(BUILD)/lib/gorse_$$corner.lib ] || continue; \
+	  listed=$$(grep -c "^plan:mapping:yosys:$$corner " signoff/pending); \
+	  if $(TCLSH) synth/map.tcl -out $(BUILD)/map/$$corner $(BUILD)/lib/gorse_$$corner.lib > $(BUILD)/map/$$corner.txt 2>&1; then \
+	    cat $(BUILD)/map/$$corner.txt; \
+	    [ $$listed -eq 0 ] || { echo "map: $$corner maps, so its row plan:mapping:yosys:$$corner must go" >&2; exit 1; }; \
+	  else \
+	    cat $(BUILD)/map/$$corner.txt; \
+	    grep -q "ABC script did not complete successfully" $(BUILD)/map/$$corner.txt && [ $$listed -eq 1 ] || exit 1; \
+	    echo "map: $$corner fails in ABC and is listed as plan:mapping:yosys:$$corner"; \
+	  fi; \
 	done
 
 # device fits, the corner classes and the recomputed constants; their reports go to build/report/,

@@ -9,6 +9,12 @@ set corners {
   tt_n40C_0v60 {process tt vdd 0.6  temperature -40 regime weak   source tt_025C_0v45}
 }
 
+# corners that choose the stage model's form and anchor rule before any written corner is proven; each
+# is scaled and fully proven, and never written
+set selection_corners {
+  tt_060C_1v80 {process tt vdd 1.8  temperature 60  regime strong source tt_025C_1v80 selection 1}
+}
+
 # devices whose fitted thresholds classify the corners, the hd cells' own pull-down and pull-up
 set classify_devices {pulldown nfet_01v8 pullup pfet_01v8_hvt}
 

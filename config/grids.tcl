@@ -27,7 +27,7 @@ set spice_options {gmin 1e-16 method gear reltol 1e-4}
 # resistance (ohm) that pulls a three-state output toward the other rail in a disable run
 # the driven output must stay within 0.05 of the supply of its rail against it: at 0.9 V 680 kohm is the
 # least that holds, at 0.45 V 1.5 Gohm, and 20 Gohm never moves Z past the far threshold at 0.45 V
-set disable_pull {tt_025C_1v80 50e3 tt_100C_1v80 50e3 tt_n40C_1v80 50e3 tt_025C_0v90 1e6 tt_025C_0v45 2e9}
+set disable_pull {tt_025C_1v80 50e3 tt_100C_1v80 50e3 tt_n40C_1v80 50e3 tt_060C_1v80 50e3 tt_025C_0v90 1e6 tt_025C_0v45 2e9}
 
 # a set of this many points or more is split into sweep_sessions ngspice sessions run side by side
 set sweep_sessions 2

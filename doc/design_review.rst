@@ -672,3 +672,109 @@ rule. The last three rows were found while the rule was built. Split counts and 
      - Each parent state whose own direct transition lies past the bound above the written one is a proof
        record of its own, with its run as the direct value.
      - tests/scale.test (states-7.1 to 7.4)
+
+Findings of the review of the current-source scaling and the group split
+------------------------------------------------------------------------
+
+The plan was changed after the scaled strong corners were built and every cell missed its full proof. One
+reviewer who had no part in that change was given the requirements, the plan and the built project and
+ran short ngspice decks; findings 15 and 16 are covered in the section above and in Costs. The rows below
+give how this project meets each finding and the minor findings, and the cases found while the
+current-source model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 16: anchors plus eight proof points a table came to 0.34 of the committed grid points of
+       fa_1 and a2bb2o_1, over the plan's quarter.
+     - serious
+     - The quarter counts anchor points only; proof points and the measured core time stand beside it.
+     - doc/method.rst, Costs (anchors over grid for each cell, proof points, core seconds)
+   * - Finding 17: a form chosen on the points of the written corners leaves them no unseen point, and the
+       additive and factor-carried forms differ most at the weak corners.
+     - serious
+     - The form and the anchor rule are chosen on the selection corner tt_060C_1v80, which is never
+       written; ``gorse select`` fails when config/stage.tcl fixes another. Development full proofs of
+       inv_1, nand2_1, nor3_1 and mux2i_2 at both written corners with the additive form were seen before
+       the selection ran, and reports/scale_proof.md says so.
+     - reports/stage_selection.md; tests/select.test (scores in both orders, a tie, just past the bound)
+   * - Finding 18: the eight-point draw passed cells whose full proofs missed.
+     - serious
+     - A cell is written only when its last full proof passed; config/proof_points/CORNER/CELL.tcl holds the
+       stamp, verdict and worst points, and ``gorse prove`` and ``make lib`` fail on a stale stamp naming
+       ``make proof-full``. CI reruns the recorded points and the seeded draw.
+     - tests/stamp.test (one model source changed, a missing record, a record without stamp);
+       tests/scale.test (scale-4.*); ``make proof`` in CI
+   * - Finding 19: integrating the stage model in Tcl and fitting C and Cc on every reference point would
+       cost 2 to 16 core-minutes a corner and 29 to 57 a reference.
+     - serious
+     - The model is a deck (decks/stage_model.sp) run by ngspice; C and Cc are fitted on the anchor
+       sub-grid of the reference axes. The fit and the model's grids are decks of their own rather than
+       part of the anchor session, because a table2D source reads its surface when the circuit is parsed,
+       after the session that sweeps it. Each job runs in its own deck, since six idle table2D sources in
+       one deck made nor3_1's points 80 ms each against 20 ms alone.
+     - doc/method.rst, Costs; .ci/run's stage times
+   * - Minor: a flipped A_n moves the transition factor at tt_100C_1v80 by 2.0 per cent, within the
+       uncalibrated medians.
+     - minor
+     - Only the delay-model suite is claimed to catch it (signoff/gorse.toml, fault an_sign).
+     - tests/model.test delay-1.1
+   * - Minor: a netlist copy that forces an inner node drew 345 uA from a shared VPWR.
+     - minor
+     - Single-stage surfaces force only the output, in a deck of their own with its own supply sources, so
+       no surface current enters a session's leakage or energy. Forced inner nodes belong to the
+       inner-stage issue.
+     - decks/surface.sp
+   * - Minor: the reviewer doubted the scope of a fast review run.
+     - minor
+     - Not a fault; the plan names the commit.
+     - none needed
+   * - Fitted with a grounded capacitor and a coupling capacitor, inv_1's best fit put the grounded part
+       below zero (-0.48 fF beside a coupling of 0.97 fF on the falling output), so every arc would have
+       failed the rule that a negative capacitance fails.
+     - serious
+     - C is the node's whole capacitance with the input held, and the ramp injects Cc dVin/dt through a
+       sensed capacitor and an F source. The same fit gives C 0.49 fF and Cc 0.98 fF, and the rule still
+       fails a fit at the edge of its search.
+     - tests/stage.test (constant current by hand, the coupling's delay by hand, fit recovery, a fit at
+       the edge)
+   * - mux2i_2's A0 fall to Y rise with A1 and S low fits Cc at the lower edge of its search at every
+       corner, so its best coupling is below zero.
+     - serious
+     - The cell is left out at each corner with that failure, its candidate keeps the factor model so that
+       its proof still measures it, and signoff/pending lists it.
+     - ``gorse scale`` of mux2i_2; signoff/pending
+   * - Two targets of one reference write that reference's surfaces at the same time in ``make -j``.
+     - minor
+     - Each writer renames a file of its own into place.
+     - lib/scale/stage.tcl (write_shared)
+   * - ``surface_current`` assumed equal steps, so a hand-made surface with unequal steps gave the wrong
+       current (found by the stage tests).
+     - minor
+     - The interval is searched.
+     - tests/stage.test stage-1.5
+   * - A fit that ran into the lower edge of C reported that it did not settle instead of its edge (found
+       by the stage tests).
+     - minor
+     - The edge is checked first.
+     - tests/stage.test stage-5.9
+   * - The plan leaves a corner out whole only when its library lacks inv_1 or nand2_1, because Yosys
+       cannot map onto it. With inv_1 and nand2_1 alone, the written libraries of both strong scaled corners,
+       ABC in Yosys derives no gate library from the Liberty ("The current library is not available"), so
+       ``abc -liberty`` fails; the same two cells with nor3_1 or with buf_8 map.
+     - serious
+     - ``make map`` lets that ABC failure pass only while signoff/pending lists the corner
+       (plan:mapping:yosys:CORNER), and fails when a listed corner maps. The corners are written, since
+       their Liberty is proven and OpenSTA reads it.
+     - ``make map`` in CI; signoff/pending
+   * - On the single-stage cells the scaled corner costs more core time than a direct session on the same
+       axes (inv_1 30 against 11 core-seconds), because the surfaces, the fit and the model on both axes
+       cost more than the FET-only sessions they replace.
+     - minor
+     - Stated in doc/method.rst, Costs; the reference's part is shared among targets through the run cache.
+     - tests/bench/scale_cost.tcl

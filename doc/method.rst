@@ -448,10 +448,53 @@ tt_100C_1v80    0.962                  1.130
 tt_n40C_1v80    1.022                  0.862
 =============== ====================== ====================
 
-Stage model
-~~~~~~~~~~~
+Current-source model
+~~~~~~~~~~~~~~~~~~~~
 
-The model is evaluated along each reference column, one side state at one load over every reference
+A table whose arc has no inner node on its way, so that its input drives the output stage directly, is
+written from a current-source model of that stage (lib/scale/stage.tcl, stagefit.tcl, stagescale.tcl).
+These are every table of inv_1, nand2_1 and nor3_1 and the A0 and A1 tables of mux2i_2. Every other table
+keeps the factor model below, and a cell is written only when all of its tables pass.
+
+For each output, switching pin and side state, decks/surface.sp holds the side inputs at their levels and
+sweeps the output's current in DC against the input voltage and a source on the output, I(Vin, Vout), at
+the reference and at the target. The sweep steps are 25 mV in Vin and in Vout at 1.8 V, scaled with the
+supply, and Vout reaches a third of the supply beyond each rail, because table2D holds its edge value
+outside its axes and the node overshoots the rails while the ramp couples into it. The surfaces are written
+to build/surfaces/CORNER/CELL/ as table2D files and never committed. A sweep that does not finish, a value
+that is not a finite number, and a surface whose current after the input's edge at half the supply has the
+wrong sign for the output's edge each fail with the deck's path or the arc's name.
+
+decks/stage_model.sp drives the surface, as an XSPICE table2D current source (``%id(0 out)``, bilinear),
+into a node that carries the capacitance C and the table's load, from the table's input ramp. The ramp
+also injects Cc dVin/dt into the node through a capacitor whose current a source senses and an F source
+copies. C is therefore the node's whole capacitance with the input held, and Cc the input's coupling. A
+grounded capacitor with a coupling capacitor would need a negative grounded part wherever the coupling
+exceeds the node's whole capacitance, as it does on inv_1 (C 0.49 fF against Cc 0.98 fF on its falling
+output). The deck runs at reltol 1e-6, since 1e-4 left up to 0.35 of the bound against a finer run. Each
+job runs in a deck of its own, because an idle table2D source still costs its lookups at every time step.
+
+C and Cc of each arc, side state and edge are fitted on the reference table at the anchor sub-grid of the
+reference axes (see Anchors), by damped Gauss-Newton on the delays and transitions weighted by their bounds,
+from the node capacitance that the two lightest loads of the fastest slew give. The search runs from
+1e-18 to 1e-12 F for C and to 1e-13 F for Cc. A fit that ends at the edge of its search, which is where a
+capacitance below zero would lie, or does not settle in 30 rounds fails with the arc's name. The model is
+then run at every point of the reference axes and of the target axes with the same C and Cc.
+
+The written entry at a target grid point is the model's value there, plus its misfit on the reference at
+the same grid point (reference minus model) times the output stage's factor of the kind (see Stage factors),
+corrected at the anchors as the factor model is: a delay by its residual and a transition by its ratio,
+linear in slew and in the logarithm of load. Each side state is modelled and calibrated on its own anchors,
+and the table is then reduced over its states with the rule of Arcs and side states. This form and the
+anchor rule were chosen at the selection corner (below). A cell whose stage model fails at a corner keeps
+the factor model in its candidate, so that its proof still measures it, and is never written there.
+
+Factor model
+~~~~~~~~~~~~
+
+The factor model writes the tables of arcs that pass an inner node (buf_8, a2bb2o_1, fa_1, ebufn_4 and
+the S tables of mux2i_2), and is reported beside the current-source model on the others. It is evaluated
+along each reference column, one side state at one load over every reference
 slew, so a stage's reference delay and transition are known as functions of its own input slew. The
 column is read as a straight line between its points, held at its first value below its fastest slew and
 extended along its last interval above its slowest.
@@ -489,17 +532,22 @@ Anchors and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 decks/anchor.sp runs, in one ngspice session for each cell and corner, every arc, edge and side state at
-the 3 by 3 anchor sub-grid of its table (the first, middle and last slew and load of the table's target
-axes), the input capacitance and input energy points, the unpulled disable energy and every leakage state,
+the anchor sub-grid of its table, the input capacitance and input energy points, the unpulled disable energy and every leakage state,
 each point as its reference deck would run it. A three-state output's own capacitance needs a source on the
 pin and runs in a second session, and a point that did not settle runs again with its window doubled.
 Capacitance, leakage and internal energy of the written file come from this session, the output energy on
 each table's anchor sub-grid with a template of its own.
 
-The calibration reads only the anchors. First the output stage's delay and transition factors of each
+An axis of up to seven points takes three anchors (its first, middle and last value) and a longer axis
+four, spread evenly (index round(k (n - 1) / 3)), on the table's target axes. The selection corner runs the
+anchors of both candidate rules (this one and three on every axis), so that each can be scored on the
+same unseen points.
+
+The calibration reads only the anchors. A current-source table is corrected as its section says. For the
+factor model, first the output stage's delay and transition factors of each
 table are multiplied by anchor over model at its anchor of fastest slew and heaviest load, where the output
 stage's own current sets both, and the model is evaluated again. Then a delay is corrected by the residual
-at the nine anchors and a transition by their ratio, interpolated linearly in slew and in the logarithm of
+at the anchors and a transition by their ratio, interpolated linearly in slew and in the logarithm of
 load, so the written table equals the anchor runs at the anchors. A delay keeps an additive residual because
 it can cross zero. A transition's error grows with its value, and an additive residual spread in the
 logarithm of load from buf_8's 5 pF anchor put its transition 25 per cent low at 0.23 pF. The anchors are
@@ -538,8 +586,70 @@ signoff/pending lists it by name. A corner whose written library lacks inv_1 or 
 Its passing cells are set aside with it, build/lib/CORNER.left says why, signoff/gorse.toml gives the corner
 no lib, and ``make lib`` fails when the configuration and the written libraries disagree
 (sta/check_corners.tcl).
-``make proof-full`` runs every grid point and midpoint instead, and ``gorse prove -seed N`` a draw with
-another seed. Neither is in CI or changes the library.
+``make proof-full`` runs every grid point and midpoint of every table with every side state instead, at
+the selection corner and at every written scaled corner, and ``gorse prove -seed N`` a draw with another
+seed. Neither is in CI. At a written corner the full proof writes config/proof_points/CORNER/CELL.tcl with
+its verdict, the three worst points of each table and a stamp of what it ran on:
+
+=================== =====================================================================================
+part                what it holds
+=================== =====================================================================================
+model               the digest of lib/scale, lib/model and lib/device, the anchor rule and comparison of
+                    lib/proof, config/stage.tcl, config/devices.tcl, config/corners.tcl, and the anchor,
+                    arc, surface, stage-model and device decks
+reference           the digest of the reference's build/lib/REFERENCE/CELL.lib
+axes                the digest of the reference's committed axes
+netlist             the digest of build/netlists/CELL.spice
+ngspice             the version line of ``ngspice -v``
+=================== =====================================================================================
+
+A cell is written at a scaled corner only when its last full proof passed and the proof of the same build
+in CI passes too. ``gorse prove`` and ``make lib`` (``gorse stamps``) fail on a missing record or on a stamp
+that differs from the present build, naming the parts that changed and ``make proof-full``.
+
+Selection of the form
+~~~~~~~~~~~~~~~~~~~~~
+
+The current-source model's form and its anchor rule were fixed on the selection corner tt_060C_1v80
+(``selection_corners`` in config/corners.tcl) before any written corner was proven with them. The
+selection corner is scaled and fully proven as a written corner is, but never written, and its anchor
+session runs the anchors of both rules. Every candidate is scored on every grid point and midpoint of
+every current-source table there, a table by its worst error over the bound:
+
+=========== ================================================================================
+form        written entry before the anchors
+=========== ================================================================================
+additive    the model plus its reference misfit, a delay's as a difference, a transition's as a ratio
+carried     the model plus its reference misfit times the output stage's factor of the kind
+model       the model alone
+=========== ================================================================================
+
+``gorse select`` (the last step of ``make proof-full``) writes reports/stage_selection.md and fails when
+the best candidate, by the most tables within the bound, then the least worst error, is not the one that
+``stage_choice`` in config/stage.tcl fixes.
+
+The scores at tt_060C_1v80, from the full proofs of ``make proof-full JOBS=8`` on this machine with this
+change's sources before its commit, over the 24 current-source tables of inv_1, nand2_1 and nor3_1 (mux2i_2's
+fit failed there as at the written corners), are:
+
+=========== =========== ================ ========== ===========
+form        anchor rule tables within    worst      median
+                        the bound        (per cent of the bound)
+=========== =========== ================ ========== ===========
+additive    plan        22 of 24         149        43
+additive    three       22 of 24         149        44
+carried     plan        22 of 24         148        42
+carried     three       22 of 24         148        43
+model       plan        21 of 24         270        56
+model       three       17 of 24         270        78
+=========== =========== ================ ========== ===========
+
+The carried form with the plan's rule scores best and is the one that config/stage.tcl fixes. The two
+tables that the chosen candidate leaves over the bound are nor3_1's A and B rise transitions (1.48 and 1.03
+times the bound). The additive and carried forms differ little here, as expected at 1.8 V, where the output
+stage's factors lie between 0.97 and 1.06 at 60 C and between 0.86 and 1.13 at the written corners. Development full proofs of inv_1, nand2_1, nor3_1 and mux2i_2 at both written corners with the
+additive form were run and seen before this selection, so their points are unseen by the calibration and
+the selection, and not by the developers.
 
 The proof gives two baselines from the same anchors beside the model: one least-squares factor for each
 table, as a k-factor derating would, and the ratio of anchor to reference interpolated as the residual is,
@@ -549,102 +659,121 @@ with the model's error before calibration at the anchors, and gnuplot draws the 
 Results
 ~~~~~~~
 
-No cell passes its proof at either scaled corner, so both are left out whole and signoff/pending names
-every cell with its worst error (rows plan:scale:CELL/CORNER). The figures below come from the runs on
-this machine of the change that split timing groups by side state, before its commit, on the committed
-axes of tt_025C_1v80: ``make proof-full`` (every grid point and midpoint of every table, each with every
-side state), then ``make ci`` (the proof seed's draw and the recorded points). An entry is one delay or
-transition of one table part at one point. A split part is proved against its own state's runs, and a
-parent against the slowest of its states, together with an entry for any of its states whose own
-transition lies past the bound above the written one. The check seed's draw was not run again on these
-tables. reports/scale_proof.md gives the proof and the baselines by cell and arc class.
+inv_1 and nand2_1 pass their full proofs at both strong scaled corners and are written there, so both
+corners hold a library of those two cells. Every other cell misses and stands on signoff/pending with its
+worst error. The figures below come from ``make proof-full JOBS=8`` on this machine with this change's
+sources before its commit (config/stage.tcl fixing the carried form with the plan's anchor rule), on the
+committed axes of tt_025C_1v80, followed by ``make -j8 ci``. An entry is one delay or transition of one
+table part at one point, every grid point and midpoint that is not an anchor, each with every side state
+of its group.
 
-============ ========= ============ ========== ==============
-corner       cell      full proof   entries    worst, times
-                       entries      over bound the bound
-============ ========= ============ ========== ==============
-tt_100C_1v80 inv_1     2496         22         1.41
-tt_100C_1v80 nand2_1   3816         26         1.38
-tt_100C_1v80 nor3_1    4236         28         1.43
-tt_100C_1v80 buf_8     2112         21         1.17
-tt_100C_1v80 a2bb2o_1  2768         38         2.02
-tt_100C_1v80 mux2i_2   8324         18         1.46
-tt_100C_1v80 fa_1      8736         127        2.65
-tt_100C_1v80 ebufn_4   2712         121        3.75
-tt_n40C_1v80 inv_1     2496         117        2.40
-tt_n40C_1v80 nand2_1   3816         61         1.88
-tt_n40C_1v80 nor3_1    4236         78         1.54
-tt_n40C_1v80 buf_8     2112         57         2.04
-tt_n40C_1v80 a2bb2o_1  2768         6          1.21
-tt_n40C_1v80 mux2i_2   8324         102        1.33
-tt_n40C_1v80 fa_1      7783         80         2.43
-tt_n40C_1v80 ebufn_4   2712         62         5.36
-============ ========= ============ ========== ==============
+============ ========= ======== ============ ========== ==============
+corner       cell      model    full proof   entries    worst, times
+                                entries      over bound the bound
+============ ========= ======== ============ ========== ==============
+tt_100C_1v80 inv_1     stage    2468         0          0.49
+tt_100C_1v80 nand2_1   stage    3760         0          0.62
+tt_100C_1v80 nor3_1    stage    4188         34         3.12
+tt_100C_1v80 buf_8     factor   2084         6          1.20
+tt_100C_1v80 a2bb2o_1  factor   2756         38         2.02
+tt_100C_1v80 mux2i_2   factor   8192         18         1.46
+tt_100C_1v80 fa_1      factor   8688         53         1.92
+tt_100C_1v80 ebufn_4   factor   2666         51         3.09
+tt_n40C_1v80 inv_1     stage    2468         0          0.63
+tt_n40C_1v80 nand2_1   stage    3760         0          0.85
+tt_n40C_1v80 nor3_1    stage    4188         12         2.02
+tt_n40C_1v80 buf_8     factor   2084         19         1.47
+tt_n40C_1v80 a2bb2o_1  factor   2756         6          1.21
+tt_n40C_1v80 mux2i_2   factor   8192         43         1.27
+tt_n40C_1v80 fa_1      factor   7735         39         1.64
+tt_n40C_1v80 ebufn_4   factor   2666         20         2.92
+============ ========= ======== ============ ========== ==============
 
-Between 0.2 and 4.7 per cent of a cell's entries lie over the bound, at slow ramps into light loads for
-the most part, where a delay is a few ps and the 2 ps floor holds, and on the three-state arcs of ebufn_4.
-In the runs of commit 0ab4c0a, on the axes of that build, a draw of eight points a table with the check
-seed 2602 passed 9 of the 16, so the plan's sample alone would have written cells whose tables miss
-elsewhere. The ratio baseline from the same anchors comes close to the model. Of the 1500 entries of the
-proof at tt_100C_1v80 the model puts 165 over the bound, the ratio baseline 153 of the 1456 where it is
-computed, and one factor per table 671. At tt_n40C_1v80 the counts are 69 of 1379, 76 of 1335, and 533,
-so the ratio baseline does better than the model at 100 C and worse at -40 C. The model's error before
-calibration at the anchors is in reports/scale_proof.md by cell and arc class.
+mux2i_2's A0 and A1 tables fell back to the factor model at every corner, because its fit of A0 fall to Y
+rise with A1 and S low ends at the lower edge of Cc. On the current-source tables, the worst error of
+each model over its full proof, in times the bound, with the count of entries over it:
 
-The form of the stage model, the transconductance ratio for a delay's ramp share and the stage's own
-factor for a transition, was chosen by comparing the draw with the proof seed and full proofs of inv_1,
-nand2_1, nor3_1 and buf_8 at tt_100C_1v80 and of inv_1 at tt_n40C_1v80, so those figures scored that
-choice. The check draw and the cells and corners not in that list did not.
+============ ========= ========== ============== ============== ============== ==============
+corner       cell      kind       current-source factor model   one factor     ratio transfer
+============ ========= ========== ============== ============== ============== ==============
+tt_100C_1v80 inv_1     delay      0.45 (0)       0.82 (0)       13.68 (310)    0.80 (0)
+tt_100C_1v80 inv_1     transition 0.49 (0)       0.87 (0)       3.25 (627)     1.37 (25)
+tt_100C_1v80 nand2_1   delay      0.46 (0)       0.64 (0)       18.38 (611)    15.19 (44)
+tt_100C_1v80 nand2_1   transition 0.62 (0)       0.90 (0)       3.46 (893)     1.61 (50)
+tt_100C_1v80 nor3_1    delay      1.23 (2)       1.41 (5)       3.53 (355)     2.97 (55)
+tt_100C_1v80 nor3_1    transition 3.12 (32)      1.43 (19)      4.89 (511)     2.02 (48)
+tt_n40C_1v80 inv_1     delay      0.63 (0)       1.31 (22)      8.43 (496)     0.86 (0)
+tt_n40C_1v80 inv_1     transition 0.35 (0)       0.72 (0)       4.74 (413)     1.93 (56)
+tt_n40C_1v80 nand2_1   delay      0.85 (0)       1.10 (10)      11.69 (795)    17.75 (45)
+tt_n40C_1v80 nand2_1   transition 0.47 (0)       0.86 (0)       5.08 (832)     2.29 (58)
+tt_n40C_1v80 nor3_1    delay      1.43 (7)       1.20 (27)      10.39 (704)    9.69 (104)
+tt_n40C_1v80 nor3_1    transition 2.02 (5)       0.82 (0)       7.32 (419)     2.18 (41)
+============ ========= ========== ============== ============== ============== ==============
 
-Two earlier builds of uncommitted work, before the stage chain and the recorded points, wrote the cells
-that passed the proof seed's draw alone, and ``signoff run`` judged them on eight cores. In the first
-(five cells at tt_100C_1v80, six at tt_n40C_1v80) its arcs check found a2bb2o_1's B2 to X fall transition
-at 735 ps and 0.5 fF 10.5 per cent off, after which the draw took the slow-ramp, light-load points. In the
-second (four cells and five) it passed all 530 arcs items, and the kit median at tt_100C_1v80 was
-14.08 per cent against the bound of 25.
+The ratio transfer is not computed on the delay tables whose reference values come within 2 ps of zero,
+so its counts there cover fewer entries. The factor model here is calibrated at the same anchors as the
+current-source model, four a longer axis, which is why it passes inv_1 and nand2_1 at tt_100C_1v80 where
+the build with 3 by 3 anchors missed. nor3_1 misses with the current-source model on its rise transitions
+through the three series pull-ups, whose inner nodes a one-node model does not carry: its reference
+misfit reaches 5.8 times the bound on A to Y and 4.7 on B to Y, and the misfit carried to the target
+leaves up to 3.1 times the bound. The factor model does better on those tables but still misses on
+nor3_1's delays. No table is written from a model chosen after its proof.
+
+reports/scale_proof.md gives the CI proof (the proof seed's draw and the recorded worst points) by cell and
+arc class, with the uncalibrated anchor error of both models.
 
 Costs
 ~~~~~
 
-The core seconds of the scaled corner against a direct characterisation of the same cells at
-tt_100C_1v80, each cell one process timed by ``/usr/bin/time`` (user seconds, ngspice included), three
-cells at a time on eight cores with other runs beside them. The direct characterisation ran
-``gorse characterise -corner tt_100C_1v80`` with its pilot, grid search, capacitance and leakage, as the
-reference does; the scaled cell ran ``gorse scale`` (one anchor session) and ``gorse prove`` (one proof
-session, without fa_1's recorded points, whose full proof had not finished). Both started from an empty
-run cache.
+The anchor points of a scaled cell stay under a quarter of the points of a direct characterisation of the
+same cell on the same committed axes. Every side state runs at every point of its table in both, so the
+ratio is the same with or without them. The counts below are those of tt_100C_1v80 on the committed axes of
+tt_025C_1v80, with the CI proof's points (the proof seed's draw and the recorded worst points) beside them.
 
-========= ============== =============== ============= ===================
-cell      anchor points  scale (s)       prove (s)     direct (s)
-========= ============== =============== ============= ===================
-inv_1     18             14              9             128
-nand2_1   36             12              9             164
-nor3_1    54             19              12            228
-buf_8     18             18              16            401
-ebufn_4   54             49              22            316
-a2bb2o_1  216            79              45            459
-mux2i_2   108            47              29            513
-fa_1      324            147             134           1717
-all       828            385             276           3926
-========= ============== =============== ============= ===================
+========= ======== ============ ================= =============== ==================
+cell      tables   grid points  anchor points     proof points    anchors over grid
+========= ======== ============ ================= =============== ==================
+inv_1     2        342          32                22              0.094
+nand2_1   4        531          64                44              0.121
+nor3_1    6        600          78                64              0.130
+buf_8     2        292          32                22              0.110
+ebufn_4   6        400          77                65              0.193
+a2bb2o_1  8        420          78                86              0.186
+mux2i_2   8        718          110               88              0.153
+fa_1      18       917          177               190             0.193
+========= ======== ============ ================= =============== ==================
 
-The scaled corner took 661 core-seconds, 17 per cent of the 3926 of the direct characterisation. The
-anchor points of a table are 9 of its grid points, a tenth or less only where the reference axes grew
-past 90 points. The grid points below are those of the committed axes of tt_025C_1v80
-(config/axes/tt_025C_1v80.tcl).
+The core seconds (user and system, ngspice included) of ``gorse scale`` (the surfaces, the fit and the
+current-source model on both axes, and the anchor session) and of the CI proof, against a direct session of
+the same cell at tt_100C_1v80 on the same committed axes (every grid point with every side state, the
+capacitance and leakage points, as ``gorse characterise`` runs them, without the Liberty writer), were
+measured in one run of ``tclsh tests/bench/scale_cost.tcl build tt_100C_1v80 CELL`` for each cell, eight at
+a time on eight cores, each from an empty run cache in a build folder of its own. fa_1's measurement stopped in
+that run when its proof's process exited abnormally with nothing in its log, and fa_1 ran again alone with
+the same command.
 
-========= ============= =========================== =================
-cell      tables        grid points of a table      anchors over grid
-========= ============= =========================== =================
-inv_1     2             121 to 221                  0.041 to 0.074
-nand2_1   4             110 to 196                  0.046 to 0.082
-nor3_1    6             49 to 195                   0.046 to 0.184
-buf_8     2             110 to 182                  0.049 to 0.082
-ebufn_4   6             49 to 88                    0.102 to 0.184
-a2bb2o_1  8             49 to 63                    0.143 to 0.184
-mux2i_2   8             49 to 132                   0.068 to 0.184
-fa_1      18            49 to 63                    0.143 to 0.184
-========= ============= =========================== =================
+========= ============ =============== ============== ==================
+cell      scale (s)    CI proof (s)    direct (s)     scaled over direct
+========= ============ =============== ============== ==================
+inv_1     30           4               11             3.1
+nand2_1   42           5               22             2.1
+nor3_1    73           6               39             2.0
+buf_8     13           9               109            0.20
+ebufn_4   38           17              86             0.64
+a2bb2o_1  71           37              136            0.79
+mux2i_2   222          18              146            1.64
+fa_1      150          116             419            0.63
+========= ============ =============== ============== ==================
+
+The current-source model costs more than it saves on the small single-stage cells: a direct session of
+inv_1 on 342 points takes 11 core-seconds with the FET-only model load, while the surfaces, the fit of C and
+Cc (up to 30 rounds of three variants at the anchor sub-grid) and the model on both axes take most of
+inv_1's 30. The reference's part (its surfaces, the fit and the model on the reference axes) is the same for
+every target of one reference and is shared through the run cache when the targets run one after another,
+but each cell here ran it from an empty cache. mux2i_2's surfaces take 117 of its core-seconds, and its
+fit fails. The multi-stage cells, which keep the factor model, cost a fifth to four fifths of a direct
+session. Over the eight cells the scaled corner took 851 core-seconds against 968 for the direct sessions. A scaled corner's worth therefore lies in the corners it serves without characterisation, and not
+in its core time at 1.8 V.
 
 Model load
 ----------

@@ -57,12 +57,13 @@ proc has_point {points kind slew load} {
 
 proc record {args} {
   dict merge {corner tt_100C_1v80 cell sky130_fd_sc_hd__inv_1 output Y group 0 edge rise kind delay
-    type combinational point grid slew 2e-11 load 1e-15 direct 1e-10 model 1e-10 factor 1e-10 ratio 1e-10} $args
+    type combinational method stage point grid slew 2e-11 load 1e-15 direct 1e-10 model 1e-10 factor_model 1e-10
+    factor 1e-10 ratio 1e-10} $args
 }
 
 proc anchor {args} {
   dict merge {corner tt_100C_1v80 cell sky130_fd_sc_hd__inv_1 output Y group 0 edge rise kind delay
-    type combinational slew 1e-11 load 5e-16 measured 1e-10 uncalibrated 1.02e-10} $args
+    type combinational slew 1e-11 load 5e-16 measured 1e-10 uncalibrated 1.02e-10 stage 1.01e-10} $args
 }
 
 proc read_back {path} {
@@ -74,13 +75,36 @@ proc read_back {path} {
 
 # anchors
 
-test proof-1.1 {anchors of 7, 13 and 4 points are the first, middle and last} -body {
-  list [anchor_indices 7] [anchor_indices 13] [anchor_indices 4]
-} -result {{0 3 6} {0 6 12} {0 1 3}}
+test proof-1.1 {plan keeps the first, middle and last of up to 7 points} -body {
+  list [anchor_indices 3 plan] [anchor_indices 4 plan] [anchor_indices 7 plan]
+} -result {{0 1 2} {0 1 3} {0 3 6}}
 
-test proof-1.2 {anchors of a 2-point axis are refused} -body {
-  anchor_indices 2
-} -returnCodes error -result {anchors need an axis of at least 3 points, got 2}
+test proof-1.2 {plan spreads 4 anchors evenly from 8 points, just past its limit} -body {
+  list [anchor_indices 8 plan] [anchor_indices 13 plan] [anchor_indices 17 plan]
+} -result {{0 2 5 7} {0 4 8 12} {0 5 11 16}}
+
+test proof-1.3 {three keeps the first, middle and last on every axis} -body {
+  list [anchor_indices 7 three] [anchor_indices 8 three] [anchor_indices 13 three]
+} -result {{0 3 6} {0 3 7} {0 6 12}}
+
+test proof-1.4 {union takes the anchors of both rules once, in order} -body {
+  list [anchor_indices 7 union] [anchor_indices 8 union] [anchor_indices 13 union]
+} -result {{0 3 6} {0 2 3 5 7} {0 4 6 8 12}}
+
+test proof-1.5 {without a rule the choice of config/stage.tcl is taken} -body {
+  set rule [chosen_rule]
+  list [expr {$rule in {plan three union}}] [expr {[anchor_indices 13] eq [anchor_indices 13 $rule]}]
+} -result {1 1}
+
+test proof-1.6 {an unknown rule is refused} -body {
+  anchor_indices 13 four
+} -returnCodes error -result {no anchor rule 'four'; the rules are plan, three and union}
+
+test proof-1.7 {anchors of a 2-point axis are refused under every rule} -body {
+  lmap rule {plan three union} {
+    list [catch {anchor_indices 2 $rule} message] $message
+  }
+} -result {{1 {anchors need an axis of at least 3 points, got 2}} {1 {anchors need an axis of at least 3 points, got 2}} {1 {anchors need an axis of at least 3 points, got 2}}}
 
 # sample
 
@@ -311,7 +335,13 @@ test proof-4.5 {records with no ratio baseline are skipped, and a table of only 
 
 test proof-4.6 {an unknown predictor is refused} -body {
   table_worst [list $low] measured
-} -returnCodes error -result {predictor "measured" is not one of model, factor, ratio}
+} -returnCodes error -result {predictor "measured" is not one of model, factor_model, factor, ratio}
+
+test proof-4.7 {the factor model has its own worst point} -body {
+  set records [list [record slew 1e-11 factor_model 0.96e-10] [record slew 4e-11 factor_model 1.02e-10]]
+  list [dict get [table_worst $records factor_model] {sky130_fd_sc_hd__inv_1 Y 0 rise delay} slew] \
+    [dict get [table_worst $records model] {sky130_fd_sc_hd__inv_1 Y 0 rise delay} ratio]
+} -result {1e-11 0.0}
 
 # verdict of a cell
 
@@ -338,6 +368,11 @@ test proof-5.5 {a cell whose worst table is 5.01 ps off a direct 100 ps misses} 
   dict get [cell_verdict [list $low [record edge fall model 105.01e-12 direct 100e-12]]] pass
 } -result 0
 
+test proof-5.9 {the verdict follows the written model and not the factor model} -body {
+  list [dict get [cell_verdict [list [record model 1.2e-10 factor_model 1e-10]]] pass] \
+    [dict get [cell_verdict [list [record model 1e-10 factor_model 1.2e-10]]] pass]
+} -result {0 1}
+
 test proof-5.6 {a cell with no records has no verdict} -body {
   cell_verdict {}
 } -returnCodes error -result {no proof records, so the cell has no verdict}
@@ -353,7 +388,7 @@ test proof-5.8 {the miss text of 107.3 ps against a direct 100 ps} -body {
 # records on file
 
 test proof-6.1 {records written and read back are the same, a ratio of none included} -body {
-  set records [list $low [record edge fall kind slew type three_state_enable point midpoint ratio none]]
+  set records [list $low [record edge fall kind slew type three_state_enable method factor point midpoint ratio none]]
   set path [file join $scratch round trip.csv]
   write_csv $path $records
   list [expr {[read_csv $path] eq $records}] [file exists $path.tmp]
@@ -363,11 +398,13 @@ test proof-6.2 {the file has the header and one line for each record} -body {
   set path [file join $scratch new folder two.csv]
   write_csv $path [list $low]
   split [string trim [read_back $path]] \n
-} -result {corner,cell,output,group,edge,kind,type,point,slew,load,direct,model,factor,ratio tt_100C_1v80,sky130_fd_sc_hd__inv_1,Y,0,rise,delay,combinational,grid,1e-11,1e-15,1e-10,1.01e-10,1e-10,1e-10}
+} -result {corner,cell,output,group,edge,kind,type,method,point,slew,load,direct,model,factor_model,factor,ratio tt_100C_1v80,sky130_fd_sc_hd__inv_1,Y,0,rise,delay,combinational,stage,grid,1e-11,1e-15,1e-10,1.01e-10,1e-10,1e-10,1e-10}
 
 test proof-6.3 {a file read gives numbers and none} -body {
-  lmap record [read_csv [case good.csv]] {list [dict get $record kind] [dict get $record model] [dict get $record ratio]}
-} -result {{delay 1.25e-11 1.3e-11} {slew 9.1e-12 none}}
+  lmap record [read_csv [case good.csv]] {
+    lmap column {kind method model factor_model ratio} {dict get $record $column}
+  }
+} -result {{delay stage 1.25e-11 1.27e-11 1.3e-11} {slew factor 9.1e-12 9.1e-12 none}}
 
 test proof-6.4 {a missing file} -body {
   read_csv [case absent.csv]
@@ -383,7 +420,7 @@ test proof-6.6 {a garbled number} -body {
 
 test proof-6.7 {a row with too few fields} -body {
   read_csv [case short_row.csv]
-} -returnCodes error -result "[case short_row.csv] line 2: 13 fields where the header has 14"
+} -returnCodes error -result "[case short_row.csv] line 2: 15 fields where the header has 16"
 
 test proof-6.8 {a header and no records} -body {
   read_csv [case header_only.csv]
@@ -393,27 +430,58 @@ test proof-6.9 {a record without its factor is not written} -body {
   write_csv [file join $scratch refused.csv] [list [dict remove $low factor]]
 } -returnCodes error -result "record 1 for [file join $scratch refused.csv]: no factor"
 
+test proof-6.10 {a method that is neither stage nor factor} -body {
+  read_csv [case bad_method.csv]
+} -returnCodes error -result "[case bad_method.csv] line 3: method \"current\" is not one of stage, factor"
+
+test proof-6.11 {a record without its factor model is not written} -body {
+  write_csv [file join $scratch refused.csv] [list [dict remove $low factor_model]]
+} -returnCodes error -result "record 1 for [file join $scratch refused.csv]: no factor_model"
+
+test proof-6.12 {a factor table whose model is not its factor model is not written} -body {
+  write_csv [file join $scratch refused.csv] [list [record method factor model 1.01e-10 factor_model 1e-10]]
+} -returnCodes error -result "record 1 for [file join $scratch refused.csv]: a factor table's model 1.01e-10 differs\
+  from its factor_model 1e-10"
+
 # report
 
-# inv_1 passes and buf_8 misses its fall delay by 12 per cent, with no ratio baseline
+# inv_1 is a factor cell and passes, and buf_8 is a stage cell that misses its fall delay by 12 per cent,
+# where the factor model is 4 per cent off, with no ratio baseline
 set proof_records [list \
-  [record model 1.01e-10 factor 1.2e-10 ratio 1.06e-10] \
-  [record edge fall model 0.98e-10 factor 0.91e-10 ratio 1.001e-10] \
-  [record cell sky130_fd_sc_hd__buf_8 output X model 1.03e-10 factor 1.3e-10 ratio none] \
-  [record cell sky130_fd_sc_hd__buf_8 output X edge fall point midpoint model 1.12e-10 factor 1.6e-10 ratio none]]
-set anchor_records [list [anchor] [anchor cell sky130_fd_sc_hd__buf_8 output X uncalibrated 1.3e-10]]
+  [record method factor model 1.01e-10 factor_model 1.01e-10 factor 1.2e-10 ratio 1.06e-10] \
+  [record edge fall method factor model 0.98e-10 factor_model 0.98e-10 factor 0.91e-10 ratio 1.001e-10] \
+  [record cell sky130_fd_sc_hd__buf_8 output X model 1.03e-10 factor_model 1.03e-10 factor 1.3e-10 ratio none] \
+  [record cell sky130_fd_sc_hd__buf_8 output X edge fall point midpoint model 1.12e-10 factor_model 1.04e-10 \
+    factor 1.6e-10 ratio none]]
+set anchor_records [list [anchor stage none] [anchor cell sky130_fd_sc_hd__buf_8 output X uncalibrated 1.3e-10]]
 
-test proof-7.1 {the report starts with its title and names the run and the bound} -body {
+proc class_row {text cell} {
+  if {![regexp -line "^\\| $cell \\| combinational delay \\|.*\$" $text row]} {
+    error "no row of $cell"
+  }
+  return $row
+}
+
+test proof-7.1 {the report starts with its title and names the run, the bound and the probe} -body {
   set text [report_text $proof_records $anchor_records "make proof at commit abc1234"]
   list [lindex [split $text \n] 0] [string match "*come from make proof at commit abc1234.*" $text] \
-    [string match "*within 5 per cent of the direct value or 2 ps,*" $text]
-} -result {{# Scaled corners against direct runs} 1 1}
+    [string match "*within 5 per cent of the direct value or 2 ps,*" $text] \
+    [string match "*full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80.*" $text]
+} -result {{# Scaled corners against direct runs} 1 1 1}
 
-test proof-7.2 {a class whose ratio baseline is none throughout reads not computed} -body {
-  set text [report_text $proof_records $anchor_records run]
-  regexp -line {^\| sky130_fd_sc_hd__buf_8 \| combinational delay \|.*$} $text row
-  set row
-} -result {| sky130_fd_sc_hd__buf_8 | combinational delay | 2 | 240 (+12.0 %) | 150 | 1200 | 900 | not computed | not computed | 600 | 600 |}
+test proof-7.2 {a stage class keeps the model and the factor model apart and reads not computed without a ratio} -body {
+  class_row [report_text $proof_records $anchor_records run] sky130_fd_sc_hd__buf_8
+} -result {| sky130_fd_sc_hd__buf_8 | combinational delay | stage | 2 | 240 (+12.0 %) | 150 | 80 | 70 | 1200 | 900 | not computed | not computed | 600 | 600 | 20 | 20 |}
+
+test proof-7.7 {a factor class has no uncalibrated stage figure} -body {
+  class_row [report_text $proof_records $anchor_records run] sky130_fd_sc_hd__inv_1
+} -result {| sky130_fd_sc_hd__inv_1 | combinational delay | factor | 2 | 40 (-2.0 %) | 30 | 40 | 30 | 400 | 290 | 120 | 61 | 40 | 40 | not computed | not computed |}
+
+test proof-7.8 {a class of stage and factor tables names both methods} -body {
+  set records [lreplace $proof_records 3 3 [record cell sky130_fd_sc_hd__buf_8 output X edge fall method factor \
+    point midpoint model 1.12e-10 factor_model 1.12e-10 factor 1.6e-10 ratio none]]
+  lrange [split [class_row [report_text $records $anchor_records run] sky130_fd_sc_hd__buf_8] |] 3 7
+} -result {{ factor, stage } { 2 } { 240 (+12.0 %) } { 150 } { 240 }}
 
 test proof-7.3 {the report names the passing and the missing cell} -body {
   set text [report_text $proof_records $anchor_records run]
@@ -421,10 +489,10 @@ test proof-7.3 {the report names the passing and the missing cell} -body {
     [string match "*- sky130_fd_sc_hd__buf_8, worst error +12.0 per cent (12.0 ps) on X group 0 fall delay*" $text]
 } -result {1 1}
 
-test proof-7.4 {the histogram counts the model and both baselines} -body {
+test proof-7.4 {the histogram counts the model, the factor model and both baselines} -body {
   set text [report_text $proof_records $anchor_records run]
   regexp -all -line -inline {^\| (?:0 to|0\.|1 to|2 to|over).*$} $text
-} -result {{| 0 to 0.25 | 1 | 0 | 1 |} {| 0.25 to 0.5 | 1 | 0 | 0 |} {| 0.5 to 1 | 1 | 0 | 0 |} {| 1 to 2 | 0 | 1 | 1 |} {| 2 to 5 | 1 | 1 | 0 |} {| over 5 | 0 | 2 | 0 |}}
+} -result {{| 0 to 0.25 | 1 | 1 | 0 | 1 |} {| 0.25 to 0.5 | 1 | 1 | 0 | 0 |} {| 0.5 to 1 | 1 | 2 | 0 | 0 |} {| 1 to 2 | 0 | 0 | 1 | 1 |} {| 2 to 5 | 1 | 0 | 1 | 0 |} {| over 5 | 0 | 0 | 2 | 0 |}}
 
 test proof-7.5 {a proven class without anchor records is refused} -body {
   report_text $proof_records [lrange $anchor_records 0 0] run
@@ -434,6 +502,36 @@ test proof-7.6 {a report of no records is refused} -body {
   report_text {} $anchor_records run
 } -returnCodes error -result {no proof records, so the scaled corners have no verdict}
 
+test proof-7.9 {an anchor of a stage table without a stage value is refused} -body {
+  report_text $proof_records [list [anchor stage none] [anchor cell sky130_fd_sc_hd__buf_8 output X stage none]] run
+} -returnCodes error -result {the stage table sky130_fd_sc_hd__buf_8 X group 0 rise delay at tt_100C_1v80 has an anchor record without a stage value}
+
+test proof-7.10 {an anchor of a factor table with a stage value is refused} -body {
+  report_text $proof_records [list [anchor] [anchor cell sky130_fd_sc_hd__buf_8 output X]] run
+} -returnCodes error -result {the factor table sky130_fd_sc_hd__inv_1 Y group 0 rise delay at tt_100C_1v80 has an anchor record with the stage value 1.01e-10}
+
+test proof-7.11 {an anchor record without its stage column is refused} -body {
+  report_text $proof_records [list [dict remove [anchor stage none] stage]] run
+} -returnCodes error -result {anchor record 1: no stage}
+
+test proof-7.12 {a garbled stage value is refused} -body {
+  report_text $proof_records [list [anchor stage none] [anchor cell sky130_fd_sc_hd__buf_8 output X stage 1.0le-10]] run
+} -returnCodes error -result {anchor record 2: stage "1.0le-10" is not a finite number}
+
+test proof-7.13 {a table written by both methods is refused} -body {
+  report_text [linsert $proof_records end [record cell sky130_fd_sc_hd__buf_8 output X slew 4e-11 method factor \
+    model 1.03e-10 factor_model 1.03e-10]] $anchor_records run
+} -returnCodes error -result {sky130_fd_sc_hd__buf_8 X group 0 rise delay at tt_100C_1v80 has records of both the stage and the factor method}
+
+test proof-7.14 {an anchor of a table with no proof records is refused} -body {
+  report_text $proof_records [concat $anchor_records [list [anchor cell sky130_fd_sc_hd__buf_8 output X edge fall \
+    kind slew]]] run
+} -returnCodes error -result {sky130_fd_sc_hd__buf_8 combinational slew at tt_100C_1v80 has anchor records and no proof records}
+
+test proof-7.15 {an anchor of an unproven table in a proven class is refused} -body {
+  report_text $proof_records [concat $anchor_records [list [anchor cell sky130_fd_sc_hd__buf_8 output X group 1]]] run
+} -returnCodes error -result {sky130_fd_sc_hd__buf_8 X group 1 rise delay at tt_100C_1v80 has anchor records and no proof records}
+
 # plot
 
 test proof-8.1 {the plot writes a PNG for each corner} -body {
@@ -442,6 +540,12 @@ test proof-8.1 {the plot writes a PNG for each corner} -body {
   list [lmap path $written {file tail $path}] \
     [lmap path $written {expr {[string range [read_back $path] 1 3] eq "PNG"}}]
 } -result {{scale_proof_tt_100C_1v80.png scale_proof_tt_n40C_1v80.png} {1 1}}
+
+test proof-8.2 {the plotted counts are the model, the factor model and both baselines in that order} -body {
+  set folder [file join $scratch plot columns]
+  plot $proof_records $folder
+  split [string trim [read_back [file join $folder scale_proof_tt_100C_1v80.dat]]] \n
+} -result {{"0 to 0.25" 1 1 0 1} {"0.25 to 0.5" 1 1 0 0} {"0.5 to 1" 1 2 0 0} {"1 to 2" 0 0 1 1} {"2 to 5" 1 0 1 0} {"over 5" 0 0 2 0}}
 
 file delete -force -- $scratch
 cleanupTests

@@ -103,10 +103,13 @@ proc ::gorse::char::source_config {name} {
 
 proc ::gorse::char::corner_of {corner} {
   source_config corners
-  if {![dict exists $::gorse::config::corners $corner]} {
-    error "corner $corner is not in config/corners.tcl"
+  if {[dict exists $::gorse::config::corners $corner]} {
+    return [dict get $::gorse::config::corners $corner]
   }
-  return [dict get $::gorse::config::corners $corner]
+  if {[info exists ::gorse::config::selection_corners] && [dict exists $::gorse::config::selection_corners $corner]} {
+    return [dict get $::gorse::config::selection_corners $corner]
+  }
+  error "corner $corner is not in config/corners.tcl"
 }
 
 # a scaled corner starts from its reference's grid, which sets its coarse power slews and the

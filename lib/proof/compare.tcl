@@ -6,9 +6,10 @@ namespace eval ::gorse::proof {
   # worst-case bound of a table: 5 per cent of the direct value or 2 ps, whichever is larger
   variable share 0.05
   variable floor 2e-12
-  variable columns {corner cell output group edge kind type point slew load direct model factor ratio}
-  variable predictors {model factor ratio}
+  variable columns {corner cell output group edge kind type method point slew load direct model factor_model factor ratio}
+  variable predictors {model factor_model factor ratio}
   variable choices {
+    method {stage factor}
     edge {rise fall}
     kind {delay slew}
     type {combinational three_state_enable three_state_disable}
@@ -64,14 +65,14 @@ proc ::gorse::proof::checked_record {record where {columns ""}} {
         }
         set value [scan $value %d]
       }
-      edge - kind - type - point {
+      edge - kind - type - method - point {
         if {$value ni [dict get $choices $column]} {
           error "$where: $column \"$value\" is not one of [join [dict get $choices $column] {, }]"
         }
       }
-      ratio {
+      ratio - stage {
         if {$value ne "none"} {
-          set value [number $value "$where: ratio"]
+          set value [number $value "$where: $column"]
         }
       }
       default {
@@ -79,6 +80,13 @@ proc ::gorse::proof::checked_record {record where {columns ""}} {
       }
     }
     dict set checked $column $value
+  }
+
+  # a factor table is written by the factor model itself
+  if {[dict exists $checked method] && [dict get $checked method] eq "factor" && [dict exists $checked factor_model]
+      && [dict get $checked model] != [dict get $checked factor_model]} {
+    error "$where: a factor table's model [dict get $checked model] differs from its factor_model\
+      [dict get $checked factor_model]"
   }
   return $checked
 }

@@ -8,12 +8,46 @@ namespace eval ::gorse::proof {
   variable mask 0xFFFFFFFFFFFF
 }
 
-proc ::gorse::proof::anchor_indices {count} {
+# the anchor rule of the scaled tables: three anchors (first, middle, last) on an axis of up to seven
+# points and four spread evenly on a longer one (plan), three on every axis (three), or both (union),
+# which the selection corner runs so that each rule can be scored on the same points
+proc ::gorse::proof::anchor_indices {count {rule ""}} {
   if {![string is entier -strict $count] || $count < 3} {
     error "anchors need an axis of at least 3 points, got $count"
   }
+  if {$rule eq ""} {
+    set rule [chosen_rule]
+  }
   set last [expr {$count - 1}]
-  return [list 0 [expr {$last / 2}] $last]
+  set three [list 0 [expr {$last / 2}] $last]
+  switch -- $rule {
+    three {
+      return $three
+    }
+    plan {
+      if {$count <= 7} {
+        return $three
+      }
+      return [lmap k {0 1 2 3} {expr {round($k * $last / 3.0)}}]
+    }
+    union {
+      return [lsort -integer -unique [concat [anchor_indices $count three] [anchor_indices $count plan]]]
+    }
+    default {
+      error "no anchor rule '$rule'; the rules are plan, three and union"
+    }
+  }
+}
+
+# the rule that config/stage.tcl fixes for written corners
+proc ::gorse::proof::chosen_rule {} {
+  package require gorse::char
+  ::gorse::char::source_config stage
+  set choice $::gorse::config::stage_choice
+  if {[catch {dict get $choice rule} rule]} {
+    error "stage_choice in config/stage.tcl names no anchor rule"
+  }
+  return $rule
 }
 
 proc ::gorse::proof::axis_numbers {values what} {
@@ -64,9 +98,9 @@ proc ::gorse::proof::draw {state_name candidates count what} {
 
 # every point but the anchors, each as {sort i j}: a grid point, a slew midpoint at a grid
 # load, a load midpoint at a grid slew or a cell centre
-proc ::gorse::proof::candidates {slew_count load_count} {
-  set slew_anchors [anchor_indices $slew_count]
-  set load_anchors [anchor_indices $load_count]
+proc ::gorse::proof::candidates {slew_count load_count {rule ""}} {
+  set slew_anchors [anchor_indices $slew_count $rule]
+  set load_anchors [anchor_indices $load_count $rule]
   set found {}
   for {set i 0} {$i < $slew_count} {incr i} {
     for {set j 0} {$j < $load_count} {incr j} {
@@ -108,7 +142,7 @@ proc ::gorse::proof::point_of {candidate slews loads slew_numbers load_numbers} 
   return [dict create point $point slew $slew load $load i $i j $j]
 }
 
-proc ::gorse::proof::sample {slews loads seed} {
+proc ::gorse::proof::sample {slews loads seed {rule ""}} {
   set slew_numbers [axis_numbers $slews slew]
   set load_numbers [axis_numbers $loads load]
   set state [generator $seed]
@@ -116,11 +150,11 @@ proc ::gorse::proof::sample {slews loads seed} {
   set load_count [llength $loads]
 
   # fixed points
-  if {1 in [anchor_indices $slew_count]} {
+  if {1 in [anchor_indices $slew_count $rule]} {
     error "the slew axis has $slew_count points, so its second point is an anchor and the grid point\
       at the second slew and first load cannot be proven. The sample needs at least 5 points on each axis."
   }
-  if {1 in [anchor_indices $load_count]} {
+  if {1 in [anchor_indices $load_count $rule]} {
     error "the load axis has $load_count points, so its second point is an anchor and the grid point\
       at the first slew and second load cannot be proven. The sample needs at least 5 points on each axis."
   }
@@ -138,7 +172,7 @@ proc ::gorse::proof::sample {slews loads seed} {
   set grids {}
   set midpoints {}
   set load_ends {}
-  foreach candidate [candidates $slew_count $load_count] {
+  foreach candidate [candidates $slew_count $load_count $rule] {
     lassign $candidate sort i j
     if {$candidate in $fixed_grid || $candidate eq $first_centre || $candidate eq $slow_light} {
       continue
@@ -169,10 +203,10 @@ proc ::gorse::proof::sample {slews loads seed} {
   return [lmap candidate $chosen {point_of $candidate $slews $loads $slew_numbers $load_numbers}]
 }
 
-proc ::gorse::proof::all_points {slews loads} {
+proc ::gorse::proof::all_points {slews loads {rule ""}} {
   set slew_numbers [axis_numbers $slews slew]
   set load_numbers [axis_numbers $loads load]
-  return [lmap candidate [candidates [llength $slews] [llength $loads]] {
+  return [lmap candidate [candidates [llength $slews] [llength $loads] $rule] {
     point_of $candidate $slews $loads $slew_numbers $load_numbers
   }]
 }

@@ -176,8 +176,8 @@ proc ::gorse::scale::crossings {entry} {
   return $found
 }
 
-proc ::gorse::scale::anchor_values {values} {
-  return [lmap index [::gorse::proof::anchor_indices [llength $values]] {lindex $values $index}]
+proc ::gorse::scale::anchor_values {values {rule ""}} {
+  return [lmap index [::gorse::proof::anchor_indices [llength $values] $rule] {lindex $values $index}]
 }
 
 # a value of a dense table at a point, linear in slew and in the logarithm of load
@@ -188,48 +188,6 @@ proc ::gorse::scale::log_lookup {slews loads rows slew load} {
 proc ::gorse::scale::table_of {index key slews loads kind {part 0}} {
   lassign $key output group edge
   return [lmap slew $slews {lmap load $loads {::gorse::char::worst_in $index $output $group $edge $kind $slew $load $part}}]
-}
-
-# the baselines from the same anchors: one least-squares factor per table, and the ratio at the
-# anchors interpolated as the residual is; no ratio where a reference value comes within 2 ps of zero
-proc ::gorse::scale::baselines {reference measured anchor_slews anchor_loads slews loads} {
-  set numerator 0.0
-  set denominator 0.0
-  set ratios {}
-  set near_zero 0
-  foreach row $reference {
-    foreach value $row {
-      if {abs($value) < 2e-12} {
-        set near_zero 1
-      }
-    }
-  }
-  set reference_anchors [lmap i [::gorse::proof::anchor_indices [llength $slews]] {
-    set row [lindex $reference $i]
-    lmap j [::gorse::proof::anchor_indices [llength $loads]] {lindex $row $j}
-  }]
-  foreach reference_row $reference_anchors measured_row $measured {
-    set ratio_row {}
-    foreach r $reference_row m $measured_row {
-      set numerator [expr {$numerator + $r * $m}]
-      set denominator [expr {$denominator + $r * $r}]
-      lappend ratio_row [expr {$near_zero ? 0.0 : $m / $r}]
-    }
-    lappend ratios $ratio_row
-  }
-  if {$denominator <= 0} {
-    error "a reference table is zero at every anchor"
-  }
-  set factor [expr {$numerator / $denominator}]
-  set factor_table [lmap row $reference {lmap value $row {expr {$factor * $value}}}]
-  if {$near_zero} {
-    set ratio_table none
-  } else {
-    set ratio_table [lmap slew $slews row $reference {
-      lmap load $loads value $row {expr {$value * [log_lookup $anchor_slews $anchor_loads $ratios $slew $load]}}
-    }]
-  }
-  return [dict create factor $factor factor_table $factor_table ratio_table $ratio_table]
 }
 
 # expected settling time and output transition of a target point, for its window
@@ -243,77 +201,6 @@ proc ::gorse::scale::timed {context job slew load settle transition} {
   dict set point switching [dict get $job switching]
   dict set point step [expr {$transition / 16.0}]
   return $point
-}
-
-# the model of every job at every point of its table, with the output stage of each table's plans
-# multiplied by that table's correction {delay K slew K}, if it has one; side states are split as
-# splits gives them, or by the model's own transitions with auto
-proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio corrections {splits auto}} {
-  set modelled {}
-  foreach record $jobs {
-    set job [dict get $record job]
-    set key [::gorse::char::job_key $job]
-    lassign [dict get $reference_axes $key] slews loads
-    lassign [dict get $axes $key] target_slews
-    set plan [dict get $record plan]
-    if {[dict exists $corrections $key]} {
-      set last [lindex $plan end]
-      dict set last delay_factor [expr {[dict get $last delay_factor] * [dict get $corrections $key delay]}]
-      dict set last slew_factor [expr {[dict get $last slew_factor] * [dict get $corrections $key slew]}]
-      lset plan end $last
-    }
-    foreach load $loads {
-      set column [lmap slew $slews {entry_at $points $job $slew $load}]
-      foreach target $target_slews predicted [::gorse::model::predict_column $column [dict get $job stages] $plan \
-        $target_slews $ramp_ratio] {
-        lappend modelled [dict merge [dict create output [dict get $job output] group [dict get $job group] \
-          out_edge [dict get $job out_edge] state [dict get $job state] input_slew $target load $load] $predicted]
-      }
-    }
-  }
-  return [::gorse::char::worst_index $modelled $splits]
-}
-
-# the output stage's factor of a table from its anchor at the fastest slew and heaviest load, where the
-# output stage's own current sets both the delay and the transition
-proc ::gorse::scale::correction {model measured key slew load} {
-  set found {}
-  foreach kind {delay slew} {
-    lassign $key output group edge
-    set modelled [::gorse::char::worst_in $model $output $group $edge $kind $slew $load]
-    set anchor [::gorse::char::worst_in $measured $output $group $edge $kind $slew $load]
-    if {!($modelled > 0) || !($anchor > 0)} {
-      error "[join $key { }] $kind at the fastest slew and heaviest load is not positive (model $modelled s,\
-        anchor $anchor s), so it cannot set the output stage's factor"
-    }
-    dict set found $kind [expr {$anchor / $modelled}]
-  }
-  return $found
-}
-
-# a table calibrated at its anchors: a delay by the residual itself, which can cross zero with the
-# delay, and a transition by its ratio, since a transition error grows with the load; both linear in
-# slew and in the logarithm of load
-proc ::gorse::scale::calibrated {modelled measured at_anchors kind slews loads anchor_slews anchor_loads} {
-  if {$kind eq "delay"} {
-    set residual [lmap measured_row $measured model_row $at_anchors {
-      lmap m $measured_row u $model_row {expr {$m - $u}}
-    }]
-    return [lmap slew $slews row $modelled {
-      lmap load $loads value $row {expr {$value + [log_lookup $anchor_slews $anchor_loads $residual $slew $load]}}
-    }]
-  }
-  set ratio [lmap measured_row $measured model_row $at_anchors {
-    lmap m $measured_row u $model_row {
-      if {!($u > 0)} {
-        error "a modelled transition at an anchor is not positive ($u s)"
-      }
-      expr {$m / $u}
-    }
-  }]
-  return [lmap slew $slews row $modelled {
-    lmap load $loads value $row {expr {$value * [log_lookup $anchor_slews $anchor_loads $ratio $slew $load]}}
-  }]
 }
 
 # one cell from its reference corner to a target: stage plans, the model at every point of the
@@ -370,13 +257,30 @@ proc ::gorse::scale::scale {cell from to args} {
     lappend plans [list [::gorse::char::job_id $job] $plan]
     lappend jobs [dict create job $job plan $plan factor $factor]
   }
-  # the model's own transitions decide which side states are split off, and every other index of
-  # the cell (reference, anchors, corrected model, proof) is reduced to the same parts
-  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]
-  set splits [::gorse::char::index_splits $model]
-  set reference_index [::gorse::char::worst_index [dict get $stored results] $splits]
+  # the stage model of every job whose input drives its output stage
+  set stage_records {}
+  foreach record $jobs {
+    if {[single_stage [dict get $record job]]} {
+      lappend stage_records $record
+    }
+  }
+  set models {}
+  set stage_failure ""
+  if {[llength $stage_records]} {
+    try {
+      set models [stage_model $cell $from $to $build $stage_records $points $reference_axes $axes]
+    } trap {GORSE STAGE} {message} {
+      # the cell is never written: its single-stage tables fall back to the factor model for the proof's figures
+      set stage_failure $message
+      puts "gorse scale: $message; $name is left out at $to"
+    }
+  }
+  set stage_keys [lsort -unique [lmap model $models {::gorse::char::job_key [dict get $model job]}]]
 
-  # anchor session: every job at the 3 by 3 sub-grid, then the corner's capacitance, energy and leakage
+  # anchor session: every job at its anchor sub-grid, then the corner's capacitance, energy and leakage; a
+  # selection corner runs the anchors of every rule
+  set selection [selection_corner $to]
+  set rule [expr {$selection ? "union" : [dict get [stage_choice] rule]}]
   lassign [::gorse::char::grid_axes $context] grid_slews grid_loads
   set anchor_points {}
   set pilot {}
@@ -386,11 +290,11 @@ proc ::gorse::scale::scale {cell from to args} {
     set key [::gorse::char::job_key $job]
     lassign [dict get $reference_axes $key] slews loads
     lassign [dict get $axes $key] target_slews
-    set grid [list [anchor_values $target_slews] [anchor_values $loads]]
+    set grid [list [anchor_values $target_slews $rule] [anchor_values $loads $rule]]
     dict set power_grids $key $grid
     set largest [tcl::mathfunc::max [dict get $record factor] {*}[lmap stage [dict get $record plan] {
       expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
-    foreach slew [anchor_values $slews] target [lindex $grid 0] {
+    foreach slew [anchor_values $slews $rule] target [lindex $grid 0] {
       foreach load [lindex $grid 1] {
         set entry [entry_at $points $job $slew $load]
         set settle [expr {$largest * (abs([dict get $entry delay]) + [dict get $entry slew])}]
@@ -404,43 +308,83 @@ proc ::gorse::scale::scale {cell from to args} {
   }
   set session [anchor_session $context $anchor_points $pilot]
   set anchors [dict get $session arcs]
+  set anchor_by_point [by_point $anchors]
+
+  # the written form's tables decide which side states are split off, the factor model's where no stage
+  # model serves; every other index of the cell (reference, anchors, models, proof) takes the same parts
+  set choice [stage_choice]
+  set written_rule [expr {$selection ? [dict get $choice rule] : $rule}]
+  set stage_index [::gorse::char::worst_index [stage_records $models $axes [dict get $choice form] $written_rule \
+    $anchor_by_point]]
+  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]
+  set splits [::gorse::char::index_splits $model]
+  dict for {key parts} [::gorse::char::index_splits $stage_index] {
+    dict set splits $key $parts
+  }
+  set stage_index [::gorse::char::worst_index [stage_records $models $axes [dict get $choice form] $written_rule \
+    $anchor_by_point] $splits]
+  set candidate_indices {}
+  if {$selection} {
+    foreach candidate [stage_candidates] {
+      lassign [split $candidate /] form candidate_rule
+      dict set candidate_indices $candidate [::gorse::char::worst_index [stage_records $models $axes $form \
+        $candidate_rule $anchor_by_point] $splits]
+    }
+  }
+  set reference_index [::gorse::char::worst_index [dict get $stored results] $splits]
   set measured_index [::gorse::char::worst_index $anchors $splits]
 
-  # the output stage's factor from one anchor of each table, then the residual at all nine
+  # the factor model: the output stage's factor from one anchor of each table, then the residual at all
   set corrections {}
   dict for {key grid} $power_grids {
     lassign $grid anchor_slews anchor_loads
     dict set corrections $key [correction $model $measured_index $key [lindex $anchor_slews 0] [lindex $anchor_loads end]]
   }
+  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {} $splits]
   set corrected [model_index $jobs $points $axes $reference_axes $ramp_ratio $corrections $splits]
+  set uncalibrated_stage [::gorse::char::worst_index [stage_uncalibrated $models $axes [dict get $choice form]] $splits]
 
   set index [dict create parts [dict get $corrected parts] values {}]
   set tables {}
   set anchor_records {}
   dict for {key grid} $axes {
     lassign $grid target_slews loads
-    lassign [dict get $power_grids $key] anchor_slews anchor_loads
     set type [dict get $types $key]
+    set staged [expr {$key in $stage_keys}]
+    lassign [list [anchor_values $target_slews $written_rule] [anchor_values $loads $written_rule]] anchor_slews anchor_loads
     set parts {}
-    set count [llength [::gorse::char::index_parts $model $key]]
+    set count [llength [::gorse::char::index_parts $corrected $key]]
     for {set part 0} {$part < $count} {incr part} {
       set part_tables {}
       foreach kind {delay slew} {
         set measured [table_of $measured_index $key $anchor_slews $anchor_loads $kind $part]
         set uncalibrated [table_of $model $key $anchor_slews $anchor_loads $kind $part]
         set modelled_table [table_of $corrected $key $target_slews $loads $kind $part]
-        set table [calibrated $modelled_table $measured [table_of $corrected $key $anchor_slews $anchor_loads $kind $part] \
+        set factor_model [calibrated $modelled_table $measured [table_of $corrected $key $anchor_slews $anchor_loads $kind $part] \
           $kind $target_slews $loads $anchor_slews $anchor_loads]
+        if {$staged} {
+          set table [table_of $stage_index $key $target_slews $loads $kind $part]
+          set stage_uncalibrated [table_of $uncalibrated_stage $key $anchor_slews $anchor_loads $kind $part]
+        } else {
+          set table $factor_model
+          set stage_uncalibrated none
+        }
         lassign [dict get $reference_axes $key] slews
         set baseline [baselines [table_of $reference_index $key $slews $loads $kind $part] $measured \
           $anchor_slews $anchor_loads $target_slews $loads]
-        dict set part_tables $kind [dict merge $baseline [dict create \
+        set found [dict merge $baseline [dict create \
           model [table_of $model $key $target_slews $loads $kind $part] \
-          corrected $modelled_table calibrated $table correction [dict get $corrections $key $kind]]]
-        foreach slew $anchor_slews measured_row $measured model_row $uncalibrated {
-          foreach load $anchor_loads m $measured_row u $model_row {
+          corrected $modelled_table calibrated $table factor_model $factor_model \
+          correction [dict get $corrections $key $kind]]]
+        dict for {candidate candidate_index} $candidate_indices {
+          dict set found candidates $candidate [expr {$staged ? [table_of $candidate_index $key $target_slews $loads $kind $part] : "none"}]
+        }
+        dict set part_tables $kind $found
+        foreach slew $anchor_slews measured_row $measured model_row $uncalibrated stage_row $stage_uncalibrated {
+          foreach load $anchor_loads m $measured_row u $model_row v $stage_row {
             lappend anchor_records [dict create corner $to cell $cell output [lindex $key 0] group [lindex $key 1] \
-              edge [lindex $key 2] kind $kind type $type slew $slew load $load measured $m uncalibrated $u]
+              edge [lindex $key 2] kind $kind type $type slew $slew load $load measured $m uncalibrated $u \
+              stage [expr {$staged ? $v : "none"}]]
           }
         }
         foreach slew $target_slews row $table {
@@ -455,6 +399,7 @@ proc ::gorse::scale::scale {cell from to args} {
     dict set tables $key parts $parts
     dict set tables $key splits [dict get $splits $key]
     dict set tables $key type $type
+    dict set tables $key method [expr {$staged ? "stage" : "factor"}]
     dict set tables $key slews $target_slews
     dict set tables $key loads $loads
     dict set tables $key input_factor [dict get $input_by_key $key]
@@ -477,7 +422,8 @@ proc ::gorse::scale::scale {cell from to args} {
   set folder [file join $build scaled $to]
   ::gorse::char::write_tcl [file join $folder $name.tcl] [dict create cell $cell corner $to reference $from \
     input_factors $input_factors plans $plans tables $tables anchors $anchor_records \
-    anchor_points [llength $anchor_points]]
+    anchor_points [llength $anchor_points] anchor_rule $rule stage_choice $choice selection $selection \
+    stages [stage_summary $models] stage_failure $stage_failure]
   ::gorse::char::write_text [file join $folder $name.lib] $text
   return [file join $folder $name.lib]
 }

@@ -1,0 +1,186 @@
+namespace eval ::gorse::scale {}
+
+# a selection corner is scaled and proven to choose the stage form, and never written
+proc ::gorse::scale::selection_corner {corner} {
+  set settings [::gorse::char::corner_of $corner]
+  return [expr {[dict exists $settings selection] && [dict get $settings selection]}]
+}
+
+proc ::gorse::scale::stage_choice {} {
+  set choice [stage_config stage_choice]
+  foreach name {form rule} {
+    if {![dict exists $choice $name]} {
+      error "stage_choice in config/stage.tcl names no $name"
+    }
+  }
+  return $choice
+}
+
+# every form with every anchor rule, each named form/rule
+proc ::gorse::scale::stage_candidates {} {
+  set found {}
+  foreach form [stage_config stage_forms] {
+    foreach rule [stage_config anchor_rules] {
+      lappend found $form/$rule
+    }
+  }
+  return $found
+}
+
+proc ::gorse::scale::table_rows {points job slews loads kind} {
+  return [lmap slew $slews {lmap load $loads {dict get [entry_at $points $job $slew $load] $kind}}]
+}
+
+# the stage model of every single-stage job of a cell: surfaces at the reference and the target, C and
+# Cc fitted on the reference's anchor sub-grid, and the model at every point of both axes. records
+# hold {job plan factor}; points are the reference runs by job and point
+proc ::gorse::scale::stage_model {cell from to build records points reference_axes axes} {
+  set jobs [lmap record $records {dict get $record job}]
+  set reference_context [::gorse::char::context $cell $from -build $build]
+  set target_context [::gorse::char::context $cell $to -build $build]
+  set name [dict get $reference_context name]
+  set reference_surfaces [sweep_surfaces $reference_context $jobs [file join $build surfaces $from $name]]
+  set target_surfaces [sweep_surfaces $target_context $jobs [file join $build surfaces $to $name]]
+  foreach job $jobs {
+    check_sign $reference_context [dict get $reference_surfaces [surface_id $job]] $job
+    check_sign $target_context [dict get $target_surfaces [surface_id $job]] $job
+  }
+
+  # fit
+  set targets {}
+  set reference_grids {}
+  set target_grids {}
+  set reference_estimates {}
+  set target_estimates {}
+  foreach record $records {
+    set job [dict get $record job]
+    set key [::gorse::char::job_key $job]
+    lassign [dict get $reference_axes $key] slews loads
+    lassign [dict get $axes $key] target_slews
+    set anchored {}
+    foreach i [::gorse::proof::anchor_indices [llength $slews] plan] {
+      foreach j [::gorse::proof::anchor_indices [llength $loads] plan] {
+        set entry [entry_at $points $job [lindex $slews $i] [lindex $loads $j]]
+        lappend anchored [dict create slew [lindex $slews $i] load [lindex $loads $j] delay [dict get $entry delay] \
+          transition [dict get $entry slew]]
+      }
+    }
+    lappend targets $anchored
+    lappend reference_grids [list $slews $loads]
+    lappend target_grids [list $target_slews $loads]
+    set largest [tcl::mathfunc::max 1.0 [dict get $record factor] {*}[lmap stage [dict get $record plan] {
+      expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
+    foreach scale [list 1.0 $largest] variable {reference_estimates target_estimates} {
+      lappend $variable [lmap slew $slews {
+        lmap load $loads {
+          set entry [entry_at $points $job $slew $load]
+          list [expr {$scale * 4 * (abs([dict get $entry delay]) + 2 * [dict get $entry slew])}] \
+            [expr {$scale * [dict get $entry slew]}]
+        }
+      }]
+    }
+  }
+  set fitted [fit_capacitances $reference_context $reference_surfaces $jobs $targets]
+
+  # the model on both grids
+  set at_reference [stage_grids $reference_context $reference_surfaces $jobs $fitted $reference_grids $reference_estimates]
+  set at_target [stage_grids $target_context $target_surfaces $jobs $fitted $target_grids $target_estimates]
+  set found {}
+  foreach record $records fit $fitted reference_model $at_reference target_model $at_target grid $reference_grids {
+    set job [dict get $record job]
+    lassign $grid slews loads
+    set output_stage [lindex [dict get $record plan] end]
+    set reference [dict create delay [table_rows $points $job $slews $loads delay] \
+      slew [table_rows $points $job $slews $loads slew]]
+    lappend found [dict create job $job c [dict get $fit c] cc [dict get $fit cc] cost [dict get $fit cost] \
+      reference $reference reference_model $reference_model target_model $target_model \
+      factors [dict create delay [dict get $output_stage delay_factor] slew [dict get $output_stage slew_factor]]]
+  }
+  return $found
+}
+
+# a job's table of one kind in one form, corrected at its anchors by one rule: a delay by the residual,
+# a transition by its ratio, both linear in slew and in the logarithm of load
+proc ::gorse::scale::stage_calibrated {model form rule kind target_slews loads measured_points} {
+  set job [dict get $model job]
+  set entry [stage_table $form $kind [dict get $model target_model $kind] [dict get $model reference $kind] \
+    [dict get $model reference_model $kind] [dict get $model factors $kind]]
+  set slew_indices [::gorse::proof::anchor_indices [llength $target_slews] $rule]
+  set load_indices [::gorse::proof::anchor_indices [llength $loads] $rule]
+  set anchor_slews [lmap i $slew_indices {lindex $target_slews $i}]
+  set anchor_loads [lmap j $load_indices {lindex $loads $j}]
+  set measured [table_rows $measured_points $job $anchor_slews $anchor_loads $kind]
+  set at_anchors [sub_table $entry $slew_indices $load_indices]
+  set table [calibrated $entry $measured $at_anchors $kind $target_slews $loads $anchor_slews $anchor_loads]
+  return [dict create entry $entry table $table measured $measured at_anchors $at_anchors \
+    anchor_slews $anchor_slews anchor_loads $anchor_loads]
+}
+
+# per-state records of every stage job in one form and rule, as worst_index takes them
+proc ::gorse::scale::stage_records {models axes form rule measured_points} {
+  set found {}
+  foreach model $models {
+    set job [dict get $model job]
+    lassign [dict get $axes [::gorse::char::job_key $job]] target_slews loads
+    set tables {}
+    foreach kind {delay slew} {
+      dict set tables $kind [dict get [stage_calibrated $model $form $rule $kind $target_slews $loads $measured_points] table]
+    }
+    foreach slew $target_slews delay_row [dict get $tables delay] slew_row [dict get $tables slew] {
+      foreach load $loads delay $delay_row transition $slew_row {
+        lappend found [dict create output [dict get $job output] group [dict get $job group] \
+          out_edge [dict get $job out_edge] state [dict get $job state] input_slew $slew load $load \
+          delay $delay slew $transition]
+      }
+    }
+  }
+  return $found
+}
+
+# what the report and the tests read of each fitted job: its capacitances and its reference misfit, the
+# worst in units of the bound over the reference grid
+proc ::gorse::scale::stage_summary {models} {
+  set found {}
+  foreach model $models {
+    set job [dict get $model job]
+    set worst {}
+    foreach kind {delay slew} {
+      set largest 0.0
+      foreach reference_row [dict get $model reference $kind] model_row [dict get $model reference_model $kind] {
+        foreach wanted $reference_row modelled $model_row {
+          set units [bound_units $modelled $wanted]
+          if {abs($units) > abs($largest)} {
+            set largest $units
+          }
+        }
+      }
+      dict set worst $kind $largest
+    }
+    lappend found [dict create output [dict get $job output] group [dict get $job group] pin [dict get $job pin] \
+      edge [dict get $job edge] out_edge [dict get $job out_edge] state [dict get $job state] \
+      c [dict get $model c] cc [dict get $model cc] misfit $worst factors [dict get $model factors]]
+  }
+  return $found
+}
+
+# per-state records of the scaled entry before the anchors correct it, the model's own accuracy
+proc ::gorse::scale::stage_uncalibrated {models axes form} {
+  set found {}
+  foreach model $models {
+    set job [dict get $model job]
+    lassign [dict get $axes [::gorse::char::job_key $job]] target_slews loads
+    set tables {}
+    foreach kind {delay slew} {
+      dict set tables $kind [stage_table $form $kind [dict get $model target_model $kind] [dict get $model reference $kind] \
+        [dict get $model reference_model $kind] [dict get $model factors $kind]]
+    }
+    foreach slew $target_slews delay_row [dict get $tables delay] slew_row [dict get $tables slew] {
+      foreach load $loads delay $delay_row transition $slew_row {
+        lappend found [dict create output [dict get $job output] group [dict get $job group] \
+          out_edge [dict get $job out_edge] state [dict get $job state] input_slew $slew load $load \
+          delay $delay slew $transition]
+      }
+    }
+  }
+  return $found
+}

@@ -2,9 +2,10 @@
 
 gorse-scale is a Tcl 8.6 Liberty toolkit for sign-off engineers who will not trust a corner they did not
 simulate. It characterises sky130_fd_sc_hd cells with its own ngspice decks and writes NLDM Liberty. It
-scales a reference corner to other temperatures with the constant-current delay model of the paper on CMOS
-logic in weak, mixed and strong inversion, calibrated by one anchor session a cell and corner, and proves
-every scaled table against direct ngspice runs before the cell is written. The kit (sky130A under
+scales a reference corner to other temperatures with a current-source model of each stage, the paper's
+constant-current model on CMOS logic in weak, mixed and strong inversion with the stage's own DC current in
+place of the constant one, calibrated by one anchor session a cell and corner, and proves every scaled table
+against direct ngspice runs at every grid point and midpoint before the cell is written. The kit (sky130A under
 `PDK_ROOT`) is read and never written. Every number in a written table comes from the project's own ngspice
 runs.
 
@@ -28,8 +29,10 @@ longer matches. Other targets are `make netlists`, `make header`, `make referenc
 (one arc point and every leakage state of each cell again at a tenth of the decks' gmin),
 `make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make scale` (the candidates of the
 scaled corners), `make proof` (their proof and reports/scale_proof.md's copy in build/report/),
-`make proof-full` (every grid point and midpoint, not in CI, which renews the committed
-config/proof_points/ that `make proof` runs again), `make ci` (the fixed sample that CI
+`make proof-full` (every grid point and midpoint of every table at the selection corner tt_060C_1v80 and
+at the written scaled corners, not in CI; it renews reports/stage_selection.md's copy in build/report/ and
+the committed config/proof_points/, whose stamp `make lib` and `make proof` check and whose worst points
+`make proof` runs again; it must run before a change to the scale model lands), `make ci` (the fixed sample that CI
 builds, which includes the fits, regimes, constants and the proof), `make signoff`, `make report` (the
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
 one) and `make samples` (copies the built Liberty of every built corner into liberty/ for the rebuilt
@@ -67,7 +70,9 @@ The command line is bin/gorse.
 | `gorse constants ?-build DIR? ?-report FILE? ?-run TEXT?` | recomputes the delay model's constants by hand formula, integration and a second ngspice simulation, and writes the constants report |
 | `gorse scale -cell NAME -from CORNER -to CORNER` | scales a reference cell to a target corner by stage, runs its anchor session and writes the candidate build/scaled/CORNER/CELL.lib |
 | `gorse prove -cell NAME -corner CORNER ?-full? ?-seed N?` | runs a scaled cell directly at unseen points, then writes it to build/lib/CORNER/ or leaves it out with its worst error; `-full` and `-seed` are probes that leave the library alone |
-| `gorse report proof -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report with the model and both baselines, and its histograms |
+| `gorse report proof -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report with the model, the factor model and both baselines, and its histograms |
+| `gorse select -corners LIST -cells LIST ?-out FILE?` | scores every candidate form of the current-source model at the selection corners, and fails when config/stage.tcl fixes another |
+| `gorse stamps -corners LIST -cells LIST` | fails when a scaled cell's last full proof ran on other model sources, reference tables, axes, netlists or ngspice |
 
 ### Subset, merge and edit
 
@@ -122,11 +127,11 @@ of the specification not built yet and every listed miss, each with its reason.
 | lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, refinement, library writer, characteriser |
 | lib/device/ | device I-V decks, fits, temperature laws, playback subcircuits and the device-fit report |
 | lib/model/ | the delay model's terms, the regime classifier, the recomputed constants, the stage factors and stage model, and their reports |
-| lib/scale/ | the scale command, its anchor session and the proof runs |
+| lib/scale/ | the scale command, the current-source stage model and its surfaces, the factor model, the anchor session, the proof runs, the full proof's stamp and the form's selection |
 | lib/proof/ | proof sampling, the comparison and verdict, and the proof report |
 | lib/report/ | the kit comparison report |
 | decks/ | SPICE deck templates |
-| config/ | cell list, corners, grids, solver settings, seeds |
+| config/ | cell list, corners and selection corners, grids, solver settings, seeds, the stage model's settings and chosen form (stage.tcl), the committed axes and the full proofs' records (proof_points/) |
 | sta/ | Tcl for OpenSTA |
 | synth/ | the small design for the Yosys mapping check and its driver, map.tcl |
 | signoff/ | gorse.toml, the locked gorse.limits.toml, pending |

@@ -19,10 +19,11 @@ The law that times an edge follows the conducting device's own threshold: the fa
 | tt_125C_0v90 | 0.9 | 125 | 34.31 | 0.554 | 0.537 | mixed | mixed | strong | 6.8 | strong | 7.8 |
 | tt_025C_0v45 | 0.45 | 25 | 25.69 | 0.656 | 0.769 | weak | weak | weak | -5.4 | weak | -7.9 |
 | tt_n40C_0v60 | 0.6 | -40 | 20.09 | 0.693 | 0.918 | weak | weak | weak | -3.1 | weak | -9.3 |
+| tt_060C_1v80 | 1.8 | 60 | 28.71 | 0.559 | 0.647 | strong | strong | strong | 28.6 | strong | 26.0 |
 
 Every class agrees with the plan's corner table.
 Every edge of every corner has a law.
 
 ## Run
 
-The fits were read from build/fits/ as `make fits` wrote them, in the runs of make fits, make regimes and make constants on this machine with 8 cores, at commit 2e25341. No simulation is run by the classification itself.
+The fits were read from build/fits/ as `make fits` wrote them, in the runs of make proof-full JOBS=8 and make -j8 ci on this machine with 8 cores, with this change's sources before its commit on top of commit 41f5025, at commit 41f5025 plus uncommitted work. No simulation is run by the classification itself.
