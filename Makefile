@@ -119,7 +119,7 @@ scale: $(CANDIDATES)
 # CHECK names a seed whose draw (gorse prove -seed N) is reported apart
 CHECK ?=
 proof: $(PROOFS)
-	$(GORSE) report proof -build $(BUILD) -corners "$(SCALED)" -out $(REPORTS)/scale_proof.md -plot $(BUILD)/report \
+	$(GORSE) report proof -build $(BUILD) -corners "$(SCALED)" -out $(BUILD)/report/scale_proof_ci.md -plot $(BUILD)/report \
 	  -run "$(RUN)" -check "$(CHECK)"
 
 # every grid point and midpoint of every scaled table, not part of make ci. At a selection corner it scores
@@ -129,6 +129,8 @@ proof-full: $(CANDIDATES) $(SELECTED)
 	for corner in $(SELECTION) $(SCALED); do for cell in $(CELLS); do echo "$$cell $$corner"; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c '$(GORSE) prove -full -cell $$0 -corner $$1 -build $(BUILD)'
 	$(GORSE) select -corners "$(SELECTION)" -cells "$(CELLS)" -out $(REPORTS)/stage_selection.md -run "$(RUN)" -build $(BUILD)
+	$(GORSE) report proof -full -build $(BUILD) -corners "$(SCALED)" -out $(REPORTS)/scale_proof.md -plot $(BUILD)/report \
+	  -run "$(RUN)"
 
 
 lib: $(LIBS) $(MERGED) $(SCALED_MERGED)

@@ -678,9 +678,9 @@ Findings of the review of the current-source scaling and the group split
 
 The plan was changed after the scaled strong corners were built and every cell missed its full proof. One
 reviewer who had no part in that change was given the requirements, the plan and the built project and
-ran short ngspice decks; findings 15 and 16 are covered in the section above and in Costs. The rows below
-give how this project meets each finding and the minor findings, and the cases found while the
-current-source model was built.
+ran short ngspice decks. Finding 15, the size of fa_1's split groups, is covered in the section above. The
+rows below give how this project meets the other findings and the minor findings, and the cases found while
+the current-source model was built.
 
 .. list-table::
    :header-rows: 1

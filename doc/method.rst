@@ -603,6 +603,12 @@ netlist             the digest of build/netlists/CELL.spice
 ngspice             the version line of ``ngspice -v``
 =================== =====================================================================================
 
+The full proofs of this change ran 70 ngspice sessions of direct runs: 22 at tt_060C_1v80 (3455 s), 24 at
+tt_100C_1v80 (4380 s) and 24 at tt_n40C_1v80 (4268 s), the wall seconds that each single-thread session's
+run folder records, with up to eight at a time on eight cores, so about 3.4 core-hours. fa_1's sessions are
+the longest, 744 to 822 s each. ``make proof-full JOBS=8`` took 34 minutes on eight cores with the selection
+corner's sessions already in the run cache from its first run, which had taken 11 minutes.
+
 A cell is written at a scaled corner only when its last full proof passed and the proof of the same build
 in CI passes too. ``gorse prove`` and ``make lib`` (``gorse stamps``) fail on a missing record or on a stamp
 that differs from the present build, naming the parts that changed and ``make proof-full``.
@@ -653,8 +659,10 @@ the selection, and not by the developers.
 
 The proof gives two baselines from the same anchors beside the model: one least-squares factor for each
 table, as a k-factor derating would, and the ratio of anchor to reference interpolated as the residual is,
-not computed for a table whose reference values come within 2 ps of zero. reports/scale_proof.md gives them
-with the model's error before calibration at the anchors, and gnuplot draws the histograms into build/report/.
+not computed for a table whose reference values come within 2 ps of zero, and the factor model calibrated at
+the same anchors beside the current-source model. reports/scale_proof.md gives them from the full proofs
+with each model's error before calibration at the anchors, and gnuplot draws the histograms into
+build/report/.
 
 Results
 ~~~~~~~
@@ -719,8 +727,9 @@ misfit reaches 5.8 times the bound on A to Y and 4.7 on B to Y, and the misfit c
 leaves up to 3.1 times the bound. The factor model does better on those tables but still misses on
 nor3_1's delays. No table is written from a model chosen after its proof.
 
-reports/scale_proof.md gives the CI proof (the proof seed's draw and the recorded worst points) by cell and
-arc class, with the uncalibrated anchor error of both models.
+reports/scale_proof.md gives the same full proofs by cell and arc class for every table, with the
+uncalibrated anchor error of both models, and ``make proof`` writes the same report of the CI proof (the
+proof seed's draw and the recorded worst points) to build/report/scale_proof_ci.md.
 
 Costs
 ~~~~~

@@ -28,17 +28,19 @@ ngspice version, and `gorse characterise` fails with a message that names `make 
 longer matches. Other targets are `make netlists`, `make header`, `make reference`, `make merge`, `make gmin`
 (one arc point and every leakage state of each cell again at a tenth of the decks' gmin),
 `make lib`, `make map`, `make fits`, `make regimes`, `make constants`, `make scale` (the candidates of the
-scaled corners), `make proof` (their proof and reports/scale_proof.md's copy in build/report/),
+scaled corners), `make proof` (their CI proof, with its report build/report/scale_proof_ci.md),
 `make proof-full` (every grid point and midpoint of every table at the selection corner tt_060C_1v80 and
-at the written scaled corners, not in CI; it renews reports/stage_selection.md's copy in build/report/ and
+at the written scaled corners, not in CI; it renews the copies of reports/stage_selection.md and
+reports/scale_proof.md in build/report/ and
 the committed config/proof_points/, whose stamp `make lib` and `make proof` check and whose worst points
 `make proof` runs again; it must run before a change to the scale model lands), `make ci` (the fixed sample that CI
 builds, which includes the fits, regimes, constants and the proof), `make signoff`, `make report` (the
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
 one) and `make samples` (copies the built Liberty of every built corner into liberty/ for the rebuilt
 comparison). The fits, regimes, constants and proof write their reports into build/report/, and
-`make -B fits regimes constants proof REPORTS=reports RUN="..."` renews the committed reports/device_fit.md,
-reports/regimes.md, reports/constants.md and reports/scale_proof.md.
+`make -B fits regimes constants REPORTS=reports RUN="..."` renews the committed reports/device_fit.md,
+reports/regimes.md and reports/constants.md, and `make proof-full REPORTS=reports RUN="..."` renews
+reports/stage_selection.md and reports/scale_proof.md.
 
 Each per-cell file holds the corner's header, one template for each grid that its tables use, a
 coarse power template, and the cell: area, leakage in every state, pin capacitances (a three-state
@@ -70,7 +72,7 @@ The command line is bin/gorse.
 | `gorse constants ?-build DIR? ?-report FILE? ?-run TEXT?` | recomputes the delay model's constants by hand formula, integration and a second ngspice simulation, and writes the constants report |
 | `gorse scale -cell NAME -from CORNER -to CORNER` | scales a reference cell to a target corner by stage, runs its anchor session and writes the candidate build/scaled/CORNER/CELL.lib |
 | `gorse prove -cell NAME -corner CORNER ?-full? ?-seed N?` | runs a scaled cell directly at unseen points, then writes it to build/lib/CORNER/ or leaves it out with its worst error; `-full` and `-seed` are probes that leave the library alone |
-| `gorse report proof -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report with the model, the factor model and both baselines, and its histograms |
+| `gorse report proof ?-full? -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report (of the CI proof, or with `-full` of the full proofs) with the model, the factor model and both baselines, and its histograms |
 | `gorse select -corners LIST -cells LIST ?-out FILE?` | scores every candidate form of the current-source model at the selection corners, and fails when config/stage.tcl fixes another |
 | `gorse stamps -corners LIST -cells LIST` | fails when a scaled cell's last full proof ran on other model sources, reference tables, axes, netlists or ngspice |
 

@@ -1,6 +1,6 @@
 # Scaled corners against direct runs
 
-The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from the runs of make proof-full JOBS=8 and make -j8 ci on this machine with 8 cores, with this change's sources before its commit on top of commit 41f5025. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
+The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from the runs of make proof-full JOBS=8 and make -j8 ci on this machine with 8 cores, with the sources of commit 567311b. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
 
 A table whose switching input drives the output stage is written by the current-source stage model, and every other table by the factor model, which scales the stages of the reference corner by factors and is calibrated at the anchors. The current-source stage model was chosen as the model family with a probe that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80.
 
@@ -8,30 +8,30 @@ The tables give the error over that bound in per cent, so 100 is at the bound. T
 
 ## tt_100C_1v80
 
-1424 points were run, 578 on the grid and 846 at midpoints.
+34802 points were run, 8608 on the grid and 26194 at midpoints.
 
 | cell | arcs | method | points | model worst | model median | factor model worst | factor model median | one-factor worst | one-factor median | ratio worst | ratio median | uncalibrated factor model worst | uncalibrated factor model median | uncalibrated stage worst | uncalibrated stage median |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| a2bb2o_1 | combinational delay | factor | 86 | 41 (-2.0 %) | 8 | 41 | 8 | 286 | 82 | 83 | 12 | 416 | 77 | not computed | not computed |
-| a2bb2o_1 | combinational slew | factor | 86 | 202 (-10.4 %) | 7 | 202 | 7 | 229 | 125 | 117 | 8 | 152 | 67 | not computed | not computed |
-| buf_8 | combinational delay | factor | 22 | 41 (+2.0 %) | 11 | 41 | 11 | 2137 | 155 | 65 | 17 | 2817 | 98 | not computed | not computed |
-| buf_8 | combinational slew | factor | 22 | 120 (-6.9 %) | 13 | 120 | 13 | 225 | 81 | 84 | 13 | 99 | 54 | not computed | not computed |
-| ebufn_4 | combinational delay | factor | 22 | 47 (-2.4 %) | 8 | 47 | 8 | 250 | 118 | 49 | 10 | 295 | 101 | not computed | not computed |
-| ebufn_4 | combinational slew | factor | 22 | 64 (-3.2 %) | 16 | 64 | 16 | 239 | 149 | 74 | 15 | 127 | 64 | not computed | not computed |
-| ebufn_4 | three_state_disable delay | factor | 22 | 259 (+12.9 %) | 46 | 259 | 46 | 7588 | 34 | 53 | 20 | 6861 | 111 | not computed | not computed |
-| ebufn_4 | three_state_disable slew | factor | 22 | 18 (+0.9 %) | 2 | 18 | 2 | 264 | 54 | 18 | 2 | 271 | 44 | not computed | not computed |
-| ebufn_4 | three_state_enable delay | factor | 21 | 309 (-21.5 %) | 20 | 309 | 20 | 9537 | 185 | 743 | 26 | 7805 | 115 | not computed | not computed |
-| ebufn_4 | three_state_enable slew | factor | 21 | 63 (-3.4 %) | 14 | 63 | 14 | 551 | 82 | 39 | 9 | 294 | 69 | not computed | not computed |
-| fa_1 | combinational delay | factor | 277 | 99 (-5.0 %) | 7 | 99 | 7 | 272 | 76 | 75 | 10 | 433 | 79 | not computed | not computed |
-| fa_1 | combinational slew | factor | 277 | 192 (-9.6 %) | 16 | 192 | 16 | 328 | 143 | 116 | 14 | 251 | 66 | not computed | not computed |
-| inv_1 | combinational delay | stage | 22 | 38 (-1.9 %) | 4 | 82 | 9 | 1180 | 37 | 55 | 13 | 1149 | 85 | 34 | 4 |
-| inv_1 | combinational slew | stage | 22 | 49 (+2.4 %) | 9 | 60 | 12 | 234 | 38 | 70 | 11 | 126 | 25 | 16 | 2 |
-| mux2i_2 | combinational delay | factor | 132 | 72 (-3.8 %) | 14 | 72 | 14 | 1292 | 81 | 1243 | 21 | 1061 | 76 | not computed | not computed |
-| mux2i_2 | combinational slew | factor | 132 | 146 (-7.3 %) | 8 | 146 | 8 | 352 | 99 | 200 | 9 | 180 | 62 | not computed | not computed |
-| nand2_1 | combinational delay | stage | 44 | 46 (-2.3 %) | 4 | 58 | 11 | 1564 | 53 | 1194 | 18 | 2484 | 44 | 169 | 5 |
-| nand2_1 | combinational slew | stage | 44 | 62 (+3.8 %) | 5 | 87 | 12 | 325 | 25 | 153 | 14 | 126 | 54 | 87 | 3 |
-| nor3_1 | combinational delay | stage | 64 | 123 (+6.2 %) | 7 | 141 | 15 | 353 | 59 | 276 | 17 | 621 | 46 | 146 | 13 |
-| nor3_1 | combinational slew | stage | 64 | 312 (-15.6 %) | 10 | 143 | 10 | 489 | 80 | 202 | 12 | 195 | 42 | 314 | 27 |
+| a2bb2o_1 | combinational delay | factor | 1378 | 47 (-2.3 %) | 7 | 47 | 7 | 389 | 68 | 83 | 8 | 416 | 77 | not computed | not computed |
+| a2bb2o_1 | combinational slew | factor | 1378 | 202 (-10.4 %) | 7 | 202 | 7 | 247 | 39 | 128 | 8 | 152 | 67 | not computed | not computed |
+| buf_8 | combinational delay | factor | 1042 | 72 (-3.6 %) | 8 | 72 | 8 | 3071 | 122 | 90 | 13 | 2817 | 98 | not computed | not computed |
+| buf_8 | combinational slew | factor | 1042 | 120 (-6.9 %) | 12 | 120 | 12 | 232 | 53 | 84 | 15 | 99 | 54 | not computed | not computed |
+| ebufn_4 | combinational delay | factor | 418 | 47 (-2.4 %) | 9 | 47 | 9 | 255 | 85 | 72 | 9 | 295 | 101 | not computed | not computed |
+| ebufn_4 | combinational slew | factor | 418 | 64 (-3.2 %) | 14 | 64 | 14 | 239 | 56 | 74 | 14 | 127 | 64 | not computed | not computed |
+| ebufn_4 | three_state_disable delay | factor | 482 | 259 (+12.9 %) | 17 | 259 | 17 | 8825 | 52 | 53 | 10 | 6861 | 111 | not computed | not computed |
+| ebufn_4 | three_state_disable slew | factor | 482 | 27 (-1.3 %) | 5 | 27 | 5 | 264 | 42 | 28 | 5 | 271 | 44 | not computed | not computed |
+| ebufn_4 | three_state_enable delay | factor | 433 | 309 (-21.5 %) | 14 | 309 | 14 | 9690 | 109 | 743 | 20 | 7805 | 115 | not computed | not computed |
+| ebufn_4 | three_state_enable slew | factor | 433 | 63 (-3.4 %) | 13 | 63 | 13 | 551 | 50 | 96 | 13 | 294 | 69 | not computed | not computed |
+| fa_1 | combinational delay | factor | 4344 | 99 (-5.0 %) | 7 | 99 | 7 | 279 | 65 | 75 | 8 | 433 | 79 | not computed | not computed |
+| fa_1 | combinational slew | factor | 4344 | 192 (-9.6 %) | 13 | 192 | 13 | 328 | 47 | 116 | 12 | 251 | 66 | not computed | not computed |
+| inv_1 | combinational delay | stage | 1234 | 45 (-2.8 %) | 3 | 82 | 8 | 1368 | 63 | 80 | 9 | 1149 | 85 | 34 | 4 |
+| inv_1 | combinational slew | stage | 1234 | 49 (+2.4 %) | 3 | 87 | 9 | 325 | 103 | 137 | 13 | 126 | 25 | 16 | 2 |
+| mux2i_2 | combinational delay | factor | 4096 | 74 (-3.7 %) | 9 | 74 | 9 | 1515 | 46 | 1455 | 11 | 1061 | 76 | not computed | not computed |
+| mux2i_2 | combinational slew | factor | 4096 | 146 (-7.3 %) | 8 | 146 | 8 | 392 | 79 | 200 | 11 | 180 | 62 | not computed | not computed |
+| nand2_1 | combinational delay | stage | 1880 | 46 (-2.3 %) | 3 | 64 | 8 | 1838 | 70 | 1519 | 11 | 2484 | 44 | 169 | 5 |
+| nand2_1 | combinational slew | stage | 1880 | 62 (+3.8 %) | 3 | 90 | 7 | 346 | 85 | 161 | 11 | 126 | 54 | 87 | 3 |
+| nor3_1 | combinational delay | stage | 2094 | 123 (+6.2 %) | 5 | 141 | 12 | 353 | 42 | 297 | 10 | 621 | 46 | 146 | 13 |
+| nor3_1 | combinational slew | stage | 2094 | 312 (-15.6 %) | 5 | 143 | 7 | 489 | 49 | 202 | 8 | 195 | 42 | 314 | 27 |
 
 Passing at tt_100C_1v80: inv_1, nand2_1.
 
@@ -48,41 +48,41 @@ Points by error over the bound. A value on a bin edge is counted in the bin belo
 
 | error over bound | model | factor model | one-factor baseline | ratio baseline |
 |---|--:|--:|--:|--:|
-| 0 to 0.25 | 1029 | 1018 | 270 | 981 |
-| 0.25 to 0.5 | 193 | 202 | 175 | 195 |
-| 0.5 to 1 | 144 | 149 | 329 | 131 |
-| 1 to 2 | 46 | 47 | 422 | 55 |
-| 2 to 5 | 12 | 8 | 199 | 7 |
-| over 5 | 0 | 0 | 29 | 11 |
+| 0 to 0.25 | 29782 | 28692 | 9374 | 25262 |
+| 0.25 to 0.5 | 3814 | 4704 | 5921 | 4693 |
+| 0.5 to 1 | 1006 | 1216 | 8323 | 1918 |
+| 1 to 2 | 177 | 176 | 7942 | 390 |
+| 2 to 5 | 23 | 14 | 2865 | 74 |
+| over 5 | 0 | 0 | 377 | 93 |
 
-The ratio baseline is not computed at 44 of the 1424 points.
+The ratio baseline is not computed at 2372 of the 34802 points.
 
 ## tt_n40C_1v80
 
-1379 points were run, 598 on the grid and 781 at midpoints.
+33849 points were run, 8369 on the grid and 25480 at midpoints.
 
 | cell | arcs | method | points | model worst | model median | factor model worst | factor model median | one-factor worst | one-factor median | ratio worst | ratio median | uncalibrated factor model worst | uncalibrated factor model median | uncalibrated stage worst | uncalibrated stage median |
 |---|---|---|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|--:|
-| a2bb2o_1 | combinational delay | factor | 88 | 56 (-2.8 %) | 8 | 56 | 8 | 350 | 97 | 48 | 9 | 316 | 96 | not computed | not computed |
-| a2bb2o_1 | combinational slew | factor | 88 | 121 (+6.1 %) | 6 | 121 | 6 | 288 | 65 | 89 | 6 | 157 | 104 | not computed | not computed |
-| buf_8 | combinational delay | factor | 22 | 147 (-7.4 %) | 16 | 147 | 16 | 2480 | 219 | 40 | 14 | 6224 | 135 | not computed | not computed |
-| buf_8 | combinational slew | factor | 22 | 114 (+7.9 %) | 21 | 114 | 21 | 233 | 68 | 125 | 20 | 171 | 74 | not computed | not computed |
-| ebufn_4 | combinational delay | factor | 22 | 50 (-2.5 %) | 13 | 50 | 13 | 246 | 64 | 52 | 13 | 319 | 122 | not computed | not computed |
-| ebufn_4 | combinational slew | factor | 22 | 74 (+4.4 %) | 9 | 74 | 9 | 323 | 120 | 95 | 11 | 164 | 68 | not computed | not computed |
-| ebufn_4 | three_state_disable delay | factor | 21 | 292 (+23.9 %) | 13 | 292 | 13 | 7745 | 54 | 45 | 14 | 2586 | 70 | not computed | not computed |
-| ebufn_4 | three_state_disable slew | factor | 21 | 12 (-0.6 %) | 3 | 12 | 3 | 304 | 39 | 12 | 3 | 297 | 37 | not computed | not computed |
-| ebufn_4 | three_state_enable delay | factor | 21 | 92 (-4.7 %) | 18 | 92 | 18 | 687 | 142 | 88 | 19 | 524 | 126 | not computed | not computed |
-| ebufn_4 | three_state_enable slew | factor | 21 | 65 (+3.5 %) | 8 | 65 | 8 | 1059 | 49 | 61 | 10 | 529 | 84 | not computed | not computed |
-| fa_1 | combinational delay | factor | 253 | 81 (-4.1 %) | 7 | 81 | 7 | 344 | 75 | 77 | 8 | 302 | 106 | not computed | not computed |
-| fa_1 | combinational slew | factor | 256 | 164 (+8.5 %) | 11 | 164 | 11 | 427 | 72 | 188 | 10 | 186 | 80 | not computed | not computed |
-| inv_1 | combinational delay | stage | 22 | 63 (-4.3 %) | 3 | 131 | 33 | 760 | 92 | 50 | 20 | 1561 | 104 | 30 | 4 |
-| inv_1 | combinational slew | stage | 22 | 35 (+4.2 %) | 5 | 56 | 17 | 373 | 123 | 93 | 17 | 191 | 66 | 21 | 2 |
-| mux2i_2 | combinational delay | factor | 132 | 127 (-8.4 %) | 11 | 127 | 11 | 537 | 65 | 186 | 19 | 1526 | 111 | not computed | not computed |
-| mux2i_2 | combinational slew | factor | 132 | 89 (+4.5 %) | 15 | 89 | 15 | 609 | 81 | 248 | 13 | 248 | 63 | not computed | not computed |
-| nand2_1 | combinational delay | stage | 43 | 85 (-4.9 %) | 5 | 98 | 20 | 1131 | 81 | 1714 | 26 | 3605 | 81 | 358 | 5 |
-| nand2_1 | combinational slew | stage | 43 | 44 (+2.2 %) | 7 | 83 | 12 | 344 | 78 | 148 | 13 | 162 | 50 | 122 | 4 |
-| nor3_1 | combinational delay | stage | 64 | 111 (+5.5 %) | 8 | 120 | 12 | 839 | 67 | 727 | 18 | 465 | 89 | 214 | 17 |
-| nor3_1 | combinational slew | stage | 64 | 202 (-10.1 %) | 6 | 82 | 8 | 714 | 74 | 218 | 11 | 324 | 56 | 456 | 21 |
+| a2bb2o_1 | combinational delay | factor | 1378 | 56 (-2.8 %) | 7 | 56 | 7 | 399 | 67 | 48 | 8 | 316 | 96 | not computed | not computed |
+| a2bb2o_1 | combinational slew | factor | 1378 | 121 (+6.1 %) | 6 | 121 | 6 | 329 | 42 | 89 | 6 | 157 | 104 | not computed | not computed |
+| buf_8 | combinational delay | factor | 1042 | 147 (-7.4 %) | 12 | 147 | 12 | 2480 | 103 | 70 | 15 | 6224 | 135 | not computed | not computed |
+| buf_8 | combinational slew | factor | 1042 | 114 (+7.9 %) | 11 | 114 | 11 | 334 | 54 | 125 | 13 | 171 | 74 | not computed | not computed |
+| ebufn_4 | combinational delay | factor | 418 | 57 (-2.8 %) | 9 | 57 | 9 | 253 | 63 | 55 | 10 | 319 | 122 | not computed | not computed |
+| ebufn_4 | combinational slew | factor | 418 | 74 (+4.4 %) | 11 | 74 | 11 | 342 | 50 | 95 | 13 | 164 | 68 | not computed | not computed |
+| ebufn_4 | three_state_disable delay | factor | 482 | 292 (+23.9 %) | 13 | 292 | 13 | 7745 | 70 | 45 | 11 | 2586 | 70 | not computed | not computed |
+| ebufn_4 | three_state_disable slew | factor | 482 | 25 (+1.2 %) | 4 | 25 | 4 | 304 | 40 | 24 | 4 | 297 | 37 | not computed | not computed |
+| ebufn_4 | three_state_enable delay | factor | 433 | 92 (-4.7 %) | 12 | 92 | 12 | 710 | 75 | 108 | 12 | 524 | 126 | not computed | not computed |
+| ebufn_4 | three_state_enable slew | factor | 433 | 65 (+3.5 %) | 10 | 65 | 10 | 1059 | 47 | 115 | 14 | 529 | 84 | not computed | not computed |
+| fa_1 | combinational delay | factor | 3864 | 81 (-4.1 %) | 8 | 81 | 8 | 349 | 58 | 77 | 9 | 302 | 106 | not computed | not computed |
+| fa_1 | combinational slew | factor | 3871 | 164 (+8.5 %) | 11 | 164 | 11 | 427 | 43 | 188 | 9 | 186 | 80 | not computed | not computed |
+| inv_1 | combinational delay | stage | 1234 | 63 (-4.3 %) | 2 | 131 | 12 | 843 | 80 | 86 | 11 | 1561 | 104 | 30 | 4 |
+| inv_1 | combinational slew | stage | 1234 | 35 (+4.2 %) | 3 | 72 | 7 | 474 | 75 | 193 | 12 | 191 | 66 | 21 | 2 |
+| mux2i_2 | combinational delay | factor | 4096 | 127 (-8.4 %) | 9 | 127 | 9 | 584 | 66 | 295 | 13 | 1526 | 111 | not computed | not computed |
+| mux2i_2 | combinational slew | factor | 4096 | 89 (+4.5 %) | 7 | 89 | 7 | 609 | 67 | 248 | 12 | 248 | 63 | not computed | not computed |
+| nand2_1 | combinational delay | stage | 1880 | 85 (-4.9 %) | 2 | 110 | 9 | 1169 | 86 | 1775 | 13 | 3605 | 81 | 358 | 5 |
+| nand2_1 | combinational slew | stage | 1880 | 47 (+2.4 %) | 3 | 86 | 7 | 508 | 68 | 229 | 12 | 162 | 50 | 122 | 4 |
+| nor3_1 | combinational delay | stage | 2094 | 143 (+7.2 %) | 4 | 120 | 12 | 1039 | 63 | 969 | 13 | 465 | 89 | 214 | 17 |
+| nor3_1 | combinational slew | stage | 2094 | 202 (-10.1 %) | 5 | 82 | 6 | 732 | 33 | 218 | 7 | 324 | 56 | 456 | 21 |
 
 Passing at tt_n40C_1v80: inv_1, nand2_1.
 
@@ -99,17 +99,17 @@ Points by error over the bound. A value on a bin edge is counted in the bin belo
 
 | error over bound | model | factor model | one-factor baseline | ratio baseline |
 |---|--:|--:|--:|--:|
-| 0 to 0.25 | 1021 | 998 | 246 | 968 |
-| 0.25 to 0.5 | 188 | 192 | 209 | 182 |
-| 0.5 to 1 | 122 | 138 | 387 | 125 |
-| 1 to 2 | 44 | 48 | 287 | 44 |
-| 2 to 5 | 4 | 3 | 210 | 8 |
-| over 5 | 0 | 0 | 40 | 9 |
+| 0 to 0.25 | 29331 | 27811 | 9148 | 24580 |
+| 0.25 to 0.5 | 3363 | 4324 | 5837 | 4622 |
+| 0.5 to 1 | 1016 | 1528 | 8309 | 1661 |
+| 1 to 2 | 135 | 183 | 6520 | 449 |
+| 2 to 5 | 4 | 3 | 3574 | 105 |
+| over 5 | 0 | 0 | 461 | 60 |
 
-The ratio baseline is not computed at 43 of the 1379 points.
+The ratio baseline is not computed at 2372 of the 33849 points.
 
 ## What the points are unseen by
 
-The calibration never reads a proof point. The stage model's form and anchor rule were chosen on the selection corner tt_060C_1v80, which is never written (reports/stage_selection.md), and config/stage.tcl fixes that choice in the full proofs' stamp. Before that selection ran, development full proofs of inv_1, nand2_1, nor3_1 and mux2i_2 at both written corners with the additive form had been seen, so those points are unseen by the calibration and the selection only. Beside its own draw, the proof ran again the three points of each table furthest from its direct runs in the last full proof (config/proof_points/).
+The calibration never reads a proof point. The stage model's form and anchor rule were chosen on the selection corner tt_060C_1v80, which is never written (reports/stage_selection.md), and config/stage.tcl fixes that choice in the full proofs' stamp. Before that selection ran, development full proofs of inv_1, nand2_1, nor3_1 and mux2i_2 at both written corners with the additive form had been seen, so those points are unseen by the calibration and the selection only. These are the full proofs of `make proof-full`, every grid point and midpoint of every table that is not an anchor, each with every side state of its group.
 
 No draw with a check seed was reported.
