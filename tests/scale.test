@@ -523,4 +523,32 @@ test states-7.4 {the record is a miss of the verdict} -body {
   dict get [::gorse::proof::cell_verdict $records] pass
 } -result 0
 
+# a cell whose stage model failed is never written
+
+proc passing_verdict {} {
+  dict create pass 1 worst [dict create key {sky130_fd_sc_hd__case_1 Y 0 rise delay} ratio 0.5 error_pct 2.5 \
+    error_ps 1.0 corner tt_100C_1v80 slew 1e-10 load 1e-15]
+}
+
+test failure-8.1 {a stage failure turns a passing verdict into a miss that names the arc} -body {
+  set verdict [::gorse::scale::stage_verdict [passing_verdict] "case_1 A rise to Y fall: the fitted Cc lies at the edge"]
+  list [dict get $verdict pass] [::gorse::scale::left_reason [passing_verdict] $verdict]
+} -result {0 {its stage model failed: case_1 A rise to Y fall: the fitted Cc lies at the edge}}
+
+test failure-8.2 {no failure leaves the verdict as it was} -body {
+  expr {[::gorse::scale::stage_verdict [passing_verdict] ""] eq [passing_verdict]}
+} -result 1
+
+test failure-8.3 {a failure in the last full proof leaves the cell out even when the CI proof passes} -body {
+  set full [::gorse::scale::stage_verdict [passing_verdict] "case_1 A rise to Y fall: wrong sign"]
+  ::gorse::scale::left_reason $full [passing_verdict]
+} -result {its stage model failed in its last full proof: case_1 A rise to Y fall: wrong sign}
+
+test failure-8.4 {a cell is written only when both proofs pass, in either order of the miss} -body {
+  set miss [dict replace [passing_verdict] pass 0]
+  list [::gorse::scale::left_reason [passing_verdict] [passing_verdict]] \
+    [string match {its last full proof misses: *} [::gorse::scale::left_reason $miss [passing_verdict]]] \
+    [string match {worst error *} [::gorse::scale::left_reason [passing_verdict] $miss]]
+} -result {{} 1 1}
+
 cleanupTests

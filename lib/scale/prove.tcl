@@ -277,11 +277,7 @@ proc ::gorse::scale::prove {cell corner args} {
 
   # a full proof or a draw with another seed is a probe: it writes its points and leaves the library alone;
   # a cell whose stage model failed keeps its measured figures and never passes
-  set verdict [::gorse::proof::cell_verdict $records]
-  if {[dict get $scaled stage_failure] ne ""} {
-    dict set verdict pass 0
-    dict set verdict failure [dict get $scaled stage_failure]
-  }
+  set verdict [stage_verdict [::gorse::proof::cell_verdict $records] [dict get $scaled stage_failure]]
   if {$full} {
     ::gorse::proof::write_csv [file join $build proof-full $corner $name.csv] $records
     if {$selection} {
@@ -302,21 +298,39 @@ proc ::gorse::scale::prove {cell corner args} {
   set written [file join $build lib $corner $name.lib]
   set left [file rootname $written].left
   file delete $written $left
-  if {![dict get $full_verdict pass]} {
-    if {[dict exists $full_verdict failure]} {
-      ::gorse::char::write_text $left "its stage model failed in its last full proof: [dict get $full_verdict failure]\n"
-    } else {
-      ::gorse::char::write_text $left "its last full proof misses: [::gorse::proof::miss_text $full_verdict]\n"
-    }
-    return $full_verdict
-  }
-  if {[dict exists $verdict failure]} {
-    ::gorse::char::write_text $left "its stage model failed: [dict get $verdict failure]\n"
-  } elseif {[dict get $verdict pass]} {
+  set reason [left_reason $full_verdict $verdict]
+  if {$reason eq ""} {
     file mkdir [file dirname $written]
     file copy -force $candidate $written
   } else {
-    ::gorse::char::write_text $left "[::gorse::proof::miss_text $verdict]\n"
+    ::gorse::char::write_text $left "$reason\n"
+  }
+  return [expr {[dict get $full_verdict pass] ? $verdict : $full_verdict}]
+}
+
+# a cell whose stage model failed keeps its measured figures and never passes
+proc ::gorse::scale::stage_verdict {verdict failure} {
+  if {$failure ne ""} {
+    dict set verdict pass 0
+    dict set verdict failure $failure
   }
   return $verdict
+}
+
+# why a proven cell is left out, or nothing when it is written: its last full proof and the CI proof must
+# both pass, and its stage model must not have failed in either
+proc ::gorse::scale::left_reason {full_verdict verdict} {
+  if {[dict exists $full_verdict failure]} {
+    return "its stage model failed in its last full proof: [dict get $full_verdict failure]"
+  }
+  if {![dict get $full_verdict pass]} {
+    return "its last full proof misses: [::gorse::proof::miss_text $full_verdict]"
+  }
+  if {[dict exists $verdict failure]} {
+    return "its stage model failed: [dict get $verdict failure]"
+  }
+  if {![dict get $verdict pass]} {
+    return [::gorse::proof::miss_text $verdict]
+  }
+  return ""
 }
