@@ -151,6 +151,7 @@ lib: $(LIBS) $(MERGED) $(SCALED_MERGED)
 # ABC derives no library from a Liberty of two cells, so a corner whose written library holds only inv_1
 # and nand2_1 cannot be mapped; that failure passes only while signoff/pending lists the corner
 map: $(MERGED) $(SCALED_MERGED)
+	mkdir -p $(BUILD)/map
 	for corner in $(REFERENCES) $(SCALED); do \
 	  [ -f $(BUILD)/lib/gorse_$$corner.lib ] || continue; \
 	  listed=$$(grep -c "^plan:mapping:yosys:$$corner " signoff/pending); \

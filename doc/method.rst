@@ -856,7 +856,13 @@ report               1
 all                  1964
 ==================== ========
 
-That is 32.7 minutes, within the 50 at which the plan brings the CI scope back. In the flow the sessions'
+That is 32.7 minutes, within the 50 at which the plan brings the CI scope back. The current-source model
+added to that flow: in a run of .ci/run on a clean clone of commit 2d507ac held to the same two cores, the
+tests took 327 s and the flow reached its mapping step after 2130 s, where it stopped on a missing folder
+that the next commit creates. In that flow the current surfaces took 12 sessions and 189 s, the stage
+decks 180 sessions and 382 s, the anchor sessions of the two strong scaled corners 16 sessions and 443 s,
+and their CI proofs 16 sessions and 338 s, each session's own wall seconds. The closing run's stage times
+are given where the change is closed. In the flow the sessions'
 own wall seconds, which overlap because two to six sessions share the two cores, add up as follows.
 
 =============================================== ========= ======== ==============
