@@ -46,6 +46,11 @@ proc ::gorse::scale::baselines {reference measured anchor_slews anchor_loads sle
 # multiplied by that table's correction {delay K slew K}, if it has one; side states are split as
 # splits gives them, or by the model's own transitions with auto
 proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio corrections {splits auto}} {
+  return [::gorse::char::worst_index [model_records $jobs $points $axes $reference_axes $ramp_ratio $corrections] $splits]
+}
+
+# the model's per-state records, before any reduction over side states
+proc ::gorse::scale::model_records {jobs points axes reference_axes ramp_ratio corrections} {
   set modelled {}
   foreach record $jobs {
     set job [dict get $record job]
@@ -68,7 +73,7 @@ proc ::gorse::scale::model_index {jobs points axes reference_axes ramp_ratio cor
       }
     }
   }
-  return [::gorse::char::worst_index $modelled $splits]
+  return $modelled
 }
 
 # the output stage's factor of a table from its anchor at the fastest slew and heaviest load, where the

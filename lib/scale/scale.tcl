@@ -190,6 +190,12 @@ proc ::gorse::scale::table_of {index key slews loads kind {part 0}} {
   return [lmap slew $slews {lmap load $loads {::gorse::char::worst_in $index $output $group $edge $kind $slew $load $part}}]
 }
 
+# the largest time factor of a job's input and stages, which stretches a reference point's window
+proc ::gorse::scale::largest_factor {record} {
+  return [tcl::mathfunc::max [dict get $record factor] {*}[lmap stage [dict get $record plan] {
+    expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
+}
+
 # expected settling time and output transition of a target point, for its window
 proc ::gorse::scale::timed {context job slew load settle transition} {
   if {!($transition > 0) || !($settle > 0)} {
@@ -292,8 +298,7 @@ proc ::gorse::scale::scale {cell from to args} {
     lassign [dict get $axes $key] target_slews
     set grid [list [anchor_values $target_slews $rule] [anchor_values $loads $rule]]
     dict set power_grids $key $grid
-    set largest [tcl::mathfunc::max [dict get $record factor] {*}[lmap stage [dict get $record plan] {
-      expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
+    set largest [largest_factor $record]
     foreach slew [anchor_values $slews $rule] target [lindex $grid 0] {
       foreach load [lindex $grid 1] {
         set entry [entry_at $points $job $slew $load]
@@ -314,15 +319,14 @@ proc ::gorse::scale::scale {cell from to args} {
   # model serves; every other index of the cell (reference, anchors, models, proof) takes the same parts
   set choice [stage_choice]
   set written_rule [expr {$selection ? [dict get $choice rule] : $rule}]
-  set stage_index [::gorse::char::worst_index [stage_records $models $axes [dict get $choice form] $written_rule \
-    $anchor_by_point]]
-  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {}]
+  set written_records [stage_records $models $axes [dict get $choice form] $written_rule $anchor_by_point]
+  set factor_records [model_records $jobs $points $axes $reference_axes $ramp_ratio {}]
+  set model [::gorse::char::worst_index $factor_records]
   set splits [::gorse::char::index_splits $model]
-  dict for {key parts} [::gorse::char::index_splits $stage_index] {
+  dict for {key parts} [::gorse::char::index_splits [::gorse::char::worst_index $written_records]] {
     dict set splits $key $parts
   }
-  set stage_index [::gorse::char::worst_index [stage_records $models $axes [dict get $choice form] $written_rule \
-    $anchor_by_point] $splits]
+  set stage_index [::gorse::char::worst_index $written_records $splits]
   set candidate_indices {}
   if {$selection} {
     foreach candidate [stage_candidates] {
@@ -340,7 +344,7 @@ proc ::gorse::scale::scale {cell from to args} {
     lassign $grid anchor_slews anchor_loads
     dict set corrections $key [correction $model $measured_index $key [lindex $anchor_slews 0] [lindex $anchor_loads end]]
   }
-  set model [model_index $jobs $points $axes $reference_axes $ramp_ratio {} $splits]
+  set model [::gorse::char::worst_index $factor_records $splits]
   set corrected [model_index $jobs $points $axes $reference_axes $ramp_ratio $corrections $splits]
   set uncalibrated_stage [::gorse::char::worst_index [stage_uncalibrated $models $axes [dict get $choice form]] $splits]
 

@@ -68,8 +68,7 @@ proc ::gorse::scale::stage_model {cell from to build records points reference_ax
     lappend targets $anchored
     lappend reference_grids [list $slews $loads]
     lappend target_grids [list $target_slews $loads]
-    set largest [tcl::mathfunc::max 1.0 [dict get $record factor] {*}[lmap stage [dict get $record plan] {
-      expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
+    set largest [expr {max(1.0, [largest_factor $record])}]
     foreach scale [list 1.0 $largest] variable {reference_estimates target_estimates} {
       lappend $variable [lmap slew $slews {
         lmap load $loads {
@@ -118,13 +117,23 @@ proc ::gorse::scale::stage_calibrated {model form rule kind target_slews loads m
 
 # per-state records of every stage job in one form and rule, as worst_index takes them
 proc ::gorse::scale::stage_records {models axes form rule measured_points} {
+  return [job_records $models $axes [list ::gorse::scale::calibrated_table $form $rule $measured_points]]
+}
+
+proc ::gorse::scale::calibrated_table {form rule measured_points model target_slews loads kind} {
+  return [dict get [stage_calibrated $model $form $rule $kind $target_slews $loads $measured_points] table]
+}
+
+# per-state records of each job's tables, one a kind from the command given, which takes the model, the
+# target slews and loads and the kind
+proc ::gorse::scale::job_records {models axes command} {
   set found {}
   foreach model $models {
     set job [dict get $model job]
     lassign [dict get $axes [::gorse::char::job_key $job]] target_slews loads
     set tables {}
     foreach kind {delay slew} {
-      dict set tables $kind [dict get [stage_calibrated $model $form $rule $kind $target_slews $loads $measured_points] table]
+      dict set tables $kind [{*}$command $model $target_slews $loads $kind]
     }
     foreach slew $target_slews delay_row [dict get $tables delay] slew_row [dict get $tables slew] {
       foreach load $loads delay $delay_row transition $slew_row {
@@ -165,22 +174,10 @@ proc ::gorse::scale::stage_summary {models} {
 
 # per-state records of the scaled entry before the anchors correct it, the model's own accuracy
 proc ::gorse::scale::stage_uncalibrated {models axes form} {
-  set found {}
-  foreach model $models {
-    set job [dict get $model job]
-    lassign [dict get $axes [::gorse::char::job_key $job]] target_slews loads
-    set tables {}
-    foreach kind {delay slew} {
-      dict set tables $kind [stage_table $form $kind [dict get $model target_model $kind] [dict get $model reference $kind] \
-        [dict get $model reference_model $kind] [dict get $model factors $kind]]
-    }
-    foreach slew $target_slews delay_row [dict get $tables delay] slew_row [dict get $tables slew] {
-      foreach load $loads delay $delay_row transition $slew_row {
-        lappend found [dict create output [dict get $job output] group [dict get $job group] \
-          out_edge [dict get $job out_edge] state [dict get $job state] input_slew $slew load $load \
-          delay $delay slew $transition]
-      }
-    }
-  }
-  return $found
+  return [job_records $models $axes [list ::gorse::scale::entry_table $form]]
+}
+
+proc ::gorse::scale::entry_table {form model target_slews loads kind} {
+  return [stage_table $form $kind [dict get $model target_model $kind] [dict get $model reference $kind] \
+    [dict get $model reference_model $kind] [dict get $model factors $kind]]
 }

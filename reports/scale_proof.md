@@ -1,6 +1,6 @@
 # Scaled corners against direct runs
 
-The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from the runs of make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit 2d507ac. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
+The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from the runs of make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit 41af3b4. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
 
 A table whose switching input drives the output stage is written by the current-source stage model, and every other table by the factor model, which scales the stages of the reference corner by factors and is calibrated at the anchors. The current-source stage model was chosen as the model family with a probe that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80.
 
