@@ -778,3 +778,75 @@ the current-source model was built.
      - minor
      - Stated in doc/method.rst, Costs; the reference's part is shared among targets through the run cache.
      - tests/bench/scale_cost.tcl
+
+Cases found while chaining the stage model through inner nodes
+---------------------------------------------------------------
+
+The current-source model was extended from single-stage arcs to a chain of one stage model for each stage
+of every arc, so that every table of the eight cells is written by it, as the plan's Scaling section
+describes. The plan itself did not change, so no review was run. These cases were found while the chain
+was built, each by the run or test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Inner stages fit their coupling at the floor of its search: a2bb2o_1's a_226_47_h on A2_N fall
+       with A1_N and B2 low and B1 high, and ebufn_4's a_214_47_h on the enable to a falling Z. Under the
+       rule that a fit at an edge fails, every multi-stage cell but buf_8 would have been left out by its
+       fit before any proof. The best coupling there lies at or just below zero, where the node moves no
+       later than its DC current gives.
+     - serious
+     - A coupling held at its floor (1e-18 F) is kept and marked in the candidate's stage summary; C at
+       either edge and Cc at its ceiling still fail. The proof decides what is written. mux2i_2's A0 fit,
+       which had failed the same way, now reaches its proof.
+     - tests/stage.test (stage-4.11 held at the floor, stage-4.12 a coupling of 0.05 fF recovered,
+       stage-5.12 the ceiling, stage-5.9 and 5.10 C's floor)
+   * - With the coupling held at its floor, the Gauss-Newton step of C still assumed that the coupling
+       moved, so fa_1's SUM stage of A rise with B high and CIN low did not settle in 30 rounds.
+     - serious
+     - A step that would take the coupling past its floor stops there, and C takes the best step with the
+       coupling held.
+     - tests/stage.test stage-4.11 (settles in under 30 rounds); ``gorse scale`` of fa_1
+   * - fa_1's stage from a_76_199_h to a_995_47_h gave no current at half the supply: the copy of the
+       netlist listed its exposed nodes in one order and the deck's instance in the other, so the two
+       forced nodes were swapped.
+     - serious
+     - Both take the order of one list.
+     - tests/chain.test chain-2.5 (the stage copy's surface against the whole forced copy at one point,
+       and the sign of its current)
+   * - A surface for each held state repeated fa_1's SUM and COUT inverters twelve times each, and a DC
+       point of fa_1's whole forced copy cost several times one of the inverter's devices.
+     - minor
+     - A held pin that gates none of the stage's devices is dropped from the surface's key, and the copy
+       keeps only the devices of the stage's networks and of the inner nodes that gate them.
+     - tests/chain.test (chain-1.7 to 1.9, chain-2.5)
+   * - The chain of a disable found no stage through a_214_47_h, because the network that moves the
+       output is the one that turns off, and the pull moves the output.
+     - serious
+     - stage_chain takes the network that held the output and the signal that turns it off for a
+       disable's output stage; the stage deck carries the test's pull resistor, and the sign check skips
+       that stage.
+     - tests/chain.test (chain-1.4, chain-1.5)
+   * - A chain that no switching node could trigger stopped ``gorse scale`` with a plain error, which
+       would have stopped the flow rather than leave the cell out.
+     - minor
+     - The error names the arc and is a stage failure, so the cell is left out and listed.
+     - tests/chain.test chain-1.6
+   * - With every table on the chained model, the selection corner tt_060C_1v80 scored the additive form
+       with three anchors on every axis best (129 of 132 tables within the bound, against 128 for the carried
+       form with the plan's rule, which config/stage.tcl had fixed), so ``gorse select`` failed the first
+       ``make proof-full``. With the chosen form nand2_1 misses at tt_100C_1v80 (1.05 times the bound) where
+       the first run's carried form had passed it, and the corner is left out whole. The candidates differ
+       by one table at tt_060C_1v80, whose output-stage factors (0.97 to 1.06) lie nearer 1 than those of
+       the written corners (0.86 to 1.13), so the strong selection corner barely separates the anchor rules.
+     - serious
+     - None in the method: the choice follows the selection corner, and no form is chosen from a proof at a
+       written corner. The plan accepts tt_060C_1v80 for the strong reference; a selection corner that
+       moves the factors as far from 1 as the written corners, as the mixed and weak references must have,
+       is not built for it.
+     - reports/stage_selection.md; signoff/pending (gorse:liberty:tt_100C_1v80/present, plan:proof:model_choice)

@@ -451,40 +451,71 @@ tt_n40C_1v80    1.022                  0.862
 Current-source model
 ~~~~~~~~~~~~~~~~~~~~
 
-A table whose arc has no inner node on its way, so that its input drives the output stage directly, is
-written from a current-source model of that stage (lib/scale/stage.tcl, stagefit.tcl, stagescale.tcl).
-These are every table of inv_1, nand2_1 and nor3_1 and the A0 and A1 tables of mux2i_2. Every other table
-keeps the factor model below, and a cell is written only when all of its tables pass.
+Every table of every listed cell is written from a chain of current-source models, one for each stage
+of its arc (lib/scale/chain.tcl, stage.tcl, stagefit.tcl, stagescale.tcl). The chain of a job (an arc in
+one side state and edge) is read from the netlist as for the stage factors (stage_chain): buf_8 A to X
+passes a_27_47_h, a2bb2o_1's A1_N and A2_N arcs pass a_226_47_h and a_76_199_h, and fa_1's arcs pass
+a_76_199_h, a_995_47_h or both, as the side state decides. The output stage of a three-state disable is
+the network that the edge turns off, found through the node that turns it off (a_214_47_h for ebufn_4's
+pull-down), and its output is moved by the test's pull resistor. A cell whose chain cannot be built, or
+whose chain at the target's anchors passes other nodes than at the reference, fails with the arc and the
+node.
 
-For each output, switching pin and side state, decks/surface.sp holds the side inputs at their levels and
-sweeps the output's current in DC against the input voltage and a source on the output, I(Vin, Vout), at
-the reference and at the target. The sweep steps are 25 mV in Vin and in Vout at 1.8 V, scaled with the
-supply, and Vout reaches a third of the supply beyond each rail, because table2D holds its edge value
-outside its axes and the node overshoots the rails while the ramp couples into it. The surfaces are written
-to build/surfaces/CORNER/CELL/ as table2D files and never committed. A sweep that does not finish, a value
-that is not a finite number, and a surface whose current after the input's edge at half the supply has the
-wrong sign for the output's edge each fail with the deck's path or the arc's name.
+Each stage has a current surface, its output's current in DC against its input and output voltages,
+I(Vin, Vout), swept at the reference and at the target. The first stage's input is the switching pin and
+the side inputs are held at their levels. A later stage's input is an inner node, forced by a source,
+with the switching pin held at its final level. The sweep steps are 25 mV in Vin and in Vout at 1.8 V,
+scaled with the supply, and Vout reaches a third of the supply beyond each rail, because table2D holds its
+edge value outside its axes and the node overshoots the rails while the ramp couples into it.
 
-decks/stage_model.sp drives the surface, as an XSPICE table2D current source (``%id(0 out)``, bilinear),
-into a node that carries the capacitance C and the table's load, from the table's input ramp. The ramp
-also injects Cc dVin/dt into the node through a capacitor whose current a source senses and an F source
-copies. C is therefore the node's whole capacitance with the input held, and Cc the input's coupling. A
-grounded capacitor with a coupling capacitor would need a negative grounded part wherever the coupling
-exceeds the node's whole capacitance, as it does on inv_1 (C 0.49 fF against Cc 0.98 fF on its falling
-output). The deck runs at reltol 1e-6, since 1e-4 left up to 0.35 of the bound against a finer run. Each
-job runs in a deck of its own, because an idle table2D source still costs its lookups at every time step.
+A stage whose input and output are pins is swept on the cell's netlist in decks/surface.sp. Any other is
+swept in decks/forced_surface.sp on a forced copy of the netlist, whose subcircuit exposes the forced inner
+nodes as ports and whose supplies are sources of their own, so that the current of a forcing source never
+enters another supply. The copy keeps only the devices of the output's pull networks, and those of any inner
+node other than the input that gates them, since no other device carries DC current into the output. At a
+DC point of fa_1's stage from a_76_199_h to a_995_47_h, the stage copy's surface and the whole forced copy
+agree within 1e-4 of the current, and at a DC point of buf_8 the whole forced copy, its forcing source at
+the original's own voltage, carries under 1 pA and leaves X's current and the supply's unchanged
+(tests/chain.test, chain-2.4 and chain-2.5). A held pin
+that gates none of the stage's devices is dropped from the surface's key, so fa_1's SUM inverter has one
+surface for its twelve states. A sweep that does not finish, a value that is not a finite number, a
+forced node that no device of the subcircuit connects, and a surface whose current after its input's edge
+at half the supply has the wrong sign for the stage's edge each fail with the deck's path or the arc and
+the node. A disable's last stage is left out of the sign check, since its pull moves its output. The
+surfaces are written to build/surfaces/CORNER/CELL/ as table2D files and never committed.
 
-C and Cc of each arc, side state and edge are fitted on the reference table at the anchor sub-grid of the
-reference axes (see Anchors), by damped Gauss-Newton on the delays and transitions weighted by their bounds,
-from the node capacitance that the two lightest loads of the fastest slew give. The search runs from
-1e-18 to 1e-12 F for C and to 1e-13 F for Cc. A fit that ends at the edge of its search, which is where a
-capacitance below zero would lie, or does not settle in 30 rounds fails with the arc's name. The model is
-then run at every point of the reference axes and of the target axes with the same C and Cc.
+decks/stage_model.sp plays a chain back. Each stage's surface, as an XSPICE table2D current source
+(``%id(0 out)``, bilinear), drives a node that carries its capacitance C, and its input injects Cc dVin/dt
+into that node through a capacitor whose current a source senses and an F source copies. C is therefore the
+node's whole capacitance with the input held, and Cc the input's coupling. A grounded capacitor with a
+coupling capacitor would need a negative grounded part wherever the coupling exceeds the node's whole
+capacitance, as it does on inv_1 (C 0.49 fF against Cc 0.98 fF on its falling output). The first stage is
+driven by the table's ramp, and each later stage by the node of the stage before it through a unity buffer,
+because its C and Cc were fitted on a node that the next stage's coupling did not load. The last node
+carries the table's load. A disable's last node also has the test's pull resistor to the far rail, and an
+enable's starts at the far rail (``.ic``), as the arc deck holds it. Inner nodes are timed as the arc deck
+times them, at half the supply and between 20 and 80 per cent, and the output with the library's
+thresholds, a disable's delay to a tenth of the supply moved toward the pull. The deck runs at reltol 1e-6,
+since 1e-4 left up to 0.35 of the bound against a finer run. Each job runs in a deck of its own, because an
+idle table2D source still costs its lookups at every time step.
 
-The written entry at a target grid point is the model's value there, plus its misfit on the reference at
-the same grid point (reference minus model) times the output stage's factor of the kind (see Stage factors),
-corrected at the anchors as the factor model is: a delay by its residual and a transition by its ratio,
-linear in slew and in the logarithm of load. Each side state is modelled and calibrated on its own anchors,
+C and Cc of every stage of each arc, side state and edge are fitted on the reference's runs at the anchor
+sub-grid of the reference axes (see Anchors), one stage deep at a time from the input (fit_chains). An inner
+stage is fitted on its node's recorded crossing and slew, with no load on its node, and the last stage on
+the table's delay and transition with the stages before it at their fitted values. Since an inner node
+carries no load in the model, the runs of one slew share one transient. Each fit is damped Gauss-Newton on
+the delays and transitions weighted by their bounds, starting from the node capacitance that the two
+lightest loads of the fastest slew give for the last stage and from the stage's current half way up its
+swing for an inner one. The search runs from 1e-18 to 1e-12 F for C and to 1e-13 F for Cc. A fit whose C
+ends at either edge of its search, or whose Cc ends at its upper edge, or that does not settle in 30 rounds
+fails with the arc and the stage. A Cc held at the floor of its search is kept, since no coupling is the
+least that a capacitance can be, and the stage summary of the candidate marks it. The model is then run at
+every point of the reference axes and of the target axes with the same capacitances.
+
+The written entry at a target grid point is the model's value there with its misfit on the reference at
+the same grid point carried over, a delay's as the difference (reference minus model) and a transition's as
+the ratio (reference over model), corrected at the anchors as the factor model is: a delay by its residual
+and a transition by its ratio, linear in slew and in the logarithm of load. Each side state is modelled and calibrated on its own anchors,
 and the table is then reduced over its states with the rule of Arcs and side states. This form and the
 anchor rule were chosen at the selection corner (below). A cell whose stage model fails at a corner keeps
 the factor model in its candidate, so that its proof still measures it, and is never written there.
@@ -492,8 +523,8 @@ the factor model in its candidate, so that its proof still measures it, and is n
 Factor model
 ~~~~~~~~~~~~
 
-The factor model writes the tables of arcs that pass an inner node (buf_8, a2bb2o_1, fa_1, ebufn_4 and
-the S tables of mux2i_2), and is reported beside the current-source model on the others. It is evaluated
+The factor model writes no table. It is reported beside the current-source model on every table, and it
+writes the candidate of a cell whose stage model failed, so that the proof still measures that cell. It is evaluated
 along each reference column, one side state at one load over every reference
 slew, so a stage's reference delay and transition are known as functions of its own input slew. The
 column is read as a straight line between its points, held at its first value below its fastest slew and
@@ -538,10 +569,11 @@ pin and runs in a second session, and a point that did not settle runs again wit
 Capacitance, leakage and internal energy of the written file come from this session, the output energy on
 each table's anchor sub-grid with a template of its own.
 
-An axis of up to seven points takes three anchors (its first, middle and last value) and a longer axis
-four, spread evenly (index round(k (n - 1) / 3)), on the table's target axes. The selection corner runs the
-anchors of both candidate rules (this one and three on every axis), so that each can be scored on the
-same unseen points.
+Two anchor rules are candidates, each on the table's target axes. The plan's rule gives an axis of up to
+seven points three anchors (its first, middle and last value) and a longer axis four, spread evenly (index
+round(k (n - 1) / 3)); the other gives every axis three. config/stage.tcl fixes three on every axis, as the
+selection corner chose (see Selection of the form), and the selection corner runs the anchors of both rules,
+so that each can be scored on the same unseen points.
 
 The calibration reads only the anchors. A current-source table is corrected as its section says. For the
 factor model, first the output stage's delay and transition factors of each
@@ -634,28 +666,36 @@ model       the model alone
 the best candidate, by the most tables within the bound, then the least worst error, is not the one that
 ``stage_choice`` in config/stage.tcl fixes.
 
-The scores at tt_060C_1v80, from the full proofs of ``make proof-full JOBS=8`` on this machine with this
-change's sources before its commit, over the 24 current-source tables of inv_1, nand2_1 and nor3_1 (mux2i_2's
-fit failed there as at the written corners), are:
+With every table on the chained model, the scores at tt_060C_1v80 over the 132 tables of the eight cells,
+from the full proofs of ``make proof-full JOBS=8`` on this machine with this change's sources before its
+commit, are:
 
 =========== =========== ================ ========== ===========
 form        anchor rule tables within    worst      median
                         the bound        (per cent of the bound)
 =========== =========== ================ ========== ===========
-additive    plan        22 of 24         149        43
-additive    three       22 of 24         149        44
-carried     plan        22 of 24         148        42
-carried     three       22 of 24         148        43
-model       plan        21 of 24         270        56
-model       three       17 of 24         270        78
+additive    plan        128 of 132       150        41
+additive    three       129 of 132       150        41
+carried     plan        128 of 132       148        40
+carried     three       128 of 132       148        41
+model       plan        118 of 132       724        54
+model       three       110 of 132       702        65
 =========== =========== ================ ========== ===========
 
-The carried form with the plan's rule scores best and is the one that config/stage.tcl fixes. The two
-tables that the chosen candidate leaves over the bound are nor3_1's A and B rise transitions (1.48 and 1.03
-times the bound). The additive and carried forms differ little here, as expected at 1.8 V, where the output
-stage's factors lie between 0.97 and 1.06 at 60 C and between 0.86 and 1.13 at the written corners. Development full proofs of inv_1, nand2_1, nor3_1 and mux2i_2 at both written corners with the
-additive form were run and seen before this selection, so their points are unseen by the calibration and
-the selection, and not by the developers.
+The additive form with three anchors on every axis scores best and is the one that config/stage.tcl now
+fixes. The single-stage selection before it had fixed the carried form with the plan's rule (22 of 24
+tables for each of the two, worst 148 and 149). The three tables that it leaves over the bound at tt_060C_1v80 are
+nor3_1's rising transitions on A and B (1.50 and 1.03 times the bound) and mux2i_2's rising transition on S
+(1.35), all through series stacks; the carried form with the plan's rule also leaves ebufn_4's falling
+disable delay over (1.33). The candidates differ by one table here, and the choice follows the rule:
+``gorse select`` failed the first run, which still fixed the earlier choice.
+
+That first ``make proof-full`` run also proved every cell at both written corners with the carried form
+and the plan's rule, and development full proofs of buf_8, a2bb2o_1, ebufn_4, mux2i_2 and fa_1 at the
+written corners were run and seen while the chain was built, so the written corners' points are unseen by
+the calibration and the selection, and not by the developers. In the first run nand2_1 passed at
+tt_100C_1v80 (worst error +3.8 per cent, 1.2 ps); with the chosen form it misses there (+5.5 per cent,
+2.1 ps), and tt_100C_1v80 is left out whole. No form is chosen from a proof at a written corner.
 
 The proof gives two baselines from the same anchors beside the model: one least-squares factor for each
 table, as a k-factor derating would, and the ratio of anchor to reference interpolated as the residual is,
@@ -667,65 +707,89 @@ build/report/.
 Results
 ~~~~~~~
 
-inv_1 and nand2_1 pass their full proofs at both strong scaled corners and are written there, so both
-corners hold a library of those two cells. Every other cell misses and stands on signoff/pending with its
-worst error. The figures below come from ``make proof-full JOBS=8`` on this machine with this change's
-sources before its commit (config/stage.tcl fixing the carried form with the plan's anchor rule), on the
-committed axes of tt_025C_1v80, followed by ``make -j8 ci``. An entry is one delay or transition of one
-table part at one point, every grid point and midpoint that is not an anchor, each with every side state
-of its group.
+inv_1, buf_8 and a2bb2o_1 pass their full proofs at both strong scaled corners, and nand2_1 passes at
+tt_n40C_1v80 and misses at tt_100C_1v80. tt_n40C_1v80 is written with inv_1, nand2_1, buf_8 and a2bb2o_1.
+tt_100C_1v80 lacks nand2_1 and is left out whole, its passing cells set aside with it. Every cell that
+misses stands on signoff/pending with its worst error. The figures below come from ``make proof-full
+JOBS=8`` on this machine with this change's sources before its commit (config/stage.tcl fixing the additive
+form with three anchors on every axis), on the committed axes of tt_025C_1v80, followed by ``make -j8 ci``.
+An entry is one delay or transition of one table part at one point, every grid point and midpoint that is
+not an anchor, each with every side state of its group.
 
-============ ========= ======== ============ ========== ==============
-corner       cell      model    full proof   entries    worst, times
-                                entries      over bound the bound
-============ ========= ======== ============ ========== ==============
-tt_100C_1v80 inv_1     stage    2468         0          0.49
-tt_100C_1v80 nand2_1   stage    3760         0          0.62
-tt_100C_1v80 nor3_1    stage    4188         34         3.12
-tt_100C_1v80 buf_8     factor   2084         6          1.20
-tt_100C_1v80 a2bb2o_1  factor   2756         38         2.02
-tt_100C_1v80 mux2i_2   factor   8192         18         1.46
-tt_100C_1v80 fa_1      factor   8688         53         1.92
-tt_100C_1v80 ebufn_4   factor   2666         51         3.09
-tt_n40C_1v80 inv_1     stage    2468         0          0.63
-tt_n40C_1v80 nand2_1   stage    3760         0          0.85
-tt_n40C_1v80 nor3_1    stage    4188         12         2.02
-tt_n40C_1v80 buf_8     factor   2084         19         1.47
-tt_n40C_1v80 a2bb2o_1  factor   2756         6          1.21
-tt_n40C_1v80 mux2i_2   factor   8192         43         1.27
-tt_n40C_1v80 fa_1      factor   7735         39         1.64
-tt_n40C_1v80 ebufn_4   factor   2666         20         2.92
-============ ========= ======== ============ ========== ==============
+============ ========= ============ ========== ==============
+corner       cell      full proof   entries    worst, times
+                       entries      over bound the bound
+============ ========= ============ ========== ==============
+tt_100C_1v80 inv_1     2496         0          0.60
+tt_100C_1v80 nand2_1   3816         2          1.05
+tt_100C_1v80 nor3_1    4236         36         3.16
+tt_100C_1v80 buf_8     2112         0          0.70
+tt_100C_1v80 a2bb2o_1  2768         0          0.67
+tt_100C_1v80 mux2i_2   8324         24         2.51
+tt_100C_1v80 fa_1      8736         3          1.08
+tt_100C_1v80 ebufn_4   2712         15         1.60
+tt_n40C_1v80 inv_1     2496         0          0.60
+tt_n40C_1v80 nand2_1   3816         0          0.88
+tt_n40C_1v80 nor3_1    4236         9          1.50
+tt_n40C_1v80 buf_8     2112         0          0.67
+tt_n40C_1v80 a2bb2o_1  2768         0          0.64
+tt_n40C_1v80 mux2i_2   8324         9          1.44
+tt_n40C_1v80 fa_1      8096         3          1.04
+tt_n40C_1v80 ebufn_4   2712         22         2.19
+============ ========= ============ ========== ==============
 
-mux2i_2's A0 and A1 tables fell back to the factor model at every corner, because its fit of A0 fall to Y
-rise with A1 and S low ends at the lower edge of Cc. On the current-source tables, the worst error of
-each model over its full proof, in times the bound, with the count of entries over it:
+The worst error of each model over its full proof, in times the bound, with the count of entries over it,
+all calibrated at the same anchors:
 
 ============ ========= ========== ============== ============== ============== ==============
 corner       cell      kind       current-source factor model   one factor     ratio transfer
 ============ ========= ========== ============== ============== ============== ==============
-tt_100C_1v80 inv_1     delay      0.45 (0)       0.82 (0)       13.68 (310)    0.80 (0)
-tt_100C_1v80 inv_1     transition 0.49 (0)       0.87 (0)       3.25 (627)     1.37 (25)
-tt_100C_1v80 nand2_1   delay      0.46 (0)       0.64 (0)       18.38 (611)    15.19 (44)
-tt_100C_1v80 nand2_1   transition 0.62 (0)       0.90 (0)       3.46 (893)     1.61 (50)
-tt_100C_1v80 nor3_1    delay      1.23 (2)       1.41 (5)       3.53 (355)     2.97 (55)
-tt_100C_1v80 nor3_1    transition 3.12 (32)      1.43 (19)      4.89 (511)     2.02 (48)
-tt_n40C_1v80 inv_1     delay      0.63 (0)       1.31 (22)      8.43 (496)     0.86 (0)
-tt_n40C_1v80 inv_1     transition 0.35 (0)       0.72 (0)       4.74 (413)     1.93 (56)
-tt_n40C_1v80 nand2_1   delay      0.85 (0)       1.10 (10)      11.69 (795)    17.75 (45)
-tt_n40C_1v80 nand2_1   transition 0.47 (0)       0.86 (0)       5.08 (832)     2.29 (58)
-tt_n40C_1v80 nor3_1    delay      1.43 (7)       1.20 (27)      10.39 (704)    9.69 (104)
-tt_n40C_1v80 nor3_1    transition 2.02 (5)       0.82 (0)       7.32 (419)     2.18 (41)
+tt_100C_1v80 inv_1     delay      0.49 (0)       1.04 (1)       13.60 (315)    1.15 (9)
+tt_100C_1v80 inv_1     transition 0.60 (0)       1.41 (21)      3.26 (629)     2.36 (102)
+tt_100C_1v80 nand2_1   delay      1.05 (2)       1.37 (4)       18.38 (609)    22.37 (140)
+tt_100C_1v80 nand2_1   transition 0.86 (0)       1.27 (21)      3.48 (908)     2.12 (169)
+tt_100C_1v80 nor3_1    delay      1.36 (4)       1.41 (5)       3.53 (358)     4.19 (134)
+tt_100C_1v80 nor3_1    transition 3.16 (32)      1.43 (23)      4.89 (519)     2.02 (72)
+tt_100C_1v80 buf_8     delay      0.70 (0)       0.58 (0)       30.71 (652)    1.53 (59)
+tt_100C_1v80 buf_8     transition 0.65 (0)       1.17 (21)      2.33 (288)     1.61 (23)
+tt_100C_1v80 a2bb2o_1  delay      0.42 (0)       0.45 (0)       3.89 (446)     0.83 (0)
+tt_100C_1v80 a2bb2o_1  transition 0.67 (0)       2.02 (37)      2.46 (379)     1.29 (17)
+tt_100C_1v80 mux2i_2   delay      0.77 (0)       0.78 (0)       15.11 (1088)   15.80 (419)
+tt_100C_1v80 mux2i_2   transition 2.51 (24)      1.46 (18)      3.92 (1636)    2.00 (115)
+tt_100C_1v80 fa_1      delay      0.77 (0)       0.99 (0)       2.79 (994)     0.75 (0)
+tt_100C_1v80 fa_1      transition 1.08 (3)       2.66 (127)     3.27 (1364)    1.75 (72)
+tt_100C_1v80 ebufn_4   delay      1.60 (10)      3.81 (103)     97.49 (604)    7.35 (51)
+tt_100C_1v80 ebufn_4   transition 1.42 (5)       1.56 (18)      5.49 (462)     1.14 (11)
+tt_n40C_1v80 inv_1     delay      0.60 (0)       2.40 (117)     8.41 (501)     1.27 (23)
+tt_n40C_1v80 inv_1     transition 0.45 (0)       0.94 (0)       4.80 (414)     2.53 (111)
+tt_n40C_1v80 nand2_1   delay      0.88 (0)       1.89 (60)      11.70 (800)    23.30 (157)
+tt_n40C_1v80 nand2_1   transition 0.66 (0)       0.93 (0)       5.09 (848)     2.27 (179)
+tt_n40C_1v80 nor3_1    delay      1.42 (6)       1.53 (79)      10.41 (712)    10.10 (211)
+tt_n40C_1v80 nor3_1    transition 1.50 (3)       0.82 (0)       7.32 (411)     2.17 (59)
+tt_n40C_1v80 buf_8     delay      0.66 (0)       2.04 (57)      24.80 (550)    1.29 (62)
+tt_n40C_1v80 buf_8     transition 0.67 (0)       0.82 (0)       3.34 (310)     1.17 (17)
+tt_n40C_1v80 a2bb2o_1  delay      0.42 (0)       0.78 (0)       3.99 (474)     0.59 (0)
+tt_n40C_1v80 a2bb2o_1  transition 0.64 (0)       1.22 (6)       3.29 (238)     0.95 (0)
+tt_n40C_1v80 mux2i_2   delay      1.44 (4)       1.30 (106)     5.86 (1456)    3.41 (194)
+tt_n40C_1v80 mux2i_2   transition 1.41 (5)       0.89 (0)       6.11 (1314)    2.47 (181)
+tt_n40C_1v80 fa_1      delay      0.62 (0)       0.79 (0)       3.49 (1018)    0.77 (0)
+tt_n40C_1v80 fa_1      transition 1.04 (3)       2.43 (74)      4.27 (852)     1.93 (43)
+tt_n40C_1v80 ebufn_4   delay      2.19 (19)      5.36 (54)      77.41 (511)    1.08 (6)
+tt_n40C_1v80 ebufn_4   transition 1.36 (3)       1.32 (7)       10.60 (420)    1.62 (55)
 ============ ========= ========== ============== ============== ============== ==============
 
 The ratio transfer is not computed on the delay tables whose reference values come within 2 ps of zero,
-so its counts there cover fewer entries. The factor model here is calibrated at the same anchors as the
-current-source model, four a longer axis, which is why it passes inv_1 and nand2_1 at tt_100C_1v80 where
-the build with 3 by 3 anchors missed. nor3_1 misses with the current-source model on its rise transitions
-through the three series pull-ups, whose inner nodes a one-node model does not carry: its reference
-misfit reaches 5.8 times the bound on A to Y and 4.7 on B to Y, and the misfit carried to the target
-leaves up to 3.1 times the bound. The factor model does better on those tables but still misses on
-nor3_1's delays. No table is written from a model chosen after its proof.
+so its counts there cover fewer entries. On buf_8, a2bb2o_1 and fa_1, whose arcs pass inner nodes, the chained
+model has the lower worst error in 11 of the 12 rows against the factor model (buf_8's delay at
+tt_100C_1v80 is the other) and in every row against the one-factor baseline. Every miss of
+the chained model lies on an arc whose stage carries a node of a series stack, which one node a stage does
+not carry (plan:scale:series_stack): nor3_1's rising output through its three series pull-ups (reference
+misfit up to 5.8 times the bound), mux2i_2's S falling with A0 low and A1 high, ebufn_4's disable to a
+pulled-low Z and, at tt_100C_1v80, its enable to a rising Z, nand2_1's B rising with A high, and fa_1's COUT on CIN falling, whose
+a_76_199_h carries a_208_47_h or a_208_413_h in either side state; those nodes are read from the netlist.
+The factor model does better than the chained model on some of those tables (nor3_1's and mux2i_2's
+transitions) and still misses elsewhere on each of those cells. No table is written from a model chosen
+after its proof.
 
 reports/scale_proof.md gives the same full proofs by cell and arc class for every table, with the
 uncalibrated anchor error of both models, and ``make proof`` writes the same report of the CI proof (the
@@ -737,19 +801,21 @@ Costs
 The anchor points of a scaled cell stay under a quarter of the points of a direct characterisation of the
 same cell on the same committed axes. Every side state runs at every point of its table in both, so the
 ratio is the same with or without them. The counts below are those of tt_100C_1v80 on the committed axes of
-tt_025C_1v80, with the CI proof's points (the proof seed's draw and the recorded worst points) beside them.
+tt_025C_1v80 with three anchors on every axis, with the CI proof's points (the proof seed's draw and the
+recorded worst points) of ``make -j8 ci`` beside them. The stage fits also run on the reference's runs at
+the plan's anchor sub-grid of the reference axes, which the reference characterises anyway.
 
 ========= ======== ============ ================= =============== ==================
 cell      tables   grid points  anchor points     proof points    anchors over grid
 ========= ======== ============ ================= =============== ==================
-inv_1     2        342          32                22              0.094
-nand2_1   4        531          64                44              0.121
-nor3_1    6        600          78                64              0.130
-buf_8     2        292          32                22              0.110
-ebufn_4   6        400          77                65              0.193
-a2bb2o_1  8        420          78                86              0.186
-mux2i_2   8        718          110               88              0.153
-fa_1      18       917          177               190             0.193
+inv_1     2        342          18                22              0.053
+nand2_1   4        531          36                44              0.068
+nor3_1    6        600          54                64              0.090
+buf_8     2        292          18                22              0.062
+ebufn_4   6        400          54                65              0.135
+a2bb2o_1  8        420          72                87              0.171
+mux2i_2   8        718          72                87              0.100
+fa_1      18       917          162               192             0.177
 ========= ======== ============ ================= =============== ==================
 
 The core seconds (user and system, ngspice included) of ``gorse scale`` (the surfaces, the fit and the

@@ -41,13 +41,14 @@ proc inv_jobs {} {
 
 proc inv_surfaces {fineness} {
   if {![info exists ::inv_surfaces($fineness)]} {
-    set ::inv_surfaces($fineness) [::gorse::scale::sweep_surfaces [inv_context] [inv_jobs] \
+    set stages [lmap job [inv_jobs] {::gorse::scale::output_stage $job}]
+    set ::inv_surfaces($fineness) [::gorse::scale::sweep_stages [inv_context] $stages \
       [file join $::scratch surfaces$fineness] $fineness]
   }
   return $::inv_surfaces($fineness)
 }
 
-# a surface kept in tests/cases/stage, as sweep_surfaces returns it
+# a surface kept in tests/cases/stage, as sweep_stages returns it
 proc kept_surface {name inputs outputs currents} {
   set path [case $name]
   dict create path $path digest [::gorse::char::digest_text [::gorse::char::read_text $path]] \
@@ -376,6 +377,34 @@ test stage-4.10 {the fit recovers the C and Cc that made its targets, within 1 p
   }
 } -result {{1 1} {1 1}}
 
+# targets of inv_1 A rise made by the model itself at 0.5 fF with the coupling given, on a 3 by 3 grid,
+# their delays moved by shift
+proc coupled_targets {cc {shift 0.0}} {
+  set points {}
+  foreach slew {2e-11 1e-10 5e-10} {
+    foreach load {1e-15 5e-15 2e-14} {
+      lappend points [point 0 $slew $load 0.5e-15 $cc 3e-9]
+    }
+  }
+  set targets [targets_of $points [::gorse::scale::run_stage [inv_context] [inv_surfaces 1] [lrange [inv_jobs] 0 0] $points]]
+  lmap row $targets {lmap target $row {dict set target delay [expr {[dict get $target delay] + $shift}]}}
+}
+
+test stage-4.11 {targets that want a coupling below zero hold Cc at its floor and settle, marking it} -body {
+  set fit [lindex [::gorse::scale::fit_capacitances [inv_context] [inv_surfaces 1] [lrange [inv_jobs] 0 0] \
+    [coupled_targets [fit_setting coupling_low] -2e-12]] 0]
+  puts "stage-4.11: C [format %.5g [dict get $fit c]] F, Cc [format %.5g [dict get $fit cc]] F in [dict get $fit rounds] rounds"
+  list [dict get $fit floor] [expr {[dict get $fit cc] <= 1.001 * [fit_setting coupling_low]}] \
+    [expr {[dict get $fit rounds] < [fit_setting iterations]}]
+} -result {1 1 1}
+
+test stage-4.12 {a coupling of 0.05 fF, just above the floor, is recovered and not marked} -body {
+  set fit [lindex [::gorse::scale::fit_capacitances [inv_context] [inv_surfaces 1] [lrange [inv_jobs] 0 0] \
+    [coupled_targets 0.05e-15]] 0]
+  puts "stage-4.12: C [format %.5g [dict get $fit c]] F, Cc [format %.5g [dict get $fit cc]] F"
+  list [dict get $fit floor] [expr {abs([dict get $fit cc] / 0.05e-15 - 1) < 0.05}] [expr {abs([dict get $fit c] / 0.5e-15 - 1) < 0.01}]
+} -result {0 1 1}
+
 # bad input
 
 proc stage_failure {script} {
@@ -403,6 +432,13 @@ test stage-5.5 {a surface one point long fails too} -body {
   stage_failure {::gorse::scale::read_surface [case surface_good.txt] 5 deck.sp}
 } -result [list 1 {GORSE STAGE} "the current surface of deck.sp: [case surface_good.txt] holds 6 points, not 5"]
 
+# the sign check of inv_1's job given on a surface
+proc sign_of {surface index} {
+  set job [lindex [inv_jobs] $index]
+  ::gorse::scale::check_stage_sign [inv_context] $surface [::gorse::scale::output_stage $job] \
+    [::gorse::scale::arc_name [inv_context] $job]
+}
+
 set wrong_sign [kept_surface wrong_sign.table {0.0 0.9 1.8} {-0.6 0.0 0.9 1.8 2.4} [case_currents {0.0 0.9 1.8} 5e-5]]
 
 test stage-5.6 {the wrong-sign case is kept as surface_text writes it} -body {
@@ -411,14 +447,12 @@ test stage-5.6 {the wrong-sign case is kept as surface_text writes it} -body {
 } -result 1
 
 test stage-5.7 {a surface that sources current after a rising input fails the falling arc by name} -body {
-  stage_failure {::gorse::scale::check_sign [inv_context] $wrong_sign [lindex [inv_jobs] 0]}
+  stage_failure {sign_of $wrong_sign 0}
 } -result [list 1 {GORSE STAGE} "sky130_fd_sc_hd__inv_1 A rise to Y fall: the current surface of [case wrong_sign.table]\
   gives 5e-05 A into the output at half the supply after the input's edge, the wrong sign for a fall output"]
 
 test stage-5.8 {the same surface passes the rising arc, and the constant-current case both} -body {
-  list [::gorse::scale::check_sign [inv_context] $wrong_sign [lindex [inv_jobs] 1]] \
-    [::gorse::scale::check_sign [inv_context] $constant [lindex [inv_jobs] 0]] \
-    [::gorse::scale::check_sign [inv_context] $constant [lindex [inv_jobs] 1]]
+  list [sign_of $wrong_sign 1] [sign_of $constant 0] [sign_of $constant 1]
 } -result {{} {} {}}
 
 test stage-5.9 {targets that need C below zero end the fit at the edge of its search, naming the arc} -body {
@@ -445,6 +479,11 @@ test stage-5.10 {on a 3 by 3 grid the same targets end the fit at the edge of it
   set targets [targets_of $points [::gorse::scale::run_stage [inv_context] [inv_surfaces 1] $jobs $points] 1e-15]
   stage_failure {::gorse::scale::fit_capacitances [inv_context] [inv_surfaces 1] $jobs $targets}
 } -match glob -result {1 {GORSE STAGE} {sky130_fd_sc_hd__inv_1 A rise to Y fall: the fitted C of 1e-18 F lies at the edge of its search (1e-18 to 1e-12 F)*}}
+
+test stage-5.12 {targets made at a coupling past the top of its search end the fit at its ceiling, naming the arc} -body {
+  stage_failure {::gorse::scale::fit_capacitances [inv_context] [inv_surfaces 1] [lrange [inv_jobs] 0 0] \
+    [coupled_targets 2e-13]}
+} -match glob -result {1 {GORSE STAGE} {sky130_fd_sc_hd__inv_1 A rise to Y fall: the fitted Cc of * F lies at the edge of its search (1e-18 to 1e-13 F)*}}
 
 test stage-5.11 {an unknown stage form is refused in an entry and a table} -body {
   list [catch {::gorse::scale::stage_entry scaled delay 50e-12 40e-12 38e-12 1.3} message] $message \

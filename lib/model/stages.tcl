@@ -324,8 +324,9 @@ proc ::gorse::model::pull_network {devices node polarity} {
 # the stages of an arc from its switching input to the output: going back from the output, each stage
 # is triggered by the latest of the signals that gate its conducting network and turn it on, the input
 # or an inner node that crossed before it. crossings holds each switching inner node's time and edge, and
-# out_time is the output's own crossing, all from the input's
-proc ::gorse::model::stage_chain {devices pin in_edge output out_edge out_time crossings} {
+# out_time is the output's own crossing, all from the input's. With off set the output is moved by a
+# pull, so its stage is the network that held it at the other rail and the signal that turns it off
+proc ::gorse::model::stage_chain {devices pin in_edge output out_edge out_time crossings {off 0}} {
   set chain {}
   set edges {}
   set current $output
@@ -333,6 +334,9 @@ proc ::gorse::model::stage_chain {devices pin in_edge output out_edge out_time c
   set time $out_time
   while 1 {
     set polarity [expr {$edge eq "fall" ? "n" : "p"}]
+    if {$off} {
+      set polarity [expr {$polarity eq "n" ? "p" : "n"}]
+    }
     set gates {}
     foreach device [dict get [pull_network $devices $current $polarity] devices] {
       lappend gates [lindex $device 2]
@@ -349,7 +353,7 @@ proc ::gorse::model::stage_chain {devices pin in_edge output out_edge out_time c
         continue
       }
       # an nMOS turns on as its gate rises, a pMOS as its gate falls
-      if {([lindex $candidate 2] eq "rise") == ($polarity eq "n")} {
+      if {(([lindex $candidate 2] eq "rise") == ($polarity eq "n")) != $off} {
         lappend turning $candidate
       } else {
         lappend other $candidate
@@ -367,5 +371,6 @@ proc ::gorse::model::stage_chain {devices pin in_edge output out_edge out_time c
     set edges [linsert $edges 0 $trigger_edge]
     set current $trigger
     set edge $trigger_edge
+    set off 0
   }
 }

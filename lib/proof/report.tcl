@@ -159,10 +159,12 @@ proc ::gorse::proof::report_text {proof_records anchor_records run} {
     never used. The figures come from $run. A table passes when its worst error is within\
     [format %g [expr {100 * $share}]] per cent of the direct value or [format %g [expr {$floor * 1e12}]] ps,\
     whichever is larger, and a cell passes when every one of its tables does." ""
-  lappend lines "A table whose switching input drives the output stage is written by the current-source stage\
-    model, and every other table by the factor model, which scales the stages of the reference corner by\
-    factors and is calibrated at the anchors. The current-source stage model was chosen as the model family with a probe\
-    that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80." ""
+  lappend lines "Every table is written by the current-source stage model, a chain of one model for each stage of\
+    its arc. The factor model, which scales the stages of the reference corner by factors and is calibrated at\
+    the anchors, is reported beside it, and writes the candidate of a cell whose stage model failed (method\
+    factor), so that its proof still measures that cell. The current-source stage model was chosen as the model\
+    family with a probe that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and\
+    tt_n40C_1v80." ""
   lappend lines "The tables give the error over that bound in per cent, so 100 is at the bound. The method\
     column names the model that wrote the tables of an arc class (stage or factor). The model columns score\
     the written tables, and the model's worst point also gives its signed error in per cent of the direct\

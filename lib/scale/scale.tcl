@@ -261,27 +261,9 @@ proc ::gorse::scale::scale {cell from to args} {
     set plan [plan $fits $devices [list {*}$stages [dict get $job output]] \
       [list {*}$edges [dict get $job out_edge]] [dict get $job edge] [dict get $job type] $from $to]
     lappend plans [list [::gorse::char::job_id $job] $plan]
+    dict set job chain [model_chain $context $devices $job $first]
     lappend jobs [dict create job $job plan $plan factor $factor]
   }
-  # the stage model of every job whose input drives its output stage
-  set stage_records {}
-  foreach record $jobs {
-    if {[single_stage [dict get $record job]]} {
-      lappend stage_records $record
-    }
-  }
-  set models {}
-  set stage_failure ""
-  if {[llength $stage_records]} {
-    try {
-      set models [stage_model $cell $from $to $build $stage_records $points $reference_axes $axes]
-    } trap {GORSE STAGE} {message} {
-      # the cell is never written: its single-stage tables fall back to the factor model for the proof's figures
-      set stage_failure $message
-      puts "gorse scale: $message; $name is left out at $to"
-    }
-  }
-  set stage_keys [lsort -unique [lmap model $models {::gorse::char::job_key [dict get $model job]}]]
 
   # anchor session: every job at its anchor sub-grid, then the corner's capacitance, energy and leakage; a
   # selection corner runs the anchors of every rule
@@ -314,6 +296,28 @@ proc ::gorse::scale::scale {cell from to args} {
   set session [anchor_session $context $anchor_points $pilot]
   set anchors [dict get $session arcs]
   set anchor_by_point [by_point $anchors]
+
+  # the current-source model of every job, each a chain of stages that must pass the same nodes at the
+  # target's anchors as at the reference
+  set models {}
+  set stage_failure ""
+  try {
+    foreach record $jobs {
+      set job [dict get $record job]
+      foreach entry $anchors {
+        if {[::gorse::char::job_id $entry] eq [::gorse::char::job_id $job]} {
+          check_target_chain $context $job [dict get $job chain] [model_chain $context $devices $job $entry]
+          break
+        }
+      }
+    }
+    set models [stage_model $cell $from $to $build $jobs $points $reference_axes $axes]
+  } trap {GORSE STAGE} {message} {
+    # the cell is never written: its tables fall back to the factor model for the proof's figures
+    set stage_failure $message
+    puts "gorse scale: $message; $name is left out at $to"
+  }
+  set stage_keys [lsort -unique [lmap model $models {::gorse::char::job_key [dict get $model job]}]]
 
   # the written form's tables decide which side states are split off, the factor model's where no stage
   # model serves; every other index of the cell (reference, anchors, models, proof) takes the same parts

@@ -56,7 +56,7 @@ proc ::gorse::scale::best_candidate {scores} {
 proc ::gorse::scale::select_text {corner scores best chosen run} {
   set lines [list "# Choice of the stage model's form" ""]
   lappend lines "Every candidate form and anchor rule of the stage model was scored on every grid point and midpoint\
-    of every single-stage table at the selection corner $corner, which is never written. A table's score is its\
+    of every table of the stage model at the selection corner $corner, which is never written. A table's score is its\
     worst error over the bound (5 per cent or 2 ps), so 100 is at the bound. The figures come from $run." ""
   lappend lines "| form | anchor rule | tables | within the bound | worst | median |" "|---|---|--:|--:|--:|--:|"
   dict for {candidate score} $scores {

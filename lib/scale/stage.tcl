@@ -13,11 +13,6 @@ proc ::gorse::scale::stage_config {name} {
   return [set ::gorse::config::$name]
 }
 
-# a job whose switching input drives its output stage, with no inner node on the way
-proc ::gorse::scale::single_stage {job} {
-  return [expr {[dict get $job type] eq "combinational" && [llength [dict get $job switching]] == 0}]
-}
-
 proc ::gorse::scale::arc_name {context job} {
   set state [dict get $job state]
   set text "[dict get $context name] [dict get $job pin] [dict get $job edge] to [dict get $job output]\
@@ -26,15 +21,6 @@ proc ::gorse::scale::arc_name {context job} {
     append text " with [join [lmap {pin level} $state {string cat $pin=$level}] {, }]"
   }
   return $text
-}
-
-# one surface serves both edges of a pin in one side state
-proc ::gorse::scale::surface_id {job} {
-  set words [list [dict get $job output] [dict get $job pin]]
-  dict for {pin level} [dict get $job state] {
-    lappend words $pin-$level
-  }
-  return [join $words .]
 }
 
 # input and output voltages of a corner's surfaces
@@ -66,37 +52,48 @@ proc ::gorse::scale::stage_options {} {
   return [::gorse::char::spice_options [stage_config stage_options]]
 }
 
-# the output's current against input and output voltage, swept in DC with the side inputs held, one
-# surface for each output, pin and side state of the jobs given; returns id -> {path digest inputs outputs
-# currents deck}. A fineness of 2 halves both steps
-proc ::gorse::scale::sweep_surfaces {context jobs folder {fineness 1}} {
+# the output's current of every stage given against its input and output voltage, swept in DC with the
+# held pins at their levels; returns id -> {path digest inputs outputs currents deck}. A fineness of 2
+# halves both steps. A forced inner node is a port of a copy of the netlist
+proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
   set vdd [dict get $context vdd]
   lassign [surface_axes $vdd $fineness] inputs outputs
   set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
   set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
   set wanted {}
-  foreach job $jobs {
-    dict set wanted [surface_id $job] $job
+  foreach stage $stages {
+    dict set wanted [dict get $stage id] $stage
   }
 
-  # one deck for each output, since a swept output is held by a source that the others must not have
+  # one deck for each output, since a swept output is held by a source that the others must not have,
+  # and one for each forced input
   set decks {}
-  dict for {id job} $wanted {
-    dict lappend decks [dict get $job output] $id
+  set ports [dict get $context ports]
+  set exposed {}
+  dict for {id stage} $wanted {
+    foreach node [list [dict get $stage input] [dict get $stage output]] {
+      if {$node ni $ports && ![dict exists $exposed $node]} {
+        dict set exposed $node [expr {[dict exists $stage arc] ? [dict get $stage arc] : [dict get $context name]}]
+      }
+    }
+    set input [dict get $stage input]
+    dict lappend decks [list [dict get $stage output] [expr {$input in $ports ? "" : $input}]] $id
   }
   set texts {}
   set order {}
-  dict for {output ids} $decks {
+  dict for {deck ids} $decks {
+    lassign $deck output forced_input
     set node [::gorse::char::node $output]
     set lines {}
     set number 0
     foreach id $ids {
-      set job [dict get $wanted $id]
+      set stage [dict get $wanted $id]
       incr number
-      dict for {pin level} [dict get $job state] {
+      dict for {pin level} [dict get $stage held] {
         lappend lines "alter v[::gorse::char::node $pin] dc = [::gorse::char::spice_number [expr {$level * $vdd}]]"
       }
-      set source v[::gorse::char::node [dict get $job pin]]
+      set source [expr {$forced_input eq "" ? "v[::gorse::char::node [dict get $stage input]]"
+        : "vforce_[::gorse::char::node $forced_input]"}]
       lappend lines "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
         [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
         $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
@@ -104,22 +101,40 @@ proc ::gorse::scale::sweep_surfaces {context jobs folder {fineness 1}} {
         "let rows = length(i(vsurface_$node))" \
         "echo point $number rows=\$&rows" \
         "destroy all"
-      lappend order [list $id $number [llength $texts]]
+      lappend order [list $id $number [llength $texts] $deck]
     }
-    set fields [list inputs [::gorse::char::dc_sources [dict get $context inputs]] \
-      outputs "vsurface_$node $node 0 dc 0" points [join $lines \n]]
-    lappend texts [::gorse::char::deck [dict merge $context [dict create replaced [stage_config stage_options]]] \
-      surface.sp $fields]
+    if {$forced_input eq "" && $output in $ports} {
+      set fields [list inputs [::gorse::char::dc_sources [dict get $context inputs]] \
+        outputs "vsurface_$node $node 0 dc 0" points [join $lines \n]]
+      lappend texts [::gorse::char::deck [dict merge $context [dict create replaced [stage_config stage_options]]] \
+        surface.sp $fields]
+      continue
+    }
+    # the copy keeps the devices that set the stage's current, since a DC point of fa_1 whole costs
+    # several times one of its SUM inverter
+    set nodes [lmap forced [list $output $forced_input] {expr {$forced ni [list {*}$ports ""] ? $forced : [continue]}}]
+    set text [::gorse::char::read_text [dict get $context netlist]]
+    set kept [stage_devices [::gorse::char::subckt_devices $text] $ports $output $forced_input]
+    set path [file join $folder forced.[join [list $output {*}$forced_input] .].spice]
+    set chosen {}
+    foreach forced $nodes {
+      dict set chosen $forced [dict get $exposed $forced]
+    }
+    write_shared $path [forced_netlist $text [dict get $context name] $chosen $kept]
+    set sources [list "vsurface_$node $node 0 dc 0"]
+    if {$forced_input ne ""} {
+      lappend sources "vforce_[::gorse::char::node $forced_input] [::gorse::char::node $forced_input] 0 dc 0"
+    }
+    lappend texts [forced_deck $context $path [dict keys $chosen] [join $sources \n] [join $lines \n]]
   }
   set folders [::gorse::char::run_decks $texts -root [dict get $context runs]]
 
   set found {}
   foreach entry $order {
-    lassign $entry id number deck
+    lassign $entry id number deck key
     set run [lindex $folders $deck]
     set deck_path [file join $run deck.sp]
-    set printed [::gorse::char::read_points [file join $run ngspice.log] \
-      [llength [dict get $decks [dict get $wanted $id output]]] rows]
+    set printed [::gorse::char::read_points [file join $run ngspice.log] [llength [dict get $decks $key]] rows]
     set rows [dict get [lindex $printed $number-1] rows]
     set expected [expr {[llength $inputs] * [llength $outputs]}]
     if {$rows != $expected} {
@@ -133,6 +148,24 @@ proc ::gorse::scale::sweep_surfaces {context jobs folder {fineness 1}} {
       inputs $inputs outputs $outputs currents $currents deck $deck_path]
   }
   return $found
+}
+
+# a surface deck on the forced copy: its supplies are sources of its own, its pins are DC sources and
+# every exposed node is a net of the deck, forced where sources names it
+proc ::gorse::scale::forced_deck {context netlist nodes sources points} {
+  variable root
+  set ports {}
+  foreach port [dict get $context ports] {
+    lappend ports [expr {$port in {VPWR VGND VPB VNB} ? "forced_[string tolower $port]" : [::gorse::char::node $port]}]
+  }
+  foreach node $nodes {
+    lappend ports [::gorse::char::node $node]
+  }
+  set options [::gorse::char::spice_options [stage_config stage_options]]
+  return [::gorse::char::fill_template [file join $root decks forced_surface.sp] [list cell [dict get $context name] \
+    corner [dict get $context corner] models [dict get $context models] netlist [file normalize $netlist] \
+    temperature [dict get $context temperature] options $options supply [dict get $context vdd] \
+    inputs [::gorse::char::dc_sources [dict get $context inputs]] forced $sources ports [join $ports " "] points $points]]
 }
 
 # two targets of one reference write its surfaces at once, so each renames a file of its own into place
@@ -221,46 +254,96 @@ proc ::gorse::scale::interval_of {axis value} {
 }
 
 # after the input's edge, half way up the output, the stage must drive toward the output's edge
-proc ::gorse::scale::check_sign {context surface job} {
+proc ::gorse::scale::check_stage_sign {context surface stage arc} {
   set vdd [dict get $context vdd]
-  set level [lindex [dict get $job levels [dict get $job pin]] 1]
+  set level [expr {[dict get $stage in_edge] eq "rise" ? 1.0 : 0.0}]
   set current [surface_current $surface [expr {$level * $vdd}] [expr {0.5 * $vdd}]]
-  set wanted [expr {[dict get $job out_edge] eq "rise" ? 1 : -1}]
+  set out_edge [dict get $stage out_edge]
+  set wanted [expr {$out_edge eq "rise" ? 1 : -1}]
+  set output [dict get $stage output]
+  set where [expr {$output in [dict get $context ports] ? "the output" : "the inner node $output"}]
   if {!($wanted * $current > 0)} {
-    stage_error "[arc_name $context $job]: the current surface of [dict get $surface deck] gives [format %.4g $current] A into\
-      the output at half the supply after the input's edge, the wrong sign for a [dict get $job out_edge] output"
+    stage_error "$arc: the current surface of [dict get $surface deck] gives [format %.4g $current] A into\
+      $where at half the supply after the input's edge, the wrong sign for a $out_edge output"
   }
 }
 
-# the stage deck: each numbered job's surface in a table2D source into a node of its own. C is the node's
-# whole capacitance with the input held, and the ramp injects Cc dVin/dt through a sensed capacitor; a
-# grounded and a coupling capacitor would need a negative grounded part wherever the coupling exceeds
-# the node's whole capacitance, as on inv_1
+# the stage deck: each numbered job's chain of surfaces in table2D sources, each into a node of its own.
+# C is the node's whole capacitance with the stage's input held, and the input injects Cc dVin/dt through
+# a sensed capacitor; a grounded and a coupling capacitor would need a negative grounded part wherever the
+# coupling exceeds the node's whole capacitance, as on inv_1. A later stage senses its input through a
+# buffer, since its C and Cc were fitted on a node that the next stage's coupling did not load. The last
+# stage carries the table's load when it drives the job's output, and a disable's output its pull
 proc ::gorse::scale::stage_deck {context surfaces numbered points} {
   variable root
   set lines {}
   set digests {}
+  set vdd [dict get $context vdd]
   foreach {number job} $numbered {
-    set surface [dict get $surfaces [surface_id $job]]
-    lappend digests [dict get $surface digest]
-    lappend lines "vin_$number in_$number 0 pwl(0 0 1 0)" \
-      "astage_$number in_$number out_$number %id(0 out_$number) surface_$number" \
-      ".model surface_$number table2d (offset=0 gain=1 order=2 file=\"[file normalize [dict get $surface path]]\")" \
-      "cnode_$number out_$number 0 1e-15" "cload_$number out_$number 0 1e-15" \
-      "ccouple_$number in_$number sense_$number 1e-16" "vsense_$number sense_$number 0 0" \
-      "fcouple_$number 0 out_$number vsense_$number 1"
+    set chain [job_chain $job]
+    set last [expr {[llength $chain] - 1}]
+    lappend lines "vin_$number in_$number 0 pwl(0 0 1 0)"
+    set position -1
+    foreach stage $chain {
+      incr position
+      set surface [dict get $surfaces [dict get $stage id]]
+      lappend digests [dict get $surface digest]
+      lassign [stage_names $number $position $last] suffix node input
+      lappend lines "astage_$suffix $input $node %id(0 $node) surface_$suffix" \
+        ".model surface_$suffix table2d (offset=0 gain=1 order=2 file=\"[file normalize [dict get $surface path]]\")" \
+        "cnode_$suffix $node 0 1e-15"
+      if {$position == $last && [loaded $job]} {
+        lappend lines "cload_$number $node 0 1e-15"
+      }
+      if {$position > 0} {
+        lappend lines "ebuffer_$suffix buffer_$suffix 0 $input 0 1"
+        set input buffer_$suffix
+      }
+      lappend lines "ccouple_$suffix $input sense_$suffix 1e-16" "vsense_$suffix sense_$suffix 0 0" \
+        "fcouple_$suffix 0 $node vsense_$suffix 1"
+    }
+    if {[loaded $job] && [dict get $job type] in {three_state_enable three_state_disable}} {
+      set far [::gorse::char::spice_number [expr {(1 - [dict get $job data]) * $vdd}]]
+      if {[dict get $job type] eq "three_state_disable"} {
+        lappend lines "rpull_$number out_$number pull_$number [::gorse::char::spice_number [dict get $context pull]]" \
+          "vpull_$number pull_$number 0 dc $far"
+      } else {
+        # the output is held at the other rail until the enable, as the arc deck holds it
+        lappend lines ".ic v(out_$number)=$far"
+      }
+    }
   }
   return [::gorse::char::fill_template [file join $root decks stage_model.sp] [list cell [dict get $context name] \
     corner [dict get $context corner] digest [::gorse::char::digest_text [join $digests]] \
     temperature [dict get $context temperature] options [stage_options] stages [join $lines \n] points $points]]
 }
 
-# one point of the stage deck: job number, slew, load, C, Cc and window
+# element suffix, node and input of a chain's stage; the last stage keeps the job's own names
+proc ::gorse::scale::stage_names {number position last} {
+  set suffix [expr {$position == $last ? $number : "${number}_$position"}]
+  set node [expr {$position == $last ? "out_$number" : "node_${number}_$position"}]
+  set input [expr {$position == 0 ? "in_$number" : "node_${number}_[expr {$position - 1}]"}]
+  return [list $suffix $node $input]
+}
+
+# a chain that ends at the job's output, rather than at an inner node whose stage is being fitted
+proc ::gorse::scale::loaded {job} {
+  return [expr {[dict get [lindex [job_chain $job] end] output] eq [dict get $job output]}]
+}
+
+# one point of the stage deck: job number, slew, load, the capacitances of every stage (caps, each
+# {C Cc}, or c and cc for a single stage) and window. The last node is timed with the library's thresholds
+# when it is the job's output, a disable's from its start to a tenth of the supply toward the pull, and
+# an inner node as the arc deck times it, at half the supply and between 20 and 80 per cent
 proc ::gorse::scale::stage_point_lines {context job number point index} {
   set vdd [dict get $context vdd]
   set thresholds [dict get $context thresholds]
+  set chain [job_chain $job]
+  set last [expr {[llength $chain] - 1}]
   set in_edge [dict get $job edge]
-  set out_edge [dict get $job out_edge]
+  set out_edge [dict get [lindex $chain end] out_edge]
+  set loaded [loaded $job]
+  set disable [expr {$loaded && [dict get $job type] eq "three_state_disable"}]
   lassign [dict get $job levels [dict get $job pin]] before after
   set ramp [::gorse::char::ramp_of $context [dict get $point slew] $in_edge]
   set t0 [expr {0.05 * $ramp + 1e-12}]
@@ -269,29 +352,83 @@ proc ::gorse::scale::stage_point_lines {context job number point index} {
   set high [::gorse::char::spice_number [expr {$after * $vdd}]]
   set out "v(out_$index)"
   set in_mid [expr {$vdd * [dict get $thresholds input_$in_edge]}]
-  set out_mid [expr {$vdd * [dict get $thresholds output_$out_edge]}]
-  set lower [expr {$vdd * [dict get $thresholds lower_$out_edge]}]
-  set upper [expr {$vdd * [dict get $thresholds upper_$out_edge]}]
+  if {$loaded} {
+    set out_mid [expr {$vdd * [dict get $thresholds output_$out_edge]}]
+    set lower [expr {$vdd * [dict get $thresholds lower_$out_edge]}]
+    set upper [expr {$vdd * [dict get $thresholds upper_$out_edge]}]
+    set derate [dict get $thresholds derate]
+  } else {
+    lassign [list [expr {0.5 * $vdd}] [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] [dict get $thresholds derate]] \
+      out_mid lower upper derate
+  }
+  set caps [expr {[dict exists $point caps] ? [dict get $point caps] : [list [list [dict get $point c] [dict get $point cc]]]}]
+  if {[llength $caps] != [llength $chain]} {
+    error "a stage-deck point gives [llength $caps] capacitance pairs for a chain of [llength $chain] stages"
+  }
   set step [expr {min($stop / 400.0, [dict get $point step])}]
-  set lines [list "alter cnode_$index = [::gorse::char::spice_number [dict get $point c]]" \
-    "alter ccouple_$index = [::gorse::char::spice_number [dict get $point cc]]" \
-    "alter cload_$index = [::gorse::char::spice_number [dict get $point load]]" \
+  set lines {}
+  set position -1
+  foreach pair $caps {
+    incr position
+    lassign $pair c cc
+    set suffix [lindex [stage_names $index $position $last] 0]
+    lappend lines "alter cnode_$suffix = [::gorse::char::spice_number $c]" \
+      "alter ccouple_$suffix = [::gorse::char::spice_number $cc]"
+  }
+  if {$loaded} {
+    lappend lines "alter cload_$index = [::gorse::char::spice_number [dict get $point load]]"
+  }
+  lappend lines \
     "alter @vin_$index\[pwl\] = \[ 0 $low [::gorse::char::spice_number $t0] $low [::gorse::char::spice_number [expr {$t0 + $ramp}]] $high \]" \
     "tran [::gorse::char::spice_number [expr {$stop / 4000.0}]] [::gorse::char::spice_number $stop] 0 [::gorse::char::spice_number $step]" \
-    "let vend = ${out}\[length(time)-1\]"]
-  if {$out_edge eq "rise"} {
-    lappend lines "if vend < [::gorse::char::spice_number [expr {0.98 * $vdd}]]"
+    "let vend = ${out}\[length(time)-1\]"
+
+  # settled once the last node is past 98 per cent of its swing, a disable past its far slew threshold,
+  # and every inner node past its own far slew level
+  if {$disable} {
+    lappend lines "meas tran vstart find $out at=[::gorse::char::spice_number $t0]"
+    set unsettled [expr {$out_edge eq "rise" ? "vend < [::gorse::char::spice_number $upper]" : "vend > [::gorse::char::spice_number $lower]"}]
+  } elseif {$out_edge eq "rise"} {
+    set unsettled "vend < [::gorse::char::spice_number [expr {0.98 * $vdd}]]"
   } else {
-    lappend lines "if vend > [::gorse::char::spice_number [expr {0.02 * $vdd}]]"
+    set unsettled "vend > [::gorse::char::spice_number [expr {0.02 * $vdd}]]"
   }
-  lappend lines "  echo point $number settled=0" else \
-    "  meas tran tin when v(in_$index)=[::gorse::char::spice_number $in_mid] $in_edge=1" \
-    "  meas tran tout when $out=[::gorse::char::spice_number $out_mid] $out_edge=1" \
-    "  meas tran tlower when $out=[::gorse::char::spice_number $lower] $out_edge=1" \
-    "  meas tran tupper when $out=[::gorse::char::spice_number $upper] $out_edge=1" \
+  set inner {}
+  for {set position 0} {$position < $last} {incr position} {
+    set node v([lindex [stage_names $index $position $last] 1])
+    set edge [dict get [lindex $chain $position] out_edge]
+    lappend lines "let vinner_$position = ${node}\[length(time)-1\]"
+    append unsettled [expr {$edge eq "rise" ? " | vinner_$position < [::gorse::char::spice_number [expr {0.8 * $vdd}]]"
+      : " | vinner_$position > [::gorse::char::spice_number [expr {0.2 * $vdd}]]"}]
+    lappend inner "  meas tran inner_${position}_t when $node=[::gorse::char::spice_number [expr {0.5 * $vdd}]] cross=1" \
+      "  meas tran inner_${position}_lower when $node=[::gorse::char::spice_number [expr {0.2 * $vdd}]] cross=1" \
+      "  meas tran inner_${position}_upper when $node=[::gorse::char::spice_number [expr {0.8 * $vdd}]] cross=1" \
+      "  let inner_${position}_delay = inner_${position}_t - tin" \
+      "  let inner_${position}_slew = abs(inner_${position}_upper - inner_${position}_lower) / [::gorse::char::spice_number $derate]"
+  }
+  set words [list "delay=\$&delay" "slew=\$&slew"]
+  for {set position 0} {$position < $last} {incr position} {
+    lappend words "inner_${position}_delay=\$&inner_${position}_delay" "inner_${position}_slew=\$&inner_${position}_slew"
+  }
+
+  lappend lines "if $unsettled" "  echo point $number settled=0" else \
+    "  meas tran tin when v(in_$index)=[::gorse::char::spice_number $in_mid] $in_edge=1"
+  if {$disable} {
+    set move [expr {($out_edge eq "rise" ? 0.1 : -0.1) * $vdd}]
+    lappend lines "  let vmark = vstart + [::gorse::char::spice_number $move]" "  meas tran tout when $out=\$&vmark cross=1"
+  } elseif {$loaded} {
+    lappend lines "  meas tran tout when $out=[::gorse::char::spice_number $out_mid] $out_edge=1"
+  } else {
+    lappend lines "  meas tran tout when $out=[::gorse::char::spice_number $out_mid] cross=1"
+  }
+  set edge_word [expr {$loaded ? "$out_edge=1" : "cross=1"}]
+  lappend lines \
+    "  meas tran tlower when $out=[::gorse::char::spice_number $lower] $edge_word" \
+    "  meas tran tupper when $out=[::gorse::char::spice_number $upper] $edge_word" \
+    {*}$inner \
     "  let delay = tout - tin" \
-    "  let slew = abs(tupper - tlower) / [::gorse::char::spice_number [dict get $thresholds derate]]" \
-    "  echo point $number settled=1 delay=\$&delay slew=\$&slew" end "destroy all"
+    "  let slew = abs(tupper - tlower) / [::gorse::char::spice_number $derate]" \
+    "  echo point $number settled=1 [join $words { }]" end "destroy all"
   return $lines
 }
 

@@ -21,10 +21,102 @@ proc ::gorse::scale::start_capacitance {targets} {
   return [expr {($light_transition * $heavy - $heavy_transition * $light) / ($heavy_transition - $light_transition)}]
 }
 
-# C and Cc of every job, each fitted by damped Gauss-Newton on its reference points (each {slew load
-# delay transition}) with every delay and transition weighted by its bound; a fit that ends at the edge
-# of its search or below zero fails, naming the arc
-proc ::gorse::scale::fit_capacitances {context surfaces jobs targets} {
+# node capacitance of an inner stage from its current half way up its swing after its input's edge and
+# its transition at the fastest slew, as for a constant current
+proc ::gorse::scale::inner_capacitance {context surface stage targets} {
+  set vdd [dict get $context vdd]
+  set level [expr {[dict get $stage in_edge] eq "rise" ? $vdd : 0.0}]
+  set current [expr {abs([surface_current $surface $level [expr {0.5 * $vdd}]])}]
+  set fastest [lindex [lsort -real -index 0 [lmap target $targets {list [dict get $target slew] [dict get $target transition]}]] 0 1]
+  set share [expr {[dict get $context thresholds upper_rise] - [dict get $context thresholds lower_rise]}]
+  return [expr {$current * $fastest * [dict get $context thresholds derate] / ($share * $vdd)}]
+}
+
+# the arc and, in a chain of more than one stage, the node whose stage is fitted
+proc ::gorse::scale::stage_label {context job} {
+  set chain [job_chain $job]
+  set label [arc_name $context $job]
+  if {[llength $chain] > 1 || ![loaded $job]} {
+    append label ", stage to [dict get [lindex $chain end] output]"
+  }
+  return $label
+}
+
+# the runs that fit a job's targets, each {slew load settle step}, and the run of each target. A chain
+# that ends at an inner node carries no load, so its targets of one slew share one run, timed for the
+# longest of them
+proc ::gorse::scale::fit_runs {job targets} {
+  set timed {}
+  set of_target {}
+  set by_slew {}
+  foreach target $targets {
+    set settle [expr {4 * (abs([dict get $target delay]) + [dict get $target transition]) + 4 * [dict get $target transition]}]
+    set step [expr {[dict get $target transition] / 16.0}]
+    set slew [dict get $target slew]
+    if {![loaded $job] && [dict exists $by_slew $slew]} {
+      set run [dict get $by_slew $slew]
+      lset timed $run [dict create slew $slew load [dict get [lindex $timed $run] load] \
+        settle [expr {max($settle, [dict get [lindex $timed $run] settle])}] \
+        step [expr {min($step, [dict get [lindex $timed $run] step])}]]
+    } else {
+      set run [llength $timed]
+      lappend timed [dict create slew $slew load [dict get $target load] settle $settle step $step]
+      dict set by_slew $slew $run
+    }
+    lappend of_target $run
+  }
+  return [list $timed $of_target]
+}
+
+# each wanted job's residuals in units of the bound, a delay and a transition for each target, at every
+# {C Cc} that wanted gives it, in one run of stage decks; returns index -> a residual vector a variant
+proc ::gorse::scale::fit_residuals {context surfaces jobs runs fixed targets wanted} {
+  set points {}
+  set owners {}
+  dict for {index variants} $wanted {
+    lassign [dict get $runs $index] timed
+    foreach variant $variants {
+      foreach run $timed {
+        lappend points [dict merge $run [dict create job $index caps [list {*}[lindex $fixed $index] $variant]]]
+        lappend owners $index
+      }
+    }
+  }
+  if {![llength $points]} {
+    return {}
+  }
+  set results [run_stage $context $surfaces $jobs $points]
+  set found {}
+  dict for {index variants} $wanted {
+    set ran {}
+    foreach result $results owner $owners {
+      if {$owner == $index} {
+        lappend ran $result
+      }
+    }
+    lassign [dict get $runs $index] timed of_target
+    set vectors {}
+    set number 0
+    foreach variant $variants {
+      set vector {}
+      foreach run $of_target target [lindex $targets $index] {
+        set result [lindex $ran [expr {$number * [llength $timed] + $run}]]
+        lappend vector [bound_units [dict get $result delay] [dict get $target delay]] \
+          [bound_units [dict get $result slew] [dict get $target transition]]
+      }
+      lappend vectors $vector
+      incr number
+    }
+    dict set found $index $vectors
+  }
+  return $found
+}
+
+# C and Cc of the last stage of every job, each fitted by damped Gauss-Newton on its reference points
+# (each {slew load delay transition}) with every delay and transition weighted by its bound, the stages
+# before it keeping the capacitances that fixed gives them (a list of {C Cc} for each job); a fit that ends
+# at the edge of its search or below zero fails, naming the arc and the stage
+proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}} {
   set settings [stage_config stage_fit]
   foreach name {low high coupling_low coupling_high iterations} {
     if {![dict exists $settings $name]} {
@@ -33,64 +125,61 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets} {
   }
   dict with settings {}
   set count [llength $jobs]
+  if {$fixed eq ""} {
+    set fixed [lrepeat $count {}]
+  }
   set state {}
   for {set index 0} {$index < $count} {incr index} {
-    set start [expr {min(max([start_capacitance [lindex $targets $index]], 1e-16), $high / 4)}]
+    set job [lindex $jobs $index]
+    if {[loaded $job]} {
+      set start [start_capacitance [lindex $targets $index]]
+    } else {
+      set stage [lindex [job_chain $job] end]
+      set start [inner_capacitance $context [dict get $surfaces [dict get $stage id]] $stage [lindex $targets $index]]
+    }
+    set start [expr {min(max($start, 1e-16), $high / 4)}]
     dict set state $index [dict create trial [list $start [expr {max($start, 4 * $coupling_low)}]] \
       best {} cost Inf damping 1e-3 done 0 rounds 0]
+    dict set runs $index [fit_runs $job [lindex $targets $index]]
   }
 
-  for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-    # the trial of every open job and its two nudged copies, in one deck
-    set points {}
-    set owners {}
+  # each round runs the trial of every open job, and the two nudged copies that give the slopes only where
+  # the trial improves on its job's best, since a trial that does not only raises the damping
+  while 1 {
+    set open {}
     dict for {index entry} $state {
-      if {[dict get $entry done]} {
-        continue
-      }
-      lassign [dict get $entry trial] c cc
-      set nudge [expr {0.01 * ($c + $cc)}]
-      foreach variant [list [list $c $cc] [list [expr {$c + $nudge}] $cc] [list $c [expr {$cc + $nudge}]]] {
-        foreach target [lindex $targets $index] {
-          lappend points [dict create job $index slew [dict get $target slew] load [dict get $target load] \
-            c [lindex $variant 0] cc [lindex $variant 1] \
-            settle [expr {4 * (abs([dict get $target delay]) + [dict get $target transition]) + 4 * [dict get $target transition]}] \
-            step [expr {[dict get $target transition] / 16.0}]]
-          lappend owners $index
-        }
+      if {![dict get $entry done] && [dict get $entry rounds] < $iterations} {
+        lappend open $index
       }
     }
-    if {[llength $points] == 0} {
+    if {![llength $open]} {
       break
     }
-    set results [run_stage $context $surfaces $jobs $points]
+    set wanted {}
+    foreach index $open {
+      dict set wanted $index [list [dict get $state $index trial]]
+    }
+    set trials [fit_residuals $context $surfaces $jobs $runs $fixed $targets $wanted]
+    set wanted {}
+    foreach index $open {
+      set base [lindex [dict get $trials $index] 0]
+      dict set state $index base $base
+      if {[tcl::mathop::+ {*}[lmap value $base {expr {$value * $value}}]] < [dict get $state $index cost]} {
+        lassign [dict get $state $index trial] c cc
+        set nudge [expr {0.01 * ($c + $cc)}]
+        dict set wanted $index [list [list [expr {$c + $nudge}] $cc] [list $c [expr {$cc + $nudge}]]]
+      }
+    }
+    set nudges [fit_residuals $context $surfaces $jobs $runs $fixed $targets $wanted]
 
-    dict for {index entry} $state {
-      if {[dict get $entry done]} {
-        continue
-      }
-      set mine {}
-      foreach result $results owner $owners {
-        if {$owner == $index} {
-          lappend mine $result
-        }
-      }
-      set size [llength [lindex $targets $index]]
-      set residuals {}
-      foreach variant {0 1 2} {
-        set vector {}
-        foreach result [lrange $mine [expr {$variant * $size}] [expr {($variant + 1) * $size - 1}]] \
-            target [lindex $targets $index] {
-          lappend vector [bound_units [dict get $result delay] [dict get $target delay]] \
-            [bound_units [dict get $result slew] [dict get $target transition]]
-        }
-        lappend residuals $vector
-      }
-      lassign $residuals base nudged_c nudged_cc
+    foreach index $open {
+      set entry [dict get $state $index]
+      set base [dict get $entry base]
       set cost [tcl::mathop::+ {*}[lmap value $base {expr {$value * $value}}]]
       lassign [dict get $entry trial] c cc
       set nudge [expr {0.01 * ($c + $cc)}]
-      if {$cost < [dict get $entry cost]} {
+      if {[dict exists $nudges $index]} {
+        lassign [dict get $nudges $index] nudged_c nudged_cc
         dict set entry best [dict get $entry trial]
         dict set entry cost $cost
         dict set entry residual $base
@@ -117,6 +206,11 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets} {
       set determinant [expr {$a * $d - $b * $b}]
       set step_c [expr {($g * $d - $b * $h) / $determinant}]
       set step_cc [expr {($a * $h - $b * $g) / $determinant}]
+      # a coupling that would pass its floor stops there, and C takes the best step with it held
+      if {$cc + $step_cc < $coupling_low} {
+        set step_cc [expr {$coupling_low - $cc}]
+        set step_c [expr {($g - $b * $step_cc) / $a}]
+      }
       # a step stays within a factor of 2 of the point it leaves
       set reach [expr {$c + $cc}]
       set step_c [expr {max(-0.5 * $reach, min($reach, $step_c))}]
@@ -137,33 +231,38 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets} {
   dict for {index entry} $state {
     set job [lindex $jobs $index]
     lassign [dict get $entry best] c cc
-    foreach {name value lower upper} [list C $c $low $high Cc $cc $coupling_low $coupling_high] {
-      if {$value <= $lower * 1.001 || $value >= $upper * 0.999} {
-        stage_error "[arc_name $context $job]: the fitted $name of [format %.4g $value] F lies at the edge of its search\
+    # a coupling held at the floor of its search is the least that a capacitance can be, so only C's floor
+    # and either ceiling fail
+    foreach {name value lower upper kept} [list C $c $low $high 0 Cc $cc $coupling_low $coupling_high 1] {
+      if {($value <= $lower * 1.001 && !$kept) || $value >= $upper * 0.999} {
+        stage_error "[stage_label $context $job]: the fitted $name of [format %.4g $value] F lies at the edge of its search\
           ([format %g $lower] to [format %g $upper] F), so its best value is below zero or outside the range"
       }
     }
     if {![dict get $entry done]} {
-      stage_error "[arc_name $context $job]: the fit of C and Cc did not settle in $iterations rounds\
+      stage_error "[stage_label $context $job]: the fit of C and Cc did not settle in $iterations rounds\
         (last C [format %.4g $c] F, Cc [format %.4g $cc] F)"
     }
-    lappend fitted [dict create c $c cc $cc cost [dict get $entry cost] rounds [dict get $entry rounds]]
+    lappend fitted [dict create c $c cc $cc cost [dict get $entry cost] rounds [dict get $entry rounds] \
+      floor [expr {$cc <= $coupling_low * 1.001}]]
   }
   return $fitted
 }
 
-# the model at every point of each job's axes; axes holds {slews loads} a job, estimates a settling time
-# and transition for each job's points in the same order
+# the model at every point of each job's axes; fitted holds a list of {c cc} dicts a job, one a stage,
+# axes holds {slews loads} a job, estimates a settling time and transition for each job's points in the
+# same order
 proc ::gorse::scale::stage_grids {context surfaces jobs fitted axes estimates} {
   set points {}
   set index -1
-  foreach job $jobs fit $fitted grid $axes estimate $estimates {
+  foreach job $jobs fits $fitted grid $axes estimate $estimates {
     incr index
     lassign $grid slews loads
+    set caps [lmap fit $fits {list [dict get $fit c] [dict get $fit cc]}]
     foreach slew $slews estimate_row $estimate {
       foreach load $loads pair $estimate_row {
         lassign $pair settle transition
-        lappend points [dict create job $index slew $slew load $load c [dict get $fit c] cc [dict get $fit cc] \
+        lappend points [dict create job $index slew $slew load $load caps $caps \
           settle $settle step [expr {$transition / 16.0}]]
       }
     }

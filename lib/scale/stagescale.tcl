@@ -31,23 +31,95 @@ proc ::gorse::scale::table_rows {points job slews loads kind} {
   return [lmap slew $slews {lmap load $loads {dict get [entry_at $points $job $slew $load] $kind}}]
 }
 
-# the stage model of every single-stage job of a cell: surfaces at the reference and the target, C and
-# Cc fitted on the reference's anchor sub-grid, and the model at every point of both axes. records
-# hold {job plan factor}; points are the reference runs by job and point
+# C and Cc of every stage of every job's chain, fitted one stage deep at a time from the input, each on
+# its job's reference entries: an inner stage on its node's recorded crossing and slew, the last on the
+# table's delay and transition, with the stages before it at their fitted values; returns a list of
+# {node c cc cost rounds floor} a stage for each job
+proc ::gorse::scale::fit_chains {context surfaces jobs entries} {
+  set fitted [lrepeat [llength $jobs] {}]
+  for {set depth 0} {1} {incr depth} {
+    set indices {}
+    set prefixes {}
+    set targets {}
+    set fixed {}
+    set index -1
+    foreach job $jobs job_entries $entries {
+      incr index
+      set chain [dict get $job chain]
+      if {[llength $chain] <= $depth} {
+        continue
+      }
+      lappend indices $index
+      lappend prefixes [dict replace $job chain [lrange $chain 0 $depth]]
+      set node [dict get [lindex $chain $depth] output]
+      set inner [expr {$depth < [llength $chain] - 1}]
+      lappend targets [lmap entry $job_entries {
+        dict create slew [dict get $entry input_slew] load [dict get $entry load] \
+          delay [dict get $entry [expr {$inner ? "${node}_delay" : "delay"}]] \
+          transition [dict get $entry [expr {$inner ? "${node}_slew" : "slew"}]]
+      }]
+      lappend fixed [lmap fit [lindex $fitted $index] {list [dict get $fit c] [dict get $fit cc]}]
+    }
+    if {![llength $indices]} {
+      return $fitted
+    }
+    foreach index $indices prefix $prefixes fit [fit_capacitances $context $surfaces $prefixes $targets $fixed] {
+      lset fitted $index [list {*}[lindex $fitted $index] \
+        [dict merge [dict create node [dict get [lindex [dict get $prefix chain] end] output]] $fit]]
+    }
+  }
+}
+
+# the stage model of every job of a cell, each a chain of current-source stages: surfaces of every stage
+# at the reference and the target, each stage's C and Cc fitted on the reference's anchor sub-grid in turn
+# from the input (an inner stage on its node's recorded crossing and slew, the last on the table), and the
+# chained model at every point of both axes. records hold {job plan factor}, each job with its chain;
+# points are the reference runs by job and point
 proc ::gorse::scale::stage_model {cell from to build records points reference_axes axes} {
   set jobs [lmap record $records {dict get $record job}]
   set reference_context [::gorse::char::context $cell $from -build $build]
   set target_context [::gorse::char::context $cell $to -build $build]
   set name [dict get $reference_context name]
-  set reference_surfaces [sweep_surfaces $reference_context $jobs [file join $build surfaces $from $name]]
-  set target_surfaces [sweep_surfaces $target_context $jobs [file join $build surfaces $to $name]]
+
+  # anchor points of the reference, each stage's fit targets, and every inner node's recorded crossing
+  set anchored {}
   foreach job $jobs {
-    check_sign $reference_context [dict get $reference_surfaces [surface_id $job]] $job
-    check_sign $target_context [dict get $target_surfaces [surface_id $job]] $job
+    lassign [dict get $reference_axes [::gorse::char::job_key $job]] slews loads
+    set entries {}
+    foreach i [::gorse::proof::anchor_indices [llength $slews] plan] {
+      foreach j [::gorse::proof::anchor_indices [llength $loads] plan] {
+        lappend entries [entry_at $points $job [lindex $slews $i] [lindex $loads $j]]
+      }
+    }
+    check_recorded $reference_context $job [dict get $job chain] $entries
+    lappend anchored $entries
   }
 
-  # fit
-  set targets {}
+  # surfaces
+  set stages {}
+  foreach job $jobs {
+    lappend stages {*}[dict get $job chain]
+  }
+  set reference_surfaces [sweep_stages $reference_context $stages [file join $build surfaces $from $name]]
+  set target_surfaces [sweep_stages $target_context $stages [file join $build surfaces $to $name]]
+  foreach job $jobs {
+    set chain [dict get $job chain]
+    set position 0
+    foreach stage $chain {
+      incr position
+      # a disable's last stage turns off, and the pull moves its output
+      if {$position == [llength $chain] && [dict get $job type] eq "three_state_disable"} {
+        continue
+      }
+      foreach context [list $reference_context $target_context] surfaces [list $reference_surfaces $target_surfaces] {
+        check_stage_sign $context [dict get $surfaces [dict get $stage id]] $stage [arc_name $context $job]
+      }
+    }
+  }
+
+  set fitted [fit_chains $reference_context $reference_surfaces $jobs $anchored]
+
+  # the model on both grids, with windows from the reference runs
   set reference_grids {}
   set target_grids {}
   set reference_estimates {}
@@ -57,15 +129,6 @@ proc ::gorse::scale::stage_model {cell from to build records points reference_ax
     set key [::gorse::char::job_key $job]
     lassign [dict get $reference_axes $key] slews loads
     lassign [dict get $axes $key] target_slews
-    set anchored {}
-    foreach i [::gorse::proof::anchor_indices [llength $slews] plan] {
-      foreach j [::gorse::proof::anchor_indices [llength $loads] plan] {
-        set entry [entry_at $points $job [lindex $slews $i] [lindex $loads $j]]
-        lappend anchored [dict create slew [lindex $slews $i] load [lindex $loads $j] delay [dict get $entry delay] \
-          transition [dict get $entry slew]]
-      }
-    }
-    lappend targets $anchored
     lappend reference_grids [list $slews $loads]
     lappend target_grids [list $target_slews $loads]
     set largest [expr {max(1.0, [largest_factor $record])}]
@@ -79,21 +142,18 @@ proc ::gorse::scale::stage_model {cell from to build records points reference_ax
       }]
     }
   }
-  set fitted [fit_capacitances $reference_context $reference_surfaces $jobs $targets]
-
-  # the model on both grids
   set at_reference [stage_grids $reference_context $reference_surfaces $jobs $fitted $reference_grids $reference_estimates]
   set at_target [stage_grids $target_context $target_surfaces $jobs $fitted $target_grids $target_estimates]
   set found {}
-  foreach record $records fit $fitted reference_model $at_reference target_model $at_target grid $reference_grids {
+  foreach record $records fits $fitted reference_model $at_reference target_model $at_target grid $reference_grids {
     set job [dict get $record job]
     lassign $grid slews loads
     set output_stage [lindex [dict get $record plan] end]
     set reference [dict create delay [table_rows $points $job $slews $loads delay] \
       slew [table_rows $points $job $slews $loads slew]]
-    lappend found [dict create job $job c [dict get $fit c] cc [dict get $fit cc] cost [dict get $fit cost] \
-      reference $reference reference_model $reference_model target_model $target_model \
-      factors [dict create delay [dict get $output_stage delay_factor] slew [dict get $output_stage slew_factor]]]
+    lappend found [dict create job $job fits $fits reference $reference reference_model $reference_model \
+      target_model $target_model factors [dict create delay [dict get $output_stage delay_factor] \
+      slew [dict get $output_stage slew_factor]]]
   }
   return $found
 }
@@ -167,7 +227,8 @@ proc ::gorse::scale::stage_summary {models} {
     }
     lappend found [dict create output [dict get $job output] group [dict get $job group] pin [dict get $job pin] \
       edge [dict get $job edge] out_edge [dict get $job out_edge] state [dict get $job state] \
-      c [dict get $model c] cc [dict get $model cc] misfit $worst factors [dict get $model factors]]
+      stages [lmap fit [dict get $model fits] {dict filter $fit key node c cc cost rounds floor}] \
+      misfit $worst factors [dict get $model factors]]
   }
   return $found
 }

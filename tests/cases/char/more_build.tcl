@@ -1,6 +1,6 @@
 set more_kit [file join [file dirname [file normalize [info script]]] small_kit_more.lib]
 
-# a build folder for nand2_1 and ebufn_4 made from small_kit_more.lib and the kit's netlists;
+# a build folder for nand2_1, buf_8, fa_1 and ebufn_4 made from small_kit_more.lib and the kit's netlists;
 # netlists maps a cell name to a netlist text that replaces the kit's copy
 proc more_build {folder {netlists {}}} {
   set kit [::gorse::liberty::parse_file $::more_kit]

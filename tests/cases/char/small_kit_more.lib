@@ -70,6 +70,92 @@ library ("gorse_small_kit_more") {
       related_power_pin : "VPWR" ;
     }
   }
+  cell ("sky130_fd_sc_hd__buf_8") {
+    area : 15.014400000 ;
+    cell_footprint : "sky130_fd_sc_hd__buf" ;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      related_bias_pin : "VNB" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      physical_connection : "device_layer" ;
+      voltage_name : "VNB" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      physical_connection : "device_layer" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      related_bias_pin : "VPB" ;
+      voltage_name : "VPWR" ;
+    }
+    pin ("A") {
+      direction : "input" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+    pin ("X") {
+      direction : "output" ;
+      function : "(A)" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+  }
+  cell ("sky130_fd_sc_hd__fa_1") {
+    area : 20.019200000 ;
+    cell_footprint : "sky130_fd_sc_hd__fa" ;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      related_bias_pin : "VNB" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      physical_connection : "device_layer" ;
+      voltage_name : "VNB" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      physical_connection : "device_layer" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      related_bias_pin : "VPB" ;
+      voltage_name : "VPWR" ;
+    }
+    pin ("A") {
+      direction : "input" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+    pin ("B") {
+      direction : "input" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+    pin ("CIN") {
+      direction : "input" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+    pin ("COUT") {
+      direction : "output" ;
+      function : "(A&B) | (A&CIN) | (B&CIN)" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+    pin ("SUM") {
+      direction : "output" ;
+      function : "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)" ;
+      related_ground_pin : "VGND" ;
+      related_power_pin : "VPWR" ;
+    }
+  }
   cell ("sky130_fd_sc_hd__ebufn_4") {
     area : 16.265600000 ;
     cell_footprint : "sky130_fd_sc_hd__ebufn" ;

@@ -1,0 +1,179 @@
+namespace eval ::gorse::scale {}
+
+# the stages of a job for the current-source model, from its switching input to its output, each
+# {id input in_edge output out_edge held}: held gives the pins that its surface keeps at their levels,
+# and a later stage keeps the switching pin at its final level while its own input is forced. A
+# disable's output is moved by the test's pull, so its stage is the network that the edge turns off
+proc ::gorse::scale::model_chain {context devices job entry} {
+  set off [expr {[dict get $job type] eq "three_state_disable"}]
+  try {
+    lassign [::gorse::model::stage_chain $devices [dict get $job pin] [dict get $job edge] [dict get $job output] \
+      [dict get $job out_edge] [dict get $entry delay] [crossings $entry] $off] nodes edges
+  } on error {message} {
+    stage_error "[arc_name $context $job]: $message"
+  }
+  lappend nodes [dict get $job output]
+  lappend edges [dict get $job out_edge]
+  set final [dict create [dict get $job pin] [lindex [dict get $job levels [dict get $job pin]] 1]]
+  set chain {}
+  set input [dict get $job pin]
+  set in_edge [dict get $job edge]
+  set held [dict get $job state]
+  foreach node $nodes edge $edges {
+    set stage [dict create input $input in_edge $in_edge output $node out_edge $edge \
+      held [held_pins $devices $node $input $held]]
+    dict set stage id [stage_surface_id $stage]
+    dict set stage arc [arc_name $context $job]
+    lappend chain $stage
+    set input $node
+    set in_edge $edge
+    set held [dict merge $held $final]
+  }
+  return $chain
+}
+
+# the held pins that gate a stage's own networks; where an inner node other than the stage's input gates
+# them, its DC level follows every pin, so all stay held. Pins that no device of the stage sees would only
+# repeat its surface (fa_1's SUM inverter under each of its twelve states)
+proc ::gorse::scale::held_pins {devices node input held} {
+  set gates {}
+  foreach polarity {n p} {
+    foreach device [dict get [::gorse::model::pull_network $devices $node $polarity] devices] {
+      lappend gates [lindex $device 2]
+    }
+  }
+  foreach gate $gates {
+    if {$gate ne $input && ![dict exists $held $gate]} {
+      return $held
+    }
+  }
+  return [dict filter $held script {pin level} {expr {$pin in $gates}}]
+}
+
+# the single stage of a job whose input drives its output, as the tests and the first stage model gave it
+proc ::gorse::scale::output_stage {job} {
+  set stage [dict create input [dict get $job pin] in_edge [dict get $job edge] output [dict get $job output] \
+    out_edge [dict get $job out_edge] held [dict get $job state]]
+  dict set stage id [stage_surface_id $stage]
+  return $stage
+}
+
+proc ::gorse::scale::job_chain {job} {
+  if {[dict exists $job chain]} {
+    return [dict get $job chain]
+  }
+  return [list [output_stage $job]]
+}
+
+# one surface serves both edges of a stage's input with the same pins held
+proc ::gorse::scale::stage_surface_id {stage} {
+  set words [list [dict get $stage output] [dict get $stage input]]
+  dict for {pin level} [dict get $stage held] {
+    lappend words $pin-$level
+  }
+  return [join $words .]
+}
+
+proc ::gorse::scale::chain_text {chain} {
+  return [join [lmap stage $chain {dict get $stage output}] " to "]
+}
+
+# every inner node of a chain must have its crossing and slew in the reference's runs, since its stage
+# is fitted on them
+proc ::gorse::scale::check_recorded {context job chain entries} {
+  foreach stage [lrange $chain 0 end-1] {
+    set node [dict get $stage output]
+    foreach entry $entries {
+      foreach key [list ${node}_delay ${node}_slew] {
+        if {![dict exists $entry $key]} {
+          stage_error "[arc_name $context $job]: the inner node $node of its chain [chain_text $chain] is missing from\
+            the reference's recorded crossings (no $key at slew [dict get $entry input_slew], load [dict get $entry load])"
+        }
+      }
+    }
+  }
+}
+
+# the chain found at the target's anchors must pass the same nodes as the reference's
+proc ::gorse::scale::check_target_chain {context job reference target} {
+  set before [lmap stage $reference {dict get $stage output}]
+  set after [lmap stage $target {dict get $stage output}]
+  if {$before eq $after} {
+    return
+  }
+  set count [expr {max([llength $before], [llength $after])}]
+  for {set index 0} {$index < $count} {incr index} {
+    if {[lindex $before $index] ne [lindex $after $index]} {
+      break
+    }
+  }
+  set node [expr {[lindex $before $index] ne "" ? [lindex $before $index] : "no node"}]
+  set other [expr {[lindex $after $index] ne "" ? [lindex $after $index] : "no node"}]
+  stage_error "[arc_name $context $job]: its chain has [llength $before] stages at the reference\
+    ([chain_text $reference]) and [llength $after] at [dict get $context corner] ([chain_text $target]);\
+    stage [expr {$index + 1}] ends at $node at the reference and at $other at the target"
+}
+
+# the devices that set the current into a stage's output while its input is forced: the networks of the
+# output, and of every inner node other than the input that gates them, each to its rails
+proc ::gorse::scale::stage_devices {devices ports node input} {
+  set kept {}
+  set seen {}
+  set pending [list $node]
+  while {[llength $pending]} {
+    set pending [lassign $pending current]
+    if {$current in $seen} {
+      continue
+    }
+    lappend seen $current
+    foreach polarity {n p} {
+      foreach device [dict get [::gorse::model::pull_network $devices $current $polarity] devices] {
+        if {$device ni $kept} {
+          lappend kept $device
+        }
+        set gate [lindex $device 2]
+        if {$gate ni $ports && $gate ne $input && $gate ni $seen} {
+          lappend pending $gate
+        }
+      }
+    }
+  }
+  return [lmap device $kept {lindex $device 0}]
+}
+
+# the cell's netlist with the given inner nodes as ports of its subcircuit, renamed NAME_forced, so that
+# a source can force them; exposed maps each node to the arc that needs it, for the message. With kept,
+# only the devices it names stay
+proc ::gorse::scale::forced_netlist {text name exposed {kept ""}} {
+  set ports [::gorse::char::subckt_ports $text]
+  set connected {}
+  foreach device [::gorse::char::subckt_devices $text] {
+    lappend connected {*}[lrange $device 1 4]
+  }
+  dict for {node arc} $exposed {
+    if {$node in $ports} {
+      error "$arc: $node is already a port of $name, not an inner node to force"
+    }
+    if {$node ni $connected} {
+      stage_error "$arc: the forced copy of $name cannot expose the inner node $node, which no device of its\
+        subcircuit connects"
+    }
+  }
+  set lines {}
+  set found 0
+  foreach line [split $text \n] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> subckt rest]} {
+      set line ".subckt ${name}_forced $rest [join [dict keys $exposed] { }]"
+      set found 1
+    } elseif {$kept ne "" && [regexp -nocase {^\s*(x\S*)\s} $line -> device] && $device ni $kept} {
+      continue
+    }
+    lappend lines $line
+  }
+  if {!$found} {
+    error "the netlist of $name has no .subckt line"
+  }
+  set kept_text [expr {$kept eq "" ? "" : " and only the devices [join $kept {, }]"}]
+  return "* forced copy of $name with its inner nodes [join [dict keys $exposed] {, }] as ports$kept_text,\
+    written by gorse scale\n[join $lines \n]"
+}

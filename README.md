@@ -129,7 +129,7 @@ of the specification not built yet and every listed miss, each with its reason.
 | lib/char/ | function parsing, arc enumeration, deck filling, ngspice runner, result cache, refinement, library writer, characteriser |
 | lib/device/ | device I-V decks, fits, temperature laws, playback subcircuits and the device-fit report |
 | lib/model/ | the delay model's terms, the regime classifier, the recomputed constants, the stage factors and stage model, and their reports |
-| lib/scale/ | the scale command, the current-source stage model and its surfaces, the factor model, the anchor session, the proof runs, the full proof's stamp and the form's selection |
+| lib/scale/ | the scale command, the current-source stage model with its chains of stages, forced netlist copies and surfaces, the factor model that is reported beside it, the anchor session, the proof runs, the full proof's stamp and the form's selection |
 | lib/proof/ | proof sampling, the comparison and verdict, and the proof report |
 | lib/report/ | the kit comparison report |
 | decks/ | SPICE deck templates |
