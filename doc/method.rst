@@ -818,37 +818,46 @@ mux2i_2   8        718          72                87              0.100
 fa_1      18       917          162               192             0.177
 ========= ======== ============ ================= =============== ==================
 
-The core seconds (user and system, ngspice included) of ``gorse scale`` (the surfaces, the fit and the
-current-source model on both axes, and the anchor session) and of the CI proof, against a direct session of
-the same cell at tt_100C_1v80 on the same committed axes (every grid point with every side state, the
+The core seconds (user and system, ngspice included) of ``gorse scale`` (the surfaces, the fits and the
+chained model on both axes, and the anchor session) and of the CI proof, against a direct session of the
+same cell at tt_100C_1v80 on the same committed axes (every grid point with every side state, the
 capacitance and leakage points, as ``gorse characterise`` runs them, without the Liberty writer), were
 measured in one run of ``tclsh tests/bench/scale_cost.tcl build tt_100C_1v80 CELL`` for each cell, eight at
-a time on eight cores, each from an empty run cache in a build folder of its own. fa_1's measurement stopped in
-that run when its proof's process exited abnormally with nothing in its log, and fa_1 ran again alone with
-the same command.
+a time on eight cores, each from an empty run cache in a build folder of its own. A second target then
+reuses the reference's part (its surfaces, the fits and the model on the reference axes) through the run
+cache, so ``gorse scale`` to tt_n40C_1v80 was run afterwards in each cell's folder, one cell at a time on
+six cores, and its core seconds are the second target's share.
 
-========= ============ =============== ============== ==================
-cell      scale (s)    CI proof (s)    direct (s)     scaled over direct
-========= ============ =============== ============== ==================
-inv_1     30           4               11             3.1
-nand2_1   42           5               22             2.1
-nor3_1    73           6               39             2.0
-buf_8     13           9               109            0.20
-ebufn_4   38           17              86             0.64
-a2bb2o_1  71           37              136            0.79
-mux2i_2   222          18              146            1.64
-fa_1      150          116             419            0.63
-========= ============ =============== ============== ==================
+========= ============ =============== ============== ============== ==================
+cell      scale (s)    CI proof (s)    direct (s)     second target  scaled over direct
+                                                      (s)
+========= ============ =============== ============== ============== ==================
+inv_1     27           4               12             11             2.6
+nand2_1   43           5               22             21             2.2
+nor3_1    76           7               44             36             1.9
+buf_8     68           11              120            27             0.66
+ebufn_4   205          20              96             110            2.3
+a2bb2o_1  611          40              142            219            4.6
+mux2i_2   356          21              164            231            2.3
+fa_1      1438         119             356            671            4.4
+========= ============ =============== ============== ============== ==================
 
-The current-source model costs more than it saves on the small single-stage cells: a direct session of
-inv_1 on 342 points takes 11 core-seconds with the FET-only model load, while the surfaces, the fit of C and
-Cc (up to 30 rounds of three variants at the anchor sub-grid) and the model on both axes take most of
-inv_1's 30. The reference's part (its surfaces, the fit and the model on the reference axes) is the same for
-every target of one reference and is shared through the run cache when the targets run one after another,
-but each cell here ran it from an empty cache. mux2i_2's surfaces take 117 of its core-seconds, and its
-fit fails. The multi-stage cells, which keep the factor model, cost a fifth to four fifths of a direct
-session. Over the eight cells the scaled corner took 851 core-seconds against 968 for the direct sessions. A scaled corner's worth therefore lies in the corners it serves without characterisation, and not
-in its core time at 1.8 V.
+The last column is scale and CI proof over direct. Over the eight cells the first target took 2824
+core-seconds of scaling against 956 for the direct sessions, and a second target 1326. Chaining every arc
+made the scaled corner dearer than a direct one on every cell but buf_8, whose 5 pF loads make its direct
+points slow. Most of the first target's time is the fits: a2bb2o_1 ran 725 stage decks with 7947 model
+points at the reference, fa_1 1170 decks with 13954 points, about 37 ms a point for fa_1 in a sample of 40
+of its decks run alone. A fit's nudged runs are made only after a trial that improves on the best, which
+cut a2bb2o_1's fit from 9426 to 6687 points with the same fitted values. The second target pays its own
+surfaces, its model runs on the target axes, its anchor session and the scale step's Tcl, which alone took
+74 core-seconds for fa_1 with every ngspice run cached. Run alone on one core, each of the twelve surfaces of
+fa_1's stage from a_76_199_h to a_995_47_h at tt_n40C_1v80 took 1.7 to 2.6 s, and a deck of 49 of fa_1's
+model points at tt_n40C_1v80 1.5 s, so the bench's figures, taken with every core busy and up to 36 decks
+a cell at once, run well above the sum of such single runs.
+The aim that a target's share stay under half a direct session is met by buf_8 alone, and the batched stage
+deck is not built yet (plan:scale:batched_stage_deck).
+A scaled corner's worth therefore still lies in the corners it serves without characterisation, and not in
+its core time at 1.8 V.
 
 Model load
 ----------

@@ -216,7 +216,7 @@ test chain-3.5 {equal chains pass} -body {
   ::gorse::scale::check_target_chain $buf $buf_rise $buf_chain $buf_chain
 } -result {}
 
-# the chained model of buf_8 A rise, both stages fitted on direct runs at the plan's anchors of the
+# the chained model of buf_8 A rise, both stages fitted on direct runs at three anchors on each of the
 # committed axes, against a direct run off the anchors with its inner crossing
 test chain-4.1 {buf_8 A rise at 0.1 ns and 20 fF: the chained model within 2 bounds of a direct run, a_27_47_h included} -body {
   set table [dict get [::gorse::char::read_axes [file join $root config axes tt_025C_1v80.tcl]] cells buf_8 tables \
@@ -224,8 +224,8 @@ test chain-4.1 {buf_8 A rise at 0.1 ns and 20 fF: the chained model within 2 bou
   set slews [dict get $table slews]
   set loads [dict get $table loads]
   set points {}
-  foreach i [::gorse::proof::anchor_indices [llength $slews] plan] {
-    foreach j [::gorse::proof::anchor_indices [llength $loads] plan] {
+  foreach i [::gorse::proof::anchor_indices [llength $slews] three] {
+    foreach j [::gorse::proof::anchor_indices [llength $loads] three] {
       lappend points [list [lindex $slews $i] [lindex $loads $j]]
     }
   }

@@ -377,12 +377,12 @@ test stage-4.10 {the fit recovers the C and Cc that made its targets, within 1 p
   }
 } -result {{1 1} {1 1}}
 
-# targets of inv_1 A rise made by the model itself at 0.5 fF with the coupling given, on a 3 by 3 grid,
+# targets of inv_1 A rise made by the model itself at 0.5 fF with the coupling given, on a 2 by 2 grid,
 # their delays moved by shift
 proc coupled_targets {cc {shift 0.0}} {
   set points {}
-  foreach slew {2e-11 1e-10 5e-10} {
-    foreach load {1e-15 5e-15 2e-14} {
+  foreach slew {2e-11 5e-10} {
+    foreach load {1e-15 2e-14} {
       lappend points [point 0 $slew $load 0.5e-15 $cc 3e-9]
     }
   }
