@@ -261,7 +261,13 @@ proc ::gorse::scale::scale {cell from to args} {
     set plan [plan $fits $devices [list {*}$stages [dict get $job output]] \
       [list {*}$edges [dict get $job out_edge]] [dict get $job edge] [dict get $job type] $from $to]
     lappend plans [list [::gorse::char::job_id $job] $plan]
-    dict set job chain [model_chain $context $devices $job $first]
+    # a chain that cannot be built leaves the cell out, as any failure of the stage model does
+    try {
+      dict set job chain [model_chain $context $devices $job $first]
+    } trap {GORSE STAGE} {message} {
+      lappend chain_failures $message
+      dict set job chain {}
+    }
     lappend jobs [dict create job $job plan $plan factor $factor]
   }
 
@@ -302,6 +308,9 @@ proc ::gorse::scale::scale {cell from to args} {
   set models {}
   set stage_failure ""
   try {
+    if {[info exists chain_failures]} {
+      stage_error [lindex $chain_failures 0]
+    }
     foreach record $jobs {
       set job [dict get $record job]
       foreach entry $anchors {
