@@ -917,6 +917,13 @@ A point costs most where the output edge is fast against its window, since the t
 the output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is
 large. The grid search that ``make axes`` runs is not part of the flow.
 
+With every arc on the chained model, .ci/run on a clean clone of commit 9726a93 held to two cores
+(``taskset -c 0,1``, ``CI=true``, an empty HOME), while the other six cores ran this change's bench and
+full proofs, took 4767 s: install 1 s, tests 534 s, flow 3980 s, ``signoff run`` 250 s and report 2 s. That
+is 79.5 minutes, over the specification's 60 (plan:ci:two_core_time), and the plan's answer, a fixed sample
+of cells scaled in CI with the batched stage deck, is not built yet. The older runs below are kept for
+their split of the flow.
+
 The whole CI was timed in a run of .ci/run on a clean clone of commit c64d717 held to two cores
 (``taskset -c 0,1``, ``CI=true``, an empty HOME), while another clone ran on two other cores.
 
