@@ -85,8 +85,14 @@ PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/proof/$(co
 SCALED_LIBS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/lib/$(corner)/$(name).lib))
 SCALED_MERGED := $(foreach corner,$(SCALED),$(BUILD)/lib/gorse_$(corner).lib)
 
+# a later target of one reference waits for the earlier one of the same cell, and takes the reference's part
+# (its surfaces, the fits and the model on the reference axes) from the run cache instead of running it again
+# beside it
+earlier_of = $(shell echo 'source config/corners.tcl; set from [dict get [dict merge $$corners $$selection_corners] $(1) source]; foreach c $$built_corners {if {$$c eq "$(1)"} break; if {[dict get $$corners $$c source] eq $$from} {set found $$c}}; if {[info exists found]} {puts $$found}' | $(TCLSH))
+
 define scaled_corner
-$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
+$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES) \
+  | $(if $(3),$(BUILD)/scaled/$(3)/%.lib)
 	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(2) -to $(1) -build $(BUILD)
 
 $(BUILD)/proof/$(1)/%.csv: $(BUILD)/scaled/$(1)/%.lib $(wildcard config/proof_points/$(1)/*.tcl)
@@ -106,13 +112,14 @@ $(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) lib/liber
 	  echo "$(1) is left out whole: its library lacks inv_1 or nand2_1"; \
 	fi
 endef
-$(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner),$(call source_of,$(corner)))))
+$(foreach corner,$(SCALED),$(eval $(call scaled_corner,$(corner),$(call source_of,$(corner)),$(call earlier_of,$(corner)))))
 
 define selection_corner
-$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES)
+$(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/regimes.tcl $(SCALE_SOURCES) $(CHAR_SOURCES) \
+  | $(if $(3),$(BUILD)/scaled/$(3)/%.lib)
 	$(GORSE) scale -cell $$(patsubst $(LIBRARY)__%,%,$$*) -from $(2) -to $(1) -build $(BUILD)
 endef
-$(foreach corner,$(SELECTION),$(eval $(call selection_corner,$(corner),$(call source_of,$(corner)))))
+$(foreach corner,$(SELECTION),$(eval $(call selection_corner,$(corner),$(call source_of,$(corner)),$(call earlier_of,$(corner)))))
 
 scale: $(CANDIDATES)
 
@@ -168,7 +175,9 @@ map: $(MERGED) $(SCALED_MERGED)
 # device fits, the corner classes and the recomputed constants; their reports go to build/report/,
 # and REPORTS=reports renews the committed ones
 REPORTS ?= $(BUILD)/report
-DEVICE_SOURCES := $(wildcard lib/device/*.tcl) decks/device_iv.sp decks/playback.sp config/devices.tcl config/corners.tcl
+# the runs' init and key (lib/char/cache.tcl, run.tcl) move every figure of the fits
+DEVICE_SOURCES := $(wildcard lib/device/*.tcl) decks/device_iv.sp decks/playback.sp config/devices.tcl config/corners.tcl \
+  lib/char/cache.tcl lib/char/run.tcl
 MODEL_SOURCES := $(wildcard lib/model/*.tcl)
 
 fits: $(BUILD)/fits/done

@@ -26,6 +26,12 @@ set held_out_temperature 0
 set operating_temperatures {100}
 set reference_temperature 25
 
+# solver settings of the device sweeps and their playback, over those of config/grids.tcl. Without
+# HSPICE compatibility mode, drain currents near ngspice's default abstol of 1 pA came out up to 5 per cent
+# from that mode's (pfet_01v8_lvt at 10 pA); at 1e-15 A every current above 1 pA agrees with it within
+# 1e-4 at the same cost (doc/method.rst, Model load)
+set device_spice_options {abstol 1e-15}
+
 # gate sweep (V); the drain biases are the distinct supplies of config/corners.tcl. It starts
 # below 0 V because pfet_01v8_lvt's weak region lies below 0 V at 85 and 125 C
 set gate_sweep {start -0.5 stop 1.8 step 0.01}

@@ -850,3 +850,57 @@ was built, each by the run or test named.
        moves the factors as far from 1 as the written corners, as the mixed and weak references must have,
        is not built for it.
      - reports/stage_selection.md; signoff/pending (gorse:liberty:tt_100C_1v80/present, plan:proof:model_choice)
+
+Cases found while cutting the CI time
+-------------------------------------
+
+.ci/run held to two cores took 79.5 minutes on a clean clone of commit 9726a93, over the specification's 60.
+The flow's core time was taken command by command in a ``make ci`` run on eight cores (7070 core-seconds,
+118 minutes of user and system time), and the costliest decks were run again alone. The plan did not
+change, so no review was run. These cases were found by the runs or tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every run's .spiceinit set ``ngbehavior=hsa``, as the kit's spinit does, and in hs mode a DC sweep
+       took 4.7 times the Newton iterations: one fa_1 surface 5.4 s against 1.6 s of one core, and its deck
+       of twelve surfaces 84 s against 13 s. The surfaces and the device sweeps are DC sweeps.
+     - serious
+     - The runs set no compatibility mode. The mode's only purpose in the kit's spinit is the reading of W
+       on devices with fingers, which no listed cell has, and ``gorse netlists`` fails on such a device.
+       The run's key covers the .spiceinit. The committed axes were searched again (``make axes``): the
+       grids are the same, with pilot figures moved in their fifth or sixth digit. Out of hs mode the
+       device sweeps' currents near ngspice's default abstol of 1 pA moved by up to 5 per cent, and the
+       playback of the fitted laws by 4.5 per cent of them, so the device decks run at abstol 1e-15 A,
+       where they agree with the hs mode's within 1e-4 above 1 pA.
+     - tests/models.test (init-1.1 an arc point of inv_1 within a part in 10^5 in both modes, init-1.2 both
+       leakage states within a part in 10^4, init-1.3 the key); tests/char.test (netlist-13.1, 13.2);
+       tests/device.test device-5.3; the playback column of reports/device_fit.md
+   * - After that change a2bb2o_1's output stage of A2_N rise to X fall, with A1_N and B1 low and B2 high,
+       ended its fit with C at the floor of its search, and the cell was left out at tt_100C_1v80. The
+       step from C = Cc = 5.1 fF was held to half the sum of C and Cc, which let C itself fall to zero; the
+       floor scored better than the start (cost 49 against 515) and the nudges there moved nothing, so
+       the fit stopped at the edge. The earlier runs, in hs mode, had fitted the same job without failing;
+       their fitted values were not kept.
+     - serious
+     - A step lets C at most halve. The same fit then settles at C 0.75 fF and Cc 0.70 fF (cost 2.5).
+     - tests/stage.test (stage-4.13 to 4.15, with stage-5.9 and 5.10 still ending at C's floor where the
+       targets need C below zero); ``gorse scale`` of a2bb2o_1 to tt_100C_1v80
+   * - The two strong targets of one cell ran side by side from an empty run cache, so both ran the
+       reference's surfaces, fits and model where only one had to (fa_1's two targets took 1208 and 935
+       core-seconds, against 671 for a second target that finds the reference's part in the cache).
+     - minor
+     - A later target of one reference, and its selection corner, wait for the earlier target of the same
+       cell (an order-only prerequisite in the Makefile).
+     - the command times of ``make ci`` (doc/method.rst, CI time)
+   * - The tests ran one file after another, 484 s on one core of the 534 s that the tests took in the
+       two-core run.
+     - minor
+     - tests/all.tcl runs the test files as runAllTests does, each in a child of its own, as many at once
+       as the machine has cores, and adds up their summaries; a file that ends without its summary fails.
+     - tests/runner.test (runner-1.1 to 1.3)

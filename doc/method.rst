@@ -506,11 +506,40 @@ the table's delay and transition with the stages before it at their fitted value
 carries no load in the model, the runs of one slew share one transient. Each fit is damped Gauss-Newton on
 the delays and transitions weighted by their bounds, starting from the node capacitance that the two
 lightest loads of the fastest slew give for the last stage and from the stage's current half way up its
-swing for an inner one. The search runs from 1e-18 to 1e-12 F for C and to 1e-13 F for Cc. A fit whose C
+swing for an inner one. A step grows C or Cc by at most their sum, lets C at most halve and the coupling
+fall by at most half the sum, and stops the coupling at its floor. The search runs from 1e-18 to 1e-12 F for
+C and to 1e-13 F for Cc. A fit whose C
 ends at either edge of its search, or whose Cc ends at its upper edge, or that does not settle in 30 rounds
 fails with the arc and the stage. A Cc held at the floor of its search is kept, since no coupling is the
 least that a capacitance can be, and the stage summary of the candidate marks it. The model is then run at
 every point of the reference axes and of the target axes with the same capacitances.
+
+The fitted values at tt_025C_1v80, over every job (arc, side state and edge) whose chain passes the node,
+from the candidates of the ``make proof-full`` run of Results, are below. A node is an inner stage's output
+or the cell's output, and the coupling's floor is 1e-18 F.
+
+========= ============ ===== =============== =============== ========
+cell      node         jobs  C (fF)          Cc (fF)         Cc at
+                                                            floor
+========= ============ ===== =============== =============== ========
+inv_1     Y            2     0.49 to 0.50    0.68 to 0.98    0
+nand2_1   Y            4     0.76 to 1.31    0.69 to 1.25    0
+nor3_1    Y            6     1.01 to 3.08    0.10 to 1.80    0
+buf_8     a_27_47_h    2     15.37 to 17.80  0.83 to 1.19    0
+buf_8     X            2     8.65 to 9.46    3.16 to 7.56    0
+a2bb2o_1  a_226_47_h   12    1.37 to 1.95    0.00 to 0.46    1
+a2bb2o_1  a_76_199_h   24    2.39 to 3.38    0.00 to 0.74    2
+a2bb2o_1  X            24    0.59 to 0.97    0.00 to 1.10    1
+mux2i_2   Y            12    2.85 to 4.85    0.00 to 3.86    2
+mux2i_2   a_27_47_h    2     3.97 to 4.63    0.32 to 0.36    0
+fa_1      a_76_199_h   24    3.65 to 4.44    0.00 to 0.68    4
+fa_1      COUT         12    0.56 to 0.97    0.00 to 1.04    1
+fa_1      a_995_47_h   24    2.66 to 3.54    0.00 to 0.97    5
+fa_1      SUM          24    0.55 to 1.08    0.00 to 1.87    2
+ebufn_4   a_27_47_h    2     7.31 to 8.50    0.28 to 0.28    0
+ebufn_4   Z            6     3.03 to 5.22    0.32 to 3.08    0
+ebufn_4   a_214_47_h   2     4.24 to 4.36    0.00 to 0.68    1
+========= ============ ===== =============== =============== ========
 
 The written entry at a target grid point is the model's value there with its misfit on the reference at
 the same grid point carried over, a delay's as the difference (reference minus model) and a transition's as
@@ -711,8 +740,9 @@ inv_1, buf_8 and a2bb2o_1 pass their full proofs at both strong scaled corners, 
 tt_n40C_1v80 and misses at tt_100C_1v80. tt_n40C_1v80 is written with inv_1, nand2_1, buf_8 and a2bb2o_1.
 tt_100C_1v80 lacks nand2_1 and is left out whole, its passing cells set aside with it. Every cell that
 misses stands on signoff/pending with its worst error. The figures below come from ``make proof-full
-JOBS=8`` on this machine with this change's sources before its commit (config/stage.tcl fixing the additive
-form with three anchors on every axis), on the committed axes of tt_025C_1v80, followed by ``make -j8 ci``.
+JOBS=8`` on this machine with the sources of the change after commit ceb5d9f before its commit (runs out
+of HSPICE compatibility mode, a fit's step that lets C at most halve, config/stage.tcl fixing the additive
+form with three anchors on every axis), on the committed axes of tt_025C_1v80, followed by ``make ci``.
 An entry is one delay or transition of one table part at one point, every grid point and midpoint that is
 not an anchor, each with every side state of its group.
 
@@ -725,17 +755,17 @@ tt_100C_1v80 nand2_1   3816         2          1.05
 tt_100C_1v80 nor3_1    4236         36         3.16
 tt_100C_1v80 buf_8     2112         0          0.70
 tt_100C_1v80 a2bb2o_1  2768         0          0.67
-tt_100C_1v80 mux2i_2   8324         24         2.51
+tt_100C_1v80 mux2i_2   8324         24         2.49
 tt_100C_1v80 fa_1      8736         3          1.08
-tt_100C_1v80 ebufn_4   2712         15         1.60
+tt_100C_1v80 ebufn_4   2712         15         1.61
 tt_n40C_1v80 inv_1     2496         0          0.60
 tt_n40C_1v80 nand2_1   3816         0          0.88
-tt_n40C_1v80 nor3_1    4236         9          1.50
+tt_n40C_1v80 nor3_1    4236         9          1.51
 tt_n40C_1v80 buf_8     2112         0          0.67
 tt_n40C_1v80 a2bb2o_1  2768         0          0.64
-tt_n40C_1v80 mux2i_2   8324         9          1.44
+tt_n40C_1v80 mux2i_2   8324         10         1.42
 tt_n40C_1v80 fa_1      8096         3          1.04
-tt_n40C_1v80 ebufn_4   2712         22         2.19
+tt_n40C_1v80 ebufn_4   2712         20         2.21
 ============ ========= ============ ========== ==============
 
 The worst error of each model over its full proof, in times the bound, with the count of entries over it,
@@ -746,36 +776,36 @@ corner       cell      kind       current-source factor model   one factor     r
 ============ ========= ========== ============== ============== ============== ==============
 tt_100C_1v80 inv_1     delay      0.49 (0)       1.04 (1)       13.60 (315)    1.15 (9)
 tt_100C_1v80 inv_1     transition 0.60 (0)       1.41 (21)      3.26 (629)     2.36 (102)
-tt_100C_1v80 nand2_1   delay      1.05 (2)       1.37 (4)       18.38 (609)    22.37 (140)
+tt_100C_1v80 nand2_1   delay      1.05 (2)       1.37 (4)       18.38 (610)    22.37 (140)
 tt_100C_1v80 nand2_1   transition 0.86 (0)       1.27 (21)      3.48 (908)     2.12 (169)
 tt_100C_1v80 nor3_1    delay      1.36 (4)       1.41 (5)       3.53 (358)     4.19 (134)
 tt_100C_1v80 nor3_1    transition 3.16 (32)      1.43 (23)      4.89 (519)     2.02 (72)
 tt_100C_1v80 buf_8     delay      0.70 (0)       0.58 (0)       30.71 (652)    1.53 (59)
-tt_100C_1v80 buf_8     transition 0.65 (0)       1.17 (21)      2.33 (288)     1.61 (23)
+tt_100C_1v80 buf_8     transition 0.65 (0)       1.16 (22)      2.32 (288)     1.62 (23)
 tt_100C_1v80 a2bb2o_1  delay      0.42 (0)       0.45 (0)       3.89 (446)     0.83 (0)
 tt_100C_1v80 a2bb2o_1  transition 0.67 (0)       2.02 (37)      2.46 (379)     1.29 (17)
-tt_100C_1v80 mux2i_2   delay      0.77 (0)       0.78 (0)       15.11 (1088)   15.80 (419)
-tt_100C_1v80 mux2i_2   transition 2.51 (24)      1.46 (18)      3.92 (1636)    2.00 (115)
+tt_100C_1v80 mux2i_2   delay      0.77 (0)       0.78 (0)       15.12 (1088)   15.80 (419)
+tt_100C_1v80 mux2i_2   transition 2.49 (24)      1.46 (18)      3.92 (1636)    2.00 (115)
 tt_100C_1v80 fa_1      delay      0.77 (0)       0.99 (0)       2.79 (994)     0.75 (0)
-tt_100C_1v80 fa_1      transition 1.08 (3)       2.66 (127)     3.27 (1364)    1.75 (72)
-tt_100C_1v80 ebufn_4   delay      1.60 (10)      3.81 (103)     97.49 (604)    7.35 (51)
-tt_100C_1v80 ebufn_4   transition 1.42 (5)       1.56 (18)      5.49 (462)     1.14 (11)
+tt_100C_1v80 fa_1      transition 1.08 (3)       2.66 (127)     3.27 (1363)    1.75 (73)
+tt_100C_1v80 ebufn_4   delay      1.61 (10)      3.81 (103)     97.49 (604)    7.35 (51)
+tt_100C_1v80 ebufn_4   transition 1.43 (5)       1.56 (18)      5.49 (461)     1.14 (11)
 tt_n40C_1v80 inv_1     delay      0.60 (0)       2.40 (117)     8.41 (501)     1.27 (23)
 tt_n40C_1v80 inv_1     transition 0.45 (0)       0.94 (0)       4.80 (414)     2.53 (111)
 tt_n40C_1v80 nand2_1   delay      0.88 (0)       1.89 (60)      11.70 (800)    23.30 (157)
 tt_n40C_1v80 nand2_1   transition 0.66 (0)       0.93 (0)       5.09 (848)     2.27 (179)
-tt_n40C_1v80 nor3_1    delay      1.42 (6)       1.53 (79)      10.41 (712)    10.10 (211)
-tt_n40C_1v80 nor3_1    transition 1.50 (3)       0.82 (0)       7.32 (411)     2.17 (59)
+tt_n40C_1v80 nor3_1    delay      1.43 (6)       1.53 (79)      10.41 (712)    10.10 (211)
+tt_n40C_1v80 nor3_1    transition 1.51 (3)       0.82 (0)       7.32 (411)     2.17 (59)
 tt_n40C_1v80 buf_8     delay      0.66 (0)       2.04 (57)      24.80 (550)    1.29 (62)
 tt_n40C_1v80 buf_8     transition 0.67 (0)       0.82 (0)       3.34 (310)     1.17 (17)
 tt_n40C_1v80 a2bb2o_1  delay      0.42 (0)       0.78 (0)       3.99 (474)     0.59 (0)
 tt_n40C_1v80 a2bb2o_1  transition 0.64 (0)       1.22 (6)       3.29 (238)     0.95 (0)
-tt_n40C_1v80 mux2i_2   delay      1.44 (4)       1.30 (106)     5.86 (1456)    3.41 (194)
-tt_n40C_1v80 mux2i_2   transition 1.41 (5)       0.89 (0)       6.11 (1314)    2.47 (181)
+tt_n40C_1v80 mux2i_2   delay      1.42 (4)       1.30 (106)     5.86 (1456)    3.41 (194)
+tt_n40C_1v80 mux2i_2   transition 1.39 (6)       0.89 (0)       6.11 (1314)    2.47 (181)
 tt_n40C_1v80 fa_1      delay      0.62 (0)       0.79 (0)       3.49 (1018)    0.77 (0)
-tt_n40C_1v80 fa_1      transition 1.04 (3)       2.43 (74)      4.27 (852)     1.93 (43)
-tt_n40C_1v80 ebufn_4   delay      2.19 (19)      5.36 (54)      77.41 (511)    1.08 (6)
-tt_n40C_1v80 ebufn_4   transition 1.36 (3)       1.32 (7)       10.60 (420)    1.62 (55)
+tt_n40C_1v80 fa_1      transition 1.04 (3)       2.43 (74)      4.26 (852)     1.93 (43)
+tt_n40C_1v80 ebufn_4   delay      2.21 (17)      5.36 (54)      77.41 (511)    1.08 (6)
+tt_n40C_1v80 ebufn_4   transition 1.36 (3)       1.32 (7)       10.60 (420)    1.62 (56)
 ============ ========= ========== ============== ============== ============== ==============
 
 The ratio transfer is not computed on the delay tables whose reference values come within 2 ps of zero,
@@ -855,7 +885,19 @@ fa_1's stage from a_76_199_h to a_995_47_h at tt_n40C_1v80 took 1.7 to 2.6 s, an
 model points at tt_n40C_1v80 1.5 s, so the bench's figures, taken with every core busy and up to 36 decks
 a cell at once, run well above the sum of such single runs.
 The aim that a target's share stay under half a direct session is met by buf_8 alone, and the batched stage
-deck is not built yet (plan:scale:batched_stage_deck).
+deck is not built yet (plan:scale:batched_stage_deck). By hand on one fit deck of inv_1 at tt_025C_1v80,
+sixteen transients of one point each took 0.14 to 0.16 s of one core, and four transients of four loads
+each took 0.16 s with the largest of their time steps and 0.76 s with the smallest. On a deck of eighteen
+points of fa_1, 288 of its 42047 Newton iterations were operating points. The time of a stage deck lies
+in its time steps, which a batch adds up rather than shares, so the batch is not expected to pay.
+
+The figures above were measured with every run in HSPICE compatibility mode and before a fit's step was
+held to half of C (Model load, and doc/design_review.rst). In the ``make proof-full`` run of this change
+on eight cores, whose ``gorse scale`` commands were timed one by one, the scale steps of the eight cells
+to tt_060C_1v80, tt_100C_1v80 and tt_n40C_1v80 together took 2455 core-seconds: fa_1 1462, a2bb2o_1 406,
+mux2i_2 204, ebufn_4 159, buf_8 77, nor3_1 72, nand2_1 48 and inv_1 27. Each cell's steps to tt_060C_1v80
+and tt_100C_1v80 ran side by side from an empty run cache, and its step to tt_n40C_1v80 after them. The
+table's first targets alone had taken 2824.
 A scaled corner's worth therefore still lies in the corners it serves without characterisation, and not in
 its core time at 1.8 V.
 
@@ -876,12 +918,30 @@ cores busy with other sessions (load average 10). tests/models.test runs one arc
 point and both leakage states of inv_1 under both loads and requires the same delay, transitions, energy,
 charge and leakage to a part in a million.
 
+Every run folder's .spiceinit asks for one thread and sets no compatibility mode. The kit's own spinit sets
+``ngbehavior=hsa``, which reads W against nf on devices with fingers; no listed cell has a device with
+fingers, and ``gorse netlists`` fails on one, naming the cell and the line. In hs mode ngspice took 136878
+Newton iterations and 5.4 s of one core for one DC surface of fa_1 (121 output voltages by 73 forced
+input voltages, from a_76_199_h to a_995_47_h at tt_100C_1v80), against 29120 iterations and 1.6 s
+without it, with every current within 6e-4 of the other run's. The same fa_1 deck of twelve surfaces took
+84 s against 13 s. A transient arc sweep of nor3_1 at tt_025C_1v80 gave the same delay, transition and
+energy to six digits in both modes and the same leakage to five, at the same cost. In the device sweep at
+-40 C (reltol 1e-4) every drain current above 100 pA agreed within 1e-4 across the two modes, while
+currents near ngspice's default abstol of 1 pA came out up to 5 per cent apart (pfet_01v8_lvt at 10 pA),
+which moved the playback of the fitted laws from 0.0005 to 4.5 per cent of them. The device sweeps and
+their playback therefore run at abstol 1e-15 A (config/devices.tcl), where every current above 1 pA agrees
+with the hs mode's within 1e-4 at the same cost. Those runs were made by hand on decks of a ``make ci``
+run. tests/models.test holds one arc point of inv_1 within a part in 10^5 and both its leakage states
+within a part in 10^4 across the two modes, tests/device.test the device decks' abstol, and the run's key
+covers the .spiceinit, so a run of the other mode is never reused.
+
 Runs and cache
 --------------
 
 Every deck runs in its own folder build/runs/KEY/, which holds the deck, its log and a ``done`` mark. KEY is
 the SHA-256 of the filled deck, of every file that it reads (following ``.include`` and ``.lib`` through
-the kit's model tree) and of the ngspice version, so a changed netlist, model or template runs again. A
+the kit's model tree), of the run's .spiceinit and of the ngspice version, so a changed netlist, model,
+template or init runs again. A
 failed measurement, a missing or garbled point line or an ngspice error fails the run with the path of its
 deck. No value is defaulted.
 

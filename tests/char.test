@@ -451,5 +451,18 @@ test stages-12.2 {the series node of nand2_1 drives no gate} -body {
   ::gorse::char::stage_nodes [::gorse::char::netlist_copy sky130A sky130_fd_sc_hd sky130_fd_sc_hd__nand2_1]
 } -result {}
 
+# fingers, which the runs' init would read otherwise than the kit's spinit
+
+test netlist-13.1 {a device with fingers fails, naming the cell and the line} -body {
+  ::gorse::char::unfingered nokit_cell ".subckt nokit_cell A Y VGND VNB VPB VPWR\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=840000u l=150000u nf=2\n.ends"
+} -returnCodes error -result {nokit_cell has a device with fingers, which the runs' .spiceinit does not read as the kit's spinit does: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=840000u l=150000u nf=2}
+
+test netlist-13.2 {no listed cell has a device with fingers} -body {
+  source [file join $root config cells.tcl]
+  lmap cell $cells {
+    expr {[string length [::gorse::char::netlist_copy sky130A sky130_fd_sc_hd sky130_fd_sc_hd__$cell]] > 0}
+  }
+} -result {1 1 1 1 1 1 1 1}
+
 file delete -force -- $scratch
 cleanupTests

@@ -115,7 +115,7 @@ proc hand_run {name template fields} {
   puts -nonewline $channel [string map $fields $text]
   close $channel
   set channel [open [file join $folder .spiceinit] w]
-  puts $channel "set num_threads=1\nset ngbehavior=hsa"
+  puts -nonewline $channel $::gorse::char::spice_init
   close $channel
   set caller [pwd]
   cd $folder

@@ -295,6 +295,13 @@ test device-5.2 {the law current rises with Vgs across the band and is continuou
 
 # bad input
 
+test device-5.3 {the sweep deck runs at the device decks' abstol, over the arc decks' settings} -body {
+  set models [::gorse::char::kit_file sky130A sky130_fd_sc_hd models]
+  set text [::gorse::device::iv_deck [dict create nfet_01v8 [dict get $::gorse::config::devices nfet_01v8]] 25 {1.8} \
+    {0 0.9} $models tt]
+  list [regexp -line {^\.option .*\mabstol=1e-15\M} $text] [regexp -line {^\.option .*\mreltol=1e-4\M} $text]
+} -result {1 1}
+
 test device-6.1 {a device that the kit does not have} -body {
   check_models {nokit {model sky130_fd_pr__nokit polarity n w 1 l 0.15}} [models_path] tt
 } -returnCodes error -match glob -result {device nokit: the FET models of *sky130.lib.spice (section tt) have no subcircuit sky130_fd_pr__nokit}

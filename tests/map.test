@@ -76,6 +76,19 @@ test map-1.5 {a library without a buffer maps, with ABC's map command} -body {
   list $status [used_cells $output]
 } -result {0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1}}
 
+# a scaled corner is written once it holds inv_1 and nand2_1; the subsets that such a corner can hold,
+# each with the outcome that design review finding 21 gives: ABC counts a three-state cell in no class
+test map-1.10 {an inverter and a NAND alone, or with a three-state buffer, do not map; with nor3_1 or buf_8 they do} -body {
+  set found {}
+  foreach {name cells} {pair {inv_1 nand2_1} three_state {inv_1 nand2_1 ebufn_4} nor {inv_1 nand2_1 nor3_1}
+      buffer {inv_1 nand2_1 buf_8}} {
+    gorse subset $merged [library $name.lib] -cells $cells
+    lassign [map [library $name.lib]] status output
+    lappend found $name $status [expr {$status ? [regexp {ABC script did not complete successfully} $output] : [used_cells $output]}]
+  }
+  set found
+} -result {pair 1 1 three_state 1 1 nor 0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor3_1} buffer 0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}}
+
 # Yosys keeps the SCL form of a library on disk by path and time stamp, so both
 # versions here get the same time stamp.
 test map-1.4 {a library rewritten in place with the same time stamp maps with its new cells} -body {
@@ -90,7 +103,7 @@ test map-1.4 {a library rewritten in place with the same time stamp maps with it
   list $first_status $second_status [string match "map: Yosys failed*" $second]
 } -result {0 1 1}
 
-test map-1.5 {one inverter is one library cell and passes} -body {
+test map-1.9 {one inverter is one library cell and passes} -body {
   map {*}[design inverter] $merged
 } -result [list 0 "map: inverter on $merged\n       1  sky130_fd_sc_hd__inv_1\n       1  cells, area 2.760000"]
 

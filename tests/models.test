@@ -133,5 +133,66 @@ test load-2.4 {the decks of the characteriser carry the FET load, not the whole 
   list [regexp -line {^\.lib } $text] [regexp {models_fet\.spice} $text] [regexp {models_bjt\.spice} $text]
 } -result {0 1 0}
 
+# the kit's spinit runs ngspice in HSPICE compatibility mode; the runs do not (lib/char/cache.tcl)
+
+proc near {first second names tolerance} {
+  set found {}
+  foreach values $first other $second {
+    foreach name $names {
+      set a [dict get $values $name]
+      set b [dict get $other $name]
+      lappend found [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}]
+    }
+  }
+  return $found
+}
+
+proc under_init {context init} {
+  dict set context runs [file join $::scratch runs init[string length $init]]
+  return $context
+}
+
+set project_init $::gorse::char::spice_init
+set kit_init "set num_threads=1\nset ngbehavior=hsa\n"
+
+test init-1.1 {an arc point gives the same delay, slew and energy with the kit's compatibility mode} -body {
+  set job [lindex [::gorse::char::arc_jobs $context] 0]
+  set point [::gorse::char::timed_point $context $job $slew $load 1e-9]
+  set point [dict merge $point {stages {} switching {} step 2e-12}]
+  set names {delay slew energy}
+  set ::gorse::char::spice_init $kit_init
+  set kit [under_init $fet $kit_init]
+  set first [::gorse::char::run_points $kit arc.sp [::gorse::char::transient_fields $kit] [list $point] \
+    [::gorse::char::arc_maker $kit] [list settled {*}$names]]
+  set ::gorse::char::spice_init $project_init
+  set own [under_init $fet $project_init]
+  set second [::gorse::char::run_points $own arc.sp [::gorse::char::transient_fields $own] [list $point] \
+    [::gorse::char::arc_maker $own] [list settled {*}$names]]
+  list [expr {[dict get [lindex $first 0] settled] == 1}] [expr {[dict get [lindex $second 0] settled] == 1}] \
+    [near $first $second $names 1e-5]
+} -cleanup {
+  set ::gorse::char::spice_init $project_init
+} -result {1 1 {1 1 1}}
+
+test init-1.2 {every leakage state gives the same power within 1e-4 with the kit's compatibility mode} -body {
+  set ::gorse::char::spice_init $kit_init
+  set first [lmap entry [::gorse::char::leakages [under_init $fet $kit_init]] {dict create power [lindex $entry 1]}]
+  set ::gorse::char::spice_init $project_init
+  set second [lmap entry [::gorse::char::leakages [under_init $fet $project_init]] {dict create power [lindex $entry 1]}]
+  list [llength $first] [near $first $second power 1e-4]
+} -cleanup {
+  set ::gorse::char::spice_init $project_init
+} -result {2 {1 1}}
+
+test init-1.3 {the two inits run in folders of their own} -body {
+  set deck "init key\nv1 a 0 1\nr1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+  set own [::gorse::char::deck_key $deck $scratch]
+  set ::gorse::char::spice_init $kit_init
+  set kit [::gorse::char::deck_key $deck $scratch]
+  expr {$own ne $kit}
+} -cleanup {
+  set ::gorse::char::spice_init $project_init
+} -result 1
+
 file delete -force -- $scratch
 cleanupTests

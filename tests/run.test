@@ -221,7 +221,7 @@ test run-3.8 {an unfinished folder in the way is replaced} -body {
 test run-3.9 {the run folder holds the one-thread .spiceinit} -body {
     set folder [::gorse::char::run_deck $rc_deck -root [file join $scratch runs]]
     lrange [split [::tcltest::viewFile [file join $folder .spiceinit]] \n] 0 1
-} -result {{set num_threads=1} {set ngbehavior=hsa}}
+} -result [list {set num_threads=1} "set sourcepath = ( \"[pwd]\" )"]
 
 test run-3.10 {two processes racing for one key end with one finished folder} -setup {
     set script [file join $scratch race.tcl]

@@ -377,6 +377,25 @@ test stage-4.10 {the fit recovers the C and Cc that made its targets, within 1 p
   }
 } -result {{1 1} {1 1}}
 
+# one residual whose slope in C alone asks for a step of -10 fF or -1 fF from C = Cc = 5 fF, and one whose
+# slope in Cc alone asks for -10 fF
+set search {low 1e-18 high 1e-12 coupling_low 1e-18 coupling_high 1e-13}
+
+test stage-4.13 {a step that would take C below half its value stops at half; a smaller one is taken whole} -body {
+  lmap residual {10.0 1.0} {
+    lmap value [::gorse::scale::fit_step 5e-15 5e-15 [list $residual] {1e15} {0.0} 0.0 $search] {format %.4g $value}
+  }
+} -result {{2.5e-15 5e-15} {4e-15 5e-15}}
+
+test stage-4.14 {a coupling step past its floor stops at the floor, and C is held within the same limit} -body {
+  lmap value [::gorse::scale::fit_step 5e-15 5e-15 {10.0} {0.0} {1e15} 0.0 $search] {format %.4g $value}
+} -result {5e-15 1e-18}
+
+test stage-4.15 {a step up is held to the sum of C and Cc, and C never passes the top of its search} -body {
+  list [lmap value [::gorse::scale::fit_step 5e-15 5e-15 {-100.0} {1e15} {0.0} 0.0 $search] {format %.4g $value}] \
+    [lmap value [::gorse::scale::fit_step 8e-13 4e-14 {-1e3} {1e15} {0.0} 0.0 $search] {format %.4g $value}]
+} -result {{1.5e-14 5e-15} {1e-12 4e-14}}
+
 # targets of inv_1 A rise made by the model itself at 0.5 fF with the coupling given, on a 2 by 2 grid,
 # their delays moved by shift
 proc coupled_targets {cc {shift 0.0}} {

@@ -6,6 +6,12 @@ namespace eval ::gorse::char {
 
     # path -> dict of stamp, digest and parsed references
     variable file_memo [dict create]
+    # the .spiceinit of every run, which the run's key covers: one thread and no compatibility mode. The
+    # kit's spinit sets ngbehavior=hsa for its reading of W against nf on multi-finger devices, which no
+    # listed cell has (netlist_copy fails on an nf). In hs mode one DC surface of fa_1 took 136878 Newton
+    # iterations against 29120 and 5.4 s against 1.6 s of one core, with its currents within 6e-4 of each
+    # other and an arc point's delay and transition equal to six digits (doc/method.rst, Model load)
+    variable spice_init "set num_threads=1\n"
 }
 
 proc ::gorse::char::ngspice_version {} {
@@ -193,6 +199,7 @@ proc ::gorse::char::deck_inputs {deck_text deck_dir} {
 
 proc ::gorse::char::deck_manifest {deck_text deck_dir} {
     set manifest "ngspice [ngspice_version]\n"
+    append manifest "init [string length $::gorse::char::spice_init]\n$::gorse::char::spice_init\n"
     append manifest "deck [string length $deck_text]\n$deck_text\n"
     foreach input [deck_inputs $deck_text $deck_dir] {
         lassign $input path digest

@@ -55,8 +55,16 @@ proc ::gorse::char::subckt_text {spice cell} {
 
 # node names lose their '#' because ngspice reads it as the start of a branch name
 proc ::gorse::char::netlist_copy {kit library cell} {
-  set text [subckt_text [read_text [kit_file $kit $library spice]] $cell]
+  set text [unfingered $cell [subckt_text [read_text [kit_file $kit $library spice]] $cell]]
   return "* $cell, copied from the kit's SPICE netlist by gorse netlists\n[string map {# _h} $text]\n"
+}
+
+# the runs read W as the kit's spinit would only where no device has fingers (lib/char/cache.tcl)
+proc ::gorse::char::unfingered {cell text} {
+  if {[regexp -nocase -line {^\s*x\S*\s.*\mnf\s*=.*$} $text line]} {
+    error "$cell has a device with fingers, which the runs' .spiceinit does not read as the kit's spinit does: $line"
+  }
+  return $text
 }
 
 proc ::gorse::char::subckt_ports {text} {

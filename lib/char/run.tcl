@@ -136,8 +136,7 @@ proc ::gorse::char::run_decks {deck_texts args} {
         # sourcepath lets relative include paths resolve from the caller's
         # folder, which is where deck_key looked for them
         set channel [open [file join $work .spiceinit] w]
-        puts $channel "set num_threads=1"
-        puts $channel "set ngbehavior=hsa"
+        puts -nonewline $channel $::gorse::char::spice_init
         puts $channel "set sourcepath = ( \"$caller\" )"
         close $channel
 

@@ -111,7 +111,8 @@ proc ::gorse::device::playback_deck {fits biases temperature models section} {
     error "no held-out point at $temperature C to play back"
   }
   set text [::gorse::char::fill_template [file join $root decks playback.sp] [list \
-    temperature $temperature models [::gorse::char::model_load $models $section] options [::gorse::char::spice_options] \
+    temperature $temperature models [::gorse::char::model_load $models $section] \
+    options [::gorse::char::spice_options [setting device_spice_options]] \
     subcircuits [join $subcircuits \n\n] instances [join $instances \n] points [join $lines \n]]]
   return [list $text $points]
 }

@@ -136,7 +136,8 @@ proc ::gorse::device::iv_deck {devices temperature biases gates models section} 
     }
   }
   return [::gorse::char::fill_template [file join $root decks device_iv.sp] [list \
-    temperature $temperature models [::gorse::char::model_load $models $section] options [::gorse::char::spice_options] \
+    temperature $temperature models [::gorse::char::model_load $models $section] \
+    options [::gorse::char::spice_options [setting device_spice_options]] \
     instances [join $instances \n] points [join $lines \n]]]
 }
 

@@ -112,6 +112,36 @@ proc ::gorse::scale::fit_residuals {context surfaces jobs runs fixed targets wan
   return $found
 }
 
+# one damped Gauss-Newton step of C and Cc from {c cc}, given the residuals and their slopes in C and in Cc,
+# within the search of settings (low, high, coupling_low, coupling_high); returns the new {C Cc}
+proc ::gorse::scale::fit_step {c cc residual slope_c slope_cc damping settings} {
+  dict with settings {}
+  set a 0.0; set b 0.0; set d 0.0; set g 0.0; set h 0.0
+  foreach r $residual jc $slope_c jcc $slope_cc {
+    set a [expr {$a + $jc * $jc}]
+    set b [expr {$b + $jc * $jcc}]
+    set d [expr {$d + $jcc * $jcc}]
+    set g [expr {$g - $jc * $r}]
+    set h [expr {$h - $jcc * $r}]
+  }
+  set a [expr {$a * (1 + $damping) + 1e-30}]
+  set d [expr {$d * (1 + $damping) + 1e-30}]
+  set determinant [expr {$a * $d - $b * $b}]
+  set step_c [expr {($g * $d - $b * $h) / $determinant}]
+  set step_cc [expr {($a * $h - $b * $g) / $determinant}]
+  # a coupling that would pass its floor stops there, and C takes the best step with it held
+  if {$cc + $step_cc < $coupling_low} {
+    set step_cc [expr {$coupling_low - $cc}]
+    set step_c [expr {($g - $b * $step_cc) / $a}]
+  }
+  # a step stays within a factor of 2 of the point it leaves: C may at most halve, since a C at its floor
+  # fails, and a coupling may fall by half the sum, since its floor is kept
+  set reach [expr {$c + $cc}]
+  set step_c [expr {max(-0.5 * $c, min($reach, $step_c))}]
+  set step_cc [expr {max(-0.5 * $reach, min($reach, $step_cc))}]
+  return [list [expr {min(max($c + $step_c, $low), $high)}] [expr {min(max($cc + $step_cc, $coupling_low), $coupling_high)}]]
+}
+
 # C and Cc of the last stage of every job, each fitted by damped Gauss-Newton on its reference points
 # (each {slew load delay transition}) with every delay and transition weighted by its bound, the stages
 # before it keeping the capacitances that fixed gives them (a list of {C Cc} for each job); a fit that ends
@@ -192,31 +222,8 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}}
 
       # the step from the best point so far
       lassign [dict get $entry best] c cc
-      set a 0.0; set b 0.0; set d 0.0; set g 0.0; set h 0.0
-      foreach r [dict get $entry residual] jc [dict get $entry slope_c] jcc [dict get $entry slope_cc] {
-        set a [expr {$a + $jc * $jc}]
-        set b [expr {$b + $jc * $jcc}]
-        set d [expr {$d + $jcc * $jcc}]
-        set g [expr {$g - $jc * $r}]
-        set h [expr {$h - $jcc * $r}]
-      }
-      set damping [dict get $entry damping]
-      set a [expr {$a * (1 + $damping) + 1e-30}]
-      set d [expr {$d * (1 + $damping) + 1e-30}]
-      set determinant [expr {$a * $d - $b * $b}]
-      set step_c [expr {($g * $d - $b * $h) / $determinant}]
-      set step_cc [expr {($a * $h - $b * $g) / $determinant}]
-      # a coupling that would pass its floor stops there, and C takes the best step with it held
-      if {$cc + $step_cc < $coupling_low} {
-        set step_cc [expr {$coupling_low - $cc}]
-        set step_c [expr {($g - $b * $step_cc) / $a}]
-      }
-      # a step stays within a factor of 2 of the point it leaves
-      set reach [expr {$c + $cc}]
-      set step_c [expr {max(-0.5 * $reach, min($reach, $step_c))}]
-      set step_cc [expr {max(-0.5 * $reach, min($reach, $step_cc))}]
-      set new_c [expr {min(max($c + $step_c, $low), $high)}]
-      set new_cc [expr {min(max($cc + $step_cc, $coupling_low), $coupling_high)}]
+      lassign [fit_step $c $cc [dict get $entry residual] [dict get $entry slope_c] [dict get $entry slope_cc] \
+        [dict get $entry damping] $settings] new_c new_cc
       dict set entry trial [list $new_c $new_cc]
       dict incr entry rounds
       set scale [expr {$c + $cc}]

@@ -16,7 +16,7 @@ On a fresh machine two commands are needed.
 | command | what it does |
 |---|---|
 | `make` | installs what is missing, characterises the listed cells at the reference corners tt_025C_1v80, tt_025C_0v90 and tt_025C_0v45 on their committed axes, scales them to tt_100C_1v80 and tt_n40C_1v80 and proves them, writes the Liberty of every cell that passes under build/lib/, runs `signoff run signoff/gorse.toml` and prints signoff/pending |
-| `make test` | runs the tcltest suites in tests/ |
+| `make test` | runs the tcltest suites in tests/, as many files at once as the machine has cores |
 
 The embedded default is sky130A from `PDK_ROOT`, the cells of config/cells.tcl and the corners of
 config/corners.tcl. The refined axes of every cell at every reference corner are committed data in

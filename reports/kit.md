@@ -57,7 +57,7 @@ The median error over all cells is 15.337 per cent, within the specification's b
 
 ## Run
 
-Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the local signoff run of the make ci build on this change's committed axes (split timing groups).
+Signoff writes the CSV and report.json with `signoff run signoff/gorse.toml`. The files read here come from the signoff run of the build of this change's sources on eight cores, before its commit.
 
 | input | read |
 |---|---|
