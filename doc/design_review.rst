@@ -851,13 +851,61 @@ was built, each by the run or test named.
        is not built for it.
      - reports/stage_selection.md; signoff/pending (gorse:liberty:tt_100C_1v80/present, plan:proof:model_choice)
 
+Findings of the review of the load reach, the series-stack node, the low-voltage selection corners and the scaling cost
+-----------------------------------------------------------------------------------------------------------------------
+
+The plan was changed after the first scaled cells were written at the strong corners, and one reviewer who
+had no part in the change was given the requirements and the whole plan, ran short ngspice decks and Yosys
+on subsets of the kit's Liberty, and recomputed the budgets. The rows below give how this project meets the
+five findings so far. The minor findings of that review are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 20: the CI table had no line for the stage model, whose playback and surfaces took the
+       total to 58 to 94 minutes on two cores.
+     - serious
+     - The flow's stage times are measured command by command, and the two-core CI run is timed by stage
+       (doc/method.rst, CI time). The batched stage deck was measured by hand on one fit deck of inv_1 and
+       one of fa_1 and is not built, since the time of a stage deck lies in its time steps.
+     - .ci/run's stage times; doc/method.rst, Costs and CI time; signoff/pending
+       plan:scale:batched_stage_deck
+   * - Finding 21: a corner with inv_1, nand2_1 and one more cell is not always mappable, since ABC's
+       ``&nf`` stops without a buffer and skips three-state cells.
+     - serious
+     - synth/map.tcl maps a library without a buffer with ABC's ``map``; a corner's mapping row stays on
+       signoff/pending until it holds a third combinational cell.
+     - tests/map.test (map-1.10: {inv_1, nand2_1} and {inv_1, nand2_1, ebufn_4} fail in ABC, {inv_1,
+       nand2_1, nor3_1} and {inv_1, nand2_1, buf_8} map; map-1.5); ``make map`` at every written corner
+   * - Finding 22: the weak selection corner tt_n10C_0v50 moves inv_1's pull-down factor a twelfth as far
+       from 1 as the written corner does.
+     - serious
+     - Not built: the mixed and weak scaled corners and their selection corners are not scaled yet.
+     - signoff/pending gorse:liberty:tt_125C_0v90/present and gorse:liberty:tt_n40C_0v60/present
+   * - Finding 23: mux2i_2's second node lies in the unselected data input's branch, not in the conducting
+       stack.
+     - serious
+     - Not built: the second node of the multiple-current-source form.
+     - signoff/pending plan:scale:series_stack
+   * - Finding 24: inv_1's target still pays a playback point an entry, and nor3_1's two table3D surfaces
+       about 35 s, so the aim of half a direct session cannot be met as planned.
+     - serious
+     - No aim is set for a target's share. The share is measured beside the direct session.
+     - tests/bench/scale_cost.tcl (doc/method.rst, Costs)
+
 Cases found while cutting the CI time
 -------------------------------------
 
 .ci/run held to two cores took 79.5 minutes on a clean clone of commit 9726a93, over the specification's 60.
 The flow's core time was taken command by command in a ``make ci`` run on eight cores (7070 core-seconds,
 118 minutes of user and system time), and the costliest decks were run again alone. The plan did not
-change, so no review was run. These cases were found by the runs or tests named.
+change, so no review was run. These cases were found by the runs or tests named. With their fixes, .ci/run
+on a clean clone of commit 841f393 took 50.2 minutes on two cores (doc/method.rst, CI time).
 
 .. list-table::
    :header-rows: 1

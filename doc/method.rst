@@ -459,7 +459,12 @@ a_76_199_h, a_995_47_h or both, as the side state decides. The output stage of a
 the network that the edge turns off, found through the node that turns it off (a_214_47_h for ebufn_4's
 pull-down), and its output is moved by the test's pull resistor. A cell whose chain cannot be built, or
 whose chain at the target's anchors passes other nodes than at the reference, fails with the arc and the
-node.
+node. Each stage also records the node of a series stack that its output carries, if any: an inner node
+that conducting devices join to the output and, but through the output, to neither rail, with the pins at
+their levels before the edge (after it for a disable's output stage), the one fewest devices from the
+output. nand2_1's Y carries a_113_47_h before B rises with A high, nor3_1's Y carries a_109_297_h before A
+or B falls, and mux2i_2's Y with S low carries a_193_47_h with A1 high and a_361_297_h with A1 low. The
+model does not use that node yet (plan:scale:series_stack).
 
 Each stage has a current surface, its output's current in DC against its input and output voltages,
 I(Vin, Vout), swept at the reference and at the target. The first stage's input is the switching pin and
@@ -884,8 +889,8 @@ surfaces, its model runs on the target axes, its anchor session and the scale st
 fa_1's stage from a_76_199_h to a_995_47_h at tt_n40C_1v80 took 1.7 to 2.6 s, and a deck of 49 of fa_1's
 model points at tt_n40C_1v80 1.5 s, so the bench's figures, taken with every core busy and up to 36 decks
 a cell at once, run well above the sum of such single runs.
-The aim that a target's share stay under half a direct session is met by buf_8 alone, and the batched stage
-deck is not built yet (plan:scale:batched_stage_deck). By hand on one fit deck of inv_1 at tt_025C_1v80,
+No aim is set for a target's share, and the batched stage deck is not built
+(plan:scale:batched_stage_deck). By hand on one fit deck of inv_1 at tt_025C_1v80,
 sixteen transients of one point each took 0.14 to 0.16 s of one core, and four transients of four loads
 each took 0.16 s with the largest of their time steps and 0.76 s with the smallest. On a deck of eighteen
 points of fa_1, 288 of its 42047 Newton iterations were operating points. The time of a stage deck lies
@@ -977,12 +982,33 @@ A point costs most where the output edge is fast against its window, since the t
 the output transition (buf_8 at its light loads, fa_1 behind two inner stages), and where the cell is
 large. The grid search that ``make axes`` runs is not part of the flow.
 
-With every arc on the chained model, .ci/run on a clean clone of commit 9726a93 held to two cores
-(``taskset -c 0,1``, ``CI=true``, an empty HOME), while the other six cores ran this change's bench and
-full proofs, took 4767 s: install 1 s, tests 534 s, flow 3980 s, ``signoff run`` 250 s and report 2 s. That
-is 79.5 minutes, over the specification's 60 (plan:ci:two_core_time), and the plan's answer, a fixed sample
-of cells scaled in CI with the batched stage deck, is not built yet. The older runs below are kept for
-their split of the flow.
+CI time
+~~~~~~~
+
+.ci/run on a clean clone of commit 841f393 held to two cores (``taskset -c 0,1``, ``CI=true``, an empty
+HOME), while the other six cores ran little more than one test file at low priority, took 3013 s, 50.2
+minutes, and ended green in SIGNOFF OPEN.
+
+==================== ========
+stage                seconds
+==================== ========
+install              0
+tests                244
+flow (``make ci``)   2585
+``signoff run``      183
+report               1
+all                  3013
+==================== ========
+
+The same CI on a clean clone of commit 9726a93 had taken 4767 s on two cores while the other six ran
+measurements (tests 534 s, flow 3980 s, ``signoff run`` 250 s). Four changes took it down, each measured
+in doc/design_review.rst (Cases found while cutting the CI time): the runs left HSPICE compatibility mode,
+whose DC sweeps took 4.7 times the Newton iterations; a fit's step lets C at most halve, which also shortened
+the fits; a later target waits for the reference's part of the first instead of running it beside it; and
+the test files run side by side. In a ``make ci`` run on eight cores whose commands were timed one by one,
+the flow took 7070 core-seconds before these changes. The total on two cores is past the 50 minutes at which
+the plan has CI scale a fixed sample of cells at the scaled corners, and that sample is not built
+(plan:ci:fixed_sample). The older runs below are kept for their split of the flow.
 
 The whole CI was timed in a run of .ci/run on a clean clone of commit c64d717 held to two cores
 (``taskset -c 0,1``, ``CI=true``, an empty HOME), while another clone ran on two other cores.

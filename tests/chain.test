@@ -254,4 +254,58 @@ test chain-4.1 {buf_8 A rise at 0.1 ns and 20 fF: the chained model within 2 bou
   list [llength $fits] [expr {$worst <= 2}]
 } -result {2 1}
 
+# the node of a series stack that a stage's output carries
+
+proc kit_devices {cell} {
+  ::gorse::char::subckt_devices [::gorse::char::netlist_copy sky130A sky130_fd_sc_hd sky130_fd_sc_hd__$cell]
+}
+
+proc kit_ports {cell} {
+  ::gorse::char::subckt_ports [::gorse::char::netlist_copy sky130A sky130_fd_sc_hd sky130_fd_sc_hd__$cell]
+}
+
+proc series_of {cell output levels} {
+  ::gorse::scale::series_node [kit_devices $cell] [kit_ports $cell] $output $levels
+}
+
+test chain-5.1 {nand2_1: Y carries a_113_47_h before B rises with A high, and nothing before A rises with B high} -body {
+  list [series_of nand2_1 Y {A 1 B 0}] [series_of nand2_1 Y {A 0 B 1}]
+} -result {a_113_47_h {}}
+
+test chain-5.2 {nor3_1: Y carries the node between the B and C pull-ups before A or B falls, and nothing before C falls} -body {
+  list [series_of nor3_1 Y {A 1 B 0 C 0}] [series_of nor3_1 Y {A 0 B 1 C 0}] [series_of nor3_1 Y {A 0 B 0 C 1}]
+} -result {a_109_297_h a_109_297_h {}}
+
+test chain-5.3 {mux2i_2 A0 with S low: the unselected A1 branch's pull-down node with A1 high, its pull-up node with A1 low} -body {
+  list [series_of mux2i_2 Y {A0 0 A1 1 S 0}] [series_of mux2i_2 Y {A0 0 A1 0 S 0}] \
+    [series_of mux2i_2 Y {A0 1 A1 1 S 0}] [series_of mux2i_2 Y {A0 1 A1 0 S 0}]
+} -result {a_193_47_h a_361_297_h a_193_47_h a_361_297_h}
+
+test chain-5.4 {ebufn_4 with A high: Z carries a_320_309_h once TE_B is high, and nothing while it is low} -body {
+  list [series_of ebufn_4 Z {A 1 TE_B 1}] [series_of ebufn_4 Z {A 1 TE_B 0}]
+} -result {a_320_309_h {}}
+
+test chain-5.5 {the chain records the node its disable's output stage carries after the edge} -body {
+  set job [job_of $ebufn TE_B rise {A 1}]
+  lmap stage [::gorse::scale::model_chain $ebufn [devices_of $ebufn] $job [entry_of 9e-10 {a_214_47_h {3e-11 1.8 0.0}}]] {
+    list [dict get $stage output] [dict get $stage series]
+  }
+} -result {{Z a_320_309_h}}
+
+test chain-5.6 {two nodes at the same depth from the output fail, naming both} -body {
+  set devices {{X0 Y G n1 VNB sky130_fd_pr__nfet_01v8 {}} {X1 n1 H VGND VNB sky130_fd_pr__nfet_01v8 {}}
+    {X2 Y G n2 VNB sky130_fd_pr__nfet_01v8 {}} {X3 n2 H VGND VNB sky130_fd_pr__nfet_01v8 {}}}
+  list [catch {::gorse::scale::series_node $devices {G H Y VGND VNB VPWR VPB} Y {G 1 H 0}} message] $message
+} -result {1 {Y carries n1 and n2, both 1 devices from it and cut from both rails}}
+
+test chain-5.7 {an output that no device's channel reaches fails, naming it} -body {
+  list [catch {series_of nand2_1 nokit_node {A 1 B 0}} message] $message
+} -result {1 {no device of the netlist has its channel at nokit_node}}
+
+test chain-5.8 {inner levels follow the pins: mux2i_2's a_27_47_h is S inverted, and a stack node cut off stays unknown} -body {
+  set low [::gorse::scale::switch_levels [kit_devices mux2i_2] [kit_ports mux2i_2] {A0 0 A1 1 S 0}]
+  set high [::gorse::scale::switch_levels [kit_devices mux2i_2] [kit_ports mux2i_2] {A0 0 A1 1 S 1}]
+  list [dict get $low a_27_47_h] [dict get $high a_27_47_h] [dict get $low Y] [dict get $low a_361_297_h]
+} -result {1 0 1 {}}
+
 cleanupTests

@@ -19,11 +19,21 @@ proc ::gorse::scale::model_chain {context devices job entry} {
   set input [dict get $job pin]
   set in_edge [dict get $job edge]
   set held [dict get $job state]
+  set ports [dict get $context ports]
+  set last [lindex $nodes end]
   foreach node $nodes edge $edges {
     set stage [dict create input $input in_edge $in_edge output $node out_edge $edge \
       held [held_pins $devices $node $input $held]]
     dict set stage id [stage_surface_id $stage]
     dict set stage arc [arc_name $context $job]
+    # a disable's output stage turns off, so the node it carries is the one cut off after the edge
+    set moment [expr {$off && $node eq $last ? 1 : 0}]
+    set levels [dict merge [dict get $job state] [dict map {pin pair} [dict get $job levels] {lindex $pair $moment}]]
+    try {
+      dict set stage series [series_node $devices $ports $node $levels]
+    } on error {message} {
+      stage_error "[arc_name $context $job]: $message"
+    }
     lappend chain $stage
     set input $node
     set in_edge $edge
@@ -176,4 +186,105 @@ proc ::gorse::scale::forced_netlist {text name exposed {kept ""}} {
   set kept_text [expr {$kept eq "" ? "" : " and only the devices [join $kept {, }]"}]
   return "* forced copy of $name with its inner nodes [join [dict keys $exposed] {, }] as ports$kept_text,\
     written by gorse scale\n[join $lines \n]"
+}
+
+# a device conducts where its gate's level is known and turns it on
+proc ::gorse::scale::conducting {device known} {
+  set gate [lindex $device 2]
+  if {![dict exists $known $gate] || [dict get $known $gate] eq ""} {
+    return 0
+  }
+  return [expr {[string match *nfet* [lindex $device 5]] ? [dict get $known $gate] == 1 : [dict get $known $gate] == 0}]
+}
+
+# the nets that conducting devices join to a node, the rails and the stops where reached but never passed
+# through, each with the fewest devices in series from the node
+proc ::gorse::scale::joined {devices known node {stops {}}} {
+  set rails [list VPWR VGND {*}$stops]
+  set depth [dict create $node 0]
+  set frontier [list $node]
+  while {[llength $frontier]} {
+    set next {}
+    foreach device $devices {
+      if {![conducting $device $known]} {
+        continue
+      }
+      lassign $device name drain gate source
+      foreach {here there} [list $drain $source $source $drain] {
+        if {$here in $frontier && ![dict exists $depth $there]} {
+          dict set depth $there [expr {[dict get $depth $here] + 1}]
+          if {$there ni $rails} {
+            lappend next $there
+          }
+        }
+      }
+    }
+    set frontier $next
+  }
+  return $depth
+}
+
+# DC levels of the inner nodes with the pins at the levels given: a node that conducting devices join to
+# one rail alone takes its level, and one joined to neither or to both stays unknown
+proc ::gorse::scale::switch_levels {devices ports levels} {
+  set known [dict merge {VPWR 1 VGND 0} $levels]
+  set nodes {}
+  foreach device $devices {
+    foreach net [list [lindex $device 1] [lindex $device 3]] {
+      if {$net ni {VPWR VGND VPB VNB} && ![dict exists $levels $net] && $net ni $nodes} {
+        lappend nodes $net
+      }
+    }
+  }
+  set changed 1
+  while {$changed} {
+    set changed 0
+    foreach node $nodes {
+      set reached [joined $devices $known $node]
+      set high [dict exists $reached VPWR]
+      set low [dict exists $reached VGND]
+      set level [expr {$high && !$low ? 1 : (!$high && $low ? 0 : "")}]
+      if {![dict exists $known $node] || [dict get $known $node] ne $level} {
+        dict set known $node $level
+        set changed 1
+      }
+    }
+  }
+  return [dict filter $known key {*}$nodes]
+}
+
+# the node of a series stack that an output carries in a side state: an inner node that conducting devices
+# join to the output and, but through the output, to neither rail, with the pins at their levels before the
+# edge, so that it starts at the output's level and moves with it; the one fewest devices from the output, or none. Two such nodes
+# at the same depth fail, naming both
+proc ::gorse::scale::series_node {devices ports output levels} {
+  set channels {}
+  foreach device $devices {
+    lappend channels [lindex $device 1] [lindex $device 3]
+  }
+  if {$output ni $channels} {
+    error "no device of the netlist has its channel at $output"
+  }
+  set known [dict merge {VPWR 1 VGND 0} $levels [switch_levels $devices $ports $levels]]
+  set reached [joined $devices $known $output]
+  set found {}
+  dict for {node depth} $reached {
+    if {$node eq $output || $node in $ports || $node in {VPWR VGND}} {
+      continue
+    }
+    set from [joined $devices $known $node [list $output]]
+    if {![dict exists $from VPWR] && ![dict exists $from VGND]} {
+      lappend found [list $node $depth]
+    }
+  }
+  if {![llength $found]} {
+    return ""
+  }
+  set found [lsort -integer -index 1 $found]
+  set nearest [lindex $found 0 1]
+  set nodes [lmap entry $found {expr {[lindex $entry 1] == $nearest ? [lindex $entry 0] : [continue]}}]
+  if {[llength $nodes] > 1} {
+    error "$output carries [join [lsort $nodes] { and }], both [expr {$nearest}] devices from it and cut from both rails"
+  }
+  return [lindex $nodes 0]
 }

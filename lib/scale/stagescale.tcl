@@ -34,7 +34,8 @@ proc ::gorse::scale::table_rows {points job slews loads kind} {
 # C and Cc of every stage of every job's chain, fitted one stage deep at a time from the input, each on
 # its job's reference entries: an inner stage on its node's recorded crossing and slew, the last on the
 # table's delay and transition, with the stages before it at their fitted values; returns a list of
-# {node c cc cost rounds floor} a stage for each job
+# {node series c cc cost rounds floor} a stage for each job, series the node of a series stack that the
+# stage's output carries, or none
 proc ::gorse::scale::fit_chains {context surfaces jobs entries} {
   set fitted [lrepeat [llength $jobs] {}]
   for {set depth 0} {1} {incr depth} {
@@ -64,8 +65,10 @@ proc ::gorse::scale::fit_chains {context surfaces jobs entries} {
       return $fitted
     }
     foreach index $indices prefix $prefixes fit [fit_capacitances $context $surfaces $prefixes $targets $fixed] {
+      set stage [lindex [dict get $prefix chain] end]
+      set series [expr {[dict exists $stage series] ? [dict get $stage series] : ""}]
       lset fitted $index [list {*}[lindex $fitted $index] \
-        [dict merge [dict create node [dict get [lindex [dict get $prefix chain] end] output]] $fit]]
+        [dict merge [dict create node [dict get $stage output] series $series] $fit]]
     }
   }
 }
@@ -227,7 +230,7 @@ proc ::gorse::scale::stage_summary {models} {
     }
     lappend found [dict create output [dict get $job output] group [dict get $job group] pin [dict get $job pin] \
       edge [dict get $job edge] out_edge [dict get $job out_edge] state [dict get $job state] \
-      stages [lmap fit [dict get $model fits] {dict filter $fit key node c cc cost rounds floor}] \
+      stages [lmap fit [dict get $model fits] {dict filter $fit key node series c cc cost rounds floor}] \
       misfit $worst factors [dict get $model factors]]
   }
   return $found

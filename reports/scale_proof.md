@@ -1,6 +1,6 @@
 # Scaled corners against direct runs
 
-The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit ceb5d9f. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
+The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit 841f393. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
 
 Every table is written by the current-source stage model, a chain of one model for each stage of its arc. The factor model, which scales the stages of the reference corner by factors and is calibrated at the anchors, is reported beside it, and writes the candidate of a cell whose stage model failed (method factor), so that its proof still measures that cell. The current-source stage model was chosen as the model family with a probe that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80.
 
