@@ -858,37 +858,34 @@ chained model on both axes, and the anchor session) and of the CI proof, against
 same cell at tt_100C_1v80 on the same committed axes (every grid point with every side state, the
 capacitance and leakage points, as ``gorse characterise`` runs them, without the Liberty writer), were
 measured in one run of ``tclsh tests/bench/scale_cost.tcl build tt_100C_1v80 CELL`` for each cell, eight at
-a time on eight cores, each from an empty run cache in a build folder of its own. A second target then
-reuses the reference's part (its surfaces, the fits and the model on the reference axes) through the run
-cache, so ``gorse scale`` to tt_n40C_1v80 was run afterwards in each cell's folder, one cell at a time on
-six cores, and its core seconds are the second target's share.
+a time on eight cores while a clean-clone .ci/run shared them, each from an empty run cache in a build
+folder of its own, with the sources of commit 7d6f49d. A second target then reuses the reference's part (its
+surfaces, the fits and the model on the reference axes) through the run cache, so ``gorse scale`` to
+tt_n40C_1v80 was run afterwards in each cell's folder, up to five cells at a time, and its core seconds are
+the second target's share.
 
 ========= ============ =============== ============== ============== ==================
 cell      scale (s)    CI proof (s)    direct (s)     second target  scaled over direct
                                                       (s)
 ========= ============ =============== ============== ============== ==================
-inv_1     27           4               12             11             2.6
-nand2_1   43           5               22             21             2.2
-nor3_1    76           7               44             36             1.9
-buf_8     68           11              120            27             0.66
-ebufn_4   205          20              96             110            2.3
-a2bb2o_1  611          40              142            219            4.6
-mux2i_2   356          21              164            231            2.3
-fa_1      1438         119             356            671            4.4
+inv_1     15           2               8              7              2.1
+nand2_1   24           3               15             14             1.8
+nor3_1    39           4               33             22             1.3
+buf_8     48           8               106            22             0.53
+ebufn_4   92           16              88             48             1.2
+a2bb2o_1  383          36              119            131            3.5
+mux2i_2   120          18              148            69             0.93
+fa_1      657          93              337            286            2.2
 ========= ============ =============== ============== ============== ==================
 
-The last column is scale and CI proof over direct. Over the eight cells the first target took 2824
-core-seconds of scaling against 956 for the direct sessions, and a second target 1326. Chaining every arc
-made the scaled corner dearer than a direct one on every cell but buf_8, whose 5 pF loads make its direct
-points slow. Most of the first target's time is the fits: a2bb2o_1 ran 725 stage decks with 7947 model
-points at the reference, fa_1 1170 decks with 13954 points, about 37 ms a point for fa_1 in a sample of 40
-of its decks run alone. A fit's nudged runs are made only after a trial that improves on the best, which
-cut a2bb2o_1's fit from 9426 to 6687 points with the same fitted values. The second target pays its own
-surfaces, its model runs on the target axes, its anchor session and the scale step's Tcl, which alone took
-74 core-seconds for fa_1 with every ngspice run cached. Run alone on one core, each of the twelve surfaces of
-fa_1's stage from a_76_199_h to a_995_47_h at tt_n40C_1v80 took 1.7 to 2.6 s, and a deck of 49 of fa_1's
-model points at tt_n40C_1v80 1.5 s, so the bench's figures, taken with every core busy and up to 36 decks
-a cell at once, run well above the sum of such single runs.
+The last column is scale and CI proof over direct. Over the eight cells the first target took 1378
+core-seconds of scaling against 854 for the direct sessions, and a second target 599. The same bench with
+every run in HSPICE compatibility mode and the fit step held to half of C and Cc together (commit 9726a93's
+sources, every core busy) had given 2824, 956 and 1326. A scaled corner is still dearer than a direct one on
+every cell but buf_8 and mux2i_2, and a second target costs less than its direct session on every cell but
+a2bb2o_1 (131 against 119 core-seconds). The second target pays its own surfaces, its model runs on the target axes, its anchor session and the
+scale step's Tcl, which alone took 74 core-seconds for fa_1 with every ngspice run cached in the earlier
+bench.
 No aim is set for a target's share, and the batched stage deck is not built
 (plan:scale:batched_stage_deck). By hand on one fit deck of inv_1 at tt_025C_1v80,
 sixteen transients of one point each took 0.14 to 0.16 s of one core, and four transients of four loads
@@ -896,13 +893,11 @@ each took 0.16 s with the largest of their time steps and 0.76 s with the smalle
 points of fa_1, 288 of its 42047 Newton iterations were operating points. The time of a stage deck lies
 in its time steps, which a batch adds up rather than shares, so the batch is not expected to pay.
 
-The figures above were measured with every run in HSPICE compatibility mode and before a fit's step was
-held to half of C (Model load, and doc/design_review.rst). In the ``make proof-full`` run of this change
-on eight cores, whose ``gorse scale`` commands were timed one by one, the scale steps of the eight cells
-to tt_060C_1v80, tt_100C_1v80 and tt_n40C_1v80 together took 2455 core-seconds: fa_1 1462, a2bb2o_1 406,
+In a ``make proof-full`` run on eight cores of the sources of commit 841f393 before the device decks took
+their abstol, whose ``gorse scale`` commands were timed one by one, the scale steps of the eight cells to
+tt_060C_1v80, tt_100C_1v80 and tt_n40C_1v80 together took 2455 core-seconds: fa_1 1462, a2bb2o_1 406,
 mux2i_2 204, ebufn_4 159, buf_8 77, nor3_1 72, nand2_1 48 and inv_1 27. Each cell's steps to tt_060C_1v80
-and tt_100C_1v80 ran side by side from an empty run cache, and its step to tt_n40C_1v80 after them. The
-table's first targets alone had taken 2824.
+and tt_100C_1v80 ran side by side from an empty run cache, and its step to tt_n40C_1v80 after them.
 A scaled corner's worth therefore still lies in the corners it serves without characterisation, and not in
 its core time at 1.8 V.
 
