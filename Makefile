@@ -81,7 +81,14 @@ SCALE_SOURCES := $(wildcard lib/scale/*.tcl lib/proof/*.tcl lib/model/*.tcl) con
   decks/anchor.sp decks/surface.sp decks/stage_model.sp
 CANDIDATES := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
 SELECTED := $(foreach corner,$(SELECTION),$(foreach name,$(NAMES),$(BUILD)/scaled/$(corner)/$(name).lib))
-PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/proof/$(corner)/$(name).csv))
+# CI scales the fixed sample of config/ci.tcl at the scaled corners; with HOLD=1 every other cell there is
+# held by its last full proof and its committed sample (gorse hold)
+SAMPLE := $(shell echo 'source config/ci.tcl; puts $$ci_sample' | $(TCLSH))
+HOLD ?=
+PROVED := $(addprefix $(LIBRARY)__,$(if $(HOLD),$(filter $(SAMPLE),$(CELLS)),$(CELLS)))
+HELD := $(addprefix $(LIBRARY)__,$(if $(HOLD),$(filter-out $(SAMPLE),$(CELLS))))
+PROOFS := $(foreach corner,$(SCALED),$(foreach name,$(PROVED),$(BUILD)/proof/$(corner)/$(name).csv))
+HOLDS := $(foreach corner,$(SCALED),$(foreach name,$(HELD),$(BUILD)/held/$(corner)/$(name).tcl))
 SCALED_LIBS := $(foreach corner,$(SCALED),$(foreach name,$(NAMES),$(BUILD)/lib/$(corner)/$(name).lib))
 SCALED_MERGED := $(foreach corner,$(SCALED),$(BUILD)/lib/gorse_$(corner).lib)
 
@@ -98,9 +105,13 @@ $(BUILD)/scaled/$(1)/%.lib: $(BUILD)/lib/$(2)/%.lib $(BUILD)/fits/done $(BUILD)/
 $(BUILD)/proof/$(1)/%.csv: $(BUILD)/scaled/$(1)/%.lib $(wildcard config/proof_points/$(1)/*.tcl)
 	$(GORSE) prove -cell $$(patsubst $(LIBRARY)__%,%,$$*) -corner $(1) -build $(BUILD)
 
+$(BUILD)/held/$(1)/%.tcl: $(BUILD)/lib/$(2)/%.lib $(BUILD)/netlists/%.spice $(wildcard config/proof_points/$(1)/*.tcl) \
+  $(wildcard liberty/$(1)/*.lib) $(SCALE_SOURCES)
+	$(GORSE) hold -cell $$(patsubst $(LIBRARY)__%,%,$$*) -corner $(1) -build $(BUILD)
+
 # a corner whose library lacks an inverter or a two-input NAND is left out whole: the cells that passed
 # their proof are set aside with it, and build/lib/CORNER.left says why
-$(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) lib/liberty/edit.tcl
+$(BUILD)/lib/gorse_$(1).lib: $(filter $(BUILD)/proof/$(1)/%,$(PROOFS)) $(filter $(BUILD)/held/$(1)/%,$(HOLDS)) lib/liberty/edit.tcl
 	@rm -f $$@ $(BUILD)/lib/$(1).left
 	@if [ -f $(BUILD)/lib/$(1)/$(LIBRARY)__inv_1.lib ] && [ -f $(BUILD)/lib/$(1)/$(LIBRARY)__nand2_1.lib ]; then \
 	  $(GORSE) merge $$@ $$$$(ls $(BUILD)/lib/$(1)/*.lib); \
@@ -125,9 +136,9 @@ scale: $(CANDIDATES)
 
 # CHECK names a seed whose draw (gorse prove -seed N) is reported apart
 CHECK ?=
-proof: $(PROOFS)
+proof: $(PROOFS) $(HOLDS)
 	$(GORSE) report proof -build $(BUILD) -corners "$(SCALED)" -out $(BUILD)/report/scale_proof_ci.md -plot $(BUILD)/report \
-	  -run "$(RUN)" -check "$(CHECK)"
+	  -run "$(RUN)" -check "$(CHECK)" -held "$(patsubst $(LIBRARY)__%,%,$(HELD))"
 
 # every grid point and midpoint of every scaled table, not part of make ci. At a selection corner it scores
 # every candidate form of the stage model (reports/stage_selection.md); at a written corner it renews the
@@ -197,7 +208,9 @@ $(BUILD)/constants.done: $(BUILD)/fits/done $(MODEL_SOURCES) decks/discharge.sp 
 	$(GORSE) constants -build $(BUILD) -report $(REPORTS)/constants.md -run "$(RUN)"
 	touch $@
 
-ci: lib map gmin fits regimes constants proof
+# CI scales its sample at the scaled corners and holds the other cells there
+ci:
+	$(MAKE) HOLD=1 lib map gmin fits regimes constants proof
 
 test:
 	$(TCLSH) tests/all.tcl

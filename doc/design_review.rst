@@ -890,8 +890,12 @@ five findings so far. The minor findings of that review are not answered here.
    * - Finding 23: mux2i_2's second node lies in the unselected data input's branch, not in the conducting
        stack.
      - serious
-     - Not built: the second node of the multiple-current-source form.
-     - signoff/pending plan:scale:series_stack
+     - The second node is the series node that the stage's output carries in the arc's side state
+       (series_node), chosen for each side state, and the arcs that take it are chosen at the selection
+       corner from the reference misfit (doc/method.rst, Second node).
+     - tests/chain.test (chain-5.1 to 5.8); tests/second.test second-7.1 (nor3_1 A fall to Y rise against
+       a direct run); tests/second_mux.test second-8.1 and 8.2 (mux2i_2 A0 with S low, A1 low and high);
+       reports/stage_selection.md
    * - Finding 24: inv_1's target still pays a playback point an entry, and nor3_1's two table3D surfaces
        about 35 s, so the aim of half a direct session cannot be met as planned.
      - serious
@@ -952,3 +956,62 @@ on a clean clone of commit 841f393 took 50.2 minutes on two cores (doc/method.rs
      - tests/all.tcl runs the test files as runAllTests does, each in a child of its own, as many at once
        as the machine has cores, and adds up their summaries; a file that ends without its summary fails.
      - tests/runner.test (runner-1.1 to 1.3)
+
+Cases found while building the second node
+------------------------------------------
+
+The second node is built as the plan describes it, so no review was run. These cases were found by the
+runs and tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - nor3_1's first two-node stage deck stopped on ngspice's "singular matrix" at series_0: before A
+       falls the node is cut from VPWR and joined to Y only through a pull-up that is off in subthreshold,
+       so its current is about 0.1 pA and flat against its voltage, and the operating point needed gmin
+       stepping to find the node at 0.38 V.
+     - serious
+     - The deck sets a ``.nodeset`` at the level where the node's current crosses zero with the input and
+       output at their levels before the edge (series_start). The point gives the same delay and
+       transition as with gmin stepping, and the log check keeps failing any singular matrix.
+     - tests/second.test (second-4.3 the start by hand; the two-node decks of second-3.2 and second-7.1,
+       whose logs the run check reads)
+   * - The output's sign check, taken with the node at the output's level as for one node, found nor3_1's
+       output current after A falls at -0.15 pA: with the node forced to Y's voltage the series pull-up
+       carries no current.
+     - serious
+     - The output's current is checked with the node a quarter of the supply ahead of the output, and the
+       node's own current with the node a quarter behind it.
+     - tests/second.test (second-4.1, 4.2)
+   * - At the selection corner fa_1's two-node model stopped on the sign check of one arc (B fall to COUT
+       fall with A low and CIN high), whose node a_208_47_h is cut from a_76_199_h by the edge and carries
+       -0.03 pA where it should follow the node, and that one arc took every other arc of the cell with it.
+     - serious
+     - A second node that its surfaces do not drive with the output is refused for its arc alone before
+       the fit, and reports/stage_selection.md lists it. A failure of the fit itself still fails the
+       cell's two-node model as a whole: fa_1's did, on one arc's last stage (A fall to SUM rise with B
+       high and CIN low) not settling in 30 rounds, so no arc of fa_1 takes a second node.
+     - reports/stage_selection.md; signoff/pending plan:scale:second_node_fit_failure
+   * - Sweeping a cell's two-node surfaces in one deck ran them one after another (fa_1's deck of six took
+       150 s), and a deck that changes with the set of stages swept misses the run cache.
+     - minor
+     - Each two-node surface runs in a deck of its own.
+     - the command times of ``make proof-full``
+   * - With the second nodes the additive and carried forms left every table at the selection corner within
+       the bound, with the same worst error (0.795 of the bound with the plan's anchors), so the choice fell
+       to the median. The scores depend on the form that config/stage.tcl fixes, because its tables decide
+       the side states split off for every candidate: with the additive form and three anchors fixed, the
+       carried form with the plan's anchors scored best (median 0.4045 against 0.4047), and with that fixed,
+       the additive form with the plan's anchors (0.4031 against 0.4050).
+     - minor
+     - config/stage.tcl fixes the additive form with the plan's anchors, the best under its own splits in
+       the last ``make proof-full`` run, and ``gorse select`` still fails any other choice. The rule was
+       not changed. The full proofs of the written corners under both earlier choices were run and seen
+       before this one was fixed.
+     - reports/stage_selection.md; signoff/pending plan:proof:model_choice
+

@@ -464,7 +464,7 @@ that conducting devices join to the output and, but through the output, to neith
 their levels before the edge (after it for a disable's output stage), the one fewest devices from the
 output. nand2_1's Y carries a_113_47_h before B rises with A high, nor3_1's Y carries a_109_297_h before A
 or B falls, and mux2i_2's Y with S low carries a_193_47_h with A1 high and a_361_297_h with A1 low. The
-model does not use that node yet (plan:scale:series_stack).
+arcs that config/stage.tcl lists take that node as a second node of the stage (Second node, below).
 
 Each stage has a current surface, its output's current in DC against its input and output voltages,
 I(Vin, Vout), swept at the reference and at the target. The first stage's input is the switching pin and
@@ -545,6 +545,105 @@ ebufn_4   a_27_47_h    2     7.31 to 8.50    0.28 to 0.28    0
 ebufn_4   Z            6     3.03 to 5.22    0.32 to 3.08    0
 ebufn_4   a_214_47_h   2     4.24 to 4.36    0.00 to 0.68    1
 ========= ============ ===== =============== =============== ========
+
+Second node
+~~~~~~~~~~~
+
+A stage whose output carries a series node can take that node as a second node of its model, the
+multiple-current-source form. The node is then forced as well, on a forced copy that also keeps every
+device whose channel ends at it, and the stage has two surfaces: the current into its output and the
+current into the node, each against the input, output and node voltages, I(Vin, Vout, Vn). They are swept
+in DC at 50 mV on all three axes at 1.8 V, scaled with the supply, the output and node axes reaching a
+third of the supply past each rail. Each node voltage is one DC sweep of output and input, all appended to
+one file, and each surface runs in a deck of its own. A sweep twice as fine on every axis moved nor3_1's
+model of A falling at a reference point by 0.021 of the bound in delay and 0.007 in transition
+(tests/second.test, second-7.2), under the tenth that the step must hold. The plan's 25 mV input and output
+steps would take four times the points, and each stage deck reads its table3D files again: a short
+transient with one table3D file took 1.3 s of one core at 73 by 121 by 61 points against 0.3 s at 37 by
+61 by 61, measured by hand on this machine.
+
+The stage deck carries the two surfaces in XSPICE table3D sources (trilinear, checked against the
+lookup on a hand case in second-1.6), one into the output and one into a node of capacitance Cn. The node
+starts from a ``.nodeset`` at the level where its current crosses zero with the input and output at their
+levels before the edge, since a node that only leakage holds (nor3_1's a_109_297_h sits at 0.38 V before A
+falls) otherwise leaves the operating point a nearly singular matrix. C, Cc and Cn are fitted together on
+the same targets as C and Cc, Cn starting at half of C's start. A step lets C at most halve and lets Cc and
+Cn fall by at most half the sum, and a coupling or node capacitance that would pass its floor stops there
+while the others take their best step with it held (fit_step_node). Cn at its floor is kept and marked, as
+Cc is. The sign check takes the output's current with the node a quarter of the supply ahead of the
+output, since with the node at the output's voltage the series device carries nothing, and the node's own
+current with the node a quarter behind, which must drive it the same way. The reference's and the
+target's surfaces of a stage must lie on the same axes scaled with the supply, or the cell fails with the
+arc and the node. A two-node surface whose file is missing, short or holds a value that is not a finite
+number fails as a surface does.
+
+Which arcs take the second node is chosen at the selection corner from the reference misfit alone. There
+every arc whose chain carries a series node is modelled both ways. An arc takes the second node where its
+one-node worst misfit on the reference (the model against the reference's own table over its whole grid)
+is over the bound and the second node lowers it by more than a tenth of the bound (second_node_above and
+second_node_margin in config/stage.tcl). ``second_node`` there lists the chosen arcs, ``gorse select``
+fails when the selection chooses others, and the written corners model only the listed arcs with the
+second node. A second node whose node surface does not drive it with the output after the edge is refused
+for its arc alone before the fit, and a failed fit fails the cell's whole two-node model, as one fit of
+fa_1 did (below). reports/stage_selection.md gives every arc's two misfits and its choice.
+
+In the ``make proof-full`` run of Results, 70 arcs of six cells carry a series node, and 18 take the second
+node: nand2_1's B rise with A high (reference misfit 1.76 times the bound with one node, 0.30 with two),
+nor3_1's A and B falls (4.82 and 1.68, to 0.98 and 0.90), eleven of mux2i_2's twelve (2.58 to 5.92, to 0.59
+to 1.61), a2bb2o_1's B1 fall with the other inputs high (1.33 to 1.23, just past the margin while the same
+arc in its two other side states falls from 1.32 and is not taken), and three of ebufn_4's four (its
+disable to a pulled-low Z with A high from 12.38 to 1.66). Six arcs of fa_1 were refused on the sign
+check, whose nodes the edge cuts from the inner node they follow, and fa_1's whole two-node model then
+failed on one fit (A fall to SUM rise with B high and CIN low, whose last stage did not settle in 30
+rounds), so no arc of fa_1 takes a second node (plan:scale:second_node_fit_failure).
+
+The fitted values at tt_025C_1v80 of the listed arcs, from the scaled summaries of that run:
+
+========= ===================== ============ ========== ========== ==========
+cell      arc                   second node  C (fF)     Cc (fF)    Cn (fF)
+========= ===================== ============ ========== ========== ==========
+nand2_1   B rise, A=1           a_113_47_h   0.89       0.55       0.92
+nor3_1    A fall, B=C=0         a_109_297_h  1.36       0.58       1.54
+nor3_1    B fall, A=C=0         a_109_297_h  1.43       0.53       0.77
+a2bb2o_1  B1 fall, others 1     a_489_413_h  2.95       0.32       0.91
+mux2i_2   A0 or A1, 8 arcs      four nodes   1.50-2.45  0.87-2.36  1.46-5.36
+mux2i_2   S rise, A0=1 A1=0     a_361_297_h  3.84       1.46       2.99
+mux2i_2   S rise, A0=0 A1=1     a_193_47_h   3.59       0.00       5.08
+mux2i_2   S fall, A0=0 A1=1     a_193_297_h  3.78       0.94       3.41
+ebufn_4   TE_B fall, A=1        a_320_309_h  3.86       0.76       0.62
+ebufn_4   TE_B rise, A=0        a_393_47_h   0.81       0.85       7.82
+ebufn_4   TE_B rise, A=1        a_320_309_h  0.46       0.90       11.53
+========= ===================== ============ ========== ========== ==========
+
+ebufn_4's disables put most of their capacitance on the node, which the pull discharges through the
+conducting pull-up while its header turns off, and both still miss (Results).
+
+Three tests hold the model against direct runs of the cell. C, Cc and Cn are fitted on direct runs at the
+plan's anchors of the committed tt_025C_1v80 axes, and the model is run at the second slew and load, off
+the anchors, where the node's level at the output's crossing is read from both decks.
+
+=========================================== ============== ============== ===================
+arc                                         delay (bound)  transition     node, model against
+                                                           (bound)        direct (V)
+=========================================== ============== ============== ===================
+nor3_1 A fall to Y rise (second-7.1)        +0.10          +0.26          1.404 against 1.401
+mux2i_2 A0 rise, A1=0 S=0 (second-8.1)      -0.40          -0.89          1.589 against 1.387
+mux2i_2 A0 fall, A1=1 S=0 (second-8.2)      -0.03          -0.73          0.733 against 0.783
+=========================================== ============== ============== ===================
+
+second-8.1 misses its node check (within 5 per cent of the supply) by 0.20 V, and stands on
+signoff/pending as a listed miss: the fit trades the node's level for the output's timing with Cn 5.35 fF.
+A constant-current pair into two capacitors (second-3.2) gives the output's 20 to 80 per cent transition
+within 1 per cent of (C + load) dV / I1 and the node at the output's crossing at 1.1248 V against 1.125 V
+by hand.
+
+The two-node surfaces' wall seconds, from the run folders of that run and the runs before it, each
+surface a deck of its own with as many decks at once as the cell had surfaces: nor3_1 14 to 20 s a
+surface, nand2_1 7 to 14 s, a2bb2o_1 13 to 52 s, mux2i_2 51 to 93 s, ebufn_4 30 to 76 s and fa_1 128 to
+142 s. A written corner sweeps the listed arcs' surfaces only: two for nor3_1, one for nand2_1 and
+a2bb2o_1, seven for mux2i_2 and two for ebufn_4, at the reference and at each target. Alone on one core a
+deck of nor3_1's two surfaces at tt_025C_1v80 took 19.9 s with few other runs beside it, and a deck of
+one surface on the whole unpruned cell at 25 mV on the input and output axes took 29.8 s by hand.
 
 The written entry at a target grid point is the model's value there with its misfit on the reference at
 the same grid point carried over, a delay's as the difference (reference minus model) and a transition's as
@@ -700,36 +799,35 @@ model       the model alone
 the best candidate, by the most tables within the bound, then the least worst error, is not the one that
 ``stage_choice`` in config/stage.tcl fixes.
 
-With every table on the chained model, the scores at tt_060C_1v80 over the 132 tables of the eight cells,
-from the full proofs of ``make proof-full JOBS=8`` on this machine with this change's sources before its
-commit, are:
+With the second nodes, the scores at tt_060C_1v80 over the 132 tables of the eight cells, from the full
+proofs of the ``make proof-full JOBS=8`` run of Results, are:
 
 =========== =========== ================ ========== ===========
 form        anchor rule tables within    worst      median
                         the bound        (per cent of the bound)
 =========== =========== ================ ========== ===========
-additive    plan        128 of 132       150        41
-additive    three       129 of 132       150        41
-carried     plan        128 of 132       148        40
-carried     three       128 of 132       148        41
-model       plan        118 of 132       724        54
-model       three       110 of 132       702        65
+additive    plan        132 of 132       79         40
+additive    three       132 of 132       82         41
+carried     plan        132 of 132       79         41
+carried     three       132 of 132       84         41
+model       plan        127 of 132       136        49
+model       three       119 of 132       178        55
 =========== =========== ================ ========== ===========
 
-The additive form with three anchors on every axis scores best and is the one that config/stage.tcl now
-fixes. The single-stage selection before it had fixed the carried form with the plan's rule (22 of 24
-tables for each of the two, worst 148 and 149). The three tables that it leaves over the bound at tt_060C_1v80 are
-nor3_1's rising transitions on A and B (1.50 and 1.03 times the bound) and mux2i_2's rising transition on S
-(1.35), all through series stacks; the carried form with the plan's rule also leaves ebufn_4's falling
-disable delay over (1.33). The candidates differ by one table here, and the choice follows the rule:
-``gorse select`` failed the first run, which still fixed the earlier choice.
+The additive form with the plan's anchors is the one that config/stage.tcl now fixes. It ties with the
+carried form with the plan's anchors on the worst table (0.795 of the bound) and wins on the median. That
+median moves with the fixed form, whose tables decide the side states that every candidate splits off. The
+run before it, with the additive form and three anchors fixed as the one-node model had chosen, scored the
+carried form with the plan's anchors best by a median of 0.4045 against 0.4047, and the run with that form
+fixed scored the additive form with the plan's anchors best by 0.4031 against 0.4050, which this run keeps.
+The one-node model had left three tables over the bound here, nor3_1's rising transitions on A and B and
+mux2i_2's on S, all through series stacks.
 
-That first ``make proof-full`` run also proved every cell at both written corners with the carried form
-and the plan's rule, and development full proofs of buf_8, a2bb2o_1, ebufn_4, mux2i_2 and fa_1 at the
-written corners were run and seen while the chain was built, so the written corners' points are unseen by
-the calibration and the selection, and not by the developers. In the first run nand2_1 passed at
-tt_100C_1v80 (worst error +3.8 per cent, 1.2 ps); with the chosen form it misses there (+5.5 per cent,
-2.1 ps), and tt_100C_1v80 is left out whole. No form is chosen from a proof at a written corner.
+Every one of those runs also proved every cell at both written corners, so the written corners' points are
+unseen by the calibration and the selection, and not by the developers: the earlier full proofs with the
+carried form and the plan's rule and with the additive form and three anchors, and development full proofs
+of several cells while the chain was built, were run and seen. No form is chosen from a proof at a written
+corner.
 
 The proof gives two baselines from the same anchors beside the model: one least-squares factor for each
 table, as a k-factor derating would, and the ratio of anchor to reference interpolated as the residual is,
@@ -741,36 +839,35 @@ build/report/.
 Results
 ~~~~~~~
 
-inv_1, buf_8 and a2bb2o_1 pass their full proofs at both strong scaled corners, and nand2_1 passes at
-tt_n40C_1v80 and misses at tt_100C_1v80. tt_n40C_1v80 is written with inv_1, nand2_1, buf_8 and a2bb2o_1.
-tt_100C_1v80 lacks nand2_1 and is left out whole, its passing cells set aside with it. Every cell that
-misses stands on signoff/pending with its worst error. The figures below come from ``make proof-full
-JOBS=8`` on this machine with the sources of the change after commit ceb5d9f before its commit (runs out
-of HSPICE compatibility mode, a fit's step that lets C at most halve, config/stage.tcl fixing the additive
-form with three anchors on every axis), on the committed axes of tt_025C_1v80, followed by ``make ci``.
-An entry is one delay or transition of one table part at one point, every grid point and midpoint that is
-not an anchor, each with every side state of its group.
+inv_1, nand2_1, nor3_1, buf_8, a2bb2o_1 and mux2i_2 pass their full proofs at both strong scaled corners,
+fa_1 passes at tt_n40C_1v80 and misses at tt_100C_1v80, and ebufn_4 misses at both. tt_100C_1v80 is
+written with six cells and tt_n40C_1v80 with seven. Every cell that misses stands on signoff/pending with
+its worst error. The figures below come from ``make proof-full JOBS=8`` on this machine with the sources of
+this change before its commit on top of commit d43dc46 (the second nodes of config/stage.tcl, the additive
+form with the plan's anchors), on the committed axes of tt_025C_1v80, followed by ``make samples`` and
+``make ci``. An entry is one delay or transition of one table part at one point, every grid point and
+midpoint that is not an anchor, each with every side state of its group.
 
 ============ ========= ============ ========== ==============
 corner       cell      full proof   entries    worst, times
                        entries      over bound the bound
 ============ ========= ============ ========== ==============
-tt_100C_1v80 inv_1     2496         0          0.60
-tt_100C_1v80 nand2_1   3816         2          1.05
-tt_100C_1v80 nor3_1    4236         36         3.16
-tt_100C_1v80 buf_8     2112         0          0.70
-tt_100C_1v80 a2bb2o_1  2768         0          0.67
-tt_100C_1v80 mux2i_2   8324         24         2.49
-tt_100C_1v80 fa_1      8736         3          1.08
-tt_100C_1v80 ebufn_4   2712         15         1.61
-tt_n40C_1v80 inv_1     2496         0          0.60
-tt_n40C_1v80 nand2_1   3816         0          0.88
-tt_n40C_1v80 nor3_1    4236         9          1.51
-tt_n40C_1v80 buf_8     2112         0          0.67
-tt_n40C_1v80 a2bb2o_1  2768         0          0.64
-tt_n40C_1v80 mux2i_2   8324         10         1.42
-tt_n40C_1v80 fa_1      8096         3          1.04
-tt_n40C_1v80 ebufn_4   2712         20         2.21
+tt_100C_1v80 inv_1     2468         0          0.50
+tt_100C_1v80 nand2_1   3760         0          0.63
+tt_100C_1v80 nor3_1    4188         0          0.89
+tt_100C_1v80 buf_8     2084         0          0.71
+tt_100C_1v80 a2bb2o_1  2756         0          0.67
+tt_100C_1v80 mux2i_2   8192         0          0.68
+tt_100C_1v80 fa_1      8688         1          1.03
+tt_100C_1v80 ebufn_4   2666         11         1.24
+tt_n40C_1v80 inv_1     2468         0          0.62
+tt_n40C_1v80 nand2_1   3760         0          0.68
+tt_n40C_1v80 nor3_1    4188         0          0.72
+tt_n40C_1v80 buf_8     2084         0          0.57
+tt_n40C_1v80 a2bb2o_1  2756         0          0.64
+tt_n40C_1v80 mux2i_2   8192         0          0.62
+tt_n40C_1v80 fa_1      8048         0          0.95
+tt_n40C_1v80 ebufn_4   2666         3          1.54
 ============ ========= ============ ========== ==============
 
 The worst error of each model over its full proof, in times the bound, with the count of entries over it,
@@ -779,52 +876,68 @@ all calibrated at the same anchors:
 ============ ========= ========== ============== ============== ============== ==============
 corner       cell      kind       current-source factor model   one factor     ratio transfer
 ============ ========= ========== ============== ============== ============== ==============
-tt_100C_1v80 inv_1     delay      0.49 (0)       1.04 (1)       13.60 (315)    1.15 (9)
-tt_100C_1v80 inv_1     transition 0.60 (0)       1.41 (21)      3.26 (629)     2.36 (102)
-tt_100C_1v80 nand2_1   delay      1.05 (2)       1.37 (4)       18.38 (610)    22.37 (140)
-tt_100C_1v80 nand2_1   transition 0.86 (0)       1.27 (21)      3.48 (908)     2.12 (169)
-tt_100C_1v80 nor3_1    delay      1.36 (4)       1.41 (5)       3.53 (358)     4.19 (134)
-tt_100C_1v80 nor3_1    transition 3.16 (32)      1.43 (23)      4.89 (519)     2.02 (72)
-tt_100C_1v80 buf_8     delay      0.70 (0)       0.58 (0)       30.71 (652)    1.53 (59)
-tt_100C_1v80 buf_8     transition 0.65 (0)       1.16 (22)      2.32 (288)     1.62 (23)
-tt_100C_1v80 a2bb2o_1  delay      0.42 (0)       0.45 (0)       3.89 (446)     0.83 (0)
-tt_100C_1v80 a2bb2o_1  transition 0.67 (0)       2.02 (37)      2.46 (379)     1.29 (17)
-tt_100C_1v80 mux2i_2   delay      0.77 (0)       0.78 (0)       15.12 (1088)   15.80 (419)
-tt_100C_1v80 mux2i_2   transition 2.49 (24)      1.46 (18)      3.92 (1636)    2.00 (115)
-tt_100C_1v80 fa_1      delay      0.77 (0)       0.99 (0)       2.79 (994)     0.75 (0)
-tt_100C_1v80 fa_1      transition 1.08 (3)       2.66 (127)     3.27 (1363)    1.75 (73)
-tt_100C_1v80 ebufn_4   delay      1.61 (10)      3.81 (103)     97.49 (604)    7.35 (51)
-tt_100C_1v80 ebufn_4   transition 1.43 (5)       1.56 (18)      5.49 (461)     1.14 (11)
-tt_n40C_1v80 inv_1     delay      0.60 (0)       2.40 (117)     8.41 (501)     1.27 (23)
-tt_n40C_1v80 inv_1     transition 0.45 (0)       0.94 (0)       4.80 (414)     2.53 (111)
-tt_n40C_1v80 nand2_1   delay      0.88 (0)       1.89 (60)      11.70 (800)    23.30 (157)
-tt_n40C_1v80 nand2_1   transition 0.66 (0)       0.93 (0)       5.09 (848)     2.27 (179)
-tt_n40C_1v80 nor3_1    delay      1.43 (6)       1.53 (79)      10.41 (712)    10.10 (211)
-tt_n40C_1v80 nor3_1    transition 1.51 (3)       0.82 (0)       7.32 (411)     2.17 (59)
-tt_n40C_1v80 buf_8     delay      0.66 (0)       2.04 (57)      24.80 (550)    1.29 (62)
-tt_n40C_1v80 buf_8     transition 0.67 (0)       0.82 (0)       3.34 (310)     1.17 (17)
-tt_n40C_1v80 a2bb2o_1  delay      0.42 (0)       0.78 (0)       3.99 (474)     0.59 (0)
-tt_n40C_1v80 a2bb2o_1  transition 0.64 (0)       1.22 (6)       3.29 (238)     0.95 (0)
-tt_n40C_1v80 mux2i_2   delay      1.42 (4)       1.30 (106)     5.86 (1456)    3.41 (194)
-tt_n40C_1v80 mux2i_2   transition 1.39 (6)       0.89 (0)       6.11 (1314)    2.47 (181)
-tt_n40C_1v80 fa_1      delay      0.62 (0)       0.79 (0)       3.49 (1018)    0.77 (0)
-tt_n40C_1v80 fa_1      transition 1.04 (3)       2.43 (74)      4.26 (852)     1.93 (43)
-tt_n40C_1v80 ebufn_4   delay      2.21 (17)      5.36 (54)      77.41 (511)    1.08 (6)
-tt_n40C_1v80 ebufn_4   transition 1.36 (3)       1.32 (7)       10.60 (420)    1.62 (56)
+tt_100C_1v80 inv_1     delay      0.45 (0)       0.82 (0)       13.68 (310)    0.80 (0)
+tt_100C_1v80 inv_1     transition 0.50 (0)       0.87 (0)       3.25 (627)     1.37 (25)
+tt_100C_1v80 nand2_1   delay      0.46 (0)       0.64 (0)       18.38 (611)    15.19 (44)
+tt_100C_1v80 nand2_1   transition 0.63 (0)       0.90 (0)       3.46 (893)     1.61 (50)
+tt_100C_1v80 nor3_1    delay      0.52 (0)       1.40 (5)       3.54 (355)     2.97 (55)
+tt_100C_1v80 nor3_1    transition 0.89 (0)       1.43 (19)      4.90 (511)     2.02 (48)
+tt_100C_1v80 buf_8     delay      0.64 (0)       0.72 (0)       30.71 (646)    0.90 (0)
+tt_100C_1v80 buf_8     transition 0.71 (0)       1.20 (6)       2.32 (286)     0.84 (0)
+tt_100C_1v80 a2bb2o_1  delay      0.45 (0)       0.47 (0)       3.89 (443)     0.83 (0)
+tt_100C_1v80 a2bb2o_1  transition 0.67 (0)       2.02 (37)      2.48 (377)     1.29 (16)
+tt_100C_1v80 mux2i_2   delay      0.53 (0)       0.75 (0)       15.13 (1052)   14.58 (173)
+tt_100C_1v80 mux2i_2   transition 0.68 (0)       1.46 (17)      3.92 (1612)    2.00 (109)
+tt_100C_1v80 fa_1      delay      0.77 (0)       0.99 (0)       2.79 (1047)    0.75 (0)
+tt_100C_1v80 fa_1      transition 1.03 (1)       1.92 (54)      3.27 (1359)    1.16 (10)
+tt_100C_1v80 ebufn_4   delay      1.24 (10)      3.12 (51)      96.75 (605)    7.34 (32)
+tt_100C_1v80 ebufn_4   transition 1.07 (1)       0.64 (0)       5.51 (449)     0.96 (0)
+tt_n40C_1v80 inv_1     delay      0.62 (0)       1.31 (22)      8.43 (496)     0.86 (0)
+tt_n40C_1v80 inv_1     transition 0.35 (0)       0.72 (0)       4.74 (413)     1.93 (56)
+tt_n40C_1v80 nand2_1   delay      0.68 (0)       1.10 (10)      11.69 (795)    17.76 (45)
+tt_n40C_1v80 nand2_1   transition 0.41 (0)       0.86 (0)       5.08 (833)     2.29 (58)
+tt_n40C_1v80 nor3_1    delay      0.43 (0)       1.20 (27)      10.39 (704)    9.69 (104)
+tt_n40C_1v80 nor3_1    transition 0.72 (0)       0.83 (0)       7.32 (419)     2.19 (41)
+tt_n40C_1v80 buf_8     delay      0.52 (0)       1.47 (15)      24.80 (540)    0.70 (0)
+tt_n40C_1v80 buf_8     transition 0.57 (0)       1.14 (3)       3.34 (306)     1.25 (17)
+tt_n40C_1v80 a2bb2o_1  delay      0.40 (0)       0.56 (0)       3.99 (469)     0.48 (0)
+tt_n40C_1v80 a2bb2o_1  transition 0.64 (0)       1.22 (6)       3.32 (236)     0.91 (0)
+tt_n40C_1v80 mux2i_2   delay      0.58 (0)       1.27 (43)      5.84 (1411)    2.91 (86)
+tt_n40C_1v80 mux2i_2   transition 0.62 (0)       0.90 (0)       6.12 (1279)    2.50 (171)
+tt_n40C_1v80 fa_1      delay      0.62 (0)       0.81 (0)       3.49 (1049)    0.77 (0)
+tt_n40C_1v80 fa_1      transition 0.95 (0)       1.64 (32)      4.26 (846)     1.88 (28)
+tt_n40C_1v80 ebufn_4   delay      0.87 (0)       2.92 (20)      77.45 (504)    1.08 (6)
+tt_n40C_1v80 ebufn_4   transition 1.54 (3)       0.74 (0)       10.58 (409)    1.13 (3)
 ============ ========= ========== ============== ============== ============== ==============
 
 The ratio transfer is not computed on the delay tables whose reference values come within 2 ps of zero,
-so its counts there cover fewer entries. On buf_8, a2bb2o_1 and fa_1, whose arcs pass inner nodes, the chained
-model has the lower worst error in 11 of the 12 rows against the factor model (buf_8's delay at
-tt_100C_1v80 is the other) and in every row against the one-factor baseline. Every miss of
-the chained model lies on an arc whose stage carries a node of a series stack, which one node a stage does
-not carry (plan:scale:series_stack): nor3_1's rising output through its three series pull-ups (reference
-misfit up to 5.8 times the bound), mux2i_2's S falling with A0 low and A1 high, ebufn_4's disable to a
-pulled-low Z and, at tt_100C_1v80, its enable to a rising Z, nand2_1's B rising with A high, and fa_1's COUT on CIN falling, whose
-a_76_199_h carries a_208_47_h or a_208_413_h in either side state; those nodes are read from the netlist.
-The factor model does better than the chained model on some of those tables (nor3_1's and mux2i_2's
-transitions) and still misses elsewhere on each of those cells. No table is written from a model chosen
-after its proof.
+so its counts there cover fewer entries. The tables of the arcs that took a second node, against the
+same tables with one node a stage in the full proofs behind the stamps of commit d43dc46 (the additive form
+with three anchors), in times the bound:
+
+============ ========= ========================== ========= ========= ========== =========
+corner       cell      table                      one node  two nodes one factor ratio
+============ ========= ========================== ========= ========= ========== =========
+tt_100C_1v80 nand2_1   B to Y fall delay          1.05      0.38      8.33       15.19
+tt_100C_1v80 nor3_1    A to Y rise transition     3.16      0.60      4.90       2.02
+tt_100C_1v80 nor3_1    B to Y rise transition     1.91      0.55      3.74       1.74
+tt_100C_1v80 mux2i_2   S to Y rise transition     2.49      0.68      3.92       2.00
+tt_100C_1v80 ebufn_4   disable to Z fall delay    1.61      1.24      88.24      none
+tt_100C_1v80 ebufn_4   disable to Z fall slew     1.43      1.07      2.64       0.28
+tt_n40C_1v80 nor3_1    A to Y rise transition     1.51      0.35      7.32       1.64
+tt_n40C_1v80 nor3_1    A to Y rise delay          1.43      0.25      2.43       0.50
+tt_n40C_1v80 mux2i_2   S to Y rise delay          1.42      0.41      2.35       0.76
+tt_n40C_1v80 mux2i_2   S to Y rise transition     1.39      0.41      6.12       2.50
+tt_n40C_1v80 ebufn_4   disable to Z fall delay    2.21      0.87      77.45      none
+tt_n40C_1v80 ebufn_4   disable to Z fall slew     1.36      1.54      3.04       0.24
+============ ========= ========================== ========= ========= ========== =========
+
+Every table of nand2_1, nor3_1 and mux2i_2 is now within the bound at both corners. ebufn_4's disable to a
+pulled-low Z still misses with its second node, and its transition there got worse at tt_n40C_1v80 (1.36
+to 1.54), while the ratio transfer keeps it within a quarter of the bound; fa_1's COUT transition on CIN
+falling, which has no second node, misses at tt_100C_1v80 by 1.03 and the ratio transfer gives 0.97 there.
+Where the chained model misses, the factor model and both baselines are reported beside it and no table is
+written from a model chosen after its proof.
 
 reports/scale_proof.md gives the same full proofs by cell and arc class for every table, with the
 uncalibrated anchor error of both models, and ``make proof`` writes the same report of the CI proof (the
@@ -1001,9 +1114,15 @@ in doc/design_review.rst (Cases found while cutting the CI time): the runs left 
 whose DC sweeps took 4.7 times the Newton iterations; a fit's step lets C at most halve, which also shortened
 the fits; a later target waits for the reference's part of the first instead of running it beside it; and
 the test files run side by side. In a ``make ci`` run on eight cores whose commands were timed one by one,
-the flow took 7070 core-seconds before these changes. The total on two cores is past the 50 minutes at which
-the plan has CI scale a fixed sample of cells at the scaled corners, and that sample is not built
-(plan:ci:fixed_sample). The older runs below are kept for their split of the flow.
+the flow took 7070 core-seconds before these changes. The total on two cores was past the 50 minutes at
+which the plan has CI scale a fixed sample of cells at the scaled corners, so ``make ci`` now scales and
+proves only the cells of config/ci.tcl there (inv_1, nor3_1, buf_8 and fa_1: a single stage, a series
+stack, two stages and the largest cell). Every other cell at a scaled corner is held by ``gorse hold``: its
+full proof's stamp must match the build, and a cell that passed it is written from its committed sample in
+liberty/, whose digest must equal the candidate that the full proof proved (recorded in
+config/proof_points/), while a cell that missed is left out with the full proof's reason. The CI proof
+report lists the held cells with their full verdicts (tests/stamp.test, stamp-2.1 to 2.6). The older runs
+below are kept for their split of the flow.
 
 The whole CI was timed in a run of .ci/run on a clean clone of commit c64d717 held to two cores
 (``taskset -c 0,1``, ``CI=true``, an empty HOME), while another clone ran on two other cores.

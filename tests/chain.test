@@ -303,8 +303,8 @@ test chain-5.7 {an output that no device's channel reaches fails, naming it} -bo
 } -result {1 {no device of the netlist has its channel at nokit_node}}
 
 test chain-5.8 {inner levels follow the pins: mux2i_2's a_27_47_h is S inverted, and a stack node cut off stays unknown} -body {
-  set low [::gorse::scale::switch_levels [kit_devices mux2i_2] [kit_ports mux2i_2] {A0 0 A1 1 S 0}]
-  set high [::gorse::scale::switch_levels [kit_devices mux2i_2] [kit_ports mux2i_2] {A0 0 A1 1 S 1}]
+  set low [::gorse::scale::switch_levels [kit_devices mux2i_2] {A0 0 A1 1 S 0}]
+  set high [::gorse::scale::switch_levels [kit_devices mux2i_2] {A0 0 A1 1 S 1}]
   list [dict get $low a_27_47_h] [dict get $high a_27_47_h] [dict get $low Y] [dict get $low a_361_297_h]
 } -result {1 0 1 {}}
 

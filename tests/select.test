@@ -108,10 +108,18 @@ test select-1.11 {records with no candidate values are refused} -body {
 
 # selection from the candidates files of a build
 
-proc candidates_build {name records} {
+# the candidates of inv_1 at the selection corner and its scaled summary, whose stages hold the jobs given
+proc candidates_build {name records {stages {}}} {
   set build [file join $::scratch $name]
   ::gorse::char::write_tcl [file join $build proof-full tt_060C_1v80 sky130_fd_sc_hd__inv_1.candidates.tcl] $records
+  ::gorse::char::write_tcl [file join $build scaled tt_060C_1v80 sky130_fd_sc_hd__inv_1.tcl] [dict create stages $stages]
   return $build
+}
+
+# a job of inv_1 with a series node and both reference misfits
+proc series_job {one two} {
+  dict create output Y group 0 pin A edge fall out_edge rise state {} \
+    stages [list [dict create node Y series made_up]] misfits [dict create one $one two $two]
 }
 
 proc chosen {} {
@@ -119,11 +127,15 @@ proc chosen {} {
   return [dict get $choice form]/[dict get $choice rule]
 }
 
-test select-2.1 {a missing candidates file fails naming make proof-full} -body {
+test select-2.1 {a missing scaled summary or candidates file fails naming make proof-full} -body {
   set build [file join $scratch empty]
+  set summarised [file join $scratch summarised]
+  ::gorse::char::write_tcl [file join $summarised scaled tt_060C_1v80 sky130_fd_sc_hd__inv_1.tcl] {stages {}}
   list [catch {::gorse::scale::select tt_060C_1v80 inv_1 $build [file join $build choice.md] test} message] $message \
-    [file exists [file join $build choice.md]]
-} -result [list 1 "no candidates of inv_1 at tt_060C_1v80 ([file join $scratch empty proof-full tt_060C_1v80 sky130_fd_sc_hd__inv_1.candidates.tcl] is missing); run make proof-full" 0]
+    [file exists [file join $build choice.md]] \
+    [catch {::gorse::scale::select tt_060C_1v80 inv_1 $summarised [file join $summarised choice.md] test} message] $message
+} -result [list 1 "no scaled summary of inv_1 at tt_060C_1v80 ([file join $scratch empty scaled tt_060C_1v80 sky130_fd_sc_hd__inv_1.tcl] is missing); run make proof-full" 0 \
+  1 "no candidates of inv_1 at tt_060C_1v80 ([file join $scratch summarised proof-full tt_060C_1v80 sky130_fd_sc_hd__inv_1.candidates.tcl] is missing); run make proof-full"]
 
 test select-2.2 {the fixed choice scoring best is written with every candidate's row} -body {
   set build [candidates_build agreed [list [candidate {Y 0 rise} delay [list [chosen] 101e-12 case/other 104e-12]]]]
@@ -137,6 +149,20 @@ test select-2.3 {another candidate scoring best fails and still writes the score
   set build [candidates_build disagreed [list [candidate {Y 0 rise} delay [list [chosen] 104e-12 case/other 101e-12]]]]
   list [catch {::gorse::scale::select tt_060C_1v80 inv_1 $build [file join $build choice.md] test} message] $message \
     [file exists [file join $build choice.md]]
-} -result [list 1 "config/stage.tcl fixes [chosen], while tt_060C_1v80 scores case/other best; fix the choice and run make proof-full again" 1]
+} -result [list 1 "config/stage.tcl fixes [chosen] and its second nodes, while tt_060C_1v80 scores case/other best; fix the choice and run make proof-full again" 1]
+
+test select-2.4 {an arc that the rule gives a second node and config/stage.tcl does not fails, naming the cell and arc} -body {
+  set build [candidates_build second [list [candidate {Y 0 rise} delay [list [chosen] 101e-12 case/other 104e-12]]] \
+    [list [series_job {delay 1.5 slew 0.2} {delay 0.6 slew 0.3}]]]
+  list [catch {::gorse::scale::select tt_060C_1v80 inv_1 $build [file join $build choice.md] test} message] $message \
+    [string match "*| inv_1 | A fall to Y rise | made_up | 150 | 60 | taken |*" [::gorse::char::read_text [file join $build choice.md]]]
+} -result [list 1 "config/stage.tcl fixes [chosen] and its second nodes, while tt_060C_1v80 gives inv_1 second nodes on Y 0 A fall {} against no arc in config/stage.tcl; fix the choice and run make proof-full again" 1]
+
+test select-2.5 {an arc that the rule leaves with one node passes, and its row says so} -body {
+  set build [candidates_build single [list [candidate {Y 0 rise} delay [list [chosen] 101e-12 case/other 104e-12]]] \
+    [list [series_job {delay 0.9 slew 0.2} {delay 0.3 slew 0.3}]]]
+  ::gorse::scale::select tt_060C_1v80 inv_1 $build [file join $build choice.md] test
+  string match "*| inv_1 | A fall to Y rise | made_up | 90 | 30 | not taken |*" [::gorse::char::read_text [file join $build choice.md]]
+} -result 1
 
 cleanupTests

@@ -120,4 +120,64 @@ test stamp-1.12 {a root without one group of model sources cannot be stamped} -b
   list [catch {::gorse::scale::full_stamp $copy $build tt_025C_1v80 case_inv} message] $message
 } -result [list 1 "no model source matches decks/surface.sp under [file join $scratch sourceless root], so the full proof's stamp cannot be taken"]
 
+# holding a cell by its full proof: a record with the candidate's digest, and a committed sample
+proc hold_tree {name verdict sample} {
+  lassign [stamp_tree $name] copy build
+  set candidate [file join $::scratch $name candidate.lib]
+  ::gorse::char::write_text $candidate "library (case_100) {\n  cell (case_inv) {\n  }\n}\n"
+  ::gorse::char::write_text [record_path $copy] "# full proof of case_inv\nstamp {[fresh_stamp]}\nverdict {$verdict}\npoints {}\n\
+    candidate [::gorse::scale::file_digest $candidate candidate]\n"
+  if {$sample ne ""} {
+    ::gorse::char::write_text [file join $copy liberty tt_100C_1v80 case_inv.lib] $sample
+  }
+  return [list $copy $build [::gorse::char::read_text $candidate]]
+}
+
+proc hold {copy build} {
+  ::gorse::scale::hold case_inv tt_100C_1v80 -root $copy -build $build
+}
+
+test stamp-2.1 {a passing cell is held by writing its committed sample, which is the proven candidate} -body {
+  lassign [hold_tree held {pass 1 worst {ratio 0.8}} "library (case_100) {\n  cell (case_inv) {\n  }\n}\n"] copy build text
+  set verdict [hold $copy $build]
+  list $verdict [expr {[::gorse::char::read_text [file join $build lib tt_100C_1v80 case_inv.lib]] eq $text}] \
+    [file exists [file join $build lib tt_100C_1v80 case_inv.left]] \
+    [dict get [::gorse::scale::read_value [file join $build held tt_100C_1v80 case_inv.tcl] marker] written]
+} -result {{pass 1 worst {ratio 0.8}} 1 0 1}
+
+test stamp-2.2 {a committed sample other than the proven candidate fails} -body {
+  lassign [hold_tree other {pass 1 worst {ratio 0.8}} "library (case_100) {\n  cell (case_inv) {\n    area : 1 ;\n  }\n}\n"] \
+    copy build text
+  list [catch {hold $copy $build} message] $message [file exists [file join $build lib tt_100C_1v80 case_inv.lib]]
+} -result [list 1 "the committed sample [file join $scratch other root liberty tt_100C_1v80 case_inv.lib] is not the candidate\
+  that the full proof of case_inv at tt_100C_1v80 proved; run make samples" 0]
+
+test stamp-2.3 {a passing cell without a committed sample fails} -body {
+  lassign [hold_tree sampleless {pass 1 worst {ratio 0.8}} ""] copy build text
+  list [catch {hold $copy $build} message] $message
+} -result [list 1 "case_inv at tt_100C_1v80 passed its full proof and has no committed sample\
+  ([file join $scratch sampleless root liberty tt_100C_1v80 case_inv.lib] is missing); run make samples"]
+
+test stamp-2.4 {a cell whose full proof missed is left out with the full proof's reason, whatever its sample} -body {
+  lassign [hold_tree missed {pass 0 worst {ratio 1.5 key {case_inv Y 0 rise slew} error_pct 7.5 error_ps 3.0 slew 1e-10 load 1e-15}} \
+    "library (case_100) {\n}\n"] copy build text
+  set verdict [hold $copy $build]
+  list [dict get $verdict pass] [file exists [file join $build lib tt_100C_1v80 case_inv.lib]] \
+    [string match "its last full proof misses*" [::gorse::char::read_text [file join $build lib tt_100C_1v80 case_inv.left]]]
+} -result {0 0 1}
+
+test stamp-2.5 {a stale full proof cannot hold its cell} -body {
+  lassign [hold_tree stale {pass 1 worst {ratio 0.8}} "library (case_100) {\n  cell (case_inv) {\n  }\n}\n"] copy build text
+  append_line [file join $copy config stage.tcl] "# one line more"
+  list [catch {hold $copy $build} message] $message
+} -result {1 {the full proof of case_inv at tt_100C_1v80 is stale: its model changed since it ran; run make proof-full}}
+
+test stamp-2.6 {a record without the candidate's digest, and a selection corner, hold nothing} -body {
+  lassign [stamp_tree digestless] copy build
+  write_record $copy [fresh_stamp]
+  ::gorse::char::write_text [file join $copy liberty tt_100C_1v80 case_inv.lib] "library (case_100) {\n}\n"
+  list [catch {hold $copy $build} message] $message \
+    [catch {::gorse::scale::hold case_inv tt_060C_1v80 -root $copy -build $build} message] $message
+} -result {1 {the full proof of case_inv at tt_100C_1v80 recorded no candidate digest; run make proof-full} 1 {tt_060C_1v80 is a selection corner, which is never written, so no cell is held there}}
+
 cleanupTests

@@ -75,13 +75,26 @@ proc ::gorse::scale::job_chain {job} {
   return [list [output_stage $job]]
 }
 
-# one surface serves both edges of a stage's input with the same pins held
+# one surface serves both edges of a stage's input with the same pins held and the same second node
 proc ::gorse::scale::stage_surface_id {stage} {
   set words [list [dict get $stage output] [dict get $stage input]]
   dict for {pin level} [dict get $stage held] {
     lappend words $pin-$level
   }
+  if {[second_of $stage] ne ""} {
+    lappend words node-[second_of $stage]
+  }
   return [join $words .]
+}
+
+# the stage's series node taken as its second node, with the surface id that goes with it
+proc ::gorse::scale::with_second_node {stage} {
+  if {[dict get $stage series] eq ""} {
+    return $stage
+  }
+  dict set stage second [dict get $stage series]
+  dict set stage id [stage_surface_id $stage]
+  return $stage
 }
 
 proc ::gorse::scale::chain_text {chain} {
@@ -125,11 +138,23 @@ proc ::gorse::scale::check_target_chain {context job reference target} {
 }
 
 # the devices that set the current into a stage's output while its input is forced: the networks of the
-# output, and of every inner node other than the input that gates them, each to its rails
-proc ::gorse::scale::stage_devices {devices ports node input} {
+# output, and of every inner node other than the input that gates them, each to its rails. A second node
+# keeps every device whose channel ends at it
+proc ::gorse::scale::stage_devices {devices ports node input {second ""}} {
   set kept {}
   set seen {}
   set pending [list $node]
+  if {$second ne ""} {
+    foreach device $devices {
+      lassign $device name drain gate source
+      if {$second in [list $drain $source]} {
+        lappend kept $device
+        if {$gate ni $ports && $gate ne $input} {
+          lappend pending $gate
+        }
+      }
+    }
+  }
   while {[llength $pending]} {
     set pending [lassign $pending current]
     if {$current in $seen} {
@@ -226,7 +251,7 @@ proc ::gorse::scale::joined {devices known node {stops {}}} {
 
 # DC levels of the inner nodes with the pins at the levels given: a node that conducting devices join to
 # one rail alone takes its level, and one joined to neither or to both stays unknown
-proc ::gorse::scale::switch_levels {devices ports levels} {
+proc ::gorse::scale::switch_levels {devices levels} {
   set known [dict merge {VPWR 1 VGND 0} $levels]
   set nodes {}
   foreach device $devices {
@@ -253,10 +278,10 @@ proc ::gorse::scale::switch_levels {devices ports levels} {
   return [dict filter $known key {*}$nodes]
 }
 
-# the node of a series stack that an output carries in a side state: an inner node that conducting devices
-# join to the output and, but through the output, to neither rail, with the pins at their levels before the
-# edge, so that it starts at the output's level and moves with it; the one fewest devices from the output, or none. Two such nodes
-# at the same depth fail, naming both
+# the node of a series stack that an output carries with the pins at the levels given: an inner node that
+# conducting devices join to the output and, but through the output, to neither rail, so that it sits at
+# the output's level and moves with it; the one fewest devices from the output, or none. Two such nodes at
+# the same depth fail, naming both
 proc ::gorse::scale::series_node {devices ports output levels} {
   set channels {}
   foreach device $devices {
@@ -265,7 +290,7 @@ proc ::gorse::scale::series_node {devices ports output levels} {
   if {$output ni $channels} {
     error "no device of the netlist has its channel at $output"
   }
-  set known [dict merge {VPWR 1 VGND 0} $levels [switch_levels $devices $ports $levels]]
+  set known [dict merge {VPWR 1 VGND 0} $levels [switch_levels $devices $levels]]
   set reached [joined $devices $known $output]
   set found {}
   dict for {node depth} $reached {
@@ -284,7 +309,7 @@ proc ::gorse::scale::series_node {devices ports output levels} {
   set nearest [lindex $found 0 1]
   set nodes [lmap entry $found {expr {[lindex $entry 1] == $nearest ? [lindex $entry 0] : [continue]}}]
   if {[llength $nodes] > 1} {
-    error "$output carries [join [lsort $nodes] { and }], both [expr {$nearest}] devices from it and cut from both rails"
+    error "$output carries [join [lsort $nodes] { and }], both $nearest devices from it and cut from both rails"
   }
   return [lindex $nodes 0]
 }

@@ -306,6 +306,8 @@ proc ::gorse::scale::scale {cell from to args} {
   # the current-source model of every job, each a chain of stages that must pass the same nodes at the
   # target's anchors as at the reference
   set models {}
+  set summaries {}
+  set second_failure ""
   set stage_failure ""
   try {
     if {[info exists chain_failures]} {
@@ -320,7 +322,14 @@ proc ::gorse::scale::scale {cell from to args} {
         }
       }
     }
-    set models [stage_model $cell $from $to $build $jobs $points $reference_axes $axes]
+    if {$selection} {
+      lassign [selection_models $cell $from $to $build $jobs $points $reference_axes $axes $context] \
+        models summaries second_failure
+    } else {
+      set models [stage_model $cell $from $to $build [with_second $context $jobs [second_node_jobs $cell]] $points \
+        $reference_axes $axes]
+      set summaries [stage_summary $models]
+    }
   } trap {GORSE STAGE} {message} {
     # the cell is never written: its tables fall back to the factor model for the proof's figures
     set stage_failure $message
@@ -440,7 +449,7 @@ proc ::gorse::scale::scale {cell from to args} {
   ::gorse::char::write_tcl [file join $folder $name.tcl] [dict create cell $cell corner $to reference $from \
     input_factors $input_factors plans $plans tables $tables anchors $anchor_records \
     anchor_points [llength $anchor_points] anchor_rule $rule stage_choice $choice selection $selection \
-    stages [stage_summary $models] stage_failure $stage_failure]
+    stages $summaries stage_failure $stage_failure second_failure $second_failure]
   ::gorse::char::write_text [file join $folder $name.lib] $text
   return [file join $folder $name.lib]
 }

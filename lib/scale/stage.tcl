@@ -48,18 +48,48 @@ proc ::gorse::scale::surface_axes {vdd {fineness 1}} {
   return [list $inputs $outputs]
 }
 
+# input, output and node voltages of a two-node stage's surfaces, each axis at the node step, the output
+# and node axes reaching past the rails as the output axis of one node does
+proc ::gorse::scale::volume_axes {vdd {fineness 1}} {
+  set settings [stage_config stage_surface]
+  foreach name {node_step reach at_supply} {
+    if {![dict exists $settings $name] || ![string is double -strict [dict get $settings $name]]
+        || [dict get $settings $name] <= 0} {
+      error "stage_surface in config/stage.tcl needs a positive $name"
+    }
+  }
+  set step [expr {[dict get $settings node_step] * $vdd / [dict get $settings at_supply]}]
+  set input_count [expr {max(2, round($fineness * $vdd / $step))}]
+  set low [expr {-[dict get $settings reach] * $vdd}]
+  set span [expr {(1 + 2 * [dict get $settings reach]) * $vdd}]
+  set count [expr {max(2, round($fineness * $span / $step))}]
+  set inputs {}
+  for {set k 0} {$k <= $input_count} {incr k} {
+    lappend inputs [expr {$vdd * $k / double($input_count)}]
+  }
+  set outputs {}
+  for {set k 0} {$k <= $count} {incr k} {
+    lappend outputs [expr {$low + $span * $k / double($count)}]
+  }
+  return [list $inputs $outputs $outputs]
+}
+
 proc ::gorse::scale::stage_options {} {
   return [::gorse::char::spice_options [stage_config stage_options]]
 }
 
 # the output's current of every stage given against its input and output voltage, swept in DC with the
 # held pins at their levels; returns id -> {path digest inputs outputs currents deck}. A fineness of 2
-# halves both steps. A forced inner node is a port of a copy of the netlist
+# halves both steps. A forced inner node is a port of a copy of the netlist. A stage with a second node
+# (a series node that the model carries) is swept against its input, output and node voltages on the
+# forced copy with the node forced, and its surface adds nodes, node_path and node_currents, the
+# current into the node
 proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
   set vdd [dict get $context vdd]
   lassign [surface_axes $vdd $fineness] inputs outputs
   set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
   set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
+  lassign [volume_axes $vdd $fineness] volume_inputs volume_outputs nodes
   set wanted {}
   foreach stage $stages {
     dict set wanted [dict get $stage id] $stage
@@ -71,18 +101,21 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
   set ports [dict get $context ports]
   set exposed {}
   dict for {id stage} $wanted {
-    foreach node [list [dict get $stage input] [dict get $stage output]] {
+    set second [second_of $stage]
+    foreach node [list [dict get $stage input] [dict get $stage output] {*}$second] {
       if {$node ni $ports && ![dict exists $exposed $node]} {
         dict set exposed $node [expr {[dict exists $stage arc] ? [dict get $stage arc] : [dict get $context name]}]
       }
     }
+    # each two-node surface runs in a deck of its own, since one takes tens of seconds
     set input [dict get $stage input]
-    dict lappend decks [list [dict get $stage output] [expr {$input in $ports ? "" : $input}]] $id
+    dict lappend decks [list [dict get $stage output] [expr {$input in $ports ? "" : $input}] $second \
+      [expr {$second eq "" ? "" : $id}]] $id
   }
   set texts {}
   set order {}
   dict for {deck ids} $decks {
-    lassign $deck output forced_input
+    lassign $deck output forced_input second
     set node [::gorse::char::node $output]
     set lines {}
     set number 0
@@ -94,16 +127,20 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
       }
       set source [expr {$forced_input eq "" ? "v[::gorse::char::node [dict get $stage input]]"
         : "vforce_[::gorse::char::node $forced_input]"}]
-      lappend lines "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
-        [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
-        $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
-        "wrdata surface_$number.txt i(vsurface_$node)" \
-        "let rows = length(i(vsurface_$node))" \
-        "echo point $number rows=\$&rows" \
-        "destroy all"
+      if {$second ne ""} {
+        lappend lines {*}[volume_lines $node $source $second $number $vdd $volume_inputs $volume_outputs $nodes]
+      } else {
+        lappend lines "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
+          [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
+          $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
+          "wrdata surface_$number.txt i(vsurface_$node)" \
+          "let rows = length(i(vsurface_$node))" \
+          "echo point $number rows=\$&rows" \
+          "destroy all"
+      }
       lappend order [list $id $number [llength $texts] $deck]
     }
-    if {$forced_input eq "" && $output in $ports} {
+    if {$forced_input eq "" && $second eq "" && $output in $ports} {
       set fields [list inputs [::gorse::char::dc_sources [dict get $context inputs]] \
         outputs "vsurface_$node $node 0 dc 0" points [join $lines \n]]
       lappend texts [::gorse::char::deck [dict merge $context [dict create replaced [stage_config stage_options]]] \
@@ -112,18 +149,26 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
     }
     # the copy keeps the devices that set the stage's current, since a DC point of fa_1 whole costs
     # several times one of its SUM inverter
-    set nodes [lmap forced [list $output $forced_input] {expr {$forced ni [list {*}$ports ""] ? $forced : [continue]}}]
+    set nodes_forced [lmap forced [list $output $forced_input $second] {
+      expr {$forced ni [list {*}$ports ""] ? $forced : [continue]}
+    }]
     set text [::gorse::char::read_text [dict get $context netlist]]
-    set kept [stage_devices [::gorse::char::subckt_devices $text] $ports $output $forced_input]
-    set path [file join $folder forced.[join [list $output {*}$forced_input] .].spice]
+    set kept [stage_devices [::gorse::char::subckt_devices $text] $ports $output $forced_input $second]
+    set name [join [list $output {*}$forced_input] .]
+    if {$second ne ""} {
+      append name .node.$second
+    }
+    set path [file join $folder forced.$name.spice]
     set chosen {}
-    foreach forced $nodes {
+    foreach forced $nodes_forced {
       dict set chosen $forced [dict get $exposed $forced]
     }
     write_shared $path [forced_netlist $text [dict get $context name] $chosen $kept]
     set sources [list "vsurface_$node $node 0 dc 0"]
-    if {$forced_input ne ""} {
-      lappend sources "vforce_[::gorse::char::node $forced_input] [::gorse::char::node $forced_input] 0 dc 0"
+    foreach forced [list $forced_input $second] {
+      if {$forced ne ""} {
+        lappend sources "vforce_[::gorse::char::node $forced] [::gorse::char::node $forced] 0 dc 0"
+      }
     }
     lappend texts [forced_deck $context $path [dict keys $chosen] [join $sources \n] [join $lines \n]]
   }
@@ -136,18 +181,71 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
     set deck_path [file join $run deck.sp]
     set printed [::gorse::char::read_points [file join $run ngspice.log] [llength [dict get $decks $key]] rows]
     set rows [dict get [lindex $printed $number-1] rows]
-    set expected [expr {[llength $inputs] * [llength $outputs]}]
+    set second [lindex $key 2]
+    set title "$id of [dict get $context name] at [dict get $context corner]"
+    if {$second eq ""} {
+      set expected [expr {[llength $inputs] * [llength $outputs]}]
+    } else {
+      set expected [expr {[llength $volume_inputs] * [llength $volume_outputs]}]
+    }
     if {$rows != $expected} {
       stage_error "the current surface $id of $deck_path has $rows points, not $expected: the DC sweep did not finish"
     }
-    set currents [read_surface [file join $run surface_$number.txt] $expected $deck_path]
+    if {$second eq ""} {
+      set currents [read_surface [file join $run surface_$number.txt] $expected $deck_path]
+      set path [file join $folder $id.table]
+      write_shared $path [surface_text $inputs $outputs $currents $title]
+      dict set found $id [dict create path $path digest [::gorse::char::digest_text [::gorse::char::read_text $path]] \
+        inputs $inputs outputs $outputs currents $currents deck $deck_path]
+      continue
+    }
+    lassign [read_volume [file join $run volume_$number.txt] [expr {$expected * [llength $nodes]}] $deck_path] \
+      currents node_currents
     set path [file join $folder $id.table]
-    write_shared $path [surface_text $inputs $outputs $currents "$id of [dict get $context name] at\
-      [dict get $context corner]"]
-    dict set found $id [dict create path $path digest [::gorse::char::digest_text [::gorse::char::read_text $path]] \
-      inputs $inputs outputs $outputs currents $currents deck $deck_path]
+    set node_path [file join $folder $id.node.table]
+    write_shared $path [volume_text $volume_inputs $volume_outputs $nodes $currents "the output, $title"]
+    write_shared $node_path [volume_text $volume_inputs $volume_outputs $nodes $node_currents "$second, $title"]
+    set digest [::gorse::char::digest_text "[::gorse::char::read_text $path][::gorse::char::read_text $node_path]"]
+    dict set found $id [dict create path $path node_path $node_path digest $digest second $second \
+      inputs $volume_inputs outputs $volume_outputs nodes $nodes currents $currents node_currents $node_currents \
+      deck $deck_path]
   }
   return $found
+}
+
+# the second node a stage's model carries, or none
+proc ::gorse::scale::second_of {stage} {
+  if {[dict exists $stage second] && [dict get $stage second] ne ""} {
+    return [dict get $stage second]
+  }
+  return ""
+}
+
+# control lines of a two-node surface: the DC sweep of output and input at each node voltage, every
+# sweep appended to one file of the output's and the node's currents, node slowest and output fastest
+proc ::gorse::scale::volume_lines {node source second number vdd inputs outputs nodes} {
+  set forced vforce_[::gorse::char::node $second]
+  set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
+  set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
+  set lines [list "unset appendwrite"]
+  set count 0
+  foreach value $nodes {
+    incr count
+    lappend lines "alter $forced dc = [::gorse::char::spice_number $value]" \
+      "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
+        [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
+        $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
+      "wrdata volume_$number.txt i(vsurface_$node) i($forced)"
+    if {$count == 1} {
+      lappend lines "set appendwrite"
+    }
+    if {$count == [llength $nodes]} {
+      lappend lines "let rows = length(i(vsurface_$node))" "echo point $number rows=\$&rows"
+    }
+    lappend lines "destroy all"
+  }
+  lappend lines "unset appendwrite"
+  return $lines
 }
 
 # a surface deck on the forced copy: its supplies are sources of its own, its pins are DC sources and
@@ -207,6 +305,57 @@ proc ::gorse::scale::read_surface {path count deck} {
   return $currents
 }
 
+# wrdata's rows of a two-node surface, the output voltage, the output's current and the node's current;
+# returns both current lists, node voltage slowest and output voltage fastest
+proc ::gorse::scale::read_volume {path count deck} {
+  if {![file readable $path]} {
+    stage_error "the two-node surface of $deck was never written ($path is missing)"
+  }
+  set currents {}
+  set node_currents {}
+  set number 0
+  foreach line [split [::gorse::char::read_text $path] \n] {
+    incr number
+    if {[string trim $line] eq ""} {
+      continue
+    }
+    if {[scan $line " %g %g %g %s" voltage current node_current extra] != 3
+        || ![string is double -strict $current] || ![string is double -strict $node_current]
+        || [string match -nocase *inf* $line] || [string match -nocase *nan* $line]} {
+      stage_error "the two-node surface of $deck: $path line $number holds '$line', not a voltage and two finite currents"
+    }
+    lappend currents $current
+    lappend node_currents $node_current
+  }
+  if {[llength $currents] != $count} {
+    stage_error "the two-node surface of $deck: $path holds [llength $currents] points, not $count"
+  }
+  return [list $currents $node_currents]
+}
+
+# table3D's file: the input voltage is x, the output voltage y and the node voltage z, one table for each
+# z of one row for each y
+proc ::gorse::scale::volume_text {inputs outputs nodes currents title} {
+  set lines [list "* current into $title" "*x" [llength $inputs] "*y" [llength $outputs] "*z" [llength $nodes] \
+    "*x row" [join [lmap value $inputs {format %.6g $value}] " "] \
+    "*y column" [join [lmap value $outputs {format %.6g $value}] " "] \
+    "*z tables" [join [lmap value $nodes {format %.6g $value}] " "]]
+  set output_count [llength $outputs]
+  set input_count [llength $inputs]
+  for {set layer 0} {$layer < [llength $nodes]} {incr layer} {
+    lappend lines "*table [format %.6g [lindex $nodes $layer]]"
+    set base [expr {$layer * $input_count * $output_count}]
+    for {set row 0} {$row < $output_count} {incr row} {
+      set values {}
+      for {set column 0} {$column < $input_count} {incr column} {
+        lappend values [format %.8e [lindex $currents [expr {$base + $column * $output_count + $row}]]]
+      }
+      lappend lines [join $values " "]
+    }
+  }
+  return "[join $lines \n]\n"
+}
+
 # table2D's file: the input voltage is x, the output voltage y, one row of currents for each y
 proc ::gorse::scale::surface_text {inputs outputs currents title} {
   set lines [list "* current into the output of $title" "*x" [llength $inputs] "*y" [llength $outputs] \
@@ -242,6 +391,42 @@ proc ::gorse::scale::surface_current {surface vin vout} {
   return $value
 }
 
+# current of a two-node surface into its output, or with which node into its node, trilinear as table3D
+# takes it
+proc ::gorse::scale::volume_current {surface vin vout vnode {which output}} {
+  set inputs [dict get $surface inputs]
+  set outputs [dict get $surface outputs]
+  set nodes [dict get $surface nodes]
+  set currents [dict get $surface [expr {$which eq "node" ? "node_currents" : "currents"}]]
+  set output_count [llength $outputs]
+  set layer_size [expr {[llength $inputs] * $output_count}]
+  set column [interval_of $inputs $vin]
+  set row [interval_of $outputs $vout]
+  set layer [interval_of $nodes $vnode]
+  set x [expr {($vin - [lindex $inputs $column]) / ([lindex $inputs $column+1] - [lindex $inputs $column])}]
+  set y [expr {($vout - [lindex $outputs $row]) / ([lindex $outputs $row+1] - [lindex $outputs $row])}]
+  set z [expr {($vnode - [lindex $nodes $layer]) / ([lindex $nodes $layer+1] - [lindex $nodes $layer])}]
+  set value 0.0
+  foreach dx {0 1} wx [list [expr {1 - $x}] $x] {
+    foreach dy {0 1} wy [list [expr {1 - $y}] $y] {
+      foreach dz {0 1} wz [list [expr {1 - $z}] $z] {
+        set at [expr {($layer + $dz) * $layer_size + ($column + $dx) * $output_count + $row + $dy}]
+        set value [expr {$value + $wx * $wy * $wz * [lindex $currents $at]}]
+      }
+    }
+  }
+  return $value
+}
+
+# current into a stage's output, a two-node stage's with its node ahead of the output by the voltage given,
+# since the node's current reaches the output through its own device
+proc ::gorse::scale::stage_current {surface vin vout {ahead 0.0}} {
+  if {[dict exists $surface nodes]} {
+    return [volume_current $surface $vin $vout [expr {$vout + $ahead}]]
+  }
+  return [surface_current $surface $vin $vout]
+}
+
 # the interval of an increasing axis that holds a value, the first or last one beyond its ends
 proc ::gorse::scale::interval_of {axis value} {
   set last [expr {[llength $axis] - 2}]
@@ -253,22 +438,57 @@ proc ::gorse::scale::interval_of {axis value} {
   return $last
 }
 
-# after the input's edge, half way up the output, the stage must drive toward the output's edge
+# the two-node surfaces of a stage at the reference and at the target must lie on the same axes, scaled
+# with the supply, since the fit at one is played at the other
+proc ::gorse::scale::check_volume_axes {reference target reference_surface target_surface arc} {
+  set ratio [expr {[dict get $target vdd] / double([dict get $reference vdd])}]
+  foreach axis {inputs outputs nodes} {
+    set before [dict get $reference_surface $axis]
+    set after [dict get $target_surface $axis]
+    set same [expr {[llength $before] == [llength $after]}]
+    foreach value $before other $after {
+      if {$same && abs($other - $ratio * $value) > 1e-6 * [dict get $target vdd]} {
+        set same 0
+      }
+    }
+    if {!$same} {
+      stage_error "$arc: the $axis of the two-node surfaces of its second node [dict get $reference_surface second]\
+        differ between [dict get $reference corner] ([llength $before] from [format %.4g [lindex $before 0]] to\
+        [format %.4g [lindex $before end]] V) and [dict get $target corner] ([llength $after] from\
+        [format %.4g [lindex $after 0]] to [format %.4g [lindex $after end]] V)"
+    }
+  }
+}
+
+# after the input's edge, half way up the output, the stage must drive toward the output's edge, with a
+# second node a quarter of the supply ahead of the output; that node a quarter of the supply behind the
+# output must be driven the same way
 proc ::gorse::scale::check_stage_sign {context surface stage arc} {
   set vdd [dict get $context vdd]
   set level [expr {[dict get $stage in_edge] eq "rise" ? 1.0 : 0.0}]
-  set current [surface_current $surface [expr {$level * $vdd}] [expr {0.5 * $vdd}]]
   set out_edge [dict get $stage out_edge]
   set wanted [expr {$out_edge eq "rise" ? 1 : -1}]
+  set current [stage_current $surface [expr {$level * $vdd}] [expr {0.5 * $vdd}] [expr {0.25 * $wanted * $vdd}]]
   set output [dict get $stage output]
   set where [expr {$output in [dict get $context ports] ? "the output" : "the inner node $output"}]
   if {!($wanted * $current > 0)} {
     stage_error "$arc: the current surface of [dict get $surface deck] gives [format %.4g $current] A into\
       $where at half the supply after the input's edge, the wrong sign for a $out_edge output"
   }
+  if {![dict exists $surface nodes]} {
+    return
+  }
+  set behind [expr {(0.5 - 0.25 * $wanted) * $vdd}]
+  set current [volume_current $surface [expr {$level * $vdd}] [expr {0.5 * $vdd}] $behind node]
+  if {!($wanted * $current > 0)} {
+    stage_error "$arc: the node surface of [dict get $surface deck] gives [format %.4g $current] A into the second\
+      node [dict get $surface second] at [format %.4g $behind] V with $where at half the supply after the input's edge,\
+      the wrong sign for a node that follows a $out_edge output"
+  }
 }
 
-# the stage deck: each numbered job's chain of surfaces in table2D sources, each into a node of its own.
+# the stage deck: each numbered job's chain of surfaces in table2D sources, each into a node of its own,
+# and a stage with a second node in two table3D sources, one into its output and one into the node.
 # C is the node's whole capacitance with the stage's input held, and the input injects Cc dVin/dt through
 # a sensed capacitor; a grounded and a coupling capacitor would need a negative grounded part wherever the
 # coupling exceeds the node's whole capacitance, as on inv_1. A later stage senses its input through a
@@ -289,9 +509,19 @@ proc ::gorse::scale::stage_deck {context surfaces numbered points} {
       set surface [dict get $surfaces [dict get $stage id]]
       lappend digests [dict get $surface digest]
       lassign [stage_names $number $position $last] suffix node input
-      lappend lines "astage_$suffix $input $node %id(0 $node) surface_$suffix" \
-        ".model surface_$suffix table2d (offset=0 gain=1 order=2 file=\"[file normalize [dict get $surface path]]\")" \
-        "cnode_$suffix $node 0 1e-15"
+      if {[dict exists $surface nodes]} {
+        lappend lines "astage_$suffix $input $node series_$suffix %id(0 $node) surface_$suffix" \
+          ".model surface_$suffix table3d (offset=0 gain=1 order=2 file=\"[file normalize [dict get $surface path]]\")" \
+          "aseries_$suffix $input $node series_$suffix %id(0 series_$suffix) series_surface_$suffix" \
+          ".model series_surface_$suffix table3d (offset=0 gain=1 order=2\
+            file=\"[file normalize [dict get $surface node_path]]\")" \
+          "cseries_$suffix series_$suffix 0 1e-15" \
+          ".nodeset v(series_$suffix)=[::gorse::char::spice_number [series_start $surface $stage $vdd]]"
+      } else {
+        lappend lines "astage_$suffix $input $node %id(0 $node) surface_$suffix" \
+          ".model surface_$suffix table2d (offset=0 gain=1 order=2 file=\"[file normalize [dict get $surface path]]\")"
+      }
+      lappend lines "cnode_$suffix $node 0 1e-15"
       if {$position == $last && [loaded $job]} {
         lappend lines "cload_$number $node 0 1e-15"
       }
@@ -318,6 +548,25 @@ proc ::gorse::scale::stage_deck {context surfaces numbered points} {
     temperature [dict get $context temperature] options [stage_options] stages [join $lines \n] points $points]]
 }
 
+# DC level of a second node before the edge, where its current crosses zero with the input and output at
+# their levels, or the output's level where it does not. A node that only leakage holds leaves the
+# operating point a nearly singular matrix without this guess
+proc ::gorse::scale::series_start {surface stage vdd} {
+  set vin [expr {[dict get $stage in_edge] eq "rise" ? 0.0 : $vdd}]
+  set vout [expr {[dict get $stage out_edge] eq "rise" ? 0.0 : $vdd}]
+  set nodes [dict get $surface nodes]
+  set previous ""
+  foreach vnode $nodes {
+    set current [volume_current $surface $vin $vout $vnode node]
+    if {$previous ne "" && ($current <= 0) != ($previous <= 0)} {
+      return [expr {$last + ($vnode - $last) * $previous / ($previous - $current)}]
+    }
+    set previous $current
+    set last $vnode
+  }
+  return $vout
+}
+
 # element suffix, node and input of a chain's stage; the last stage keeps the job's own names
 proc ::gorse::scale::stage_names {number position last} {
   set suffix [expr {$position == $last ? $number : "${number}_$position"}]
@@ -332,9 +581,10 @@ proc ::gorse::scale::loaded {job} {
 }
 
 # one point of the stage deck: job number, slew, load, the capacitances of every stage (caps, each
-# {C Cc}, or c and cc for a single stage) and window. The last node is timed with the library's thresholds
-# when it is the job's output, a disable's from its start to a tenth of the supply toward the pull, and
-# an inner node as the arc deck times it, at half the supply and between 20 and 80 per cent
+# {C Cc}, {C Cc Cn} with a second node, or c and cc for a single stage) and window. The last node is timed
+# with the library's thresholds when it is the job's output, a disable's from its start to a tenth of the
+# supply toward the pull, and an inner node as the arc deck times it, at half the supply and between 20 and
+# 80 per cent. A last stage with a second node also prints the node's level at the output's crossing
 proc ::gorse::scale::stage_point_lines {context job number point index} {
   set vdd [dict get $context vdd]
   set thresholds [dict get $context thresholds]
@@ -365,15 +615,25 @@ proc ::gorse::scale::stage_point_lines {context job number point index} {
   if {[llength $caps] != [llength $chain]} {
     error "a stage-deck point gives [llength $caps] capacitance pairs for a chain of [llength $chain] stages"
   }
+  foreach pair $caps stage $chain {
+    set wanted [expr {[second_of $stage] eq "" ? 2 : 3}]
+    if {[llength $pair] != $wanted} {
+      error "a stage-deck point gives [llength $pair] capacitances for the stage to [dict get $stage output], which\
+        takes $wanted"
+    }
+  }
   set step [expr {min($stop / 400.0, [dict get $point step])}]
   set lines {}
   set position -1
   foreach pair $caps {
     incr position
-    lassign $pair c cc
+    lassign $pair c cc cn
     set suffix [lindex [stage_names $index $position $last] 0]
     lappend lines "alter cnode_$suffix = [::gorse::char::spice_number $c]" \
       "alter ccouple_$suffix = [::gorse::char::spice_number $cc]"
+    if {$cn ne ""} {
+      lappend lines "alter cseries_$suffix = [::gorse::char::spice_number $cn]"
+    }
   }
   if {$loaded} {
     lappend lines "alter cload_$index = [::gorse::char::spice_number [dict get $point load]]"
@@ -407,6 +667,10 @@ proc ::gorse::scale::stage_point_lines {context job number point index} {
       "  let inner_${position}_slew = abs(inner_${position}_upper - inner_${position}_lower) / [::gorse::char::spice_number $derate]"
   }
   set words [list "delay=\$&delay" "slew=\$&slew"]
+  if {[second_of [lindex $chain end]] ne ""} {
+    lappend inner "  meas tran series_level find v(series_[lindex [stage_names $index $last $last] 0]) at=\$&tout"
+    lappend words "series=\$&series_level"
+  }
   for {set position 0} {$position < $last} {incr position} {
     lappend words "inner_${position}_delay=\$&inner_${position}_delay" "inner_${position}_slew=\$&inner_${position}_slew"
   }

@@ -26,7 +26,8 @@ proc ::gorse::scale::start_capacitance {targets} {
 proc ::gorse::scale::inner_capacitance {context surface stage targets} {
   set vdd [dict get $context vdd]
   set level [expr {[dict get $stage in_edge] eq "rise" ? $vdd : 0.0}]
-  set current [expr {abs([surface_current $surface $level [expr {0.5 * $vdd}]])}]
+  set ahead [expr {([dict get $stage out_edge] eq "rise" ? 0.25 : -0.25) * $vdd}]
+  set current [expr {abs([stage_current $surface $level [expr {0.5 * $vdd}] $ahead])}]
   set fastest [lindex [lsort -real -index 0 [lmap target $targets {list [dict get $target slew] [dict get $target transition]}]] 0 1]
   set share [expr {[dict get $context thresholds upper_rise] - [dict get $context thresholds lower_rise]}]
   return [expr {$current * $fastest * [dict get $context thresholds derate] / ($share * $vdd)}]
@@ -142,10 +143,114 @@ proc ::gorse::scale::fit_step {c cc residual slope_c slope_cc damping settings} 
   return [list [expr {min(max($c + $step_c, $low), $high)}] [expr {min(max($cc + $step_cc, $coupling_low), $coupling_high)}]]
 }
 
-# C and Cc of the last stage of every job, each fitted by damped Gauss-Newton on its reference points
-# (each {slew load delay transition}) with every delay and transition weighted by its bound, the stages
-# before it keeping the capacitances that fixed gives them (a list of {C Cc} for each job); a fit that ends
-# at the edge of its search or below zero fails, naming the arc and the stage
+# x of A x = b by Gaussian elimination with partial pivoting, A a list of rows
+proc ::gorse::scale::solve_linear {matrix vector} {
+  set count [llength $vector]
+  for {set row 0} {$row < $count} {incr row} {
+    lset matrix $row end+1 [lindex $vector $row]
+  }
+  for {set column 0} {$column < $count} {incr column} {
+    set pivot $column
+    for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
+      if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+        set pivot $row
+      }
+    }
+    if {[lindex $matrix $pivot $column] == 0} {
+      error "a singular system of [llength $vector] equations"
+    }
+    set swap [lindex $matrix $pivot]
+    lset matrix $pivot [lindex $matrix $column]
+    lset matrix $column $swap
+    for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
+      set ratio [expr {double([lindex $matrix $row $column]) / [lindex $matrix $column $column]}]
+      for {set k $column} {$k <= $count} {incr k} {
+        lset matrix $row $k [expr {[lindex $matrix $row $k] - $ratio * [lindex $matrix $column $k]}]
+      }
+    }
+  }
+  set found [lrepeat $count 0.0]
+  for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+    set sum [lindex $matrix $row $count]
+    for {set k [expr {$row + 1}]} {$k < $count} {incr k} {
+      set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $found $k]}]
+    }
+    lset found $row [expr {double($sum) / [lindex $matrix $row $row]}]
+  }
+  return $found
+}
+
+# one damped Gauss-Newton step of C, Cc and the second node's Cn from values, given the residuals and
+# their slopes in each, within the search of settings; returns the new {C Cc Cn}. A coupling or node
+# capacitance that would pass its floor stops there and the others take the best step with it held. C may
+# at most halve in a step, while Cc and Cn, whose floors are kept, may fall by half the sum
+proc ::gorse::scale::fit_step_node {values residual slopes damping settings} {
+  dict with settings {}
+  set count [llength $values]
+  set matrix {}
+  set gradient {}
+  for {set i 0} {$i < $count} {incr i} {
+    set row {}
+    for {set j 0} {$j < $count} {incr j} {
+      set sum 0.0
+      foreach a [lindex $slopes $i] b [lindex $slopes $j] {
+        set sum [expr {$sum + $a * $b}]
+      }
+      lappend row [expr {$i == $j ? $sum * (1 + $damping) + 1e-30 : $sum}]
+    }
+    lappend matrix $row
+    set sum 0.0
+    foreach a [lindex $slopes $i] r $residual {
+      set sum [expr {$sum - $a * $r}]
+    }
+    lappend gradient $sum
+  }
+  set floors [list $low $coupling_low $low]
+  set held {}
+  while 1 {
+    set free [lmap i {0 1 2} {expr {[dict exists $held $i] ? [continue] : $i}}]
+    set sub_matrix [lmap i $free {lmap j $free {lindex $matrix $i $j}}]
+    set sub_vector [lmap i $free {
+      set value [lindex $gradient $i]
+      dict for {j step} $held {
+        set value [expr {$value - [lindex $matrix $i $j] * $step}]
+      }
+      set value
+    }]
+    set steps [lrepeat $count 0.0]
+    dict for {j step} $held {
+      lset steps $j $step
+    }
+    foreach i $free step [solve_linear $sub_matrix $sub_vector] {
+      lset steps $i $step
+    }
+    set passed ""
+    foreach i {1 2} {
+      if {![dict exists $held $i] && [lindex $values $i] + [lindex $steps $i] < [lindex $floors $i]} {
+        set passed $i
+        break
+      }
+    }
+    if {$passed eq ""} {
+      break
+    }
+    dict set held $passed [expr {[lindex $floors $passed] - [lindex $values $passed]}]
+  }
+  lassign $values c cc cn
+  lassign $steps step_c step_cc step_cn
+  set reach [expr {$c + $cc + $cn}]
+  set step_c [expr {max(-0.5 * $c, min($reach, $step_c))}]
+  set step_cc [expr {max(-0.5 * $reach, min($reach, $step_cc))}]
+  set step_cn [expr {max(-0.5 * $reach, min($reach, $step_cn))}]
+  return [list [expr {min(max($c + $step_c, $low), $high)}] [expr {min(max($cc + $step_cc, $coupling_low), $coupling_high)}] \
+    [expr {min(max($cn + $step_cn, $low), $high)}]]
+}
+
+# C and Cc of the last stage of every job, and Cn where that stage has a second node, each fitted by
+# damped Gauss-Newton on its reference points (each {slew load delay transition}) with every delay and
+# transition weighted by its bound, the stages before it keeping the capacitances that fixed gives them (a
+# list of {C Cc} or {C Cc Cn} for each job); a fit that ends at the edge of its search or below zero fails,
+# naming the arc and the stage
 proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}} {
   set settings [stage_config stage_fit]
   foreach name {low high coupling_low coupling_high iterations} {
@@ -168,8 +273,11 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}}
       set start [inner_capacitance $context [dict get $surfaces [dict get $stage id]] $stage [lindex $targets $index]]
     }
     set start [expr {min(max($start, 1e-16), $high / 4)}]
-    dict set state $index [dict create trial [list $start [expr {max($start, 4 * $coupling_low)}]] \
-      best {} cost Inf damping 1e-3 done 0 rounds 0]
+    set trial [list $start [expr {max($start, 4 * $coupling_low)}]]
+    if {[second_of [lindex [job_chain $job] end]] ne ""} {
+      lappend trial [expr {0.5 * $start}]
+    }
+    dict set state $index [dict create trial $trial best {} cost Inf damping 1e-3 done 0 rounds 0]
     dict set runs $index [fit_runs $job [lindex $targets $index]]
   }
 
@@ -195,9 +303,13 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}}
       set base [lindex [dict get $trials $index] 0]
       dict set state $index base $base
       if {[tcl::mathop::+ {*}[lmap value $base {expr {$value * $value}}]] < [dict get $state $index cost]} {
-        lassign [dict get $state $index trial] c cc
-        set nudge [expr {0.01 * ($c + $cc)}]
-        dict set wanted $index [list [list [expr {$c + $nudge}] $cc] [list $c [expr {$cc + $nudge}]]]
+        set trial [dict get $state $index trial]
+        set nudge [expr {0.01 * [tcl::mathop::+ {*}$trial]}]
+        set variants {}
+        for {set k 0} {$k < [llength $trial]} {incr k} {
+          lappend variants [lreplace $trial $k $k [expr {[lindex $trial $k] + $nudge}]]
+        }
+        dict set wanted $index $variants
       }
     }
     set nudges [fit_residuals $context $surfaces $jobs $runs $fixed $targets $wanted]
@@ -206,28 +318,39 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}}
       set entry [dict get $state $index]
       set base [dict get $entry base]
       set cost [tcl::mathop::+ {*}[lmap value $base {expr {$value * $value}}]]
-      lassign [dict get $entry trial] c cc
-      set nudge [expr {0.01 * ($c + $cc)}]
+      set nudge [expr {0.01 * [tcl::mathop::+ {*}[dict get $entry trial]]}]
       if {[dict exists $nudges $index]} {
-        lassign [dict get $nudges $index] nudged_c nudged_cc
         dict set entry best [dict get $entry trial]
         dict set entry cost $cost
         dict set entry residual $base
-        dict set entry slope_c [lmap moved $nudged_c here $base {expr {($moved - $here) / $nudge}}]
-        dict set entry slope_cc [lmap moved $nudged_cc here $base {expr {($moved - $here) / $nudge}}]
+        dict set entry slopes [lmap nudged [dict get $nudges $index] {
+          lmap moved $nudged here $base {expr {($moved - $here) / $nudge}}
+        }]
         dict set entry damping [expr {max(1e-6, [dict get $entry damping] / 3.0)}]
       } else {
         dict set entry damping [expr {[dict get $entry damping] * 8.0}]
       }
 
       # the step from the best point so far
-      lassign [dict get $entry best] c cc
-      lassign [fit_step $c $cc [dict get $entry residual] [dict get $entry slope_c] [dict get $entry slope_cc] \
-        [dict get $entry damping] $settings] new_c new_cc
-      dict set entry trial [list $new_c $new_cc]
+      set best [dict get $entry best]
+      if {[llength $best] == 2} {
+        lassign $best c cc
+        lassign [dict get $entry slopes] slope_c slope_cc
+        set trial [fit_step $c $cc [dict get $entry residual] $slope_c $slope_cc [dict get $entry damping] $settings]
+      } else {
+        set trial [fit_step_node $best [dict get $entry residual] [dict get $entry slopes] [dict get $entry damping] \
+          $settings]
+      }
+      dict set entry trial $trial
       dict incr entry rounds
-      set scale [expr {$c + $cc}]
-      if {abs($new_c - $c) < 1e-3 * $scale && abs($new_cc - $cc) < 1e-3 * $scale} {
+      set scale [tcl::mathop::+ {*}$best]
+      set moved 0
+      foreach new $trial old $best {
+        if {abs($new - $old) >= 1e-3 * $scale} {
+          set moved 1
+        }
+      }
+      if {!$moved} {
         dict set entry done 1
       }
       dict set state $index $entry
@@ -237,23 +360,45 @@ proc ::gorse::scale::fit_capacitances {context surfaces jobs targets {fixed {}}}
   set fitted {}
   dict for {index entry} $state {
     set job [lindex $jobs $index]
-    lassign [dict get $entry best] c cc
-    # a coupling held at the floor of its search is the least that a capacitance can be, so only C's floor
-    # and either ceiling fail
-    foreach {name value lower upper kept} [list C $c $low $high 0 Cc $cc $coupling_low $coupling_high 1] {
+    lassign [dict get $entry best] c cc cn
+    # a coupling or node capacitance held at the floor of its search is the least that a capacitance can
+    # be, so only C's floor and every ceiling fail
+    set searched [list C $c $low $high 0 Cc $cc $coupling_low $coupling_high 1]
+    if {$cn ne ""} {
+      lappend searched Cn $cn $low $high 1
+    }
+    foreach {name value lower upper kept} $searched {
       if {($value <= $lower * 1.001 && !$kept) || $value >= $upper * 0.999} {
         stage_error "[stage_label $context $job]: the fitted $name of [format %.4g $value] F lies at the edge of its search\
           ([format %g $lower] to [format %g $upper] F), so its best value is below zero or outside the range"
       }
     }
     if {![dict get $entry done]} {
-      stage_error "[stage_label $context $job]: the fit of C and Cc did not settle in $iterations rounds\
-        (last C [format %.4g $c] F, Cc [format %.4g $cc] F)"
+      set last "C [format %.4g $c] F, Cc [format %.4g $cc] F"
+      if {$cn ne ""} {
+        append last ", Cn [format %.4g $cn] F"
+      }
+      stage_error "[stage_label $context $job]: the fit of [expr {$cn eq "" ? "C and Cc" : "C, Cc and Cn"}] did not\
+        settle in $iterations rounds (last $last)"
     }
-    lappend fitted [dict create c $c cc $cc cost [dict get $entry cost] rounds [dict get $entry rounds] \
+    set fit [dict create c $c cc $cc cost [dict get $entry cost] rounds [dict get $entry rounds] \
       floor [expr {$cc <= $coupling_low * 1.001}]]
+    if {$cn ne ""} {
+      dict set fit cn $cn
+      dict set fit node_floor [expr {$cn <= $low * 1.001}]
+    }
+    lappend fitted $fit
   }
   return $fitted
+}
+
+# {C Cc} of a fitted stage, or {C Cc Cn} with a second node
+proc ::gorse::scale::fit_capacitances_of {fit} {
+  set found [list [dict get $fit c] [dict get $fit cc]]
+  if {[dict exists $fit cn]} {
+    lappend found [dict get $fit cn]
+  }
+  return $found
 }
 
 # the model at every point of each job's axes; fitted holds a list of {c cc} dicts a job, one a stage,
@@ -265,7 +410,7 @@ proc ::gorse::scale::stage_grids {context surfaces jobs fitted axes estimates} {
   foreach job $jobs fits $fitted grid $axes estimate $estimates {
     incr index
     lassign $grid slews loads
-    set caps [lmap fit $fits {list [dict get $fit c] [dict get $fit cc]}]
+    set caps [lmap fit $fits {fit_capacitances_of $fit}]
     foreach slew $slews estimate_row $estimate {
       foreach load $loads pair $estimate_row {
         lassign $pair settle transition

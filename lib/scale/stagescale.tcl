@@ -27,6 +27,149 @@ proc ::gorse::scale::stage_candidates {} {
   return $found
 }
 
+# the arcs of a cell that config/stage.tcl gives a second node, each a job id
+proc ::gorse::scale::second_node_jobs {cell} {
+  set listed [stage_config second_node]
+  if {[dict exists $listed $cell]} {
+    return [lmap id [dict get $listed $cell] {list {*}$id}]
+  }
+  return {}
+}
+
+# a job whose chain carries a series node at any stage
+proc ::gorse::scale::has_series {record} {
+  foreach stage [dict get $record job chain] {
+    if {[dict exists $stage series] && [dict get $stage series] ne ""} {
+      return 1
+    }
+  }
+  return 0
+}
+
+# records whose listed jobs take the series node of each stage as its second node; a listed job that is no
+# arc of the cell, or whose chain carries no series node, fails
+proc ::gorse::scale::with_second {context records ids} {
+  set found {}
+  set matched {}
+  foreach record $records {
+    set job [dict get $record job]
+    set id [list {*}[::gorse::char::job_id $job]]
+    if {$id in $ids} {
+      lappend matched $id
+      if {![has_series $record]} {
+        error "config/stage.tcl gives a second node to [arc_name $context $job], whose chain\
+          ([chain_text [dict get $job chain]]) carries no series node"
+      }
+      dict set record job chain [lmap stage [dict get $job chain] {with_second_node $stage}]
+    }
+    lappend found $record
+  }
+  foreach id $ids {
+    if {$id ni $matched} {
+      error "config/stage.tcl gives a second node to [dict get $context name] {$id}, which is no arc of the cell"
+    }
+  }
+  return $found
+}
+
+# the stage models of a selection corner: every job with one node a stage, and every job whose chain
+# carries a series node with it as a second node as well. The models of the jobs that config/stage.tcl
+# lists come from the second, and each summary of a job with a series node gives both reference misfits
+# (two is none where its second node was refused before the fit, with the reason as refused, or where the
+# two-node model of the cell failed as a whole, with the failure as failed)
+proc ::gorse::scale::selection_models {cell from to build records points reference_axes axes context} {
+  set ids [second_node_jobs $cell]
+  set one [stage_model $cell $from $to $build $records $points $reference_axes $axes]
+  set series [lmap record $records {expr {[has_series $record] ? $record : [continue]}}]
+  set two {}
+  set failure ""
+  set refused {}
+  if {[llength $series]} {
+    set marked [with_second $context $series [lmap record $series {list {*}[::gorse::char::job_id [dict get $record job]]}]]
+    # a job whose second node is not driven with its output is refused alone, before the shared fit
+    set reference_context [::gorse::char::context $cell $from -build $build]
+    set target_context [::gorse::char::context $cell $to -build $build]
+    set name [dict get $reference_context name]
+    set stages [lsort -unique [concat {*}[lmap record $marked {
+      lmap stage [dict get $record job chain] {expr {[second_of $stage] eq "" ? [continue] : $stage}}
+    }]]]
+    foreach corner_context [list $reference_context $target_context] corner [list $from $to] {
+      set surfaces [sweep_stages $corner_context $stages [file join $build surfaces $corner $name]]
+      foreach record $marked {
+        set job [dict get $record job]
+        set id [list {*}[::gorse::char::job_id $job]]
+        set chain [dict get $job chain]
+        set position 0
+        foreach stage $chain {
+          incr position
+          if {[second_of $stage] eq "" ||
+              ($position == [llength $chain] && [dict get $job type] eq "three_state_disable")} {
+            continue
+          }
+          try {
+            check_stage_sign $corner_context [dict get $surfaces [dict get $stage id]] $stage \
+              [arc_name $corner_context $job]
+          } trap {GORSE STAGE} {message} {
+            if {![dict exists $refused $id]} {
+              dict set refused $id $message
+              puts "gorse scale: with a second node, $message"
+            }
+          }
+        }
+      }
+    }
+    set marked [lmap record $marked {
+      expr {[dict exists $refused [list {*}[::gorse::char::job_id [dict get $record job]]]] ? [continue] : $record}
+    }]
+    if {[llength $marked]} {
+      try {
+        set two [stage_model $cell $from $to $build $marked $points $reference_axes $axes]
+      } trap {GORSE STAGE} {message} {
+        set failure $message
+        puts "gorse scale: with second nodes, $message"
+      }
+    }
+  }
+  set series_ids [lmap record $series {list {*}[::gorse::char::job_id [dict get $record job]]}]
+  set two_models {}
+  set two_summaries {}
+  foreach model $two summary [stage_summary $two] {
+    set id [list {*}[::gorse::char::job_id [dict get $model job]]]
+    dict set two_models $id $model
+    dict set two_summaries $id $summary
+  }
+  set models {}
+  set summaries {}
+  foreach model $one summary [stage_summary $one] {
+    set id [list {*}[::gorse::char::job_id [dict get $model job]]]
+    if {$id ni $series_ids} {
+      lappend models $model
+      lappend summaries $summary
+      continue
+    }
+    set misfits [dict create one [dict get $summary misfit] two none]
+    if {[dict exists $two_summaries $id]} {
+      dict set misfits two [dict get $two_summaries $id misfit]
+    } elseif {[dict exists $refused $id]} {
+      dict set misfits refused [dict get $refused $id]
+    } else {
+      dict set misfits failed $failure
+    }
+    if {$id in $ids} {
+      if {![dict exists $two_models $id]} {
+        stage_error "[arc_name $context [dict get $model job]]: config/stage.tcl gives it a second node, and the\
+          two-node model was refused or failed: [dict values [dict remove $misfits one two]]"
+      }
+      set model [dict get $two_models $id]
+      set summary [dict get $two_summaries $id]
+    }
+    dict set summary misfits $misfits
+    lappend models $model
+    lappend summaries $summary
+  }
+  return [list $models $summaries $failure]
+}
+
 proc ::gorse::scale::table_rows {points job slews loads kind} {
   return [lmap slew $slews {lmap load $loads {dict get [entry_at $points $job $slew $load] $kind}}]
 }
@@ -59,7 +202,7 @@ proc ::gorse::scale::fit_chains {context surfaces jobs entries} {
           delay [dict get $entry [expr {$inner ? "${node}_delay" : "delay"}]] \
           transition [dict get $entry [expr {$inner ? "${node}_slew" : "slew"}]]
       }]
-      lappend fixed [lmap fit [lindex $fitted $index] {list [dict get $fit c] [dict get $fit cc]}]
+      lappend fixed [lmap fit [lindex $fitted $index] {fit_capacitances_of $fit}]
     }
     if {![llength $indices]} {
       return $fitted
@@ -68,7 +211,7 @@ proc ::gorse::scale::fit_chains {context surfaces jobs entries} {
       set stage [lindex [dict get $prefix chain] end]
       set series [expr {[dict exists $stage series] ? [dict get $stage series] : ""}]
       lset fitted $index [list {*}[lindex $fitted $index] \
-        [dict merge [dict create node [dict get $stage output] series $series] $fit]]
+        [dict merge [dict create node [dict get $stage output] series $series second [second_of $stage]] $fit]]
     }
   }
 }
@@ -116,6 +259,12 @@ proc ::gorse::scale::stage_model {cell from to build records points reference_ax
       }
       foreach context [list $reference_context $target_context] surfaces [list $reference_surfaces $target_surfaces] {
         check_stage_sign $context [dict get $surfaces [dict get $stage id]] $stage [arc_name $context $job]
+      }
+    }
+    foreach stage $chain {
+      if {[second_of $stage] ne ""} {
+        check_volume_axes $reference_context $target_context [dict get $reference_surfaces [dict get $stage id]] \
+          [dict get $target_surfaces [dict get $stage id]] [arc_name $reference_context $job]
       }
     }
   }
@@ -230,7 +379,7 @@ proc ::gorse::scale::stage_summary {models} {
     }
     lappend found [dict create output [dict get $job output] group [dict get $job group] pin [dict get $job pin] \
       edge [dict get $job edge] out_edge [dict get $job out_edge] state [dict get $job state] \
-      stages [lmap fit [dict get $model fits] {dict filter $fit key node series c cc cost rounds floor}] \
+      stages [lmap fit [dict get $model fits] {dict filter $fit key node series second c cc cn cost rounds floor node_floor}] \
       misfit $worst factors [dict get $model factors]]
   }
   return $found

@@ -34,7 +34,9 @@ at the written scaled corners, not in CI; it renews the copies of reports/stage_
 reports/scale_proof.md in build/report/ and
 the committed config/proof_points/, whose stamp `make lib` and `make proof` check and whose worst points
 `make proof` runs again; it must run before a change to the scale model lands), `make ci` (the fixed sample that CI
-builds, which includes the fits, regimes, constants and the proof), `make signoff`, `make report` (the
+builds, which includes the fits, regimes, constants and the proof; at the scaled corners it scales and proves
+only the cells of config/ci.tcl, and holds every other cell there by its last full proof and its committed
+sample in liberty/), `make signoff`, `make report` (the
 kit comparison from signoff's last run; `make report REPORT=reports/kit.md RUN="..."` renews the committed
 one) and `make samples` (copies the built Liberty of every built corner into liberty/ for the rebuilt
 comparison). The fits, regimes, constants and proof write their reports into build/report/, and
@@ -73,8 +75,9 @@ The command line is bin/gorse.
 | `gorse scale -cell NAME -from CORNER -to CORNER` | scales a reference cell to a target corner by stage, runs its anchor session and writes the candidate build/scaled/CORNER/CELL.lib |
 | `gorse prove -cell NAME -corner CORNER ?-full? ?-seed N?` | runs a scaled cell directly at unseen points, then writes it to build/lib/CORNER/ or leaves it out with its worst error; `-full` and `-seed` are probes that leave the library alone |
 | `gorse report proof ?-full? -corners LIST ?-out FILE? ?-plot DIR? ?-run TEXT?` | writes the proof report (of the CI proof, or with `-full` of the full proofs) with the model, the factor model and both baselines, and its histograms |
-| `gorse select -corners LIST -cells LIST ?-out FILE?` | scores every candidate form of the current-source model at the selection corners, and fails when config/stage.tcl fixes another |
+| `gorse select -corners LIST -cells LIST ?-out FILE?` | scores every candidate form of the current-source model at the selection corners, chooses the arcs that take a second node, and fails when config/stage.tcl fixes another form or other arcs |
 | `gorse stamps -corners LIST -cells LIST` | fails when a scaled cell's last full proof ran on other model sources, reference tables, axes, netlists or ngspice |
+| `gorse hold -cell NAME -corner CORNER` | writes a scaled cell from its committed sample when its current full proof passed and the sample is the candidate it proved, or leaves it out with the full proof's reason |
 
 ### Subset, merge and edit
 
