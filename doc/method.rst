@@ -991,7 +991,9 @@ mux2i_2   120          18              148            69             0.93
 fa_1      657          93              337            286            2.2
 ========= ============ =============== ============== ============== ==================
 
-The last column is scale and CI proof over direct. Over the eight cells the first target took 1378
+The bench was not run again with the second nodes, whose surfaces and fits add to the scale step of
+nand2_1, nor3_1, a2bb2o_1, mux2i_2 and ebufn_4 (Second node gives the surfaces' wall seconds). The last
+column is scale and CI proof over direct. Over the eight cells the first target took 1378
 core-seconds of scaling against 854 for the direct sessions, and a second target 599. The same bench with
 every run in HSPICE compatibility mode and the fit step held to half of C and Cc together (commit 9726a93's
 sources, every core busy) had given 2824, 956 and 1326. A scaled corner is still dearer than a direct one on
@@ -1093,20 +1095,28 @@ large. The grid search that ``make axes`` runs is not part of the flow.
 CI time
 ~~~~~~~
 
-.ci/run on a clean clone of commit 841f393 held to two cores (``taskset -c 0,1``, ``CI=true``, an empty
-HOME), while the other six cores ran little more than one test file at low priority, took 3013 s, 50.2
-minutes, and ended green in SIGNOFF OPEN.
+.ci/run on a clean clone of commit 452c27c held to two cores (``taskset -c 0,1``, ``CI=true``, an empty
+HOME), while a second clean clone of the same commit ran .ci/run on the other six cores, took 2658 s, 44.3
+minutes, and ended green in SIGNOFF OPEN. Its flow scaled the fixed sample at both strong corners, with
+nor3_1's two second nodes, and held the other four cells there. The six-core run took 1509 s (tests 320 s,
+flow 1039 s, ``signoff run`` 149 s).
 
-==================== ========
-stage                seconds
-==================== ========
-install              0
-tests                244
-flow (``make ci``)   2585
-``signoff run``      183
-report               1
-all                  3013
-==================== ========
+==================== ======== ========
+stage                commit   commit
+                     452c27c  841f393
+==================== ======== ========
+install              0        0
+tests                417      244
+flow (``make ci``)   2040     2585
+``signoff run``      199      183
+report               2        1
+all                  2658     3013
+==================== ======== ========
+
+The tests grew by the two-node files, whose direct runs, fits and surfaces at two node steps take about
+three and four and a half minutes of one core (tests/second.test and tests/second_mux.test). The run of
+commit 841f393 scaled every cell with one node a stage, while the other six cores ran little more than one
+test file at low priority.
 
 The same CI on a clean clone of commit 9726a93 had taken 4767 s on two cores while the other six ran
 measurements (tests 534 s, flow 3980 s, ``signoff run`` 250 s). Four changes took it down, each measured
