@@ -25,18 +25,31 @@ proc ::gorse::scale::arc_name {context job} {
 
 # input and output voltages of a corner's surfaces
 proc ::gorse::scale::surface_axes {vdd {fineness 1}} {
+  return [swept_axes $vdd $fineness input_step output_step]
+}
+
+# input, output and node voltages of a two-node stage's surfaces, each axis at the node step, the output
+# and node axes reaching past the rails as the output axis of one node does
+proc ::gorse::scale::volume_axes {vdd {fineness 1}} {
+  lassign [swept_axes $vdd $fineness node_step node_step] inputs outputs
+  return [list $inputs $outputs $outputs]
+}
+
+# the input axis from 0 to the supply and the output axis past each rail by the reach, at the steps of
+# stage_surface that the names give, scaled with the supply
+proc ::gorse::scale::swept_axes {vdd fineness input_name output_name} {
   set settings [stage_config stage_surface]
-  foreach name {input_step output_step reach at_supply} {
+  foreach name [list $input_name $output_name reach at_supply] {
     if {![dict exists $settings $name] || ![string is double -strict [dict get $settings $name]]
         || [dict get $settings $name] <= 0} {
       error "stage_surface in config/stage.tcl needs a positive $name"
     }
   }
   set scale [expr {$vdd / [dict get $settings at_supply]}]
-  set input_count [expr {max(2, round($fineness * $vdd / ([dict get $settings input_step] * $scale)))}]
+  set input_count [expr {max(2, round($fineness * $vdd / ([dict get $settings $input_name] * $scale)))}]
   set low [expr {-[dict get $settings reach] * $vdd}]
   set span [expr {(1 + 2 * [dict get $settings reach]) * $vdd}]
-  set output_count [expr {max(2, round($fineness * $span / ([dict get $settings output_step] * $scale)))}]
+  set output_count [expr {max(2, round($fineness * $span / ([dict get $settings $output_name] * $scale)))}]
   set inputs {}
   for {set k 0} {$k <= $input_count} {incr k} {
     lappend inputs [expr {$vdd * $k / double($input_count)}]
@@ -46,32 +59,6 @@ proc ::gorse::scale::surface_axes {vdd {fineness 1}} {
     lappend outputs [expr {$low + $span * $k / double($output_count)}]
   }
   return [list $inputs $outputs]
-}
-
-# input, output and node voltages of a two-node stage's surfaces, each axis at the node step, the output
-# and node axes reaching past the rails as the output axis of one node does
-proc ::gorse::scale::volume_axes {vdd {fineness 1}} {
-  set settings [stage_config stage_surface]
-  foreach name {node_step reach at_supply} {
-    if {![dict exists $settings $name] || ![string is double -strict [dict get $settings $name]]
-        || [dict get $settings $name] <= 0} {
-      error "stage_surface in config/stage.tcl needs a positive $name"
-    }
-  }
-  set step [expr {[dict get $settings node_step] * $vdd / [dict get $settings at_supply]}]
-  set input_count [expr {max(2, round($fineness * $vdd / $step))}]
-  set low [expr {-[dict get $settings reach] * $vdd}]
-  set span [expr {(1 + 2 * [dict get $settings reach]) * $vdd}]
-  set count [expr {max(2, round($fineness * $span / $step))}]
-  set inputs {}
-  for {set k 0} {$k <= $input_count} {incr k} {
-    lappend inputs [expr {$vdd * $k / double($input_count)}]
-  }
-  set outputs {}
-  for {set k 0} {$k <= $count} {incr k} {
-    lappend outputs [expr {$low + $span * $k / double($count)}]
-  }
-  return [list $inputs $outputs $outputs]
 }
 
 proc ::gorse::scale::stage_options {} {
@@ -87,8 +74,6 @@ proc ::gorse::scale::stage_options {} {
 proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
   set vdd [dict get $context vdd]
   lassign [surface_axes $vdd $fineness] inputs outputs
-  set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
-  set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
   lassign [volume_axes $vdd $fineness] volume_inputs volume_outputs nodes
   set wanted {}
   foreach stage $stages {
@@ -130,9 +115,7 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
       if {$second ne ""} {
         lappend lines {*}[volume_lines $node $source $second $number $vdd $volume_inputs $volume_outputs $nodes]
       } else {
-        lappend lines "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
-          [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
-          $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
+        lappend lines [sweep_line $node $source $vdd $inputs $outputs] \
           "wrdata surface_$number.txt i(vsurface_$node)" \
           "let rows = length(i(vsurface_$node))" \
           "echo point $number rows=\$&rows" \
@@ -213,6 +196,15 @@ proc ::gorse::scale::sweep_stages {context stages folder {fineness 1}} {
   return $found
 }
 
+# the DC sweep of a surface, the output fastest
+proc ::gorse::scale::sweep_line {node source vdd inputs outputs} {
+  set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
+  set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
+  return "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
+    [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
+    $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]"
+}
+
 # the second node a stage's model carries, or none
 proc ::gorse::scale::second_of {stage} {
   if {[dict exists $stage second] && [dict get $stage second] ne ""} {
@@ -225,16 +217,12 @@ proc ::gorse::scale::second_of {stage} {
 # sweep appended to one file of the output's and the node's currents, node slowest and output fastest
 proc ::gorse::scale::volume_lines {node source second number vdd inputs outputs nodes} {
   set forced vforce_[::gorse::char::node $second]
-  set output_step [expr {[lindex $outputs 1] - [lindex $outputs 0]}]
-  set input_step [expr {[lindex $inputs 1] - [lindex $inputs 0]}]
   set lines [list "unset appendwrite"]
   set count 0
   foreach value $nodes {
     incr count
     lappend lines "alter $forced dc = [::gorse::char::spice_number $value]" \
-      "dc vsurface_$node [::gorse::char::spice_number [lindex $outputs 0]]\
-        [::gorse::char::spice_number [lindex $outputs end]] [::gorse::char::spice_number $output_step]\
-        $source 0 [::gorse::char::spice_number $vdd] [::gorse::char::spice_number $input_step]" \
+      [sweep_line $node $source $vdd $inputs $outputs] \
       "wrdata volume_$number.txt i(vsurface_$node) i($forced)"
     if {$count == 1} {
       lappend lines "set appendwrite"
