@@ -29,6 +29,9 @@ set spice_options {gmin 1e-16 method gear reltol 1e-4}
 # least that holds, at 0.45 V 1.5 Gohm, and 20 Gohm never moves Z past the far threshold at 0.45 V
 set disable_pull {tt_025C_1v80 50e3 tt_100C_1v80 50e3 tt_n40C_1v80 50e3 tt_060C_1v80 50e3 tt_025C_0v90 1e6 tt_025C_0v45 2e9}
 
+# a disable's largest time step is its delay at the fastest slew over this count
+set disable_steps 128
+
 # a set of this many points or more is split into sweep_sessions ngspice sessions run side by side
 set sweep_sessions 2
 set split_points 400

@@ -14,7 +14,7 @@ set stage_fit {low 1e-18 high 1e-12 coupling_low 1e-18 coupling_high 1e-13 itera
 # proven; candidates are every form with every rule
 set stage_forms {additive carried model}
 set anchor_rules {plan three}
-set stage_choice {form additive rule plan}
+set stage_choice {form carried rule plan}
 
 # arcs whose stages take their series nodes as second nodes, by cell, each {output group pin edge state};
 # fixed on the selection corner, where an arc takes it if its one-node worst reference misfit is over

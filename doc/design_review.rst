@@ -550,7 +550,7 @@ Cases found while building the mixed and weak references
    * - At 0.45 V ebufn_4's disable from 1 to Z crosses zero delay at slow ramps, where the arc bound's
        5 per cent of a few ns cannot be met by interpolation, while its 2 ps floor is nothing at that scale.
      - listed
-     - The search leaves ebufn_4 out at tt_025C_0v45 with its measured miss (10.0 per cent, 0.78 ns at
+     - The search leaves ebufn_4 out at tt_025C_0v45 with its measured miss (5.4 per cent, 0.77 ns at
        2.5 us and 0.5 fF). The bound is the specification's and is not widened.
      - signoff/pending (gorse:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_0v45/present)
 
@@ -1009,9 +1009,26 @@ runs and tests named.
        carried form with the plan's anchors scored best (median 0.4045 against 0.4047), and with that fixed,
        the additive form with the plan's anchors (0.4031 against 0.4050).
      - minor
-     - config/stage.tcl fixes the additive form with the plan's anchors, the best under its own splits in
-       the last ``make proof-full`` run, and ``gorse select`` still fails any other choice. The rule was
-       not changed. The full proofs of the written corners under both earlier choices were run and seen
-       before this one was fixed.
+     - config/stage.tcl fixes the form and anchor rule that score best under their own splits in the last
+       ``make proof-full`` run, and ``gorse select`` still fails any other choice. The rule was not changed.
+       The full proofs of the written corners under the earlier choices were run and seen before this one
+       was fixed.
      - reports/stage_selection.md; signoff/pending plan:proof:model_choice
 
+
+Case found in the disable time step
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ebufn_4's disable tables at tt_025C_0v90 missed 1 ps runs by -5.3 and +7.4 per cent: the step
+       followed the pull's RC.
+     - serious
+     - A disable's step is its fastest-slew delay over 128.
+     - tests/disable.test; tests/bench/disable_step.tcl

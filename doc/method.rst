@@ -174,11 +174,27 @@ its far slew level, since an inner node can finish after the output: at 0.9 V fa
 half the supply 3.9 ns after the input and had not reached 80 per cent when SUM had settled. A point
 that has not settled is run again with its window doubled, at most four times, after which the run
 fails. The corners of the ramp are breakpoints. The maximum time step is a four-hundredth of the window,
-or a sixteenth of the pilot's output transition interpolated to the point's load where that is smaller.
+or where that is smaller a sixteenth of the pilot's output transition interpolated to the point's load;
+a disable takes a 128th of the pilot's delay, interpolated the same way, in place of the transition's
+sixteenth (``disable_steps`` in config/grids.tcl).
 The second limit is needed because an output edge can come late in a window that is long beside it:
 fa_1's B to SUM rise at a 23 ps slew and 0.5 fF has a 333 ps delay and a 23.2 ps transition, which a step
 of a four-hundredth of a 3.8 ns window (9.5 ps) measured as 25.8 ps. A four-thousandth gave 23.25 ps, and
-the present rule 23.3 ps. Tightening ngspice's ``trtol`` from 7 to 1 instead left 25.1 ps. Points are set
+the present rule 23.3 ps. Tightening ngspice's ``trtol`` from 7 to 1 instead left 25.1 ps. A disable's
+transition is the RC of its pull and load, 5 ns at 0.5 fF and 24 ns at 17 fF with the 1 Mohm of
+tt_025C_0v90, against delays of 0.4 to 1.7 ns, and ngspice's charge tolerance (1e-14 C) lies above the
+output's whole charge, so nothing shortens a step of a sixteenth of it: under that rule the committed
+sample of ebufn_4 at tt_025C_0v90 was 5.3 per cent fast at 36 ps and 0.5 fF and 7.4 per cent slow at
+4.6 ns and 17.1 fF against the deck of tests/disable.test at a 1 ps step, which runs those two points at
+2 and 1 ps and compares the committed sample with them. A scaled corner's anchor and proof runs take the
+same rule, with the delay at the fastest slew from the reference table times the largest stage factor, or
+from the scaled table. tests/bench/disable_step.tcl runs every point of both disable tables of ebufn_4 on
+the committed axes at the disable's step, at half of it and at a quarter. In its runs on this machine, each
+one session beside other runs, halving the step moved no delay by more than 0.03 of the arc bound at
+tt_025C_1v80 (144 points, 63 s at the step) or 0.11 at tt_025C_0v90 (148 points, 64 s), and halving it again
+by 0.016 and 0.053. At tt_025C_0v45 (168 points, 65 s) the 1 to Z delay where it crosses zero, at a 3.13 us
+slew and 2.1 fF, moved by 3.4 times the bound on halving and 1.8 on halving again (4.78 and 4.39 ns at a
+256th and a 512th of the delay), so it has not converged there, where ebufn_4 is left out. Points are set
 with ``alter`` on the sources and the load; ``alterparam`` with ``reset`` was measured to cost twice the
 transient itself.
 
@@ -592,7 +608,7 @@ node: nand2_1's B rise with A high (reference misfit 1.76 times the bound with o
 nor3_1's A and B falls (4.82 and 1.68, to 0.98 and 0.90), eleven of mux2i_2's twelve (2.58 to 5.92, to 0.59
 to 1.61), a2bb2o_1's B1 fall with the other inputs high (1.33 to 1.23, just past the margin while the same
 arc in its two other side states falls from 1.32 and is not taken), and three of ebufn_4's four (its
-disable to a pulled-low Z with A high from 12.38 to 1.66). Six arcs of fa_1 were refused on the sign
+disable to a pulled-low Z with A high from 12.37 to 1.57). Six arcs of fa_1 were refused on the sign
 check, whose nodes the edge cuts from the inner node they follow, and fa_1's whole two-node model then
 failed on one fit (A fall to SUM rise with B high and CIN low, whose last stage did not settle in 30
 rounds), so no arc of fa_1 takes a second node (plan:scale:second_node_fit_failure).
@@ -611,8 +627,8 @@ mux2i_2   S rise, A0=1 A1=0     a_361_297_h  3.84       1.46       2.99
 mux2i_2   S rise, A0=0 A1=1     a_193_47_h   3.59       0.00       5.08
 mux2i_2   S fall, A0=0 A1=1     a_193_297_h  3.78       0.94       3.41
 ebufn_4   TE_B fall, A=1        a_320_309_h  3.86       0.76       0.62
-ebufn_4   TE_B rise, A=0        a_393_47_h   0.81       0.85       7.82
-ebufn_4   TE_B rise, A=1        a_320_309_h  0.46       0.90       11.53
+ebufn_4   TE_B rise, A=0        a_393_47_h   1.17       0.88       6.95
+ebufn_4   TE_B rise, A=1        a_320_309_h  0.44       0.89       11.61
 ========= ===================== ============ ========== ========== ==========
 
 ebufn_4's disables put most of their capacitance on the node, which the pull discharges through the
@@ -806,20 +822,22 @@ proofs of the ``make proof-full JOBS=8`` run of Results, are:
 form        anchor rule tables within    worst      median
                         the bound        (per cent of the bound)
 =========== =========== ================ ========== ===========
-additive    plan        132 of 132       79         40
+additive    plan        132 of 132       82         40
 additive    three       132 of 132       82         41
-carried     plan        132 of 132       79         41
+carried     plan        132 of 132       82         40
 carried     three       132 of 132       84         41
-model       plan        127 of 132       136        49
-model       three       119 of 132       178        55
+model       plan        127 of 132       135        50
+model       three       118 of 132       180        55
 =========== =========== ================ ========== ===========
 
-The additive form with the plan's anchors is the one that config/stage.tcl now fixes. It ties with the
-carried form with the plan's anchors on the worst table (0.795 of the bound) and wins on the median. That
-median moves with the fixed form, whose tables decide the side states that every candidate splits off. The
-run before it, with the additive form and three anchors fixed as the one-node model had chosen, scored the
-carried form with the plan's anchors best by a median of 0.4045 against 0.4047, and the run with that form
-fixed scored the additive form with the plan's anchors best by 0.4031 against 0.4050, which this run keeps.
+The carried form with the plan's anchors is the one that config/stage.tcl now fixes. It ties with the
+additive form with the plan's anchors on the worst table (0.822 of the bound) and wins on the median, 0.4020
+against 0.4026. That median moves with the fixed form, whose tables decide the side states that every
+candidate splits off, and with the reference tables. With the additive form and three anchors fixed, as the
+one-node model had chosen, the carried form with the plan's anchors scored best by a median of 0.4045
+against 0.4047; with that fixed, the additive form with the plan's anchors by 0.4031 against 0.4050; and
+with that fixed, on ebufn_4's present reference tables, the carried form with the plan's anchors by 0.4021
+against 0.4032, which this run keeps.
 The one-node model had left three tables over the bound here, nor3_1's rising transitions on A and B and
 mux2i_2's on S, all through series stacks.
 
@@ -843,7 +861,7 @@ inv_1, nand2_1, nor3_1, buf_8, a2bb2o_1 and mux2i_2 pass their full proofs at bo
 fa_1 passes at tt_n40C_1v80 and misses at tt_100C_1v80, and ebufn_4 misses at both. tt_100C_1v80 is
 written with six cells and tt_n40C_1v80 with seven. Every cell that misses stands on signoff/pending with
 its worst error. The figures below come from ``make proof-full JOBS=8`` on this machine with the sources of
-this change before its commit on top of commit d43dc46 (the second nodes of config/stage.tcl, the additive
+this change before its commit on top of commit a71e558 (the second nodes of config/stage.tcl, the carried
 form with the plan's anchors), on the committed axes of tt_025C_1v80, followed by ``make samples`` and
 ``make ci``. An entry is one delay or transition of one table part at one point, every grid point and
 midpoint that is not an anchor, each with every side state of its group.
@@ -852,22 +870,22 @@ midpoint that is not an anchor, each with every side state of its group.
 corner       cell      full proof   entries    worst, times
                        entries      over bound the bound
 ============ ========= ============ ========== ==============
-tt_100C_1v80 inv_1     2468         0          0.50
-tt_100C_1v80 nand2_1   3760         0          0.63
-tt_100C_1v80 nor3_1    4188         0          0.89
-tt_100C_1v80 buf_8     2084         0          0.71
-tt_100C_1v80 a2bb2o_1  2756         0          0.67
-tt_100C_1v80 mux2i_2   8192         0          0.68
-tt_100C_1v80 fa_1      8688         1          1.03
-tt_100C_1v80 ebufn_4   2666         11         1.24
-tt_n40C_1v80 inv_1     2468         0          0.62
+tt_100C_1v80 inv_1     2468         0          0.49
+tt_100C_1v80 nand2_1   3760         0          0.62
+tt_100C_1v80 nor3_1    4188         0          0.91
+tt_100C_1v80 buf_8     2084         0          0.63
+tt_100C_1v80 a2bb2o_1  2756         0          0.70
+tt_100C_1v80 mux2i_2   8192         0          0.59
+tt_100C_1v80 fa_1      8688         1          1.04
+tt_100C_1v80 ebufn_4   2666         10         1.28
+tt_n40C_1v80 inv_1     2468         0          0.63
 tt_n40C_1v80 nand2_1   3760         0          0.68
-tt_n40C_1v80 nor3_1    4188         0          0.72
-tt_n40C_1v80 buf_8     2084         0          0.57
-tt_n40C_1v80 a2bb2o_1  2756         0          0.64
+tt_n40C_1v80 nor3_1    4188         0          0.77
+tt_n40C_1v80 buf_8     2084         0          0.60
+tt_n40C_1v80 a2bb2o_1  2756         0          0.66
 tt_n40C_1v80 mux2i_2   8192         0          0.62
 tt_n40C_1v80 fa_1      8048         0          0.95
-tt_n40C_1v80 ebufn_4   2666         3          1.54
+tt_n40C_1v80 ebufn_4   2666         5          1.75
 ============ ========= ============ ========== ==============
 
 The worst error of each model over its full proof, in times the bound, with the count of entries over it,
@@ -877,37 +895,37 @@ all calibrated at the same anchors:
 corner       cell      kind       current-source factor model   one factor     ratio transfer
 ============ ========= ========== ============== ============== ============== ==============
 tt_100C_1v80 inv_1     delay      0.45 (0)       0.82 (0)       13.68 (310)    0.80 (0)
-tt_100C_1v80 inv_1     transition 0.50 (0)       0.87 (0)       3.25 (627)     1.37 (25)
+tt_100C_1v80 inv_1     transition 0.49 (0)       0.87 (0)       3.25 (627)     1.37 (25)
 tt_100C_1v80 nand2_1   delay      0.46 (0)       0.64 (0)       18.38 (611)    15.19 (44)
-tt_100C_1v80 nand2_1   transition 0.63 (0)       0.90 (0)       3.46 (893)     1.61 (50)
-tt_100C_1v80 nor3_1    delay      0.52 (0)       1.40 (5)       3.54 (355)     2.97 (55)
-tt_100C_1v80 nor3_1    transition 0.89 (0)       1.43 (19)      4.90 (511)     2.02 (48)
-tt_100C_1v80 buf_8     delay      0.64 (0)       0.72 (0)       30.71 (646)    0.90 (0)
-tt_100C_1v80 buf_8     transition 0.71 (0)       1.20 (6)       2.32 (286)     0.84 (0)
+tt_100C_1v80 nand2_1   transition 0.62 (0)       0.90 (0)       3.46 (893)     1.61 (50)
+tt_100C_1v80 nor3_1    delay      0.50 (0)       1.40 (5)       3.54 (355)     2.97 (55)
+tt_100C_1v80 nor3_1    transition 0.91 (0)       1.43 (19)      4.90 (511)     2.02 (48)
+tt_100C_1v80 buf_8     delay      0.58 (0)       0.72 (0)       30.71 (645)    0.90 (0)
+tt_100C_1v80 buf_8     transition 0.63 (0)       1.21 (6)       2.31 (286)     0.85 (0)
 tt_100C_1v80 a2bb2o_1  delay      0.45 (0)       0.47 (0)       3.89 (443)     0.83 (0)
-tt_100C_1v80 a2bb2o_1  transition 0.67 (0)       2.02 (37)      2.48 (377)     1.29 (16)
-tt_100C_1v80 mux2i_2   delay      0.53 (0)       0.75 (0)       15.13 (1052)   14.58 (173)
-tt_100C_1v80 mux2i_2   transition 0.68 (0)       1.46 (17)      3.92 (1612)    2.00 (109)
-tt_100C_1v80 fa_1      delay      0.77 (0)       0.99 (0)       2.79 (1047)    0.75 (0)
-tt_100C_1v80 fa_1      transition 1.03 (1)       1.92 (54)      3.27 (1359)    1.16 (10)
-tt_100C_1v80 ebufn_4   delay      1.24 (10)      3.12 (51)      96.75 (605)    7.34 (32)
-tt_100C_1v80 ebufn_4   transition 1.07 (1)       0.64 (0)       5.51 (449)     0.96 (0)
-tt_n40C_1v80 inv_1     delay      0.62 (0)       1.31 (22)      8.43 (496)     0.86 (0)
+tt_100C_1v80 a2bb2o_1  transition 0.70 (0)       2.03 (37)      2.47 (377)     1.28 (16)
+tt_100C_1v80 mux2i_2   delay      0.55 (0)       0.75 (0)       15.13 (1052)   14.58 (173)
+tt_100C_1v80 mux2i_2   transition 0.59 (0)       1.46 (18)      3.92 (1612)    2.00 (108)
+tt_100C_1v80 fa_1      delay      0.78 (0)       0.99 (0)       2.79 (1047)    0.75 (0)
+tt_100C_1v80 fa_1      transition 1.04 (1)       1.92 (54)      3.29 (1359)    1.17 (9)
+tt_100C_1v80 ebufn_4   delay      1.28 (10)      3.04 (54)      96.80 (605)    7.37 (32)
+tt_100C_1v80 ebufn_4   transition 0.97 (0)       0.64 (0)       5.50 (450)     0.95 (0)
+tt_n40C_1v80 inv_1     delay      0.63 (0)       1.31 (22)      8.43 (496)     0.86 (0)
 tt_n40C_1v80 inv_1     transition 0.35 (0)       0.72 (0)       4.74 (413)     1.93 (56)
 tt_n40C_1v80 nand2_1   delay      0.68 (0)       1.10 (10)      11.69 (795)    17.76 (45)
-tt_n40C_1v80 nand2_1   transition 0.41 (0)       0.86 (0)       5.08 (833)     2.29 (58)
+tt_n40C_1v80 nand2_1   transition 0.44 (0)       0.86 (0)       5.08 (833)     2.29 (58)
 tt_n40C_1v80 nor3_1    delay      0.43 (0)       1.20 (27)      10.39 (704)    9.69 (104)
-tt_n40C_1v80 nor3_1    transition 0.72 (0)       0.83 (0)       7.32 (419)     2.19 (41)
-tt_n40C_1v80 buf_8     delay      0.52 (0)       1.47 (15)      24.80 (540)    0.70 (0)
-tt_n40C_1v80 buf_8     transition 0.57 (0)       1.14 (3)       3.34 (306)     1.25 (17)
-tt_n40C_1v80 a2bb2o_1  delay      0.40 (0)       0.56 (0)       3.99 (469)     0.48 (0)
-tt_n40C_1v80 a2bb2o_1  transition 0.64 (0)       1.22 (6)       3.32 (236)     0.91 (0)
+tt_n40C_1v80 nor3_1    transition 0.77 (0)       0.82 (0)       7.32 (419)     2.18 (41)
+tt_n40C_1v80 buf_8     delay      0.55 (0)       1.47 (16)      24.80 (540)    0.70 (0)
+tt_n40C_1v80 buf_8     transition 0.60 (0)       1.14 (3)       3.34 (307)     1.25 (18)
+tt_n40C_1v80 a2bb2o_1  delay      0.41 (0)       0.56 (0)       3.99 (469)     0.48 (0)
+tt_n40C_1v80 a2bb2o_1  transition 0.66 (0)       1.22 (6)       3.30 (235)     0.91 (0)
 tt_n40C_1v80 mux2i_2   delay      0.58 (0)       1.27 (43)      5.84 (1411)    2.91 (86)
-tt_n40C_1v80 mux2i_2   transition 0.62 (0)       0.90 (0)       6.12 (1279)    2.50 (171)
+tt_n40C_1v80 mux2i_2   transition 0.62 (0)       0.89 (0)       6.10 (1279)    2.48 (171)
 tt_n40C_1v80 fa_1      delay      0.62 (0)       0.81 (0)       3.49 (1049)    0.77 (0)
-tt_n40C_1v80 fa_1      transition 0.95 (0)       1.64 (32)      4.26 (846)     1.88 (28)
-tt_n40C_1v80 ebufn_4   delay      0.87 (0)       2.92 (20)      77.45 (504)    1.08 (6)
-tt_n40C_1v80 ebufn_4   transition 1.54 (3)       0.74 (0)       10.58 (409)    1.13 (3)
+tt_n40C_1v80 fa_1      transition 0.95 (0)       1.64 (31)      4.26 (846)     1.88 (28)
+tt_n40C_1v80 ebufn_4   delay      1.03 (1)       2.28 (23)      77.59 (505)    1.08 (6)
+tt_n40C_1v80 ebufn_4   transition 1.75 (4)       0.74 (0)       10.59 (407)    1.16 (3)
 ============ ========= ========== ============== ============== ============== ==============
 
 The ratio transfer is not computed on the delay tables whose reference values come within 2 ps of zero,
@@ -919,23 +937,23 @@ with three anchors), in times the bound:
 corner       cell      table                      one node  two nodes one factor ratio
 ============ ========= ========================== ========= ========= ========== =========
 tt_100C_1v80 nand2_1   B to Y fall delay          1.05      0.38      8.33       15.19
-tt_100C_1v80 nor3_1    A to Y rise transition     3.16      0.60      4.90       2.02
-tt_100C_1v80 nor3_1    B to Y rise transition     1.91      0.55      3.74       1.74
-tt_100C_1v80 mux2i_2   S to Y rise transition     2.49      0.68      3.92       2.00
-tt_100C_1v80 ebufn_4   disable to Z fall delay    1.61      1.24      88.24      none
-tt_100C_1v80 ebufn_4   disable to Z fall slew     1.43      1.07      2.64       0.28
-tt_n40C_1v80 nor3_1    A to Y rise transition     1.51      0.35      7.32       1.64
+tt_100C_1v80 nor3_1    A to Y rise transition     3.16      0.59      4.90       2.02
+tt_100C_1v80 nor3_1    B to Y rise transition     1.91      0.52      3.74       1.74
+tt_100C_1v80 mux2i_2   S to Y rise transition     2.49      0.59      3.92       2.00
+tt_100C_1v80 ebufn_4   disable to Z fall delay    1.61      1.28      88.24      none
+tt_100C_1v80 ebufn_4   disable to Z fall slew     1.43      0.97      2.64       0.28
+tt_n40C_1v80 nor3_1    A to Y rise transition     1.51      0.40      7.32       1.66
 tt_n40C_1v80 nor3_1    A to Y rise delay          1.43      0.25      2.43       0.50
-tt_n40C_1v80 mux2i_2   S to Y rise delay          1.42      0.41      2.35       0.76
-tt_n40C_1v80 mux2i_2   S to Y rise transition     1.39      0.41      6.12       2.50
-tt_n40C_1v80 ebufn_4   disable to Z fall delay    2.21      0.87      77.45      none
-tt_n40C_1v80 ebufn_4   disable to Z fall slew     1.36      1.54      3.04       0.24
+tt_n40C_1v80 mux2i_2   S to Y rise delay          1.42      0.42      2.35       0.75
+tt_n40C_1v80 mux2i_2   S to Y rise transition     1.39      0.41      6.10       2.48
+tt_n40C_1v80 ebufn_4   disable to Z fall delay    2.21      1.03      77.59      none
+tt_n40C_1v80 ebufn_4   disable to Z fall slew     1.36      1.75      3.03       0.24
 ============ ========= ========================== ========= ========= ========== =========
 
 Every table of nand2_1, nor3_1 and mux2i_2 is now within the bound at both corners. ebufn_4's disable to a
 pulled-low Z still misses with its second node, and its transition there got worse at tt_n40C_1v80 (1.36
-to 1.54), while the ratio transfer keeps it within a quarter of the bound; fa_1's COUT transition on CIN
-falling, which has no second node, misses at tt_100C_1v80 by 1.03 and the ratio transfer gives 0.97 there.
+to 1.75), while the ratio transfer keeps it within a quarter of the bound; fa_1's COUT transition on CIN
+falling, which has no second node, misses at tt_100C_1v80 by 1.04 and the ratio transfer gives 0.97 there.
 Where the chained model misses, the factor model and both baselines are reported beside it and no table is
 written from a model chosen after its proof.
 
@@ -1069,7 +1087,9 @@ The cost of a point below is the wall time of each cell's reference session over
 the cache kept), eight at a time on eight cores. A session's model load is 0.3 to 0.5 s of it (Model
 load), and its capacitance and leakage points are counted with its arc points. ebufn_4 at tt_025C_0v45
 is left out by its search and runs no reference session in the flow; its row is from the session that ran
-before that rule.
+before that rule. ebufn_4's row predates the disable's time step of Windows and time step: with it, its
+session at tt_025C_1v80 took 104.2 s for 450 points in the ``make proof-full JOBS=8`` run of Results, and
+at tt_025C_0v90 92.3 s for 394 points in the ``make samples`` run after it, eight sessions at a time.
 
 ========= ====================== ====================== ======================
 cell      tt_025C_1v80           tt_025C_0v90           tt_025C_0v45

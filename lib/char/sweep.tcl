@@ -176,12 +176,17 @@ proc ::gorse::char::same_job {first second} {
   return 1
 }
 
-# expected settling time (or output transition) of a job at a load, from the pilot's two loads
+# expected settling time, output transition or delay of a job at a load, from the pilot's two loads
 proc ::gorse::char::expected {pilot job load {what settle}} {
   set ends {}
   foreach result $pilot {
     if {[same_job $result $job]} {
-      set value [expr {$what eq "settle" ? abs([dict get $result delay]) + [dict get $result slew] : [dict get $result slew]}]
+      switch -- $what {
+        settle {set value [expr {abs([dict get $result delay]) + [dict get $result slew]}]}
+        slew {set value [dict get $result slew]}
+        delay {set value [expr {abs([dict get $result delay])}]}
+        default {error "the pilot gives no expected $what"}
+      }
       lappend ends [list [dict get $result load] $value]
     }
   }
@@ -209,6 +214,25 @@ proc ::gorse::char::switching_stages {pilot job} {
   return $found
 }
 
+# largest time step of an arc point, which must resolve the output edge even where it comes late in a
+# long window. A disable's transition is the RC of its pull, and ngspice's charge tolerance lies above the
+# output's whole charge, so nothing cuts a step of that size: the disable's step follows its delay at the
+# fastest slew instead
+proc ::gorse::char::largest_step {job transition delay} {
+  set what "[dict get $job output] [dict get $job out_edge] [string map {three_state_ {}} [dict get $job type]] of [dict get $job pin]"
+  if {[dict get $job type] eq "three_state_disable"} {
+    if {![string is double -strict $delay] || $delay == 0} {
+      error "$what: a disable's time step needs its delay at the fastest slew, not a delay of $delay s"
+    }
+    source_config grids
+    return [expr {abs($delay) / $::gorse::config::disable_steps}]
+  }
+  if {![string is double -strict $transition] || !($transition > 0)} {
+    error "$what: no time step follows from a transition of $transition s"
+  }
+  return [expr {$transition / 16.0}]
+}
+
 # points of a sweep: each {job slew load}, with windows and time steps from the pilot
 proc ::gorse::char::sweep_points {context pilot entries} {
   set points {}
@@ -220,9 +244,8 @@ proc ::gorse::char::sweep_points {context pilot entries} {
       dict set stages $id [switching_stages $pilot $job]
     }
     set switching [dict get $stages $id]
-    # the time step must resolve the output edge, which can come late in a long window
     set point [timed_point $context $job $slew $load [expected $pilot $job $load]]
-    set step [expr {[expected $pilot $job $load slew] / 16.0}]
+    set step [largest_step $job [expected $pilot $job $load slew] [expected $pilot $job $load delay]]
     lappend points [dict merge $point [dict create stages $switching switching $switching step $step]]
   }
   return $points

@@ -246,13 +246,16 @@ proc ::gorse::scale::prove {cell corner args} {
       # the window of the slowest part: every state runs at every point of its key
       set delay 0.0
       set transition 0.0
+      set fastest 0.0
       foreach part_tables [dict get $table parts] {
         set delay [expr {max($delay, abs([::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
           [dict get $part_tables delay calibrated] $slew $load]))}]
+        set fastest [expr {max($fastest, abs([::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
+          [dict get $part_tables delay calibrated] [lindex [dict get $table slews] 0] $load]))}]
         set transition [expr {max($transition, [::gorse::liberty::lookup [dict get $table slews] [dict get $table loads] \
           [dict get $part_tables slew calibrated] $slew $load])}]
       }
-      lappend points [timed $context $job $slew $load [expr {$delay + $transition}] $transition]
+      lappend points [timed $context $job $slew $load [expr {$delay + $transition}] $transition $fastest]
     }
   }
   # the direct runs are reduced to the parts that the scaled tables split

@@ -196,8 +196,9 @@ proc ::gorse::scale::largest_factor {record} {
     expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
 }
 
-# expected settling time and output transition of a target point, for its window
-proc ::gorse::scale::timed {context job slew load settle transition} {
+# expected settling time and output transition of a target point, for its window, and its delay at the
+# fastest slew, which a disable's time step follows
+proc ::gorse::scale::timed {context job slew load settle transition fastest} {
   if {!($transition > 0) || !($settle > 0)} {
     error "[dict get $context name] at [dict get $context corner]: [dict get $job pin] [dict get $job edge] at slew $slew,\
       load $load has an expected transition of $transition s and settling time of $settle s, so no window can be sized"
@@ -205,7 +206,7 @@ proc ::gorse::scale::timed {context job slew load settle transition} {
   set point [::gorse::char::timed_point $context $job $slew $load $settle]
   dict set point stages [dict get $job switching]
   dict set point switching [dict get $job switching]
-  dict set point step [expr {$transition / 16.0}]
+  dict set point step [::gorse::char::largest_step $job $transition $fastest]
   return $point
 }
 
@@ -291,7 +292,8 @@ proc ::gorse::scale::scale {cell from to args} {
       foreach load [lindex $grid 1] {
         set entry [entry_at $points $job $slew $load]
         set settle [expr {$largest * (abs([dict get $entry delay]) + [dict get $entry slew])}]
-        lappend anchor_points [timed $context $job $target $load $settle [expr {$largest * [dict get $entry slew]}]]
+        set fastest [expr {$largest * abs([dict get [entry_at $points $job [lindex $slews 0] $load] delay])}]
+        lappend anchor_points [timed $context $job $target $load $settle [expr {$largest * [dict get $entry slew]}] $fastest]
         # the expected settling at the lightest load sizes the capacitance windows, as a pilot does
         if {$load == [lindex $loads 0]} {
           lappend pilot [dict create load [lindex $grid_loads 0] delay $settle slew 0.0]

@@ -266,5 +266,5 @@ The dashed lines of the plots are at Vt - 2 n phi_t and Vt + 2 n phi_t. The buil
 
 ## Run
 
-This report comes from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit ceb5d9f, at commit ceb5d9f plus uncommitted work. It ran 11 ngspice sessions of the kit's models (section tt) with one thread each.
+This report comes from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit a71e558, at commit a71e558 plus uncommitted work. It ran 11 ngspice sessions of the kit's models (section tt) with one thread each.
 

@@ -26,4 +26,4 @@ Every edge of every corner has a law.
 
 ## Run
 
-The fits were read from build/fits/ as `make fits` wrote them, in make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit ceb5d9f, at commit ceb5d9f plus uncommitted work. No simulation is run by the classification itself.
+The fits were read from build/fits/ as `make fits` wrote them, in make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit a71e558, at commit a71e558 plus uncommitted work. No simulation is run by the classification itself.

@@ -1,17 +1,17 @@
 # Choice of the stage model's form
 
-Every candidate form and anchor rule of the stage model was scored on every grid point and midpoint of every table of the stage model at the selection corner tt_060C_1v80, which is never written. A table's score is its worst error over the bound (5 per cent or 2 ps), so 100 is at the bound. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit d43dc46.
+Every candidate form and anchor rule of the stage model was scored on every grid point and midpoint of every table of the stage model at the selection corner tt_060C_1v80, which is never written. A table's score is its worst error over the bound (5 per cent or 2 ps), so 100 is at the bound. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit a71e558.
 
 | form | anchor rule | tables | within the bound | worst | median |
 |---|---|--:|--:|--:|--:|
-| additive | plan | 132 | 132 | 79 | 40 |
+| additive | plan | 132 | 132 | 82 | 40 |
 | additive | three | 132 | 132 | 82 | 41 |
-| carried | plan | 132 | 132 | 79 | 41 |
+| carried | plan | 132 | 132 | 82 | 40 |
 | carried | three | 132 | 132 | 84 | 41 |
-| model | plan | 132 | 127 | 136 | 49 |
-| model | three | 132 | 119 | 178 | 55 |
+| model | plan | 132 | 127 | 135 | 50 |
+| model | three | 132 | 118 | 180 | 55 |
 
-The best is additive/plan, and config/stage.tcl fixes additive/plan.
+The best is carried/plan, and config/stage.tcl fixes carried/plan.
 
 ## Second nodes
 
@@ -84,8 +84,8 @@ An arc whose chain carries a series node is modelled at the selection corner wit
 | a2bb2o_1 | B2 fall to X fall with A1_N=1, A2_N=1, B1=1 | a_489_413_h | 116 | 120 | not taken |
 | ebufn_4 | TE_B fall to Z fall with A=0 | a_393_47_h | 150 | 147 | not taken |
 | ebufn_4 | TE_B fall to Z rise with A=1 | a_320_309_h | 270 | 250 | taken |
-| ebufn_4 | TE_B rise to Z rise with A=0 | a_393_47_h | 293 | 98 | taken |
-| ebufn_4 | TE_B rise to Z fall with A=1 | a_320_309_h | 1238 | 166 | taken |
+| ebufn_4 | TE_B rise to Z rise with A=0 | a_393_47_h | 258 | 87 | taken |
+| ebufn_4 | TE_B rise to Z fall with A=1 | a_320_309_h | 1237 | 157 | taken |
 | nor3_1 | A fall to Y rise with B=0, C=0 | a_109_297_h | 482 | 98 | taken |
 | nor3_1 | B fall to Y rise with A=0, C=0 | a_109_297_h | 168 | 90 | taken |
 | nand2_1 | B rise to Y fall with A=1 | a_113_47_h | 176 | 30 | taken |
