@@ -9,6 +9,7 @@ package require gorse::check
 
 set cases [file join $root tests cases char]
 source [file join $cases more_build.tcl]
+source [file join $cases hand_run.tcl]
 
 set scratch [file join $root build tests disable]
 file delete -force -- $scratch
@@ -65,36 +66,10 @@ test step-1.7 {a sweep point of a disable takes its step from the pilot's delay 
 # the written disable tables of the committed sample against a plain deck at a fixed time step, run at
 # that step and at half of it
 
-proc hand_run {name fields} {
-  set folder [file join $::scratch $name]
-  file mkdir $folder
-  set text [::gorse::char::read_text [file join $::cases hand_disable.sp]]
-  set channel [open [file join $folder deck.sp] w]
-  puts -nonewline $channel [string map $fields $text]
-  close $channel
-  set channel [open [file join $folder .spiceinit] w]
-  puts -nonewline $channel $::gorse::char::spice_init
-  close $channel
-  set caller [pwd]
-  cd $folder
-  try {
-    exec ngspice -b deck.sp -o ngspice.log < /dev/null >& console.log
-  } finally {
-    cd $caller
-  }
-  set found {}
-  foreach line [split [::gorse::char::read_text [file join $folder ngspice.log]] \n] {
-    if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> measure value]} {
-      dict set found $measure $value
-    }
-  }
-  foreach measure {t0 t1 z0_start z1_start z0_mark z1_mark} {
-    if {![dict exists $found $measure] || ![string is double -strict [dict get $found $measure]]} {
-      error "hand run in $folder measured no $measure"
-    }
-  }
-  return [dict create rise [expr {[dict get $found z0_mark] - [dict get $found t0]}] \
-    fall [expr {[dict get $found z1_mark] - [dict get $found t1]}]]
+proc hand_delays_of {folder} {
+  set found [measured $folder {t0 t1 z0_start z1_start z0_mark z1_mark}]
+  dict create rise [expr {[dict get $found z0_mark] - [dict get $found t0]}] \
+    fall [expr {[dict get $found z1_mark] - [dict get $found t1]}]
 }
 
 # the 0 to Z point is on the grid, the 1 to Z point in the last interval of both axes
@@ -108,15 +83,12 @@ proc hand_delays {step} {
   lassign $::fall_point fall_slew fall_load
   set rise_ramp [::gorse::char::ramp_of $::context $rise_slew rise]
   set fall_ramp [::gorse::char::ramp_of $::context $fall_slew rise]
-  set fields [list {{cell}} [dict get $::context name] \
-    {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] {{section}} [dict get $::context process] \
-    {{netlist}} [dict get $::context netlist] {{temperature}} [dict get $::context temperature] \
-    {{options}} [::gorse::char::spice_options] {{supply}} $vdd {{pull}} [::gorse::char::pull_of $::corner] \
+  set fields [list {*}[hand_fields $::context] {{pull}} [::gorse::char::pull_of $::corner] \
     {{start}} $start {{end0}} [expr {$start + $rise_ramp}] {{end1}} [expr {$start + $fall_ramp}] \
     {{load0}} $rise_load {{load1}} $fall_load {{sampled}} [expr {$start + 1e-12}] \
     {{tenth}} [expr {0.1 * $vdd}] {{middle}} [expr {[dict get $::context thresholds input_rise] * $vdd}] \
     {{step}} $step {{stop}} [expr {$start + max($rise_ramp, $fall_ramp) + 5e-9}]]
-  return [hand_run step_$step $fields]
+  return [hand_delays_of [hand_run step_$step hand_disable.sp $fields]]
 }
 
 proc written_disable {edge point} {

@@ -9,6 +9,7 @@ package require gorse::char
 set cases [file join $root tests cases char]
 source [file join $cases small_build.tcl]
 source [file join $cases more_build.tcl]
+source [file join $cases hand_run.tcl]
 
 set scratch [file join $root build tests power]
 file delete -force -- $scratch
@@ -258,33 +259,6 @@ test digits-7.2 {a file over the limit even at four digits comes back at four fo
 } -result {1 1 5}
 
 # simulation checks against decks written for the test
-
-proc hand_run {name template fields} {
-  set folder [file join $::scratch $name]
-  file mkdir $folder
-  set text [::gorse::char::read_text [file join $::cases $template]]
-  set channel [open [file join $folder deck.sp] w]
-  puts -nonewline $channel [string map $fields $text]
-  close $channel
-  set channel [open [file join $folder .spiceinit] w]
-  puts -nonewline $channel $::gorse::char::spice_init
-  close $channel
-  set caller [pwd]
-  cd $folder
-  try {
-    exec ngspice -b deck.sp -o ngspice.log < /dev/null >& console.log
-  } finally {
-    cd $caller
-  }
-  return $folder
-}
-
-proc hand_fields {context} {
-  list {{cell}} [dict get $context name] {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] \
-    {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
-    {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
-    {{supply}} [dict get $context vdd]
-}
 
 proc samples {path} {
   set rows {}

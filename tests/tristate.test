@@ -8,6 +8,7 @@ package require gorse::char
 
 set cases [file join $root tests cases char]
 source [file join $cases more_build.tcl]
+source [file join $cases hand_run.tcl]
 
 set scratch [file join $root build tests tristate]
 file delete -force -- $scratch
@@ -228,49 +229,6 @@ test library-6.1 {Z's groups: cell_rise of the disable is the run with A low} -b
 } -result {{"(TE_B)"} 0.005 0.006 {{"A"} positive_unate combinational {"!TE_B"} 0.011 0.012} {{"TE_B"} negative_unate three_state_enable {"1"} 0.022 0.021} {{"TE_B"} positive_unate three_state_disable {"1"} 0.031 0.032} {{"A"} {"!TE_B"} 0.00338 0.005} {{"TE_B"} {"!A"} 0.007 0.005} {{"TE_B"} {"A"} 0.00338 0.008}}
 
 # simulation checks against decks written for the test
-
-proc hand_run {name template fields} {
-  set folder [file join $::scratch $name]
-  file mkdir $folder
-  set text [::gorse::char::read_text [file join $::cases $template]]
-  set channel [open [file join $folder deck.sp] w]
-  puts -nonewline $channel [string map $fields $text]
-  close $channel
-  set channel [open [file join $folder .spiceinit] w]
-  puts -nonewline $channel $::gorse::char::spice_init
-  close $channel
-  set caller [pwd]
-  cd $folder
-  try {
-    exec ngspice -b deck.sp -o ngspice.log < /dev/null >& console.log
-  } finally {
-    cd $caller
-  }
-  return $folder
-}
-
-proc hand_fields {context} {
-  list {{cell}} [dict get $context name] {{models}} [::gorse::char::kit_file sky130A sky130_fd_sc_hd models] \
-    {{section}} [dict get $context process] {{netlist}} [dict get $context netlist] \
-    {{temperature}} [dict get $context temperature] {{options}} [::gorse::char::spice_options] \
-    {{supply}} [dict get $context vdd]
-}
-
-# .meas results of a batch run, each as name = value
-proc measured {folder names} {
-  set found {}
-  foreach line [split [::gorse::char::read_text [file join $folder ngspice.log]] \n] {
-    if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
-      dict set found $name $value
-    }
-  }
-  foreach name $names {
-    if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-      error "hand run in $folder measured no $name"
-    }
-  }
-  return $found
-}
 
 proc span {values later earlier} {
   expr {[dict get $values $later] - [dict get $values $earlier]}
