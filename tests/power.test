@@ -404,5 +404,89 @@ test simulation-7.6 {the hand rise and fall energies of nand2_1 A differ by more
   expr {abs($rise - $fall) > 10 * 0.02 * max(abs($rise), abs($fall))}
 } -result 1
 
+# fa_1's written A groups at tt_025C_1v80 against a hand deck whose window ends long after both outputs
+# have settled. With B and CIN unequal, A's edge switches COUT and SUM, and each group holds half the energy.
+# The point is the template's fastest slew and largest load, where SUM rises 1.5 ns after A falls.
+
+proc written_power {output when edge slew_index load_index} {
+  set file [file join $::root liberty tt_025C_1v80 sky130_fd_sc_hd__fa_1.lib]
+  set cell [lindex [::gorse::liberty::children_of [::gorse::liberty::parse_file $file] cell] 0]
+  set found {}
+  foreach power [::gorse::liberty::children_of [pin_of $cell $output] internal_power] {
+    if {[::gorse::liberty::attr $power related_pin] eq {"A"} && [::gorse::liberty::attr $power when] eq "\"$when\""} {
+      lappend found $power
+    }
+  }
+  if {[llength $found] != 1} {
+    error "$file holds [llength $found] internal_power groups of $output from A when $when, not one"
+  }
+  set rows [lmap row [power_values [lindex $found 0] $edge] {split [string trim $row \"] ,}]
+  return [string trim [lindex $rows $slew_index $load_index]]
+}
+
+proc two_output_energies {context slew load stop} {
+  set vdd [dict get $context vdd]
+  set start 1e-10
+  set ramp [::gorse::char::ramp_of $context $slew fall]
+  set folder [hand_run two_outputs_$stop hand_two_outputs.sp [list {*}[hand_fields $context] \
+    {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} $load {{middle}} [expr {0.5 * $vdd}] \
+    {{step}} [expr {$stop / 20000.0}] {{stop}} $stop]]
+  set found [measured $folder {e1 e2 e3 e4 cout_fall sum_rise cout_rise sum_fall}]
+  foreach name {sum_rise cout_rise} {
+    if {[dict get $found $name] < 0.999 * $vdd} {
+      error "hand run $folder: $name ends at [dict get $found $name] V"
+    }
+  }
+  foreach name {cout_fall sum_fall} {
+    if {[dict get $found $name] > 0.001 * $vdd} {
+      error "hand run $folder: $name ends at [dict get $found $name] V"
+    }
+  }
+  # one output rises on each edge, and the two groups share what is left
+  set rising [expr {$load * $vdd * $vdd}]
+  set unit [dict get $context units energy]
+  set share {}
+  foreach copy {1 2 3 4} {
+    lappend share [expr {([dict get $found e$copy] - $rising) / 2 / $unit}]
+  }
+  lassign $share e1 e2 e3 e4
+  return [dict create fall [expr {($e1 + $e2) / 2}] rise [expr {($e3 + $e4) / 2}]]
+}
+
+set fa [::gorse::char::context fa_1 tt_025C_1v80 -build [more_build [file join $scratch fa]]]
+set two_when "(!B&CIN) | (B&!CIN)"
+lassign [::gorse::char::power_axes $fa] fa_slews fa_loads
+
+test simulation-8.1 {the hand energies of a 20 ns and a 40 ns window agree within a tenth of the tolerance} -body {
+  set ::two_hand [two_output_energies $fa [lindex $fa_slews 0] [lindex $fa_loads end] 2e-8]
+  set longer [two_output_energies $fa [lindex $fa_slews 0] [lindex $fa_loads end] 4e-8]
+  lmap edge {rise fall} {
+    expr {abs([dict get $longer $edge] - [dict get $::two_hand $edge]) <= 0.1 * 0.03 * abs([dict get $::two_hand $edge])}
+  }
+} -result {1 1}
+
+# about 5.7 fJ against 12.1 fJ
+test simulation-8.2 {the hand energies of A rising and A falling differ by more than ten tolerances} -body {
+  set rise [dict get $::two_hand rise]
+  set fall [dict get $::two_hand fall]
+  expr {abs($rise - $fall) > 10 * 0.03 * max(abs($rise), abs($fall))}
+} -result 1
+
+test simulation-8.3 {written COUT fall_power of A (A falling, SUM rising later) against the hand deck} -body {
+  agreement [written_power COUT $two_when fall 0 end] [dict get $::two_hand fall] 0.03
+} -result agree
+
+test simulation-8.4 {written COUT rise_power of A (A rising, SUM falling first) against the hand deck} -body {
+  agreement [written_power COUT $two_when rise 0 end] [dict get $::two_hand rise] 0.03
+} -result agree
+
+test simulation-8.5 {written SUM rise_power of A (A falling, COUT falling first) against the hand deck} -body {
+  agreement [written_power SUM $two_when rise 0 end] [dict get $::two_hand fall] 0.03
+} -result agree
+
+test simulation-8.6 {written SUM fall_power of A (A rising, COUT rising later) against the hand deck} -body {
+  agreement [written_power SUM $two_when fall 0 end] [dict get $::two_hand rise] 0.03
+} -result agree
+
 file delete -force -- $scratch
 cleanupTests
