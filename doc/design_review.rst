@@ -1032,3 +1032,20 @@ Case found in the disable time step
      - serious
      - A disable's step is its fastest-slew delay over 128.
      - tests/disable.test; tests/bench/disable_step.tcl
+
+Case found in the energy of two-output edges
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - fa_1 energies of edges switching SUM and COUT were up to 68 per cent low: the window ignored
+       the later output.
+     - minor
+     - The window covers every switched output.
+     - tests/power.test simulation-8; tests/bench/two_output_energy.tcl

@@ -168,9 +168,12 @@ current is half the supply over its pull. The window grows eight times for the p
 settled (past 98 per cent of its swing), at most six runs, after which the pilot fails with the path of
 its last deck. A fixed 100 ns first window grown the same way ends at 3.3 ms, short of nor3_1's settling at
 0.45 V and -40 C, and at tt_025C_0v45 it needed four or five of its growths for every cell. A sweep point's window is t0 + ramp + 4 s, where s is the pilot's delay plus
-transition interpolated to the point's load and t0 = s/2 is the flat start of the input. A point has
-settled once its output is past 98 per cent of its swing and every inner node that it measures is past
-its far slew level, since an inner node can finish after the output: at 0.9 V fa_1's a_995_47_h crossed
+transition interpolated to the point's load and t0 = s/2 is the flat start of the input. Where the edge
+also switches another output (fa_1's A, B or CIN with the other two inputs unequal moves both SUM and COUT),
+the window runs to 4 s of the slowest of those outputs' arcs, because the run's energy counts their charge,
+and the time step stays that of the point's own window. A point has settled once its output and every
+other output that its edge switches are past 98 per cent of their swing and every inner node that it
+measures is past its far slew level, since an inner node can finish after the output: at 0.9 V fa_1's a_995_47_h crossed
 half the supply 3.9 ns after the input and had not reached 80 per cent when SUM had settled. A point
 that has not settled is run again with its window doubled, at most four times, after which the run
 fails. The corners of the ramp are breakpoints. The maximum time step is a four-hundredth of the window,
@@ -188,7 +191,8 @@ sample of ebufn_4 at tt_025C_0v90 was 5.3 per cent fast at 36 ps and 0.5 fF and 
 4.6 ns and 17.1 fF against the deck of tests/disable.test at a 1 ps step, which runs those two points at
 2 and 1 ps and compares the committed sample with them. A scaled corner's anchor and proof runs take the
 same rule, with the delay at the fastest slew from the reference table times the largest stage factor, or
-from the scaled table. tests/bench/disable_step.tcl runs every point of both disable tables of ebufn_4 on
+from the scaled table. An anchor run whose edge switches another output takes that output's s from its own
+reference table at the point, times its own largest stage factor. tests/bench/disable_step.tcl runs every point of both disable tables of ebufn_4 on
 the committed axes at the disable's step, at half of it and at a quarter. In its runs on this machine, each
 one session beside other runs, halving the step moved no delay by more than 0.03 of the arc bound at
 tt_025C_1v80 (144 points, 63 s at the step) or 0.11 at tt_025C_0v90 (148 points, 64 s), and halving it again
@@ -291,6 +295,21 @@ own arc runs. The other edge, the output turned off, comes from disable runs wit
 the cell draws on the supply, run in the capacitance session at every point of the coarse template.
 They are named as the disable tables are: with A high, ``rise_power`` is the enable to 1 and
 ``fall_power`` the disable from 1, and with A low the other way round.
+
+The energy counts every output only if the window lets each of them settle, which is why a run whose
+edge switches two outputs takes the window of the slower one (Windows and time step).
+tests/bench/two_output_energy.tcl runs every such edge of fa_1 at the four corners of the coarse template
+three ways: with the window of the point's own output alone, with the characteriser's window, and with the
+latter eight times longer at the same time step. In its runs on the committed axes, three at once, the
+worst table with the own window alone was 41.0 per cent below the long window at tt_025C_1v80 (SUM
+``fall_power`` of A, 10 ps and 157 fF), 67.9 per cent at tt_025C_0v90 (COUT ``rise_power`` of B, 5.43 ns
+and 0.5 fF) and 6.2 per cent at tt_025C_0v45 (COUT ``rise_power`` of CIN, 17.9 us and 0.5 fF). With the
+characteriser's window no table was more than 1.5, 2.3 and 4.3 per cent below it. At tt_025C_0v45 the
+tables whose own output is the slower one miss by as much (SUM ``fall_power`` of CIN, 4.3 per cent), so
+there the remainder belongs to the window of 4 s itself, which was not run for edges that switch one
+output. tests/power.test compares the committed samples at tt_025C_1v80 and tt_n40C_1v80 with a deck of
+its own whose window is 20 or 40 ns long, at the fastest slew and largest load, within 3 per
+cent.
 
 An input pin's ``internal_power`` comes from the capacitance session. For every state of the other
 inputs in which the pin's edge moves no output, the pin is run at each slew of the coarse template, and
@@ -826,13 +845,13 @@ additive    plan        132 of 132       82         40
 additive    three       132 of 132       82         41
 carried     plan        132 of 132       82         40
 carried     three       132 of 132       84         41
-model       plan        127 of 132       135        50
+model       plan        127 of 132       135        49
 model       three       118 of 132       180        55
 =========== =========== ================ ========== ===========
 
 The carried form with the plan's anchors is the one that config/stage.tcl now fixes. It ties with the
 additive form with the plan's anchors on the worst table (0.822 of the bound) and wins on the median, 0.4020
-against 0.4026. That median moves with the fixed form, whose tables decide the side states that every
+against 0.4027. That median moves with the fixed form, whose tables decide the side states that every
 candidate splits off, and with the reference tables. With the additive form and three anchors fixed, as the
 one-node model had chosen, the carried form with the plan's anchors scored best by a median of 0.4045
 against 0.4047; with that fixed, the additive form with the plan's anchors by 0.4031 against 0.4050; and
@@ -861,8 +880,8 @@ inv_1, nand2_1, nor3_1, buf_8, a2bb2o_1 and mux2i_2 pass their full proofs at bo
 fa_1 passes at tt_n40C_1v80 and misses at tt_100C_1v80, and ebufn_4 misses at both. tt_100C_1v80 is
 written with six cells and tt_n40C_1v80 with seven. Every cell that misses stands on signoff/pending with
 its worst error. The figures below come from ``make proof-full JOBS=8`` on this machine with the sources of
-this change before its commit on top of commit a71e558 (the second nodes of config/stage.tcl, the carried
-form with the plan's anchors), on the committed axes of tt_025C_1v80, followed by ``make samples`` and
+this change before its commit on top of commit 133fbe2 (fa_1's arc windows covering both of its outputs,
+the second nodes of config/stage.tcl, the carried form with the plan's anchors), on the committed axes of tt_025C_1v80, followed by ``make samples`` and
 ``make ci``. An entry is one delay or transition of one table part at one point, every grid point and
 midpoint that is not an anchor, each with every side state of its group.
 
@@ -1090,6 +1109,10 @@ is left out by its search and runs no reference session in the flow; its row is 
 before that rule. ebufn_4's row predates the disable's time step of Windows and time step: with it, its
 session at tt_025C_1v80 took 104.2 s for 450 points in the ``make proof-full JOBS=8`` run of Results, and
 at tt_025C_0v90 92.3 s for 394 points in the ``make samples`` run after it, eight sessions at a time.
+fa_1's row predates the windows that cover every output of an edge: with them, its session took 204.0 s
+for 1866 points at tt_025C_1v80 in the ``make proof-full JOBS=8`` run of Results, and 185.7 s for 1796
+points at tt_025C_0v90 and 142.4 s for 1824 points at tt_025C_0v45 in the ``make samples`` run after it,
+where the other cells' sessions came from the cache, so fewer ran beside it.
 
 ========= ====================== ====================== ======================
 cell      tt_025C_1v80           tt_025C_0v90           tt_025C_0v45

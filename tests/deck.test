@@ -83,6 +83,13 @@ test arc-2.6 {a measured inner node must also be past its far slew level} -body 
   matching [::gorse::char::arc_point_lines 1 $staged $half 0.9 Y] {^if }
 } -result {{if vend > 0.018 | (n1_start < 0.45 & n1_end < 0.72) | (n1_start > 0.45 & n1_end > 0.18)}}
 
+test arc-2.7 {every other output that the edge switches must also be past 98 per cent of its swing} -body {
+  set two [dict merge $point {output COUT others {SUM rise}}]
+  set three [dict merge $point {output COUT others {SUM fall CO rise}}]
+  list [matching [::gorse::char::arc_point_lines 1 $two $half 1.8 {COUT SUM}] {^if }] \
+    [matching [::gorse::char::arc_point_lines 1 $three $half 0.9 {COUT SUM CO}] {^if }]
+} -result {{{if vend > 0.036 | out_sum_end < 1.764}} {{if vend > 0.018 | out_sum_end > 0.018 | out_co_end < 0.882}}}
+
 test arc-2.5 {the ramp and load of a point} -body {
   matching [::gorse::char::arc_point_lines 7 $point $half 1.8 Y] {^alter|^tran|echo point}
 } -result {{alter @va[pwl] = [ 0 0 1e-11 0 2.6667e-11 1.8 ]} {alter cload_y = 1e-15} {tran 2.5e-13 1e-09 0 2.5e-12} {  echo point 7 settled=0 out_y_start=$&out_y_start out_y_end=$&out_y_end} {  echo point 7 settled=1 delay=$&delay slew=$&slew energy=$&energy out_y_start=$&out_y_start out_y_end=$&out_y_end}}

@@ -408,9 +408,11 @@ test simulation-7.6 {the hand rise and fall energies of nand2_1 A differ by more
 # have settled. With B and CIN unequal, A's edge switches COUT and SUM, and each group holds half the energy.
 # The point is the template's fastest slew and largest load, where SUM rises 1.5 ns after A falls.
 
-proc written_power {output when edge slew_index load_index} {
-  set file [file join $::root liberty tt_025C_1v80 sky130_fd_sc_hd__fa_1.lib]
-  set cell [lindex [::gorse::liberty::children_of [::gorse::liberty::parse_file $file] cell] 0]
+# a table's entry at its fastest slew and largest load, with that slew and load in seconds and farads
+proc written_power {corner output when edge} {
+  set file [file join $::root liberty $corner sky130_fd_sc_hd__fa_1.lib]
+  set library [::gorse::liberty::parse_file $file]
+  set cell [lindex [::gorse::liberty::children_of $library cell] 0]
   set found {}
   foreach power [::gorse::liberty::children_of [pin_of $cell $output] internal_power] {
     if {[::gorse::liberty::attr $power related_pin] eq {"A"} && [::gorse::liberty::attr $power when] eq "\"$when\""} {
@@ -420,15 +422,21 @@ proc written_power {output when edge slew_index load_index} {
   if {[llength $found] != 1} {
     error "$file holds [llength $found] internal_power groups of $output from A when $when, not one"
   }
+  set table [lindex [::gorse::liberty::children_of [lindex $found 0] ${edge}_power] 0]
+  set template [::gorse::liberty::child $library power_lut_template [::gorse::liberty::name $table]]
+  set indices [lmap name {index_1 index_2} {
+    split [string trim [join [::gorse::liberty::complex $template $name]] \"] ,
+  }]
   set rows [lmap row [power_values [lindex $found 0] $edge] {split [string trim $row \"] ,}]
-  return [string trim [lindex $rows $slew_index $load_index]]
+  dict create value [string trim [lindex $rows 0 end]] slew [expr {[lindex $indices 0 0] * 1e-9}] \
+    load [expr {[lindex $indices 1 end] * 1e-12}]
 }
 
 proc two_output_energies {context slew load stop} {
   set vdd [dict get $context vdd]
   set start 1e-10
   set ramp [::gorse::char::ramp_of $context $slew fall]
-  set folder [hand_run two_outputs_$stop hand_two_outputs.sp [list {*}[hand_fields $context] \
+  set folder [hand_run two_outputs_[dict get $context corner]_$stop hand_two_outputs.sp [list {*}[hand_fields $context] \
     {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} $load {{middle}} [expr {0.5 * $vdd}] \
     {{step}} [expr {$stop / 20000.0}] {{stop}} $stop]]
   set found [measured $folder {e1 e2 e3 e4 cout_fall sum_rise cout_rise sum_fall}]
@@ -455,11 +463,11 @@ proc two_output_energies {context slew load stop} {
 
 set fa [::gorse::char::context fa_1 tt_025C_1v80 -build [more_build [file join $scratch fa]]]
 set two_when "(!B&CIN) | (B&!CIN)"
-lassign [::gorse::char::power_axes $fa] fa_slews fa_loads
 
 test simulation-8.1 {the hand energies of a 20 ns and a 40 ns window agree within a tenth of the tolerance} -body {
-  set ::two_hand [two_output_energies $fa [lindex $fa_slews 0] [lindex $fa_loads end] 2e-8]
-  set longer [two_output_energies $fa [lindex $fa_slews 0] [lindex $fa_loads end] 4e-8]
+  set point [written_power tt_025C_1v80 COUT $two_when fall]
+  set ::two_hand [two_output_energies $fa [dict get $point slew] [dict get $point load] 2e-8]
+  set longer [two_output_energies $fa [dict get $point slew] [dict get $point load] 4e-8]
   lmap edge {rise fall} {
     expr {abs([dict get $longer $edge] - [dict get $::two_hand $edge]) <= 0.1 * 0.03 * abs([dict get $::two_hand $edge])}
   }
@@ -473,20 +481,93 @@ test simulation-8.2 {the hand energies of A rising and A falling differ by more 
 } -result 1
 
 test simulation-8.3 {written COUT fall_power of A (A falling, SUM rising later) against the hand deck} -body {
-  agreement [written_power COUT $two_when fall 0 end] [dict get $::two_hand fall] 0.03
+  agreement [dict get [written_power tt_025C_1v80 COUT $two_when fall] value] [dict get $::two_hand fall] 0.03
 } -result agree
 
 test simulation-8.4 {written COUT rise_power of A (A rising, SUM falling first) against the hand deck} -body {
-  agreement [written_power COUT $two_when rise 0 end] [dict get $::two_hand rise] 0.03
+  agreement [dict get [written_power tt_025C_1v80 COUT $two_when rise] value] [dict get $::two_hand rise] 0.03
 } -result agree
 
 test simulation-8.5 {written SUM rise_power of A (A falling, COUT falling first) against the hand deck} -body {
-  agreement [written_power SUM $two_when rise 0 end] [dict get $::two_hand fall] 0.03
+  agreement [dict get [written_power tt_025C_1v80 SUM $two_when rise] value] [dict get $::two_hand fall] 0.03
 } -result agree
 
 test simulation-8.6 {written SUM fall_power of A (A rising, COUT rising later) against the hand deck} -body {
-  agreement [written_power SUM $two_when fall 0 end] [dict get $::two_hand rise] 0.03
+  agreement [dict get [written_power tt_025C_1v80 SUM $two_when fall] value] [dict get $::two_hand rise] 0.03
 } -result agree
+
+# the scaled sample takes its energy from the anchor runs, each table on its own anchor slews
+set cold [::gorse::char::context fa_1 tt_n40C_1v80 -build [more_build [file join $scratch cold]]]
+
+test simulation-8.7 {written COUT fall_power of A at tt_n40C_1v80 against the hand deck} -body {
+  set point [written_power tt_n40C_1v80 COUT $two_when fall]
+  set hand [two_output_energies $cold [dict get $point slew] [dict get $point load] 4e-8]
+  agreement [dict get $point value] [dict get $hand fall] 0.03
+} -result agree
+
+test simulation-8.8 {written SUM fall_power of A at tt_n40C_1v80 against the hand deck} -body {
+  set point [written_power tt_n40C_1v80 SUM $two_when fall]
+  set hand [two_output_energies $cold [dict get $point slew] [dict get $point load] 4e-8]
+  agreement [dict get $point value] [dict get $hand rise] 0.03
+} -result agree
+
+# windows of an edge that switches two outputs
+
+proc fa_job {output pin edge state} {
+  foreach job [::gorse::char::arc_jobs $::fa] {
+    if {[dict get $job output] eq $output && [dict get $job pin] eq $pin && [dict get $job edge] eq $edge &&
+        [dict get $job state] eq $state} {
+      return $job
+    }
+  }
+  error "fa_1 has no job of $output from $pin $edge in state $state"
+}
+
+test window-9.1 {COUT's A fall with B low and CIN high switches SUM too, and SUM's switches COUT} -body {
+  set jobs [::gorse::char::arc_jobs $fa]
+  list [lmap job [::gorse::char::siblings $jobs [fa_job COUT A fall {B 0 CIN 1}]] {
+      list [dict get $job output] [dict get $job out_edge] [dict get $job state]}] \
+    [lmap job [::gorse::char::siblings $jobs [fa_job SUM A fall {B 0 CIN 1}]] {
+      list [dict get $job output] [dict get $job out_edge] [dict get $job state]}]
+} -result {{{SUM rise {B 0 CIN 1}}} {{COUT fall {B 0 CIN 1}}}}
+
+test window-9.2 {SUM's A fall with B and CIN low switches no other output} -body {
+  ::gorse::char::siblings [::gorse::char::arc_jobs $fa] [fa_job SUM A fall {B 0 CIN 0}]
+} -result {}
+
+set own_point {t0 1e-10 ramp 2e-10 window 1.5e-9 step 2e-11}
+
+test window-9.3 {a slower other output widens the window; the step stays that of the own window} -body {
+  set point [::gorse::char::cover_outputs $own_point [list [fa_job SUM A fall {B 0 CIN 1}]] 1e-9]
+  list [dict get $point others] [format %.4g [dict get $point window]] [format %.4g [dict get $point step]]
+} -result {{SUM rise} 4.3e-09 3.75e-12}
+
+test window-9.4 {a faster other output leaves window and step alone, and is still waited for} -body {
+  set point [::gorse::char::cover_outputs $own_point [list [fa_job SUM A fall {B 0 CIN 1}]] 2e-10]
+  list [dict get $point others] [format %.4g [dict get $point window]] [format %.4g [dict get $point step]]
+} -result {{SUM rise} 1.5e-09 2e-11}
+
+test window-9.5 {a garbled settling time fails} -body {
+  ::gorse::char::cover_outputs $own_point [list [fa_job SUM A fall {B 0 CIN 1}]] 1e-9x
+} -returnCodes error -match glob -result {*non-numeric*}
+
+# a made-up pilot at two loads: COUT settles in 1 ns, SUM in 3 ns at the lighter load, both twice that at the
+# heavier; midway in load each point's window covers the slower of the two
+test window-9.6 {sweep windows of both outputs of one edge follow the slower output at the point's load} -body {
+  set cout [fa_job COUT A fall {B 0 CIN 1}]
+  set sum [fa_job SUM A fall {B 0 CIN 1}]
+  set pilot {}
+  foreach job [list $cout $sum] settle {1e-9 3e-9} {
+    foreach load {1e-15 3e-15} scale {1 2} {
+      lappend pilot [dict merge $job [dict create load $load delay [expr {0.5 * $scale * $settle}] \
+        slew [expr {0.5 * $scale * $settle}] moved {}]]
+    }
+  }
+  set points [::gorse::char::sweep_points $fa $pilot [list [list $cout 1e-11 2e-15] [list $sum 1e-11 2e-15]]]
+  lmap point $points {
+    format %.4g [expr {([dict get $point window] - [dict get $point t0] - [dict get $point ramp]) / 4}]
+  }
+} -result {4.5e-09 4.5e-09}
 
 file delete -force -- $scratch
 cleanupTests

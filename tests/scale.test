@@ -551,4 +551,36 @@ test failure-8.4 {a cell is written only when both proofs pass, in either order 
     [string match {worst error *} [::gorse::scale::left_reason [passing_verdict] $miss]]
 } -result {{} 1 1}
 
+# the settling time of an other output's arc, which widens an anchor run's window, off its own reference axes;
+# its reference settling times are 0.2 and 0.5 ns at the faster slew, 0.4 and 0.9 ns at the slower, so 1 ns
+# midway in both axes at a largest factor of 2
+
+set other_job {output SUM group 1 pin A edge fall out_edge rise state {B 0 CIN 1}}
+set other_axes [dict create {SUM 1 rise} {{1e-11 1e-10} {1e-15 1e-13}}]
+set other_record [dict create job $other_job factor 1.5 plan {{delay_factor 2.0 slew_factor 1.25}}]
+
+proc other_points {{skip {}}} {
+  set results {}
+  foreach slew {1e-11 1e-10} row {{1e-10 4e-10} {3e-10 8e-10}} {
+    foreach load {1e-15 1e-13} delay $row {
+      if {[list $slew $load] ne $skip} {
+        lappend results [dict merge $::other_job [dict create input_slew $slew load $load delay -$delay slew 1e-10]]
+      }
+    }
+  }
+  ::gorse::scale::by_point $results
+}
+
+test settle-9.1 {off the grid in both axes: linear in slew and in the logarithm of load, times the largest factor} -body {
+  format %.4g [::gorse::scale::settle_at [other_points] $other_axes $other_record 5.5e-11 1e-14]
+} -result 1e-09
+
+test settle-9.2 {on a corner of the reference table} -body {
+  format %.4g [::gorse::scale::settle_at [other_points] $other_axes $other_record 1e-10 1e-15]
+} -result 8e-10
+
+test settle-9.3 {an other output's run missing from the reference fails} -body {
+  ::gorse::scale::settle_at [other_points {1e-10 1e-13}] $other_axes $other_record 5.5e-11 1e-14
+} -returnCodes error -match glob -result {the reference has no run of SUM group 1 A fall*}
+
 cleanupTests

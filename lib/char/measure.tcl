@@ -1,4 +1,7 @@
-namespace eval ::gorse::char {}
+namespace eval ::gorse::char {
+  # an arc run's time step never exceeds its window over this count
+  variable window_steps 400
+}
 
 proc ::gorse::char::node {pin} {
   return [string tolower $pin]
@@ -69,7 +72,7 @@ proc ::gorse::char::point_setup {point vdd outputs} {
     }
   }
   set stop [dict get $point window]
-  set largest [expr {$stop / 400.0}]
+  set largest [expr {$stop / double($::gorse::char::window_steps)}]
   if {[dict exists $point step]} {
     set largest [expr {min($largest, [dict get $point step])}]
   }
@@ -137,6 +140,17 @@ proc ::gorse::char::arc_point_lines {number point thresholds vdd outputs} {
     set unsettled "vend < [spice_number [expr {0.98 * $vdd}]]"
   } else {
     set unsettled "vend > [spice_number [expr {0.02 * $vdd}]]"
+  }
+  # and once every other output that the edge switches is past 98 per cent of its swing
+  if {[dict exists $point others]} {
+    dict for {pin edge} [dict get $point others] {
+      set level out_[node $pin]_end
+      if {$edge eq "rise"} {
+        append unsettled " | $level < [spice_number [expr {0.98 * $vdd}]]"
+      } else {
+        append unsettled " | $level > [spice_number [expr {0.02 * $vdd}]]"
+      }
+    }
   }
   # and once every measured inner node is past its far slew level, since an inner node can finish after
   # the output (fa_1 at 0.9 V)

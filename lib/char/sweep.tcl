@@ -1,6 +1,9 @@
 # the arc sweep: the jobs of every timing group's side states, their timed points and windows, and
 # the runs that double a window until every point settles
-namespace eval ::gorse::char {}
+namespace eval ::gorse::char {
+  # an arc window ends this many expected settling times after the input ramp
+  variable window_settles 4
+}
 
 proc ::gorse::char::arc_maker {context} {
   return [list ::gorse::char::arc_lines [dict get $context thresholds] [dict get $context vdd] [dict get $context outputs]]
@@ -138,7 +141,39 @@ proc ::gorse::char::timed_point {context job slew load settle} {
     set t0 [expr {0.5 * $settle}]
   }
   dict set point t0 $t0
-  dict set point window [expr {$t0 + $ramp + 4 * $settle}]
+  dict set point window [expr {$t0 + $ramp + $::gorse::char::window_settles * $settle}]
+  return $point
+}
+
+# the jobs whose output the same edge in the same state also switches (fa_1's A edge can move COUT and SUM)
+proc ::gorse::char::siblings {jobs job} {
+  set found {}
+  foreach other $jobs {
+    if {[dict get $other output] ne [dict get $job output] && [dict get $other pin] eq [dict get $job pin] &&
+        [dict get $other edge] eq [dict get $job edge] && [dict get $other levels] eq [dict get $job levels]} {
+      lappend found $other
+    }
+  }
+  return $found
+}
+
+# a point whose edge switches other outputs too: the run counts their charge in its energy, so its
+# window must also cover the slowest of their settling times, and it settles only once they have.
+# The step stays that of the point's own window, so that its own edge is resolved as before
+proc ::gorse::char::cover_outputs {point siblings settle} {
+  variable window_settles
+  variable window_steps
+  set others {}
+  foreach sibling $siblings {
+    dict set others [dict get $sibling output] [dict get $sibling out_edge]
+  }
+  dict set point others $others
+  set own [dict get $point window]
+  set wide [expr {[dict get $point t0] + [dict get $point ramp] + $window_settles * $settle}]
+  if {$wide > $own} {
+    dict set point step [expr {min([dict get $point step], $own / $window_steps)}]
+    dict set point window $wide
+  }
   return $point
 }
 
@@ -235,18 +270,27 @@ proc ::gorse::char::largest_step {job transition delay} {
 
 # points of a sweep: each {job slew load}, with windows and time steps from the pilot
 proc ::gorse::char::sweep_points {context pilot entries} {
+  set jobs [arc_jobs $context]
   set points {}
   set stages {}
+  set others {}
   foreach entry $entries {
     lassign $entry job slew load
     set id [job_id $job]
     if {![dict exists $stages $id]} {
       dict set stages $id [switching_stages $pilot $job]
+      dict set others $id [siblings $jobs $job]
     }
     set switching [dict get $stages $id]
     set point [timed_point $context $job $slew $load [expected $pilot $job $load]]
     set step [largest_step $job [expected $pilot $job $load slew] [expected $pilot $job $load delay]]
-    lappend points [dict merge $point [dict create stages $switching switching $switching step $step]]
+    set point [dict merge $point [dict create stages $switching switching $switching step $step]]
+    set siblings [dict get $others $id]
+    if {[llength $siblings]} {
+      set settle [tcl::mathfunc::max {*}[lmap sibling $siblings {expected $pilot $sibling $load}]]
+      set point [cover_outputs $point $siblings $settle]
+    }
+    lappend points $point
   }
   return $points
 }

@@ -196,6 +196,20 @@ proc ::gorse::scale::largest_factor {record} {
     expr {max([dict get $stage delay_factor], [dict get $stage slew_factor])}}]]
 }
 
+# expected settling time of a job at a reference slew and load, read off its own reference axes and
+# stretched by its largest time factor
+proc ::gorse::scale::settle_at {points reference_axes record slew load} {
+  set job [dict get $record job]
+  lassign [dict get $reference_axes [::gorse::char::job_key $job]] slews loads
+  set rows [lmap row_slew $slews {
+    lmap row_load $loads {
+      set entry [entry_at $points $job $row_slew $row_load]
+      expr {abs([dict get $entry delay]) + [dict get $entry slew]}
+    }
+  }]
+  return [expr {[largest_factor $record] * [log_lookup $slews $loads $rows $slew $load]}]
+}
+
 # expected settling time and output transition of a target point, for its window, and its delay at the
 # fastest slew, which a disable's time step follows
 proc ::gorse::scale::timed {context job slew load settle transition fastest} {
@@ -280,6 +294,7 @@ proc ::gorse::scale::scale {cell from to args} {
   set anchor_points {}
   set pilot {}
   set power_grids {}
+  set all_jobs [lmap record $jobs {dict get $record job}]
   foreach record $jobs {
     set job [dict get $record job]
     set key [::gorse::char::job_key $job]
@@ -288,12 +303,22 @@ proc ::gorse::scale::scale {cell from to args} {
     set grid [list [anchor_values $target_slews $rule] [anchor_values $loads $rule]]
     dict set power_grids $key $grid
     set largest [largest_factor $record]
+    set siblings [::gorse::char::siblings $all_jobs $job]
+    set sibling_records [lmap other $jobs {
+      expr {[dict get $other job] in $siblings ? $other : [continue]}
+    }]
     foreach slew [anchor_values $slews $rule] target [lindex $grid 0] {
       foreach load [lindex $grid 1] {
         set entry [entry_at $points $job $slew $load]
         set settle [expr {$largest * (abs([dict get $entry delay]) + [dict get $entry slew])}]
         set fastest [expr {$largest * abs([dict get [entry_at $points $job [lindex $slews 0] $load] delay])}]
-        lappend anchor_points [timed $context $job $target $load $settle [expr {$largest * [dict get $entry slew]}] $fastest]
+        set point [timed $context $job $target $load $settle [expr {$largest * [dict get $entry slew]}] $fastest]
+        if {[llength $siblings]} {
+          set point [::gorse::char::cover_outputs $point $siblings [tcl::mathfunc::max {*}[lmap other $sibling_records {
+            settle_at $points $reference_axes $other $slew $load
+          }]]]
+        }
+        lappend anchor_points $point
         # the expected settling at the lightest load sizes the capacitance windows, as a pilot does
         if {$load == [lindex $loads 0]} {
           lappend pilot [dict create load [lindex $grid_loads 0] delay $settle slew 0.0]

@@ -1,6 +1,6 @@
 # Scaled corners against direct runs
 
-The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit a71e558. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
+The scaled tables were compared with direct ngspice runs at points that the anchor calibration never used. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit 133fbe2. A table passes when its worst error is within 5 per cent of the direct value or 2 ps, whichever is larger, and a cell passes when every one of its tables does.
 
 Every table is written by the current-source stage model, a chain of one model for each stage of its arc. The factor model, which scales the stages of the reference corner by factors and is calibrated at the anchors, is reported beside it, and writes the candidate of a cell whose stage model failed (method factor), so that its proof still measures that cell. The current-source stage model was chosen as the model family with a probe that ran the full grids of inv_1, nand2_1, nor3_1 and mux2i_2 at tt_100C_1v80 and tt_n40C_1v80.
 
@@ -22,7 +22,7 @@ The tables give the error over that bound in per cent, so 100 is at the bound. T
 | ebufn_4 | three_state_disable slew | stage | 482 | 97 (-4.8 %) | 2 | 27 | 5 | 264 | 42 | 28 | 5 | 271 | 42 | 139 | 32 |
 | ebufn_4 | three_state_enable delay | stage | 433 | 99 (-5.0 %) | 7 | 304 | 14 | 9680 | 109 | 737 | 20 | 7805 | 115 | 589 | 37 |
 | ebufn_4 | three_state_enable slew | stage | 433 | 38 (+1.9 %) | 6 | 64 | 14 | 550 | 51 | 95 | 13 | 294 | 69 | 111 | 15 |
-| fa_1 | combinational delay | stage | 4344 | 78 (-3.9 %) | 4 | 99 | 7 | 279 | 65 | 75 | 8 | 433 | 79 | 107 | 36 |
+| fa_1 | combinational delay | stage | 4344 | 78 (-3.9 %) | 4 | 99 | 7 | 279 | 65 | 75 | 8 | 433 | 79 | 107 | 37 |
 | fa_1 | combinational slew | stage | 4344 | 104 (-5.2 %) | 9 | 192 | 13 | 329 | 47 | 117 | 12 | 251 | 66 | 117 | 14 |
 | inv_1 | combinational delay | stage | 1234 | 45 (-2.8 %) | 3 | 82 | 8 | 1368 | 63 | 80 | 9 | 1149 | 85 | 34 | 4 |
 | inv_1 | combinational slew | stage | 1234 | 49 (+2.4 %) | 3 | 87 | 9 | 325 | 103 | 137 | 13 | 126 | 25 | 16 | 2 |
@@ -44,11 +44,11 @@ Points by error over the bound. A value on a bin edge is counted in the bin belo
 
 | error over bound | model | factor model | one-factor baseline | ratio baseline |
 |---|--:|--:|--:|--:|
-| 0 to 0.25 | 32166 | 28722 | 9387 | 25253 |
-| 0.25 to 0.5 | 2287 | 4696 | 5915 | 4702 |
-| 0.5 to 1 | 338 | 1191 | 8317 | 1915 |
-| 1 to 2 | 11 | 177 | 7936 | 392 |
-| 2 to 5 | 0 | 16 | 2871 | 75 |
+| 0 to 0.25 | 32169 | 28721 | 9386 | 25256 |
+| 0.25 to 0.5 | 2283 | 4695 | 5914 | 4700 |
+| 0.5 to 1 | 339 | 1193 | 8319 | 1914 |
+| 1 to 2 | 11 | 177 | 7935 | 392 |
+| 2 to 5 | 0 | 16 | 2872 | 75 |
 | over 5 | 0 | 0 | 376 | 93 |
 
 The ratio baseline is not computed at 2372 of the 34802 points.
@@ -90,10 +90,10 @@ Points by error over the bound. A value on a bin edge is counted in the bin belo
 
 | error over bound | model | factor model | one-factor baseline | ratio baseline |
 |---|--:|--:|--:|--:|
-| 0 to 0.25 | 32077 | 28114 | 9234 | 24896 |
-| 0.25 to 0.5 | 1904 | 4326 | 5879 | 4606 |
-| 0.5 to 1 | 176 | 1541 | 8341 | 1672 |
-| 1 to 2 | 5 | 177 | 6625 | 449 |
+| 0 to 0.25 | 32080 | 28117 | 9240 | 24899 |
+| 0.25 to 0.5 | 1900 | 4324 | 5872 | 4603 |
+| 0.5 to 1 | 177 | 1540 | 8343 | 1672 |
+| 1 to 2 | 5 | 177 | 6624 | 449 |
 | 2 to 5 | 0 | 4 | 3622 | 107 |
 | over 5 | 0 | 0 | 461 | 60 |
 

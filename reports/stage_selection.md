@@ -1,6 +1,6 @@
 # Choice of the stage model's form
 
-Every candidate form and anchor rule of the stage model was scored on every grid point and midpoint of every table of the stage model at the selection corner tt_060C_1v80, which is never written. A table's score is its worst error over the bound (5 per cent or 2 ps), so 100 is at the bound. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit a71e558.
+Every candidate form and anchor rule of the stage model was scored on every grid point and midpoint of every table of the stage model at the selection corner tt_060C_1v80, which is never written. A table's score is its worst error over the bound (5 per cent or 2 ps), so 100 is at the bound. The figures come from make proof-full JOBS=8 on this machine with 8 cores, with the change's sources before its commit, on top of commit 133fbe2.
 
 | form | anchor rule | tables | within the bound | worst | median |
 |---|---|--:|--:|--:|--:|
@@ -8,7 +8,7 @@ Every candidate form and anchor rule of the stage model was scored on every grid
 | additive | three | 132 | 132 | 82 | 41 |
 | carried | plan | 132 | 132 | 82 | 40 |
 | carried | three | 132 | 132 | 84 | 41 |
-| model | plan | 132 | 127 | 135 | 50 |
+| model | plan | 132 | 127 | 135 | 49 |
 | model | three | 132 | 118 | 180 | 55 |
 
 The best is carried/plan, and config/stage.tcl fixes carried/plan.
@@ -19,33 +19,33 @@ An arc whose chain carries a series node is modelled at the selection corner wit
 
 | cell | arc | series node | one node | two nodes | second node |
 |---|---|---|--:|--:|---|
-| fa_1 | A rise to COUT rise with B=0, CIN=1 | a_382_47_h | 98 | failed | not taken |
-| fa_1 | A fall to COUT fall with B=0, CIN=1 | a_208_413_h | 89 | failed | not taken |
+| fa_1 | A rise to COUT rise with B=0, CIN=1 | a_382_47_h | 100 | failed | not taken |
+| fa_1 | A fall to COUT fall with B=0, CIN=1 | a_208_413_h | 92 | failed | not taken |
 | fa_1 | A rise to COUT rise with B=1, CIN=0 | a_208_47_h | 89 | failed | not taken |
-| fa_1 | A fall to COUT fall with B=1, CIN=0 | a_382_413_h | 87 | failed | not taken |
-| fa_1 | B rise to COUT rise with A=0, CIN=1 | a_382_47_h | 106 | failed | not taken |
-| fa_1 | B fall to COUT fall with A=0, CIN=1 | a_208_47_h | 114 | refused | not taken |
-| fa_1 | B rise to COUT rise with A=1, CIN=0 | a_208_413_h | 97 | refused | not taken |
-| fa_1 | B fall to COUT fall with A=1, CIN=0 | a_382_413_h | 136 | failed | not taken |
+| fa_1 | A fall to COUT fall with B=1, CIN=0 | a_382_413_h | 85 | failed | not taken |
+| fa_1 | B rise to COUT rise with A=0, CIN=1 | a_382_47_h | 104 | failed | not taken |
+| fa_1 | B fall to COUT fall with A=0, CIN=1 | a_208_47_h | 113 | refused | not taken |
+| fa_1 | B rise to COUT rise with A=1, CIN=0 | a_208_413_h | 101 | refused | not taken |
+| fa_1 | B fall to COUT fall with A=1, CIN=0 | a_382_413_h | 135 | failed | not taken |
 | fa_1 | CIN rise to COUT rise with A=0, B=1 | a_208_47_h | 133 | failed | not taken |
-| fa_1 | CIN fall to COUT fall with A=0, B=1 | a_208_47_h | 139 | failed | not taken |
+| fa_1 | CIN fall to COUT fall with A=0, B=1 | a_208_47_h | 137 | failed | not taken |
 | fa_1 | CIN rise to COUT rise with A=1, B=0 | a_208_413_h | 73 | failed | not taken |
 | fa_1 | CIN fall to COUT fall with A=1, B=0 | a_208_413_h | 233 | failed | not taken |
 | fa_1 | A rise to SUM rise with B=0, CIN=0 | a_738_47_h | 153 | failed | not taken |
 | fa_1 | A fall to SUM fall with B=0, CIN=0 | a_1091_413_h | 176 | failed | not taken |
 | fa_1 | A rise to SUM rise with B=1, CIN=1 | a_1091_47_h | 156 | failed | not taken |
 | fa_1 | A fall to SUM fall with B=1, CIN=1 | a_738_413_h | 191 | failed | not taken |
-| fa_1 | A rise to SUM fall with B=0, CIN=1 | a_1091_47_h, a_382_47_h | 84 | failed | not taken |
+| fa_1 | A rise to SUM fall with B=0, CIN=1 | a_1091_47_h, a_382_47_h | 85 | failed | not taken |
 | fa_1 | A fall to SUM rise with B=0, CIN=1 | a_1091_47_h, a_208_413_h | 64 | failed | not taken |
-| fa_1 | A rise to SUM fall with B=1, CIN=0 | a_1091_413_h, a_208_47_h | 143 | failed | not taken |
+| fa_1 | A rise to SUM fall with B=1, CIN=0 | a_1091_413_h, a_208_47_h | 142 | failed | not taken |
 | fa_1 | A fall to SUM rise with B=1, CIN=0 | a_1091_413_h, a_382_413_h | 75 | failed | not taken |
 | fa_1 | B rise to SUM rise with A=0, CIN=0 | a_738_47_h | 134 | failed | not taken |
 | fa_1 | B fall to SUM fall with A=0, CIN=0 | a_1091_413_h | 120 | failed | not taken |
 | fa_1 | B rise to SUM rise with A=1, CIN=1 | a_1091_47_h | 59 | failed | not taken |
 | fa_1 | B fall to SUM fall with A=1, CIN=1 | a_738_413_h | 136 | failed | not taken |
-| fa_1 | B rise to SUM fall with A=0, CIN=1 | a_1091_47_h, a_382_47_h | 111 | failed | not taken |
+| fa_1 | B rise to SUM fall with A=0, CIN=1 | a_1091_47_h, a_382_47_h | 112 | failed | not taken |
 | fa_1 | B fall to SUM rise with A=0, CIN=1 | a_1091_47_h, a_208_47_h | 87 | refused | not taken |
-| fa_1 | B rise to SUM fall with A=1, CIN=0 | a_1091_413_h, a_208_413_h | 136 | refused | not taken |
+| fa_1 | B rise to SUM fall with A=1, CIN=0 | a_1091_413_h, a_208_413_h | 135 | refused | not taken |
 | fa_1 | B fall to SUM rise with A=1, CIN=0 | a_1091_413_h, a_382_413_h | 85 | failed | not taken |
 | fa_1 | CIN rise to SUM rise with A=0, B=0 | a_738_47_h | 152 | failed | not taken |
 | fa_1 | CIN fall to SUM fall with A=0, B=0 | a_1091_47_h | 213 | refused | not taken |
@@ -53,7 +53,7 @@ An arc whose chain carries a series node is modelled at the selection corner wit
 | fa_1 | CIN fall to SUM fall with A=1, B=1 | a_738_413_h | 118 | failed | not taken |
 | fa_1 | CIN rise to SUM fall with A=0, B=1 | a_1091_413_h, a_208_47_h | 140 | failed | not taken |
 | fa_1 | CIN fall to SUM rise with A=0, B=1 | a_1091_47_h, a_208_47_h | 72 | failed | not taken |
-| fa_1 | CIN rise to SUM fall with A=1, B=0 | a_1091_413_h, a_208_413_h | 108 | failed | not taken |
+| fa_1 | CIN rise to SUM fall with A=1, B=0 | a_1091_413_h, a_208_413_h | 109 | failed | not taken |
 | fa_1 | CIN fall to SUM rise with A=1, B=0 | a_1091_47_h, a_208_413_h | 93 | failed | not taken |
 | mux2i_2 | A0 rise to Y fall with A1=0, S=0 | a_361_297_h | 592 | 116 | taken |
 | mux2i_2 | A0 fall to Y rise with A1=0, S=0 | a_361_297_h | 424 | 88 | taken |
