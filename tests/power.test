@@ -437,25 +437,27 @@ proc two_output_energies {context slew load stop} {
   set start 1e-10
   set ramp [::gorse::char::ramp_of $context $slew fall]
   set folder [hand_run two_outputs_[dict get $context corner]_$stop hand_two_outputs.sp [list {*}[hand_fields $context] \
-    {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} $load {{middle}} [expr {0.5 * $vdd}] \
-    {{step}} [expr {$stop / 20000.0}] {{stop}} $stop]]
-  set found [measured $folder {e1 e2 e3 e4 cout_fall sum_rise cout_rise sum_fall}]
-  foreach name {sum_rise cout_rise} {
-    if {[dict get $found $name] < 0.999 * $vdd} {
-      error "hand run $folder: $name ends at [dict get $found $name] V"
+    {{start}} $start {{end}} [expr {$start + $ramp}] {{load}} $load \
+    {{step}} [expr {$stop / 20000.0}] {{stop}} $stop {{data}} supply.txt]]
+  set rows [samples [file join $folder supply.txt]]
+
+  # columns 9 to 16 are COUT and SUM of each copy: both must have settled to their rails
+  set last [lindex $rows end]
+  foreach column {9 10 11 12 13 14 15 16} rising {0 1 0 1 1 0 1 0} {
+    set level [lindex $last $column]
+    if {$rising ? $level < 0.999 * $vdd : $level > 0.001 * $vdd} {
+      error "hand run $folder: column $column ends at $level V"
     }
   }
-  foreach name {cout_fall sum_fall} {
-    if {[dict get $found $name] > 0.001 * $vdd} {
-      error "hand run $folder: $name ends at [dict get $found $name] V"
-    }
-  }
+
   # one output rises on each edge, and the two groups share what is left
+  set tin [expr {$start + 0.5 * $ramp}]
   set rising [expr {$load * $vdd * $vdd}]
   set unit [dict get $context units energy]
   set share {}
   foreach copy {1 2 3 4} {
-    lappend share [expr {([dict get $found e$copy] - $rising) / 2 / $unit}]
+    set energy [supply_energy $rows [expr {2 * $copy - 1}] [expr {2 * $copy}] $vdd $stop $tin]
+    lappend share [expr {($energy - $rising) / 2 / $unit}]
   }
   lassign $share e1 e2 e3 e4
   return [dict create fall [expr {($e1 + $e2) / 2}] rise [expr {($e3 + $e4) / 2}]]

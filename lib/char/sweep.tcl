@@ -141,8 +141,13 @@ proc ::gorse::char::timed_point {context job slew load settle} {
     set t0 [expr {0.5 * $settle}]
   }
   dict set point t0 $t0
-  dict set point window [expr {$t0 + $ramp + $::gorse::char::window_settles * $settle}]
+  dict set point window [window_end $t0 $ramp $settle]
   return $point
+}
+
+proc ::gorse::char::window_end {t0 ramp settle} {
+  variable window_settles
+  return [expr {$t0 + $ramp + $window_settles * $settle}]
 }
 
 # the jobs whose output the same edge in the same state also switches (fa_1's A edge can move COUT and SUM)
@@ -161,7 +166,6 @@ proc ::gorse::char::siblings {jobs job} {
 # window must also cover the slowest of their settling times, and it settles only once they have.
 # The step stays that of the point's own window, so that its own edge is resolved as before
 proc ::gorse::char::cover_outputs {point siblings settle} {
-  variable window_settles
   variable window_steps
   set others {}
   foreach sibling $siblings {
@@ -169,7 +173,7 @@ proc ::gorse::char::cover_outputs {point siblings settle} {
   }
   dict set point others $others
   set own [dict get $point window]
-  set wide [expr {[dict get $point t0] + [dict get $point ramp] + $window_settles * $settle}]
+  set wide [window_end [dict get $point t0] [dict get $point ramp] $settle]
   if {$wide > $own} {
     dict set point step [expr {min([dict get $point step], $own / $window_steps)}]
     dict set point window $wide
@@ -259,7 +263,9 @@ proc ::gorse::char::largest_step {job transition delay} {
     if {![string is double -strict $delay] || $delay == 0} {
       error "$what: a disable's time step needs its delay at the fastest slew, not a delay of $delay s"
     }
-    source_config grids
+    if {![info exists ::gorse::config::disable_steps]} {
+      source_config grids
+    }
     return [expr {abs($delay) / $::gorse::config::disable_steps}]
   }
   if {![string is double -strict $transition] || !($transition > 0)} {

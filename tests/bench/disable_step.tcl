@@ -2,18 +2,9 @@
 # disable's time step and at that step halved and halved again; prints, for each step, the largest change
 # of a delay that halving it makes, in arc bounds (5 per cent or 2 ps), and the session's seconds;
 # usage: tclsh tests/bench/disable_step.tcl CORNER
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require gorse::liberty
-package require gorse::char
-
-lassign $argv corner
-if {$corner eq "" || [llength $argv] != 1} {
-  puts stderr "usage: tclsh tests/bench/disable_step.tcl CORNER"
-  exit 1
-}
-
-set context [::gorse::char::context ebufn_4 $corner -build [file join $root build]]
+source [file join [file dirname [file normalize [info script]]] reference_axes.tcl]
+set corner [bench_corner disable_step.tcl]
+set context [bench_context ebufn_4 $corner]
 set entry [::gorse::char::committed_axes $context]
 set pilot [dict get $entry pilot]
 set entries {}

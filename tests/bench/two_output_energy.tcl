@@ -4,18 +4,9 @@
 # eight times longer at the same time step. Prints, for each table, the worst share by which the first two
 # miss the long window's mean over the group's side states, with its point;
 # usage: tclsh tests/bench/two_output_energy.tcl CORNER
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root lib]
-package require gorse::liberty
-package require gorse::char
-
-lassign $argv corner
-if {$corner eq "" || [llength $argv] != 1} {
-  puts stderr "usage: tclsh tests/bench/two_output_energy.tcl CORNER"
-  exit 1
-}
-
-set context [::gorse::char::context fa_1 $corner -build [file join $root build]]
+source [file join [file dirname [file normalize [info script]]] reference_axes.tcl]
+set corner [bench_corner two_output_energy.tcl]
+set context [bench_context fa_1 $corner]
 set pilot [dict get [::gorse::char::committed_axes $context] pilot]
 lassign [::gorse::char::power_axes $context] slews loads
 set corners {}

@@ -39,42 +39,9 @@ csum4 sum4 0 {load}
 
 .control
 set num_threads=1
+set wr_singlescale
 tran {step} {stop} 0 {step}
-meas tran tin_fall when v(a1)={middle} fall=1
-meas tran tin_rise when v(a3)={middle} rise=1
-meas tran q1 integ i(vvpwr1) from=0 to={stop}
-meas tran q2 integ i(vvpwr2) from=0 to={stop}
-meas tran q3 integ i(vvpwr3) from=0 to={stop}
-meas tran q4 integ i(vvpwr4) from=0 to={stop}
-meas tran w1 integ i(vvpb1) from=0 to={stop}
-meas tran w2 integ i(vvpb2) from=0 to={stop}
-meas tran w3 integ i(vvpb3) from=0 to={stop}
-meas tran w4 integ i(vvpb4) from=0 to={stop}
-let last = length(time) - 1
-let p1_start = -{supply} * (i(vvpwr1)[0] + i(vvpb1)[0])
-let p2_start = -{supply} * (i(vvpwr2)[0] + i(vvpb2)[0])
-let p3_start = -{supply} * (i(vvpwr3)[0] + i(vvpb3)[0])
-let p4_start = -{supply} * (i(vvpwr4)[0] + i(vvpb4)[0])
-let p1_end = -{supply} * (i(vvpwr1)[last] + i(vvpb1)[last])
-let p2_end = -{supply} * (i(vvpwr2)[last] + i(vvpb2)[last])
-let p3_end = -{supply} * (i(vvpwr3)[last] + i(vvpb3)[last])
-let p4_end = -{supply} * (i(vvpwr4)[last] + i(vvpb4)[last])
-let e1 = -{supply} * (q1 + w1) - p1_start * tin_fall - p1_end * ({stop} - tin_fall)
-let e2 = -{supply} * (q2 + w2) - p2_start * tin_fall - p2_end * ({stop} - tin_fall)
-let e3 = -{supply} * (q3 + w3) - p3_start * tin_rise - p3_end * ({stop} - tin_rise)
-let e4 = -{supply} * (q4 + w4) - p4_start * tin_rise - p4_end * ({stop} - tin_rise)
-let cout_fall = max(v(cout1)[last], v(cout2)[last])
-let sum_rise = min(v(sum1)[last], v(sum2)[last])
-let cout_rise = min(v(cout3)[last], v(cout4)[last])
-let sum_fall = max(v(sum3)[last], v(sum4)[last])
-print e1
-print e2
-print e3
-print e4
-print cout_fall
-print sum_rise
-print cout_rise
-print sum_fall
+wrdata {data} i(vvpwr1) i(vvpb1) i(vvpwr2) i(vvpb2) i(vvpwr3) i(vvpb3) i(vvpwr4) i(vvpb4) v(cout1) v(sum1) v(cout2) v(sum2) v(cout3) v(sum3) v(cout4) v(sum4)
 quit
 .endc
 .end
