@@ -1049,3 +1049,20 @@ Case found in the energy of two-output edges
      - minor
      - The window covers every switched output.
      - tests/power.test simulation-8; tests/bench/two_output_energy.tcl
+
+Case found in the documents of enables and timed paths
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The long-idle enable miss was stated at 0.9 V only; timed paths read as unmeasured, though
+       written libraries miss 10 per cent.
+     - minor
+     - Both texts state the misses.
+     - plan:char:enable_start_history; plan:paths:timed

@@ -136,7 +136,11 @@ ebufn_4's TE_B to Z rise at tt_025C_0v90 (36 ps slew, 0.95 fF) came out 991 ps a
 in its check arcs; in probe decks run beside it, a hold after the DC point gave 893 ps for 30 ns and
 832 ps for 2 ns, and at 1.8 V (16.5 ps, 2.6 fF) 45.1 to 45.8 ps against signoff's 45.15 ps. The value still drifts with the length of the hold as that node leaks away, so the
 hold is a fixed number of settling times. A bus that idled long at the far rail is the slowest case, and
-there the arc at 0.9 V is 5 to 10 per cent slower than the table (plan:char:enable_start_history). The plan first drove the output to the opposite rail with an
+there the arc at 0.9 V is 5 to 10 per cent slower than the table (plan:char:enable_start_history). The
+miss holds at tt_025C_1v80 too: with A high and TE_B falling at a 1.5 ns slew into 0.5 fF, Z held at its
+far rail from the DC point rises later than the table by more than the arc bound. The project has no run
+of its own of that start at 1.8 V, so the 1.8 V enable tables are not safe for such a bus either.
+The plan first drove the output to the opposite rail with an
 enabled phase of the opposite data, then turned it off and changed the data. That was simulated and
 dropped, because the data edge couples through the output devices' gates into the floating output: with
 A rising while off, Z sat at -0.42 V at a 2.6 fF load before the enable, and the enable delay came out 18
