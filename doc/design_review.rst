@@ -1062,7 +1062,7 @@ Case found in the documents of enables and timed paths
      - Fix
      - Covered by
    * - The long-idle enable miss was stated at 0.9 V only; timed paths read as unmeasured, though
-       written libraries miss 10 per cent.
+       written libraries already fail them.
      - minor
      - Both texts state the misses.
      - plan:char:enable_start_history; plan:paths:timed

@@ -138,8 +138,8 @@ in its check arcs; in probe decks run beside it, a hold after the DC point gave 
 hold is a fixed number of settling times. A bus that idled long at the far rail is the slowest case, and
 there the arc at 0.9 V is 5 to 10 per cent slower than the table (plan:char:enable_start_history). The
 miss holds at tt_025C_1v80 too: with A high and TE_B falling at a 1.5 ns slew into 0.5 fF, Z held at its
-far rail from the DC point rises later than the table by more than the arc bound. The project has no run
-of its own of that start at 1.8 V, so the 1.8 V enable tables are not safe for such a bus either.
+far rail from the DC point rises later than the table by more than the arc bound (no run of the
+project's own at 1.8 V).
 The plan first drove the output to the opposite rail with an
 enabled phase of the opposite data, then turned it off and changed the data. That was simulated and
 dropped, because the data edge couples through the output devices' gates into the floating output: with
